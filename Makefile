@@ -1,0 +1,34 @@
+# Thrumel build and test
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := sampler cdac comparator ramp tdc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all netlists logic conversion test unit signoff clean
+
+all: netlists logic conversion
+
+netlists: $(NETLISTS)
+
+logic: build/logic/thrumel_ctrl.spice
+
+# Netlist one leaf cell as a subcircuit
+build/xschem/%.spice: design/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@
+
+# Synthesise the control logic and write it as a subcircuit of kit cells
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CTRL_PORTS := CLK RST_N TEST VALID CMP DONE Q[23:0] SAMPLE LATCH_CLK DP[3:0] DN[3:0] FLIP PRE RUN TDC_CLR DOUT_C[4:0] DOUT_F[4:0] DRDY
+
+build/logic/thrumel_ctrl.spice: rtl/thrumel_ctrl.sv scripts/synth.tcl scripts/netlist_spice.tcl
+	@mkdir -p build/logic
+	SYNTH_OUT=build/logic/thrumel_ctrl TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl > /dev/null
+	tclsh scripts/netlist_spice.tcl build/logic/thrumel_ctrl.json $(STDCELLS) thrumel_ctrl $@ "$(CTRL_PORTS)"
+
+clean:
+	rm -rf build

@@ -1,0 +1,176 @@
+// Conversion control for Thrumel. A CLK rising edge ends tracking and starts a
+// self-timed SAR of five decisions paced by the comparator's VALID and by kit delay
+// cells, then starts the ramp (PRE, then RUN) and waits for the TDC's DONE, when the
+// coarse code and the encoded thermometer are registered and the converter returns
+// to tracking. With TEST high the decisions and the flip are skipped and the 8C of
+// both sides switch at once, so the fine stage converts the input alone.
+`timescale 1ns / 1ps
+
+module thrumel_ctrl (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        TEST,
+  input  logic        VALID,
+  input  logic        CMP,
+  input  logic        DONE,
+  input  logic [23:0] Q,
+  output logic        SAMPLE,
+  output logic        LATCH_CLK,
+  output logic [3:0]  DP,
+  output logic [3:0]  DN,
+  output logic        FLIP,
+  output logic        PRE,
+  output logic        RUN,
+  output logic        TDC_CLR,
+  output logic [4:0]  DOUT_C,
+  output logic [4:0]  DOUT_F,
+  output logic        DRDY
+);
+
+  logic       conv;
+  logic       conv_go;
+  logic       done_capture;
+  logic       done_late;
+  logic       valid_clock;
+  logic       valid_late;
+  logic       armed;
+  logic [3:0] cap_p;
+  logic [3:0] cap_n;
+  logic       flip_n;
+  logic       last_done;
+  logic       have_data;
+  logic [4:0] step_is;
+  logic       sar_enable;
+  logic       fine_go;
+  logic       pre_late;
+
+  // conversion flag
+  // Set by the clock and cleared by a short pulse once DONE has been seen, so a
+  // DONE that stays high through tracking never holds the next conversion off.
+  wire done_pulse   = done_capture & ~done_late;
+  wire conv_reset_n = RST_N & ~done_pulse;
+
+  always_ff @(posedge CLK or negedge conv_reset_n)
+    if (!conv_reset_n) conv <= 1'b0;
+    else               conv <= 1'b1;
+
+  assign SAMPLE = ~conv;
+
+  // start of conversion
+  // The delay lets the sampling switch open before the first decision. Its leading
+  // part clears the SAR registers and the TDC, whose results were held through
+  // tracking as the outputs.
+  thrumel_delay #(.STAGES(2)) delay_go (.A(conv), .X(conv_go));
+  assign TDC_CLR = conv & ~conv_go;
+  assign armed   = conv & conv_go;
+  wire   clear_n = RST_N & ~TDC_CLR;
+
+  // self-timed decision loop
+  // VALID is delayed once before it clocks the decision so that CMP, which rises
+  // one gate ahead of VALID, has settled; the longer delay that ends the latch
+  // phase and holds reset covers the C-DAC's settling and the preamp's recovery.
+  thrumel_delay #(.STAGES(1), .KIND(1)) delay_valid (.A(VALID), .X(valid_clock));
+  logic valid_middle;
+  thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(valid_middle));
+  thrumel_delay #(.STAGES(1), .KIND(2)) delay_settle_end (.A(valid_middle), .X(valid_late));
+
+  wire [3:0] decided = cap_p | cap_n;
+  assign step_is[0] = ~decided[3];
+  assign step_is[1] = decided[3] & ~decided[2];
+  assign step_is[2] = decided[2] & ~decided[1];
+  assign step_is[3] = decided[1] & ~decided[0];
+  assign step_is[4] = decided[0] & ~last_done;
+
+  assign sar_enable = armed & ~TEST & ~last_done;
+  assign LATCH_CLK  = sar_enable & ~valid_late;
+
+  // monotonic switching: the higher side's cap goes down
+  always_ff @(posedge valid_clock or negedge clear_n)
+    if (!clear_n) begin
+      cap_p     <= 4'b0000;
+      cap_n     <= 4'b0000;
+      flip_n    <= 1'b0;
+      last_done <= 1'b0;
+    end else begin
+      for (int k = 0; k < 4; k++)
+        if (step_is[k]) begin
+          cap_p[3-k] <= CMP;
+          cap_n[3-k] <= ~CMP;
+        end
+      if (step_is[4]) begin
+        flip_n    <= ~CMP;
+        last_done <= 1'b1;
+      end
+    end
+
+  // TEST: both 8C down together, so the ramp phase sees its usual common mode
+  wire test_switch = TEST & armed;
+  assign DP   = {(cap_p[3] & armed) | test_switch, cap_p[2:0] & {3{armed}}};
+  assign DN   = {(cap_n[3] & armed) | test_switch, cap_n[2:0] & {3{armed}}};
+  assign FLIP = flip_n & armed;
+
+  // ramp start
+  assign fine_go = armed & (TEST | last_done);
+  thrumel_delay #(.STAGES(4)) delay_pre (.A(fine_go), .X(pre_late));
+  assign PRE = pre_late & conv;
+  thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
+
+  // results
+  // The TDC's capture can fire on DONE itself (overflow), so the end waits for its
+  // latches to resolve. Coarse and fine codes stay valid through tracking.
+  thrumel_delay #(.STAGES(1)) delay_capture (.A(DONE), .X(done_capture));
+  thrumel_delay #(.STAGES(1)) delay_end (.A(done_capture), .X(done_late));
+
+  always_ff @(posedge done_capture or negedge RST_N)
+    if (!RST_N) have_data <= 1'b0;
+    else        have_data <= 1'b1;
+
+  assign DOUT_C = {cap_p, last_done & ~flip_n};
+  assign DOUT_F = thermometer_code(Q);
+  assign DRDY   = have_data & ~conv;
+
+  // thermometer to binary
+  // A stage counts as the edge when the one before it passed and it and the next
+  // did not, so a single bubble never makes a second edge; codes run from 0 (no
+  // stage passed) to 24 (all passed).
+  function automatic logic [4:0] thermometer_code(input logic [23:0] taps);
+    logic [26:0] padded;
+    logic [4:0]  code;
+    padded = {2'b00, taps, 1'b1};
+    code = 5'd0;
+    for (int i = 0; i <= 24; i++)
+      if (padded[i] && !padded[i+1] && !padded[i+2]) code = code | 5'(i);
+    return code;
+  endfunction
+
+endmodule
+
+// Delay made of kit delay cells, KIND 1, 2 or 3 for sg13g2_dlygate4sd1/2/3_1. The
+// cells are instantiated by name and kept, so synthesis can neither remove nor
+// resize them.
+module thrumel_delay #(
+  parameter int STAGES = 1,
+  parameter int KIND = 3
+) (
+  input  logic A,
+  output logic X
+);
+`ifdef SYNTHESIS
+  wire [STAGES:0] chain;
+  assign chain[0] = A;
+  for (genvar i = 0; i < STAGES; i++) begin : stage
+    if (KIND == 1) begin : short_cell
+      (* keep *) sg13g2_dlygate4sd1_1 delay_cell (.A(chain[i]), .X(chain[i+1]));
+    end else if (KIND == 2) begin : middle_cell
+      (* keep *) sg13g2_dlygate4sd2_1 delay_cell (.A(chain[i]), .X(chain[i+1]));
+    end else begin : long_cell
+      (* keep *) sg13g2_dlygate4sd3_1 delay_cell (.A(chain[i]), .X(chain[i+1]));
+    end
+  end
+  assign X = chain[STAGES];
+`else
+  // typical delays of the cells at tt, 1.2 V, into one gate
+  localparam real CELL_NS = KIND == 1 ? 0.13 : KIND == 2 ? 0.18 : 0.36;
+  assign #(CELL_NS * STAGES) X = A;
+`endif
+endmodule
