@@ -99,12 +99,10 @@ shn topn tcm hold 0 swhold
 .save v(topp) v(topn) v(run) v(pre) v(rampp) v(rampn) i(vdd) i(vicmp) i(vitdc)
 .save @n.xdut.xmr1.nsg13_lv_nmos[vds] @n.xdut.xmr1.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr2.nsg13_lv_nmos[vds] @n.xdut.xmr2.nsg13_lv_nmos[vdss]
-.save @n.xdut.xmr3.nsg13_lv_nmos[vds] @n.xdut.xmr3.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr9.nsg13_lv_nmos[vds] @n.xdut.xmr9.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr10.nsg13_lv_nmos[vds] @n.xdut.xmr10.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmq5.nsg13_lv_pmos[vds] @n.xdut.xmq5.nsg13_lv_pmos[vdss]
 .save @n.xdut.xmq6.nsg13_lv_pmos[vds] @n.xdut.xmq6.nsg13_lv_pmos[vdss]
-.save @n.xdut.xmq7.nsg13_lv_pmos[vds] @n.xdut.xmq7.nsg13_lv_pmos[vdss]
 .save @n.xdut.xmq13.nsg13_lv_pmos[vds] @n.xdut.xmq13.nsg13_lv_pmos[vdss]
 .save @n.xdut.xmq14.nsg13_lv_pmos[vds] @n.xdut.xmq14.nsg13_lv_pmos[vdss]
 
@@ -124,6 +122,8 @@ foreach code 0 15 8
   let t0 = trx + 1.5n
   let x = (time - t0)*1e9
   let tw = 19.2
+
+  * least-squares line; the second pass spans exactly 24 LSB at the fitted slope
   repeat 2
     let w = (x ge 0)*(x le tw)
     let sw = (mean(w)*length(time))
@@ -162,14 +162,15 @@ let vrest = (mean((vd)*(time ge tpre-0.5n-5p)*(time lt tpre-0.5n+5p))*length(tim
 let vpre = (mean((vd)*(time ge trx-0.1n-5p)*(time lt trx-0.1n+5p))*length(time))
 let prestep = (vpre - vrest)*1e3
 echo "pre_step_mv = $&prestep"
+* 3 ns after the falling edge at the cell pins
 let vback = (mean((vd)*(time ge tend+3.1n-5p)*(time lt tend+3.1n+5p))*length(time))
 let rest_err = (vback - vrest)*1e3
 echo "rest_error_mv = $&rest_err"
 
-* headroom at the window start and at 30 ns of ramp
+* headroom of cascodes and followers at the window start and at 30 ns of ramp
 let ta = t0
 let tb = trx + 30n
-let hmin = 1
+let hmin = 1e6
 let ha = (mean((@n.xdut.xmr1.nsg13_lv_nmos[vds] - @n.xdut.xmr1.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
 let hb = (mean((@n.xdut.xmr1.nsg13_lv_nmos[vds] - @n.xdut.xmr1.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
 echo "headroom_mr1_start_mv = $&ha"
@@ -179,11 +180,6 @@ let ha = (mean((@n.xdut.xmr2.nsg13_lv_nmos[vds] - @n.xdut.xmr2.nsg13_lv_nmos[vds
 let hb = (mean((@n.xdut.xmr2.nsg13_lv_nmos[vds] - @n.xdut.xmr2.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
 echo "headroom_mr2_start_mv = $&ha"
 echo "headroom_mr2_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmr3.nsg13_lv_nmos[vds] - @n.xdut.xmr3.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmr3.nsg13_lv_nmos[vds] - @n.xdut.xmr3.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mr3_start_mv = $&ha"
-echo "headroom_mr3_end_mv = $&hb"
 let hmin = min(hmin, min(ha, hb))
 let ha = (mean((@n.xdut.xmr9.nsg13_lv_nmos[vds] - @n.xdut.xmr9.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
 let hb = (mean((@n.xdut.xmr9.nsg13_lv_nmos[vds] - @n.xdut.xmr9.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
@@ -205,11 +201,6 @@ let hb = (mean((@n.xdut.xmq6.nsg13_lv_pmos[vds] - @n.xdut.xmq6.nsg13_lv_pmos[vds
 echo "headroom_mq6_start_mv = $&ha"
 echo "headroom_mq6_end_mv = $&hb"
 let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmq7.nsg13_lv_pmos[vds] - @n.xdut.xmq7.nsg13_lv_pmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmq7.nsg13_lv_pmos[vds] - @n.xdut.xmq7.nsg13_lv_pmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mq7_start_mv = $&ha"
-echo "headroom_mq7_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
 let ha = (mean((@n.xdut.xmq13.nsg13_lv_pmos[vds] - @n.xdut.xmq13.nsg13_lv_pmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
 let hb = (mean((@n.xdut.xmq13.nsg13_lv_pmos[vds] - @n.xdut.xmq13.nsg13_lv_pmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
 echo "headroom_mq13_start_mv = $&ha"
@@ -230,6 +221,5 @@ let idd = -(mean(wa*i(vdd))*length(time))/(mean(wa)*length(time))*1e6
 echo "i_cmp_ua = $&icmp"
 echo "i_tdc_ua = $&itdc"
 echo "idd_ua = $&idd"
-write ramp.raw vd v(rampp) v(rampn) dev
 .endc
 .end

@@ -91,18 +91,18 @@ C {lab_pin.sym} 2500 -570 0 1 {name=l46 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2500 -630 0 1 {name=l47 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2500 -600 0 1 {name=l48 sig_type=std_logic lab=VDDA}
 T {2.5u} 2440 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -400 0 0 {name=MB2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -400 0 0 {name=MB2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 -400 0 0 {name=l49 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2500 -430 0 1 {name=l50 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2500 -370 0 1 {name=l51 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2500 -400 0 1 {name=l52 sig_type=std_logic lab=VSSA}
 T {low W/L diode} 2440 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -200 0 0 {name=MB3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -200 0 0 {name=MB3 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 -200 0 0 {name=l53 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2500 -230 0 1 {name=l54 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2500 -170 0 1 {name=l55 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2500 -200 0 1 {name=l56 sig_type=std_logic lab=VSSA}
-T {2.5u, starts with PG} 2440 -275 0 0 0.2 0.2 {}
+T {fed from VCN, so no dead start} 2440 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2480 0 0 0 {name=MB4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 0 0 0 {name=l57 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2500 30 0 1 {name=l58 sig_type=std_logic lab=VCP}
@@ -155,12 +155,12 @@ C {lab_pin.sym} 3740 770 0 1 {name=l90 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} 3740 830 0 1 {name=l91 sig_type=std_logic lab=IT1}
 C {lab_pin.sym} 3740 800 0 1 {name=l92 sig_type=std_logic lab=VSSA}
 T {trim} 4960 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MT0 l=2u w=8.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MT0 l=2u w=9.05u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 -600 0 0 {name=l93 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 -570 0 1 {name=l94 sig_type=std_logic lab=TS}
 C {lab_pin.sym} 4980 -630 0 1 {name=l95 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4980 -600 0 1 {name=l96 sig_type=std_logic lab=VDDA}
-T {base 0.88 of code 8} 4920 -675 0 0 0.2 0.2 {}
+T {base, code 8 is nominal} 4920 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -400 0 0 {name=MT1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 -400 0 0 {name=l97 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 -370 0 1 {name=l98 sig_type=std_logic lab=TD0}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 5200 -200 0 0 {name=l133 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 5240 -230 0 1 {name=l134 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 5240 -170 0 1 {name=l135 sig_type=std_logic lab=NRS}
 C {lab_pin.sym} 5240 -200 0 1 {name=l136 sig_type=std_logic lab=VSSA}
-T {ramp reference 5u} 5180 -275 0 0 0.2 0.2 {}
+T {ramp reference 5u at code 8} 5180 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5220 0 0 0 {name=MT11 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5200 0 0 0 {name=l137 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 5240 -30 0 1 {name=l138 sig_type=std_logic lab=NRS}
@@ -233,6 +233,7 @@ C {lab_pin.sym} 5240 430 0 1 {name=l146 sig_type=std_logic lab=TRIMB[3:0]}
 C {lab_pin.sym} 5240 370 0 1 {name=l147 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 5240 400 0 1 {name=l148 sig_type=std_logic lab=VDDA}
 T {falling ramp, P side} 6200 -720 0 0 0.4 0.4 {}
+T {MR11-MR14 and MQ15-MQ18 steer a copy of the ramp current into the follower outputs during RUN. It carries the C-DAC charging current, so the follower current and VGS stay put and the ramp starts without a follower lag.} 0 -860 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -600 0 0 {name=MR1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6180 -600 0 0 {name=l149 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 6220 -630 0 1 {name=l150 sig_type=std_logic lab=PS1}
@@ -273,7 +274,7 @@ C {lab_pin.sym} 6220 630 0 1 {name=l172 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 6220 570 0 1 {name=l173 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 6220 600 0 1 {name=l174 sig_type=std_logic lab=VREF}
 T {half-size dummy} 6160 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6200 800 0 0 {name=CSP model=cap_cmim w=2.9u l=2.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6200 800 0 0 {name=CSP model=cap_cmim w=2.75u l=2.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 6200 770 0 1 {name=l175 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 6200 830 0 1 {name=l176 sig_type=std_logic lab=DP}
 T {pre-step, VREF x CSP/C} 6160 725 0 0 0.2 0.2 {}
@@ -288,193 +289,235 @@ C {lab_pin.sym} 6440 -400 0 0 {name=l181 sig_type=std_logic lab=RSTD}
 C {lab_pin.sym} 6480 -430 0 1 {name=l182 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 6480 -370 0 1 {name=l183 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 6480 -400 0 1 {name=l184 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6460 -200 0 0 {name=MR9 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 -200 0 0 {name=MR9 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6440 -200 0 0 {name=l185 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 6480 -230 0 1 {name=l186 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 6480 -170 0 1 {name=l187 sig_type=std_logic lab=RAMPP}
 C {lab_pin.sym} 6480 -200 0 1 {name=l188 sig_type=std_logic lab=VSSA}
-T {follower, weak inversion} 6420 -275 0 0 0.2 0.2 {}
+T {follower, short L for low Cgs} 6420 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6460 0 0 0 {name=MR10 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6440 0 0 0 {name=l189 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 6480 -30 0 1 {name=l190 sig_type=std_logic lab=RAMPP}
 C {lab_pin.sym} 6480 30 0 1 {name=l191 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 6480 0 0 1 {name=l192 sig_type=std_logic lab=VSSA}
-T {follower sink 20u} 6420 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 6460 200 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 6460 170 0 1 {name=l193 sig_type=std_logic lab=RAMPP}
-C {lab_pin.sym} 6460 230 0 1 {name=l194 sig_type=std_logic lab=VSSA}
-T {route to C-DAC} 6420 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 6460 400 0 0 {name=CWCP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 6460 370 0 1 {name=l195 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 6460 430 0 1 {name=l196 sig_type=std_logic lab=VSSA}
+T {follower sink 20u, plus MR11 in RUN} 6420 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 200 0 0 {name=MR11 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6440 200 0 0 {name=l193 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 6480 170 0 1 {name=l194 sig_type=std_logic lab=PF1}
+C {lab_pin.sym} 6480 230 0 1 {name=l195 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 6480 200 0 1 {name=l196 sig_type=std_logic lab=VSSA}
+T {C-DAC load current, half of ramp} 6420 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 400 0 0 {name=MR12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6440 400 0 0 {name=l197 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 6480 370 0 1 {name=l198 sig_type=std_logic lab=PFD}
+C {lab_pin.sym} 6480 430 0 1 {name=l199 sig_type=std_logic lab=PF1}
+C {lab_pin.sym} 6480 400 0 1 {name=l200 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 600 0 0 {name=MR13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6440 600 0 0 {name=l201 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 6480 570 0 1 {name=l202 sig_type=std_logic lab=RAMPP}
+C {lab_pin.sym} 6480 630 0 1 {name=l203 sig_type=std_logic lab=PFD}
+C {lab_pin.sym} 6480 600 0 1 {name=l204 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 800 0 0 {name=MR14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6440 800 0 0 {name=l205 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 6480 770 0 1 {name=l206 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 6480 830 0 1 {name=l207 sig_type=std_logic lab=PFD}
+C {lab_pin.sym} 6480 800 0 1 {name=l208 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 6720 -600 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 6720 -630 0 1 {name=l209 sig_type=std_logic lab=RAMPP}
+C {lab_pin.sym} 6720 -570 0 1 {name=l210 sig_type=std_logic lab=VSSA}
+T {route to C-DAC} 6680 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6720 -400 0 0 {name=CWCP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 6720 -430 0 1 {name=l211 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 6720 -370 0 1 {name=l212 sig_type=std_logic lab=VSSA}
 T {rising ramp, N side} 7440 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7440 -600 0 0 {name=MQ1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7420 -600 0 0 {name=l197 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 7460 -630 0 1 {name=l198 sig_type=std_logic lab=QS1}
-C {lab_pin.sym} 7460 -570 0 1 {name=l199 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 7460 -600 0 1 {name=l200 sig_type=std_logic lab=VSSA}
-T {mirror to P top} 7400 -675 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7420 -600 0 0 {name=l213 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 7460 -630 0 1 {name=l214 sig_type=std_logic lab=QS1}
+C {lab_pin.sym} 7460 -570 0 1 {name=l215 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7460 -600 0 1 {name=l216 sig_type=std_logic lab=VSSA}
+T {feeds the PMOS diode} 7400 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7440 -400 0 0 {name=MQ2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7420 -400 0 0 {name=l201 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 7460 -430 0 1 {name=l202 sig_type=std_logic lab=PR}
-C {lab_pin.sym} 7460 -370 0 1 {name=l203 sig_type=std_logic lab=QS1}
-C {lab_pin.sym} 7460 -400 0 1 {name=l204 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7420 -400 0 0 {name=l217 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 7460 -430 0 1 {name=l218 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 7460 -370 0 1 {name=l219 sig_type=std_logic lab=QS1}
+C {lab_pin.sym} 7460 -400 0 1 {name=l220 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7440 -200 0 0 {name=MQ3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7420 -200 0 0 {name=l205 sig_type=std_logic lab=PR}
-C {lab_pin.sym} 7460 -170 0 1 {name=l206 sig_type=std_logic lab=PRS}
-C {lab_pin.sym} 7460 -230 0 1 {name=l207 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 7460 -200 0 1 {name=l208 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7420 -200 0 0 {name=l221 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 7460 -170 0 1 {name=l222 sig_type=std_logic lab=PRS}
+C {lab_pin.sym} 7460 -230 0 1 {name=l223 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7460 -200 0 1 {name=l224 sig_type=std_logic lab=VDDA}
 T {cascoded diode} 7400 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7440 0 0 0 {name=MQ4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7420 0 0 0 {name=l209 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 7460 30 0 1 {name=l210 sig_type=std_logic lab=PR}
-C {lab_pin.sym} 7460 -30 0 1 {name=l211 sig_type=std_logic lab=PRS}
-C {lab_pin.sym} 7460 0 0 1 {name=l212 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7420 0 0 0 {name=l225 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 7460 30 0 1 {name=l226 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 7460 -30 0 1 {name=l227 sig_type=std_logic lab=PRS}
+C {lab_pin.sym} 7460 0 0 1 {name=l228 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7440 200 0 0 {name=MQ5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7420 200 0 0 {name=l213 sig_type=std_logic lab=PR}
-C {lab_pin.sym} 7460 230 0 1 {name=l214 sig_type=std_logic lab=NS1}
-C {lab_pin.sym} 7460 170 0 1 {name=l215 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 7460 200 0 1 {name=l216 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7420 200 0 0 {name=l229 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 7460 230 0 1 {name=l230 sig_type=std_logic lab=NS1}
+C {lab_pin.sym} 7460 170 0 1 {name=l231 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7460 200 0 1 {name=l232 sig_type=std_logic lab=VDDA}
 T {ramp source} 7400 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7440 400 0 0 {name=MQ6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7420 400 0 0 {name=l217 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 7460 430 0 1 {name=l218 sig_type=std_logic lab=NSD}
-C {lab_pin.sym} 7460 370 0 1 {name=l219 sig_type=std_logic lab=NS1}
-C {lab_pin.sym} 7460 400 0 1 {name=l220 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7420 400 0 0 {name=l233 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 7460 430 0 1 {name=l234 sig_type=std_logic lab=NSD}
+C {lab_pin.sym} 7460 370 0 1 {name=l235 sig_type=std_logic lab=NS1}
+C {lab_pin.sym} 7460 400 0 1 {name=l236 sig_type=std_logic lab=VDDA}
 T {cascode} 7400 325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7440 600 0 0 {name=MQ7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7420 600 0 0 {name=l221 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 7460 630 0 1 {name=l222 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7460 570 0 1 {name=l223 sig_type=std_logic lab=NSD}
-C {lab_pin.sym} 7460 600 0 1 {name=l224 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7420 600 0 0 {name=l237 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 7460 630 0 1 {name=l238 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7460 570 0 1 {name=l239 sig_type=std_logic lab=NSD}
+C {lab_pin.sym} 7460 600 0 1 {name=l240 sig_type=std_logic lab=VDDA}
 T {steer into cap} 7400 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7440 800 0 0 {name=MQ8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7420 800 0 0 {name=l225 sig_type=std_logic lab=RUND}
-C {lab_pin.sym} 7460 830 0 1 {name=l226 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 7460 770 0 1 {name=l227 sig_type=std_logic lab=NSD}
-C {lab_pin.sym} 7460 800 0 1 {name=l228 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7420 800 0 0 {name=l241 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 7460 830 0 1 {name=l242 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7460 770 0 1 {name=l243 sig_type=std_logic lab=NSD}
+C {lab_pin.sym} 7460 800 0 1 {name=l244 sig_type=std_logic lab=VDDA}
 T {steer to dump} 7400 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 7700 -600 0 0 {name=CRN[7:0] model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7700 -630 0 1 {name=l229 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7700 -570 0 1 {name=l230 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7700 -630 0 1 {name=l245 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7700 -570 0 1 {name=l246 sig_type=std_logic lab=VSSA}
 T {ramp cap 8 x 74f} 7660 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7700 -400 0 0 {name=MQ9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7680 -400 0 0 {name=l231 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 7720 -430 0 1 {name=l232 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7720 -370 0 1 {name=l233 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 7720 -400 0 1 {name=l234 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7680 -400 0 0 {name=l247 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 7720 -430 0 1 {name=l248 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7720 -370 0 1 {name=l249 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7720 -400 0 1 {name=l250 sig_type=std_logic lab=VSSA}
 T {reset to VSSA} 7660 -475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7700 -200 0 0 {name=MQ10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7680 -200 0 0 {name=l235 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 7720 -230 0 1 {name=l236 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7720 -170 0 1 {name=l237 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7720 -200 0 1 {name=l238 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7680 -200 0 0 {name=l251 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 7720 -230 0 1 {name=l252 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7720 -170 0 1 {name=l253 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7720 -200 0 1 {name=l254 sig_type=std_logic lab=VSSA}
 T {half-size dummy} 7660 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 7700 0 0 0 {name=CSN model=cap_cmim w=2.9u l=2.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 7700 -30 0 1 {name=l239 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7700 30 0 1 {name=l240 sig_type=std_logic lab=DN}
+C {sg13g2_pr/cap_cmim.sym} 7700 0 0 0 {name=CSN model=cap_cmim w=2.75u l=2.75u m=1 spiceprefix=X}
+C {lab_pin.sym} 7700 -30 0 1 {name=l255 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7700 30 0 1 {name=l256 sig_type=std_logic lab=DN}
 T {pre-step} 7660 -75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7700 200 0 0 {name=MQ11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7680 200 0 0 {name=l241 sig_type=std_logic lab=ACTD}
-C {lab_pin.sym} 7720 230 0 1 {name=l242 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 7720 170 0 1 {name=l243 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 7720 200 0 1 {name=l244 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 7680 200 0 0 {name=l257 sig_type=std_logic lab=ACTD}
+C {lab_pin.sym} 7720 230 0 1 {name=l258 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 7720 170 0 1 {name=l259 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 7720 200 0 1 {name=l260 sig_type=std_logic lab=VREF}
 T {step driver on VREF} 7660 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7700 400 0 0 {name=MQ12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7680 400 0 0 {name=l245 sig_type=std_logic lab=ACTD}
-C {lab_pin.sym} 7720 370 0 1 {name=l246 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 7720 430 0 1 {name=l247 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 7720 400 0 1 {name=l248 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7700 600 0 0 {name=MQ13 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7680 600 0 0 {name=l249 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7720 630 0 1 {name=l250 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 7720 570 0 1 {name=l251 sig_type=std_logic lab=RAMPN}
-C {lab_pin.sym} 7720 600 0 1 {name=l252 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 7680 400 0 0 {name=l261 sig_type=std_logic lab=ACTD}
+C {lab_pin.sym} 7720 370 0 1 {name=l262 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 7720 430 0 1 {name=l263 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7720 400 0 1 {name=l264 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 600 0 0 {name=MQ13 l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7680 600 0 0 {name=l265 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7720 630 0 1 {name=l266 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7720 570 0 1 {name=l267 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 7720 600 0 1 {name=l268 sig_type=std_logic lab=RAMPN}
 T {follower, bulk to source} 7660 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7700 800 0 0 {name=MQ14 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7680 800 0 0 {name=l253 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 7720 830 0 1 {name=l254 sig_type=std_logic lab=RAMPN}
-C {lab_pin.sym} 7720 770 0 1 {name=l255 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 7720 800 0 1 {name=l256 sig_type=std_logic lab=VDDA}
-T {follower source 20u} 7660 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7960 -600 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 7960 -630 0 1 {name=l257 sig_type=std_logic lab=RAMPN}
-C {lab_pin.sym} 7960 -570 0 1 {name=l258 sig_type=std_logic lab=VSSA}
-T {route to C-DAC} 7920 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7960 -400 0 0 {name=CWCN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 7960 -430 0 1 {name=l259 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7960 -370 0 1 {name=l260 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7680 800 0 0 {name=l269 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 7720 830 0 1 {name=l270 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 7720 770 0 1 {name=l271 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7720 800 0 1 {name=l272 sig_type=std_logic lab=VDDA}
+T {follower source 20u, plus MQ15 in RUN} 7660 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -600 0 0 {name=MQ15 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7940 -600 0 0 {name=l273 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 7980 -570 0 1 {name=l274 sig_type=std_logic lab=NF1}
+C {lab_pin.sym} 7980 -630 0 1 {name=l275 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7980 -600 0 1 {name=l276 sig_type=std_logic lab=VDDA}
+T {C-DAC load current, half of ramp} 7920 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -400 0 0 {name=MQ16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7940 -400 0 0 {name=l277 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 7980 -370 0 1 {name=l278 sig_type=std_logic lab=NFD}
+C {lab_pin.sym} 7980 -430 0 1 {name=l279 sig_type=std_logic lab=NF1}
+C {lab_pin.sym} 7980 -400 0 1 {name=l280 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -200 0 0 {name=MQ17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7940 -200 0 0 {name=l281 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 7980 -170 0 1 {name=l282 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 7980 -230 0 1 {name=l283 sig_type=std_logic lab=NFD}
+C {lab_pin.sym} 7980 -200 0 1 {name=l284 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 0 0 0 {name=MQ18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7940 0 0 0 {name=l285 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 7980 30 0 1 {name=l286 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7980 -30 0 1 {name=l287 sig_type=std_logic lab=NFD}
+C {lab_pin.sym} 7980 0 0 1 {name=l288 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/cap_cpara.sym} 7960 200 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 7960 170 0 1 {name=l289 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 7960 230 0 1 {name=l290 sig_type=std_logic lab=VSSA}
+T {route to C-DAC} 7920 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7960 400 0 0 {name=CWCN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 7960 370 0 1 {name=l291 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7960 430 0 1 {name=l292 sig_type=std_logic lab=VSSA}
 T {phase logic} 8680 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -600 0 0 {name=ML1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8660 -600 0 0 {name=l261 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 8700 -570 0 1 {name=l262 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 8700 -630 0 1 {name=l263 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8700 -600 0 1 {name=l264 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8660 -600 0 0 {name=l293 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 8700 -570 0 1 {name=l294 sig_type=std_logic lab=NO1}
+C {lab_pin.sym} 8700 -630 0 1 {name=l295 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8700 -600 0 1 {name=l296 sig_type=std_logic lab=VDDA}
 T {NOR: rest when both low} 8640 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -400 0 0 {name=ML2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8660 -400 0 0 {name=l265 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 8700 -370 0 1 {name=l266 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 -430 0 1 {name=l267 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 8700 -400 0 1 {name=l268 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8660 -400 0 0 {name=l297 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 8700 -370 0 1 {name=l298 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 8700 -430 0 1 {name=l299 sig_type=std_logic lab=NO1}
+C {lab_pin.sym} 8700 -400 0 1 {name=l300 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -200 0 0 {name=ML3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 -200 0 0 {name=l269 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 8700 -230 0 1 {name=l270 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 -170 0 1 {name=l271 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8700 -200 0 1 {name=l272 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8660 -200 0 0 {name=l301 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 8700 -230 0 1 {name=l302 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 8700 -170 0 1 {name=l303 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8700 -200 0 1 {name=l304 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8680 0 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 0 0 0 {name=l273 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 8700 -30 0 1 {name=l274 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 30 0 1 {name=l275 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8700 0 0 1 {name=l276 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8660 0 0 0 {name=l305 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 8700 -30 0 1 {name=l306 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 8700 30 0 1 {name=l307 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8700 0 0 1 {name=l308 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8680 200 0 0 {name=ML5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8660 200 0 0 {name=l277 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 230 0 1 {name=l278 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 170 0 1 {name=l279 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8700 200 0 1 {name=l280 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8660 200 0 0 {name=l309 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 8700 230 0 1 {name=l310 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 8700 170 0 1 {name=l311 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8700 200 0 1 {name=l312 sig_type=std_logic lab=VDDA}
 T {drives reset gates} 8640 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8680 400 0 0 {name=ML6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 400 0 0 {name=l281 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 370 0 1 {name=l282 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 430 0 1 {name=l283 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8700 400 0 1 {name=l284 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8660 400 0 0 {name=l313 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 8700 370 0 1 {name=l314 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 8700 430 0 1 {name=l315 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8700 400 0 1 {name=l316 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8680 600 0 0 {name=ML7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8660 600 0 0 {name=l285 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 630 0 1 {name=l286 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 8700 570 0 1 {name=l287 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8700 600 0 1 {name=l288 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8660 600 0 0 {name=l317 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 8700 630 0 1 {name=l318 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 8700 570 0 1 {name=l319 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8700 600 0 1 {name=l320 sig_type=std_logic lab=VDDA}
 T {step after reset opens} 8640 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8680 800 0 0 {name=ML8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 800 0 0 {name=l289 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 770 0 1 {name=l290 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 8700 830 0 1 {name=l291 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8700 800 0 1 {name=l292 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8660 800 0 0 {name=l321 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 8700 770 0 1 {name=l322 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 8700 830 0 1 {name=l323 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8700 800 0 1 {name=l324 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8940 -600 0 0 {name=ML9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8920 -600 0 0 {name=l293 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 8960 -570 0 1 {name=l294 sig_type=std_logic lab=ACTD}
-C {lab_pin.sym} 8960 -630 0 1 {name=l295 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8960 -600 0 1 {name=l296 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8920 -600 0 0 {name=l325 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 8960 -570 0 1 {name=l326 sig_type=std_logic lab=ACTD}
+C {lab_pin.sym} 8960 -630 0 1 {name=l327 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8960 -600 0 1 {name=l328 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8940 -400 0 0 {name=ML10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8920 -400 0 0 {name=l297 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 8960 -430 0 1 {name=l298 sig_type=std_logic lab=ACTD}
-C {lab_pin.sym} 8960 -370 0 1 {name=l299 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8960 -400 0 1 {name=l300 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8920 -400 0 0 {name=l329 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 8960 -430 0 1 {name=l330 sig_type=std_logic lab=ACTD}
+C {lab_pin.sym} 8960 -370 0 1 {name=l331 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8960 -400 0 1 {name=l332 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8940 -200 0 0 {name=ML11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8920 -200 0 0 {name=l301 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 8960 -170 0 1 {name=l302 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 8960 -230 0 1 {name=l303 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8960 -200 0 1 {name=l304 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8920 -200 0 0 {name=l333 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 8960 -170 0 1 {name=l334 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 8960 -230 0 1 {name=l335 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8960 -200 0 1 {name=l336 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8940 0 0 0 {name=ML12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8920 0 0 0 {name=l305 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 8960 -30 0 1 {name=l306 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 8960 30 0 1 {name=l307 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8960 0 0 1 {name=l308 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8920 0 0 0 {name=l337 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 8960 -30 0 1 {name=l338 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 8960 30 0 1 {name=l339 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8960 0 0 1 {name=l340 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8940 200 0 0 {name=ML13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8920 200 0 0 {name=l309 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 8960 230 0 1 {name=l310 sig_type=std_logic lab=RUND}
-C {lab_pin.sym} 8960 170 0 1 {name=l311 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8960 200 0 1 {name=l312 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8920 200 0 0 {name=l341 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 8960 230 0 1 {name=l342 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 8960 170 0 1 {name=l343 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8960 200 0 1 {name=l344 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8940 400 0 0 {name=ML14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8920 400 0 0 {name=l313 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 8960 370 0 1 {name=l314 sig_type=std_logic lab=RUND}
-C {lab_pin.sym} 8960 430 0 1 {name=l315 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8960 400 0 1 {name=l316 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8920 400 0 0 {name=l345 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 8960 370 0 1 {name=l346 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 8960 430 0 1 {name=l347 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8960 400 0 1 {name=l348 sig_type=std_logic lab=VSSA}

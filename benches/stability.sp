@@ -1,0 +1,50 @@
+ramp generator V-to-I loop gain, broken at the feedback resistor RF
+
+vdd vdda 0 {vdd}
+vss vssa 0 0
+vrefs vrefs 0 0.77
+rref vrefs vref1 50
+lref vref1 vref 10n
+xcref vref vssa cap_cmim w=81.6u l=81.6u
+
+* converter at rest: PRE and RUN low, trim at code 8
+vlo lo 0 0
+vhi hi 0 {vdd}
+xbpre pre lo vdda vssa sg13g2_buf_2
+xbrun run lo vdda vssa sg13g2_buf_2
+xbt3 trim3 hi vdda vssa sg13g2_buf_2
+xbt2 trim2 lo vdda vssa sg13g2_buf_2
+xbt1 trim1 lo vdda vssa sg13g2_buf_2
+xbt0 trim0 lo vdda vssa sg13g2_buf_2
+
+xdut vref pre run trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
+
+xdc dcmp dcmp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
+vicmp dcmp ib_cmp 0
+xdt dtdc dtdc vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
+vitdc dtdc ib_tdc 0
+* C-DAC injection load, lumped: 8C in series with 16.5C
+xlp rampp vssa cap_cmim w=14.8u l=14.8u
+xln rampn vssa cap_cmim w=14.8u l=14.8u
+
+* RF is opened by alter below; DC closes through lbreak, AC enters through cbreak
+lbreak xdut.x xdut.fb 1k
+cbreak xdut.fb inj 1
+vinj inj 0 dc 0 ac 1
+
+.control
+alter n.xdut.xrf.nr1 m=1e-12
+ac dec 100 1k 10g
+let loop = -v(xdut.x)/v(xdut.fb)
+let mag = abs(loop)
+let phdeg = cph(loop)*180/pi
+let a0 = db(mag[0])
+let above = mag ge 1
+let pmv = 180 + phdeg + 1000*(1 - above)
+let pm = vecmin(pmv)
+let ugf = vecmax(frequency*above)/1e6
+echo "loop_gain_db = $&a0"
+echo "ugf_mhz = $&ugf"
+echo "phase_margin_deg = $&pm"
+.endc
+.end

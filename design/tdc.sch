@@ -1,0 +1,351 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -1400 -900 0 0 {name=p1 lab=START}
+C {ipin.sym} -1400 -880 0 0 {name=p2 lab=STOP}
+C {opin.sym} -1400 -860 0 0 {name=p3 lab=DONE}
+C {ipin.sym} -1400 -840 0 0 {name=p4 lab=CLR}
+C {opin.sym} -1400 -820 0 0 {name=p5 lab=Q[23:0]}
+C {iopin.sym} -1400 -800 0 0 {name=p6 lab=IB_TDC}
+C {iopin.sym} -1400 -780 0 0 {name=p7 lab=VDDA}
+C {iopin.sym} -1400 -760 0 0 {name=p8 lab=VSSA}
+C {iopin.sym} -1400 -740 0 0 {name=p9 lab=VDDD}
+T {24-stage delay-line TDC, starved by VDDA/R so Td goes as R x C} -1400 -1000 0 0 0.3 0.3 {}
+T {starve current 0.5 VDDA / R} -1400 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -500 0 0 {name=MPIB l=1u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1380 -500 0 0 {name=l1 sig_type=std_logic lab=IB_TDC}
+C {lab_pin.sym} -1340 -530 0 1 {name=l2 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -1340 -470 0 1 {name=l3 sig_type=std_logic lab=IB_TDC}
+C {lab_pin.sym} -1340 -500 0 1 {name=l4 sig_type=std_logic lab=VDDA}
+T {10 uA in, 1 uA a finger} -1315 -512 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -340 0 0 {name=MPT l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1380 -340 0 0 {name=l5 sig_type=std_logic lab=IB_TDC}
+C {lab_pin.sym} -1340 -370 0 1 {name=l6 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -1340 -310 0 1 {name=l7 sig_type=std_logic lab=NT}
+C {lab_pin.sym} -1340 -340 0 1 {name=l8 sig_type=std_logic lab=VDDA}
+T {1 uA tail feed} -1315 -352 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1360 -180 0 0 {name=MNT0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1380 -180 0 0 {name=l9 sig_type=std_logic lab=NT}
+C {lab_pin.sym} -1340 -210 0 1 {name=l10 sig_type=std_logic lab=NT}
+C {lab_pin.sym} -1340 -150 0 1 {name=l11 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -1340 -180 0 1 {name=l12 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1360 -40 0 0 {name=MNT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1380 -40 0 0 {name=l13 sig_type=std_logic lab=NT}
+C {lab_pin.sym} -1340 -70 0 1 {name=l14 sig_type=std_logic lab=TL}
+C {lab_pin.sym} -1340 -10 0 1 {name=l15 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -1340 -40 0 1 {name=l16 sig_type=std_logic lab=VSSA}
+T {OTA tail 1 uA} -1315 -52 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} -1080 -500 0 0 {name=RD1 w=0.5u l=29.4u model=rhigh body=VSSA spiceprefix=X b=9 m=1}
+C {lab_pin.sym} -1080 -530 0 1 {name=l17 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -1080 -470 0 1 {name=l18 sig_type=std_logic lab=VR}
+T {VR = VDDA/2, 0.7 uA;;ratio only, so rhigh} -1055 -512 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} -1080 -380 0 0 {name=RD2 w=0.5u l=29.4u model=rhigh body=VSSA spiceprefix=X b=9 m=1}
+C {lab_pin.sym} -1080 -410 0 1 {name=l19 sig_type=std_logic lab=VR}
+C {lab_pin.sym} -1080 -350 0 1 {name=l20 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -180 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -820 -180 0 0 {name=l21 sig_type=std_logic lab=VX}
+C {lab_pin.sym} -780 -210 0 1 {name=l22 sig_type=std_logic lab=A}
+C {lab_pin.sym} -780 -150 0 1 {name=l23 sig_type=std_logic lab=TL}
+C {lab_pin.sym} -780 -180 0 1 {name=l24 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -180 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -620 -180 0 0 {name=l25 sig_type=std_logic lab=VR}
+C {lab_pin.sym} -580 -210 0 1 {name=l26 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -580 -150 0 1 {name=l27 sig_type=std_logic lab=TL}
+C {lab_pin.sym} -580 -180 0 1 {name=l28 sig_type=std_logic lab=VSSA}
+T {OTA pair, weak inversion} -555 -192 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -340 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -820 -340 0 0 {name=l29 sig_type=std_logic lab=A}
+C {lab_pin.sym} -780 -370 0 1 {name=l30 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -780 -310 0 1 {name=l31 sig_type=std_logic lab=A}
+C {lab_pin.sym} -780 -340 0 1 {name=l32 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -340 0 0 {name=M4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -620 -340 0 0 {name=l33 sig_type=std_logic lab=A}
+C {lab_pin.sym} -580 -370 0 1 {name=l34 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -580 -310 0 1 {name=l35 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -580 -340 0 1 {name=l36 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/rppd.sym} -300 -500 0 0 {name=RR w=0.5u l=20u model=rppd body=VSSA spiceprefix=X b=22 m=1}
+C {lab_pin.sym} -300 -530 0 1 {name=l37 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -300 -470 0 1 {name=l38 sig_type=std_logic lab=VX}
+T {245 kohm, sets I = VDDA/2R;;tracks the ramp R} -275 -512 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -300 0 0 {name=MN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -340 -300 0 0 {name=l39 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -300 -330 0 1 {name=l40 sig_type=std_logic lab=VX}
+C {lab_pin.sym} -300 -270 0 1 {name=l41 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -300 -300 0 1 {name=l42 sig_type=std_logic lab=VSSA}
+T {reference unit, Vds = VDDA/2;;like the stages mid-ramp} -275 -312 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -300 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -330 0 1 {name=l43 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -100 -270 0 1 {name=l44 sig_type=std_logic lab=VSSA}
+T {dominant pole, holds VBN;;against stage kicks} -75 -312 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 50 -300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 50 -330 0 1 {name=l45 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 50 -270 0 1 {name=l46 sig_type=std_logic lab=VSSA}
+T {VBN wire} 75 -312 0 0 0.18 0.18 {}
+T {start gate and clear buffer} -200 -980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -900 0 0 {name=MPS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -900 0 0 {name=l47 sig_type=std_logic lab=START}
+C {lab_pin.sym} -180 -930 0 1 {name=l48 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -180 -870 0 1 {name=l49 sig_type=std_logic lab=STARTB}
+C {lab_pin.sym} -180 -900 0 1 {name=l50 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -800 0 0 {name=MNS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -800 0 0 {name=l51 sig_type=std_logic lab=START}
+C {lab_pin.sym} -180 -830 0 1 {name=l52 sig_type=std_logic lab=STARTB}
+C {lab_pin.sym} -180 -770 0 1 {name=l53 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -180 -800 0 1 {name=l54 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MPG1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -900 0 0 {name=l55 sig_type=std_logic lab=STARTB}
+C {lab_pin.sym} 20 -930 0 1 {name=l56 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 -870 0 1 {name=l57 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 20 -900 0 1 {name=l58 sig_type=std_logic lab=VDDA}
+T {IN1 = START and not CLR} 45 -912 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MPG2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -800 0 0 {name=l59 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 20 -830 0 1 {name=l60 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 20 -770 0 1 {name=l61 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 20 -800 0 1 {name=l62 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -680 0 0 {name=MNG1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -680 0 0 {name=l63 sig_type=std_logic lab=STARTB}
+C {lab_pin.sym} 20 -710 0 1 {name=l64 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 20 -650 0 1 {name=l65 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 20 -680 0 1 {name=l66 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -680 0 0 {name=MNG2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -680 0 0 {name=l67 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 220 -710 0 1 {name=l68 sig_type=std_logic lab=IN1}
+C {lab_pin.sym} 220 -650 0 1 {name=l69 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 -680 0 1 {name=l70 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -900 0 0 {name=MPC l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -900 0 0 {name=l71 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 420 -930 0 1 {name=l72 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 420 -870 0 1 {name=l73 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 420 -900 0 1 {name=l74 sig_type=std_logic lab=VDDA}
+T {24 clear gates} 445 -912 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -800 0 0 {name=MNC l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -800 0 0 {name=l75 sig_type=std_logic lab=CLR}
+C {lab_pin.sym} 420 -830 0 1 {name=l76 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 420 -770 0 1 {name=l77 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 420 -800 0 1 {name=l78 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 560 -840 0 0 {name=CW2 model=cparasitic C=24f spiceprefix=X}
+C {lab_pin.sym} 560 -870 0 1 {name=l79 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 560 -810 0 1 {name=l80 sig_type=std_logic lab=VSSA}
+T {CLRB wire} 585 -852 0 0 0.18 0.18 {}
+T {strobe = START and (STOP or DONE), held until CLR} -200 -530 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -450 0 0 {name=MPO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -450 0 0 {name=l81 sig_type=std_logic lab=START}
+C {lab_pin.sym} -180 -480 0 1 {name=l82 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} -180 -420 0 1 {name=l83 sig_type=std_logic lab=SETB}
+C {lab_pin.sym} -180 -450 0 1 {name=l84 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -490 0 0 {name=MPO2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -490 0 0 {name=l85 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} 20 -520 0 1 {name=l86 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 20 -460 0 1 {name=l87 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 20 -490 0 1 {name=l88 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -390 0 0 {name=MPO3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -390 0 0 {name=l89 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 20 -420 0 1 {name=l90 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 20 -360 0 1 {name=l91 sig_type=std_logic lab=SETB}
+C {lab_pin.sym} 20 -390 0 1 {name=l92 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 0 {name=MNO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -250 0 0 {name=l93 sig_type=std_logic lab=START}
+C {lab_pin.sym} -180 -280 0 1 {name=l94 sig_type=std_logic lab=SETB}
+C {lab_pin.sym} -180 -220 0 1 {name=l95 sig_type=std_logic lab=O2}
+C {lab_pin.sym} -180 -250 0 1 {name=l96 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -130 0 0 {name=MNO2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -130 0 0 {name=l97 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} -180 -160 0 1 {name=l98 sig_type=std_logic lab=O2}
+C {lab_pin.sym} -180 -100 0 1 {name=l99 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -180 -130 0 1 {name=l100 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=MNO3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -130 0 0 {name=l101 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 20 -160 0 1 {name=l102 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 20 -100 0 1 {name=l103 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 20 -130 0 1 {name=l104 sig_type=std_logic lab=VSSA}
+T {set-reset latch} 220 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=MPA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -450 0 0 {name=l105 sig_type=std_logic lab=SETB}
+C {lab_pin.sym} 220 -480 0 1 {name=l106 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 220 -420 0 1 {name=l107 sig_type=std_logic lab=STBI}
+C {lab_pin.sym} 220 -450 0 1 {name=l108 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -450 0 0 {name=MPA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -450 0 0 {name=l109 sig_type=std_logic lab=STBX}
+C {lab_pin.sym} 400 -480 0 1 {name=l110 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 400 -420 0 1 {name=l111 sig_type=std_logic lab=STBI}
+C {lab_pin.sym} 400 -450 0 1 {name=l112 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -330 0 0 {name=MNA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -330 0 0 {name=l113 sig_type=std_logic lab=SETB}
+C {lab_pin.sym} 220 -360 0 1 {name=l114 sig_type=std_logic lab=STBI}
+C {lab_pin.sym} 220 -300 0 1 {name=l115 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 220 -330 0 1 {name=l116 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -230 0 0 {name=MNA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -230 0 0 {name=l117 sig_type=std_logic lab=STBX}
+C {lab_pin.sym} 220 -260 0 1 {name=l118 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 220 -200 0 1 {name=l119 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 -230 0 1 {name=l120 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -70 0 0 {name=MPB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -70 0 0 {name=l121 sig_type=std_logic lab=STBI}
+C {lab_pin.sym} 220 -100 0 1 {name=l122 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 220 -40 0 1 {name=l123 sig_type=std_logic lab=STBX}
+C {lab_pin.sym} 220 -70 0 1 {name=l124 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -70 0 0 {name=MPB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -70 0 0 {name=l125 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 400 -100 0 1 {name=l126 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 400 -40 0 1 {name=l127 sig_type=std_logic lab=STBX}
+C {lab_pin.sym} 400 -70 0 1 {name=l128 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MNB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 50 0 0 {name=l129 sig_type=std_logic lab=STBI}
+C {lab_pin.sym} 220 20 0 1 {name=l130 sig_type=std_logic lab=STBX}
+C {lab_pin.sym} 220 80 0 1 {name=l131 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 220 50 0 1 {name=l132 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MNB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 150 0 0 {name=l133 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} 220 120 0 1 {name=l134 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 220 180 0 1 {name=l135 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 220 150 0 1 {name=l136 sig_type=std_logic lab=VSSA}
+T {strobe drivers, 24 latches} 600 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -450 0 0 {name=MPD1 l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -450 0 0 {name=l137 sig_type=std_logic lab=STBI}
+C {lab_pin.sym} 620 -480 0 1 {name=l138 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 620 -420 0 1 {name=l139 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 620 -450 0 1 {name=l140 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -350 0 0 {name=MND1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -350 0 0 {name=l141 sig_type=std_logic lab=STBI}
+C {lab_pin.sym} 620 -380 0 1 {name=l142 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 620 -320 0 1 {name=l143 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 620 -350 0 1 {name=l144 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=MPD2 l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -450 0 0 {name=l145 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 820 -480 0 1 {name=l146 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 820 -420 0 1 {name=l147 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 820 -450 0 1 {name=l148 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -350 0 0 {name=MND2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -350 0 0 {name=l149 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 820 -380 0 1 {name=l150 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 820 -320 0 1 {name=l151 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 820 -350 0 1 {name=l152 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 950 -390 0 0 {name=CW3 model=cparasitic C=24f spiceprefix=X}
+C {lab_pin.sym} 950 -420 0 1 {name=l153 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 950 -360 0 1 {name=l154 sig_type=std_logic lab=VSSA}
+T {strobe wires} 975 -402 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1050 -390 0 0 {name=CW4 model=cparasitic C=24f spiceprefix=X}
+C {lab_pin.sym} 1050 -420 0 1 {name=l155 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 1050 -360 0 1 {name=l156 sig_type=std_logic lab=VSSA}
+T {last tap out} 1200 -980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -900 0 0 {name=MPE1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -900 0 0 {name=l157 sig_type=std_logic lab=TAP[23]}
+C {lab_pin.sym} 1220 -930 0 1 {name=l158 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1220 -870 0 1 {name=l159 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 1220 -900 0 1 {name=l160 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -800 0 0 {name=MNE1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -800 0 0 {name=l161 sig_type=std_logic lab=TAP[23]}
+C {lab_pin.sym} 1220 -830 0 1 {name=l162 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 1220 -770 0 1 {name=l163 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1220 -800 0 1 {name=l164 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -900 0 0 {name=MPE2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -900 0 0 {name=l165 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 1420 -930 0 1 {name=l166 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1420 -870 0 1 {name=l167 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 1420 -900 0 1 {name=l168 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -800 0 0 {name=MNE2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -800 0 0 {name=l169 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 1420 -830 0 1 {name=l170 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 1420 -770 0 1 {name=l171 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1420 -800 0 1 {name=l172 sig_type=std_logic lab=VSSA}
+T {delay line: stage k takes TAP[k-1] (IN1 for k = 0), X[k] falls at I/C from VDDA, trips TAP[k]} -1400 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1360 400 0 0 {name=MRS[23:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1380 400 0 0 {name=l173 sig_type=std_logic lab=CLRB}
+C {lab_pin.sym} -1340 370 0 1 {name=l174 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -1340 430 0 1 {name=l175 sig_type=std_logic lab=X[23:0]}
+C {lab_pin.sym} -1340 400 0 1 {name=l176 sig_type=std_logic lab=VDDA}
+T {parallel clear, all stages at once} -1315 388 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1060 400 0 0 {name=MPU[23:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1080 400 0 0 {name=l177 sig_type=std_logic lab=TAP[22:0],IN1}
+C {lab_pin.sym} -1040 370 0 1 {name=l178 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -1040 430 0 1 {name=l179 sig_type=std_logic lab=X[23:0]}
+C {lab_pin.sym} -1040 400 0 1 {name=l180 sig_type=std_logic lab=VDDA}
+T {precharge while IN low} -1015 388 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1060 540 0 0 {name=MSW[23:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 540 0 0 {name=l181 sig_type=std_logic lab=TAP[22:0],IN1}
+C {lab_pin.sym} -1040 510 0 1 {name=l182 sig_type=std_logic lab=X[23:0]}
+C {lab_pin.sym} -1040 570 0 1 {name=l183 sig_type=std_logic lab=S[23:0]}
+C {lab_pin.sym} -1040 540 0 1 {name=l184 sig_type=std_logic lab=VSSA}
+T {start switch} -1015 528 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1060 680 0 0 {name=MCS[23:0] l=2u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 680 0 0 {name=l185 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -1040 650 0 1 {name=l186 sig_type=std_logic lab=S[23:0]}
+C {lab_pin.sym} -1040 710 0 1 {name=l187 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -1040 680 0 1 {name=l188 sig_type=std_logic lab=VSSA}
+T {starve, 4 reference units;;long L for output resistance} -1015 668 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} -1360 560 0 0 {name=CT[23:0] model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} -1360 530 0 1 {name=l189 sig_type=std_logic lab=X[23:0]}
+C {lab_pin.sym} -1360 590 0 1 {name=l190 sig_type=std_logic lab=VSSA}
+T {10 fF timing cap} -1335 548 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 400 0 0 {name=MIP[23:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -720 400 0 0 {name=l191 sig_type=std_logic lab=X[23:0]}
+C {lab_pin.sym} -680 370 0 1 {name=l192 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -680 430 0 1 {name=l193 sig_type=std_logic lab=TAP[23:0]}
+C {lab_pin.sym} -680 400 0 1 {name=l194 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 540 0 0 {name=MIN[23:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -720 540 0 0 {name=l195 sig_type=std_logic lab=X[23:0]}
+C {lab_pin.sym} -680 510 0 1 {name=l196 sig_type=std_logic lab=TAP[23:0]}
+C {lab_pin.sym} -680 570 0 1 {name=l197 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -680 540 0 1 {name=l198 sig_type=std_logic lab=VSSA}
+T {low trip point: offsets the faster;;tap edge at high VDDA} -655 528 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} -500 480 0 0 {name=CW5[23:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -500 450 0 1 {name=l199 sig_type=std_logic lab=TAP[23:0]}
+C {lab_pin.sym} -500 510 0 1 {name=l200 sig_type=std_logic lab=VSSA}
+T {tap wires} -475 468 0 0 0.18 0.18 {}
+T {capture latches (C2MOS), transparent while STB low, Q[k] = TAP[k] at the strobe} -200 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 400 0 0 {name=MLP1[23:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 400 0 0 {name=l201 sig_type=std_logic lab=TAP[23:0]}
+C {lab_pin.sym} -140 370 0 1 {name=l202 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} -140 430 0 1 {name=l203 sig_type=std_logic lab=LA[23:0]}
+C {lab_pin.sym} -140 400 0 1 {name=l204 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 500 0 0 {name=MLP2[23:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 500 0 0 {name=l205 sig_type=std_logic lab=STB}
+C {lab_pin.sym} -140 470 0 1 {name=l206 sig_type=std_logic lab=LA[23:0]}
+C {lab_pin.sym} -140 530 0 1 {name=l207 sig_type=std_logic lab=LN[23:0]}
+C {lab_pin.sym} -140 500 0 1 {name=l208 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 620 0 0 {name=MLN2[23:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 620 0 0 {name=l209 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} -140 590 0 1 {name=l210 sig_type=std_logic lab=LN[23:0]}
+C {lab_pin.sym} -140 650 0 1 {name=l211 sig_type=std_logic lab=LB[23:0]}
+C {lab_pin.sym} -140 620 0 1 {name=l212 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 720 0 0 {name=MLN1[23:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 720 0 0 {name=l213 sig_type=std_logic lab=TAP[23:0]}
+C {lab_pin.sym} -140 690 0 1 {name=l214 sig_type=std_logic lab=LB[23:0]}
+C {lab_pin.sym} -140 750 0 1 {name=l215 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -140 720 0 1 {name=l216 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 400 0 0 {name=MLP5[23:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 400 0 0 {name=l217 sig_type=std_logic lab=LN[23:0]}
+C {lab_pin.sym} 160 370 0 1 {name=l218 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 160 430 0 1 {name=l219 sig_type=std_logic lab=Q[23:0]}
+C {lab_pin.sym} 160 400 0 1 {name=l220 sig_type=std_logic lab=VDDD}
+T {drives the Q load} 185 388 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 500 0 0 {name=MLN5[23:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 500 0 0 {name=l221 sig_type=std_logic lab=LN[23:0]}
+C {lab_pin.sym} 160 470 0 1 {name=l222 sig_type=std_logic lab=Q[23:0]}
+C {lab_pin.sym} 160 530 0 1 {name=l223 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 160 500 0 1 {name=l224 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 400 0 0 {name=MLP3[23:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 400 0 0 {name=l225 sig_type=std_logic lab=Q[23:0]}
+C {lab_pin.sym} 460 370 0 1 {name=l226 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 460 430 0 1 {name=l227 sig_type=std_logic lab=LC[23:0]}
+C {lab_pin.sym} 460 400 0 1 {name=l228 sig_type=std_logic lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 500 0 0 {name=MLP4[23:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 500 0 0 {name=l229 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 460 470 0 1 {name=l230 sig_type=std_logic lab=LC[23:0]}
+C {lab_pin.sym} 460 530 0 1 {name=l231 sig_type=std_logic lab=LN[23:0]}
+C {lab_pin.sym} 460 500 0 1 {name=l232 sig_type=std_logic lab=VDDD}
+T {hold path} 485 488 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 620 0 0 {name=MLN4[23:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 620 0 0 {name=l233 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 460 590 0 1 {name=l234 sig_type=std_logic lab=LN[23:0]}
+C {lab_pin.sym} 460 650 0 1 {name=l235 sig_type=std_logic lab=LE[23:0]}
+C {lab_pin.sym} 460 620 0 1 {name=l236 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 720 0 0 {name=MLN3[23:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 0 {name=l237 sig_type=std_logic lab=Q[23:0]}
+C {lab_pin.sym} 460 690 0 1 {name=l238 sig_type=std_logic lab=LE[23:0]}
+C {lab_pin.sym} 460 750 0 1 {name=l239 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 460 720 0 1 {name=l240 sig_type=std_logic lab=VSSA}
