@@ -1,0 +1,79 @@
+# Output codes of the top-level run: bits, one-point correction, error against the input
+namespace eval codes {}
+
+proc codes::check_number {value what} {
+    if {![string is double -strict $value]} { error "codes: $what '$value' is not a number" }
+}
+
+# Word from bit voltages, MSB first, each judged against half the supply
+proc codes::word {voltages vdd} {
+    check_number $vdd "supply"
+    set word 0
+    foreach voltage $voltages {
+        check_number $voltage "bit voltage"
+        if {$voltage > 0.6 * $vdd} {
+            set bit 1
+        } elseif {$voltage < 0.4 * $vdd} {
+            set bit 0
+        } else {
+            error "codes: bit voltage $voltage lies between the logic levels of a $vdd V supply"
+        }
+        set word [expr {2 * $word + $bit}]
+    }
+    return $word
+}
+
+# One-point gain correction: D = 16 C + round(16 (F - F0) / k)
+proc codes::corrected {coarse fine fine_zero fine_per_step} {
+    foreach value [list $coarse $fine $fine_zero $fine_per_step] { check_number $value "code" }
+    if {$fine_per_step <= 0} { error "codes: fine codes per coarse step must be positive, not $fine_per_step" }
+    return [expr {16 * $coarse + round(16.0 * ($fine - $fine_zero) / $fine_per_step)}]
+}
+
+# Ideal code of a differential input: Vd / LSB + 256, LSB = 1 V / 512
+proc codes::ideal {differential} {
+    check_number $differential "input"
+    return [expr {$differential * 512.0 + 256.0}]
+}
+
+# Errors after removal of their mean; returns {mean worst-absolute errors}
+proc codes::spread {codes ideals} {
+    if {[llength $codes] != [llength $ideals] || [llength $codes] == 0} {
+        error "codes: [llength $codes] codes against [llength $ideals] ideal values"
+    }
+    set errors {}
+    foreach code $codes ideal $ideals {
+        check_number $code "code"
+        check_number $ideal "ideal code"
+        lappend errors [expr {$code - $ideal}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$errors] / double([llength $errors])}]
+    set worst 0.0
+    set centred {}
+    foreach error $errors {
+        set error [expr {$error - $mean}]
+        lappend centred $error
+        if {abs($error) > $worst} { set worst [expr {abs($error)}] }
+    }
+    return [list $mean $worst $centred]
+}
+
+# Aperture delay: the lag of the sampling instant behind the given edges that best
+# fits the codes to a sine of known amplitude and frequency, searched on a grid.
+# Returns {delay mean worst errors}.
+proc codes::fit_sine {codes edges amplitude frequency start {span 2e-9} {step 5e-12}} {
+    foreach value [list $amplitude $frequency $start $span $step] { check_number $value "sine setting" }
+    set best {}
+    for {set delay [expr {-$span}]} {$delay <= $span + 1e-15} {set delay [expr {$delay + $step}]} {
+        set ideals {}
+        foreach edge $edges {
+            check_number $edge "edge time"
+            lappend ideals [ideal [expr {$amplitude * sin(2.0 * acos(-1) * $frequency * ($edge + $delay - $start))}]]
+        }
+        lassign [spread $codes $ideals] mean worst errors
+        set sum 0.0
+        foreach error $errors { set sum [expr {$sum + $error * $error}] }
+        if {$best eq "" || $sum < [lindex $best 0]} { set best [list $sum $delay $mean $worst $errors] }
+    }
+    return [lrange $best 1 end]
+}

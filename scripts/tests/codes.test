@@ -1,0 +1,86 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. codes.tcl]
+
+test word-msb-first {bits are read MSB first} -body {
+    codes::word {1.2 0 0 1.2 0} 1.2
+} -result 18
+test word-reversed {the same bits reversed give another word} -body {
+    codes::word {0 1.2 0 0 1.2} 1.2
+} -result 9
+test word-between-levels {a bit between the levels fails} -body {
+    codes::word {0.6 0} 1.2
+} -returnCodes error -match glob -result {*between the logic levels*}
+test word-garbled {a garbled bit fails} -body {
+    codes::word {1.2 x} 1.2
+} -returnCodes error -match glob -result {*not a number*}
+
+test corrected-known {16 C + round(16 (F - F0) / k)} -body {
+    codes::corrected 10 12 4 16
+} -result 168
+test corrected-gain {k of 17.6 scales the fine part by 16/17.6} -body {
+    codes::corrected 3 15 4 17.6
+} -result 58
+test corrected-sign {F below F0 lowers the code} -body {
+    codes::corrected 3 2 4 16
+} -result 46
+test corrected-bad-k {a zero step fails} -body {
+    codes::corrected 3 2 4 0
+} -returnCodes error -match glob -result {*positive*}
+
+test ideal-ends {ideal codes of -0.5 V, 0 and +0.25 V} -body {
+    list [codes::ideal -0.5] [codes::ideal 0] [codes::ideal 0.25]
+} -result {0.0 256.0 384.0}
+
+test spread-worst-either-order {the worst error is found in either order} -body {
+    list [lindex [codes::spread {11.5 19.5 29} {10 20 30}] 1] [lindex [codes::spread {29 19.5 11.5} {30 20 10}] 1]
+} -result {1.5 1.5}
+test spread-mean {a constant offset is removed} -body {
+    lrange [codes::spread {12 22 32} {10 20 30}] 0 1
+} -result {2.0 0.0}
+test spread-lengths {unequal lists fail} -body {
+    codes::spread {1 2} {1}
+} -returnCodes error -match glob -result {*against*}
+test spread-empty {an empty record fails} -body {
+    codes::spread {} {}
+} -returnCodes error -match glob -result {*against*}
+
+test fit-sine-delay {a 0.4 ns lag is found and removed} -body {
+    set frequency 6.0986e6
+    set edges {}
+    set codes {}
+    for {set n 0} {$n < 32} {incr n} {
+        set edge [expr {100e-9 + 50e-9 * $n}]
+        lappend edges $edge
+        lappend codes [expr {256.0 + 512.0 * 0.4 * sin(2.0 * acos(-1) * $frequency * ($edge + 0.4e-9))}]
+    }
+    lassign [codes::fit_sine $codes $edges 0.4 $frequency 0] delay mean worst
+    list [format %.2e $delay] [expr {$worst < 0.01}]
+} -result {4.00e-10 1}
+test fit-sine-sign {a lead is found with its sign} -body {
+    set frequency 6.0986e6
+    set edges {}
+    set codes {}
+    for {set n 0} {$n < 32} {incr n} {
+        set edge [expr {100e-9 + 50e-9 * $n}]
+        lappend edges $edge
+        lappend codes [expr {256.0 + 512.0 * 0.4 * sin(2.0 * acos(-1) * $frequency * ($edge - 0.3e-9))}]
+    }
+    format %.2e [lindex [codes::fit_sine $codes $edges 0.4 $frequency 0] 0]
+} -result -3.00e-10
+test fit-sine-error {one code 2 LSB off shows as the worst error} -body {
+    set frequency 6.0986e6
+    set edges {}
+    set codes {}
+    for {set n 0} {$n < 32} {incr n} {
+        set edge [expr {100e-9 + 50e-9 * $n}]
+        lappend edges $edge
+        set code [expr {256.0 + 512.0 * 0.4 * sin(2.0 * acos(-1) * $frequency * $edge)}]
+        if {$n == 7} { set code [expr {$code + 2}] }
+        lappend codes $code
+    }
+    set worst [lindex [codes::fit_sine $codes $edges 0.4 $frequency 0] 2]
+    expr {$worst > 1.8 && $worst < 2.0}
+} -result 1
+
+cleanupTests
