@@ -19,7 +19,7 @@ vcmin cm 0 pwl(0 {vcm} 530n {vcm} 535n 0.35 595n 0.35 600n 0.45 660n 0.45 665n 0
 * second run: fine latch ramps (0.05 mV a decision) around the coarse trip point, then 1 mV past it
 vpw2 pw2 0 pwl(0 {center-0.6m} 10n {center-0.6m} 53.2n {center+0.6m} 96.4n {center-0.6m}
 + 97n {center+1m})
-bvid vid 0 v = {1-mode}*v(pw1) + {mode}*v(pw2)
+bvid vid 0 v = (1 - mode) * v(pw1) + mode * v(pw2)
 ep inps cm vid 0 0.5
 en inns cm vid 0 -0.5
 rsp inps inp 100
@@ -32,10 +32,10 @@ xcpp inp vssa cparasitic C=37f
 xcpn inn vssa cparasitic C=37f
 
 * latch clock: 1.8 ns SAR period, gated while the clock is low, through kit cells
-vck ckraw 0 pulse(0 {vdd} 0 100p 100p 0.8n 1.8n)
+vck ckraw 0 pulse(0 {vdd} 0 100p 100p 0.9n 1.8n)
 vcken1 cken1 0 pwl(0 0 21.05n 0 21.15n 1 165.05n 1 165.15n 0 480.05n 0 480.15n 1 489.05n 1 489.15n 0)
 vcken2 cken2 0 pwl(0 0 10.25n 0 10.35n 1 109.25n 1 109.35n 0)
-bcken ckon 0 v = {vdd}*({1-mode}*v(cken1) + {mode}*v(cken2))
+bcken ckon 0 v = vdd * ((1 - mode) * v(cken1) + mode * v(cken2))
 xckg ckg ckraw ckon vdl 0 sg13g2_and2_1
 xckb latch_clk ckg vdl 0 sg13g2_buf_2
 
@@ -49,7 +49,7 @@ xlc lc ct_out vdl 0 sg13g2_inv_1
 xcs ct_out 0 cparasitic C=10f
 
 .options method=gear reltol=1e-4
-.save v(inp) v(inn) v(latch_clk) v(outp) v(outn) v(valid) v(ct_out) i(vdda)
+.save v(vdda) v(inp) v(inn) v(latch_clk) v(outp) v(outn) v(valid) v(ct_out) i(vdda)
 + v(xdut.pap) v(xdut.pan) v(xdut.ptail)
 
 .control
@@ -105,19 +105,29 @@ meas tran pt007 avg v(xdut.ptail) from=695n to=715n > /dev/null
 * supply current over one 50 ns conversion with 5 decisions
 meas tran iavg avg i(vdda) from=480n to=530n > /dev/null
 
-let vddv = v(vdda)[0]
+meas tran vddv avg v(vdda) from=0 to=10n > /dev/null
 set center = $&coarse
 set ct_trip = $&ct_trip
-set ct_delay_ns = "$&((tco - tx) * 1e9)"
-set preamp_gain = "$&((pa2 - pa1) / (vi2 - vi1))"
-set preamp_gain_cm035 = "$&((pb2 - pb1) / (vb2 - vb1))"
-set preamp_gain_cm045 = "$&((pc2 - pc1) / (vc2 - vc1))"
-set preamp_gain_cm007 = "$&((pd2 - pd1) / (vd2 - vd1))"
-set tail_vsd_cm011_mv = "$&((vddv - pt011) * 1000)"
-set tail_vsd_cm035_mv = "$&((vddv - pt035) * 1000)"
-set tail_vsd_cm045_mv = "$&((vddv - pt045) * 1000)"
-set tail_vsd_cm007_mv = "$&((vddv - pt007) * 1000)"
-set idd_ua = "$&(-iavg * 1e6)"
+let ct_delay_ns = (tco - tx) * 1e9
+set ct_delay_ns = $&ct_delay_ns
+let preamp_gain = (pa2 - pa1) / (vi2 - vi1)
+set preamp_gain = $&preamp_gain
+let preamp_gain_cm035 = (pb2 - pb1) / (vb2 - vb1)
+set preamp_gain_cm035 = $&preamp_gain_cm035
+let preamp_gain_cm045 = (pc2 - pc1) / (vc2 - vc1)
+set preamp_gain_cm045 = $&preamp_gain_cm045
+let preamp_gain_cm007 = (pd2 - pd1) / (vd2 - vd1)
+set preamp_gain_cm007 = $&preamp_gain_cm007
+let tail_vsd_cm011_mv = (vddv - pt011) * 1000
+set tail_vsd_cm011_mv = $&tail_vsd_cm011_mv
+let tail_vsd_cm035_mv = (vddv - pt035) * 1000
+set tail_vsd_cm035_mv = $&tail_vsd_cm035_mv
+let tail_vsd_cm045_mv = (vddv - pt045) * 1000
+set tail_vsd_cm045_mv = $&tail_vsd_cm045_mv
+let tail_vsd_cm007_mv = (vddv - pt007) * 1000
+set tail_vsd_cm007_mv = $&tail_vsd_cm007_mv
+let idd_ua = -iavg * 1e6
+set idd_ua = $&idd_ua
 
 * fine latch trip, same sample, around the coarse one
 alterparam mode = 1
@@ -140,9 +150,9 @@ let latch_trip = ((vp - step / 2) + (vn + step / 2)) / 2
 meas tran tel when v(latch_clk)=0.6 rise=1 from=105.5n > /dev/null
 meas tran tvl when v(valid)=0.6 rise=1 from=$&tel > /dev/null
 
-let offset_diff_mv = (latch_trip - $ct_trip) * 1000
+let offset_diff_mv = (latch_trip - ($ct_trip)) * 1000
 let latch_trip_mv = latch_trip * 1000
-let ct_trip_mv = $ct_trip * 1000
+let ct_trip_mv = ($ct_trip) * 1000
 let latch_delay_ns = (tvl - tel) * 1e9
 echo "offset_diff_mv = $&offset_diff_mv"
 echo "latch_trip_mv = $&latch_trip_mv"

@@ -124,7 +124,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   let vx = "xdut.x[$k]"
   let tq = 50e-9 + mean(vq[j1,j2] lt vth) * (j2 - j1) * step
   let tx = 50e-9 + mean(vx[j1,j2] lt vth) * (j2 - j1) * step
-  let tlast = vecmax(tlast & tq & tx)
+  let tlast = tlast + (tq - tlast) * (tq gt tlast)
+  let tlast = tlast + (tx - tlast) * (tx gt tlast)
 end
 let clr_ns = (tlast - tclr) * 1e9
 

@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -310 0 1 {name=l10 lab=NBIAS}
 C {lab_pin.sym} 20 -250 0 1 {name=l11 lab=VSSA}
 C {lab_pin.sym} 20 -280 0 1 {name=l12 lab=VSSA}
 T {NMOS bias diode} 60 -290 0 0 0.2 0.2 {}
-T {Preamplifier: gain 4, tau 0.3 ns} 560 -760 0 0 0.3 0.3 {}
+T {Preamplifier: gain 4 to 5, 150 uA} 560 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MP0 l=0.4u w=120u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -600 0 0 {name=l13 lab=IB}
 C {lab_pin.sym} 620 -630 0 1 {name=l14 lab=VDDA}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 880 -150 0 1 {name=l47 lab=PAN}
 C {lab_pin.sym} 880 -90 0 1 {name=l48 lab=VSSA}
 T {wire} 910 -130 0 0 0.2 0.2 {}
 T {Latch: PMOS StrongARM, reset low} 1560 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=ML0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=ML0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -600 0 0 {name=l49 lab=CLKB}
 C {lab_pin.sym} 1820 -630 0 1 {name=l50 lab=VDDA}
 C {lab_pin.sym} 1820 -570 0 1 {name=l51 lab=LTAIL}
@@ -113,22 +113,23 @@ C {lab_pin.sym} 2020 -470 0 1 {name=l58 lab=LTAIL}
 C {lab_pin.sym} 2020 -410 0 1 {name=l59 lab=LX2}
 C {lab_pin.sym} 2020 -440 0 1 {name=l60 lab=VDDA}
 T {WL 2.4 um2: 2 mV pair} 2060 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -280 0 0 {name=ML3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -280 0 0 {name=ML3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -280 0 0 {name=l61 lab=LO2}
 C {lab_pin.sym} 1620 -310 0 1 {name=l62 lab=LX1}
 C {lab_pin.sym} 1620 -250 0 1 {name=l63 lab=LO1}
 C {lab_pin.sym} 1620 -280 0 1 {name=l64 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=ML4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {regeneration at ss 1.08 V} 1660 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -280 0 0 {name=ML4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -280 0 0 {name=l65 lab=LO1}
 C {lab_pin.sym} 2020 -310 0 1 {name=l66 lab=LX2}
 C {lab_pin.sym} 2020 -250 0 1 {name=l67 lab=LO2}
 C {lab_pin.sym} 2020 -280 0 1 {name=l68 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -120 0 0 {name=ML5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -120 0 0 {name=ML5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -120 0 0 {name=l69 lab=LO2}
 C {lab_pin.sym} 1620 -150 0 1 {name=l70 lab=LO1}
 C {lab_pin.sym} 1620 -90 0 1 {name=l71 lab=VSSA}
 C {lab_pin.sym} 1620 -120 0 1 {name=l72 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=ML6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=ML6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -120 0 0 {name=l73 lab=LO1}
 C {lab_pin.sym} 2020 -150 0 1 {name=l74 lab=LO2}
 C {lab_pin.sym} 2020 -90 0 1 {name=l75 lab=VSSA}
@@ -166,12 +167,12 @@ C {lab_pin.sym} 1880 -150 0 1 {name=l95 lab=LO2}
 C {lab_pin.sym} 1880 -90 0 1 {name=l96 lab=VSSA}
 T {wire} 1910 -130 0 0 0.2 0.2 {}
 T {Clock and latch outputs} 2560 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=MK1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=MK1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -600 0 0 {name=l97 lab=LATCH_CLK}
 C {lab_pin.sym} 2620 -630 0 1 {name=l98 lab=VDDA}
 C {lab_pin.sym} 2620 -570 0 1 {name=l99 lab=CLKB}
 C {lab_pin.sym} 2620 -600 0 1 {name=l100 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -480 0 0 {name=MK2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -480 0 0 {name=MK2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 -480 0 0 {name=l101 lab=LATCH_CLK}
 C {lab_pin.sym} 2620 -510 0 1 {name=l102 lab=CLKB}
 C {lab_pin.sym} 2620 -450 0 1 {name=l103 lab=VSSA}
@@ -237,7 +238,10 @@ C {lab_pin.sym} 2580 420 0 0 {name=l149 lab=LO2B}
 C {lab_pin.sym} 2620 390 0 1 {name=l150 lab=VNAND}
 C {lab_pin.sym} 2620 450 0 1 {name=l151 lab=VSSA}
 C {lab_pin.sym} 2620 420 0 1 {name=l152 lab=VSSA}
-T {CT path: two stages to CT_OUT} 3560 -760 0 0 0.3 0.3 {}
+T {CT path: two gain stages and a replica slicer} 3560 -760 0 0 0.3 0.3 {}
+T {MC9 is half of MC6 on half its current, so the slicer trips at
+the C2D level. A plain inverter trips about 150 mV higher,
+which is 0.85 mV at the input.} 4600 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=MC0 l=0.4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 -600 0 0 {name=l153 lab=IB}
 C {lab_pin.sym} 3820 -630 0 1 {name=l154 lab=VDDA}
@@ -291,17 +295,18 @@ C {lab_pin.sym} 4980 -280 0 0 {name=l185 lab=C2D}
 C {lab_pin.sym} 5020 -310 0 1 {name=l186 lab=C2O}
 C {lab_pin.sym} 5020 -250 0 1 {name=l187 lab=VSSA}
 C {lab_pin.sym} 5020 -280 0 1 {name=l188 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -120 0 0 {name=MC8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4580 -120 0 0 {name=l189 lab=C2O}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -120 0 0 {name=MC8 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4580 -120 0 0 {name=l189 lab=IB}
 C {lab_pin.sym} 4620 -150 0 1 {name=l190 lab=VDDA}
 C {lab_pin.sym} 4620 -90 0 1 {name=l191 lab=C2OB}
 C {lab_pin.sym} 4620 -120 0 1 {name=l192 lab=VDDA}
-T {weak pull-up: trip near 0.4 V} 4660 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MC9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5x unit, 5 uA} 4660 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MC9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4580 0 0 0 {name=l193 lab=C2O}
 C {lab_pin.sym} 4620 -30 0 1 {name=l194 lab=C2OB}
 C {lab_pin.sym} 4620 30 0 1 {name=l195 lab=VSSA}
 C {lab_pin.sym} 4620 0 0 1 {name=l196 lab=VSSA}
+T {half of MC6: trips at C2D} 4660 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -120 0 0 {name=MC10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4980 -120 0 0 {name=l197 lab=C2OB}
 C {lab_pin.sym} 5020 -150 0 1 {name=l198 lab=VDDA}

@@ -41,7 +41,8 @@ T {OTA tail 1 uA} -1315 -52 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} -1080 -500 0 0 {name=RD1 w=0.5u l=29.4u model=rhigh body=VSSA spiceprefix=X b=9 m=1}
 C {lab_pin.sym} -1080 -530 0 1 {name=l17 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -1080 -470 0 1 {name=l18 sig_type=std_logic lab=VR}
-T {VR = VDDA/2, 0.7 uA;;ratio only, so rhigh} -1055 -512 0 0 0.18 0.18 {}
+T {VR = VDDA/2, 0.7 uA
+ratio only, so rhigh} -1055 -512 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} -1080 -380 0 0 {name=RD2 w=0.5u l=29.4u model=rhigh body=VSSA spiceprefix=X b=9 m=1}
 C {lab_pin.sym} -1080 -410 0 1 {name=l19 sig_type=std_logic lab=VR}
 C {lab_pin.sym} -1080 -350 0 1 {name=l20 sig_type=std_logic lab=VSSA}
@@ -69,17 +70,20 @@ C {lab_pin.sym} -580 -340 0 1 {name=l36 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/rppd.sym} -300 -500 0 0 {name=RR w=0.5u l=20u model=rppd body=VSSA spiceprefix=X b=22 m=1}
 C {lab_pin.sym} -300 -530 0 1 {name=l37 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -300 -470 0 1 {name=l38 sig_type=std_logic lab=VX}
-T {245 kohm, sets I = VDDA/2R;;tracks the ramp R} -275 -512 0 0 0.18 0.18 {}
+T {245 kohm, sets I = VDDA/2R
+tracks the ramp R} -275 -512 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 -300 0 0 {name=MN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -340 -300 0 0 {name=l39 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -300 -330 0 1 {name=l40 sig_type=std_logic lab=VX}
 C {lab_pin.sym} -300 -270 0 1 {name=l41 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -300 -300 0 1 {name=l42 sig_type=std_logic lab=VSSA}
-T {reference unit, Vds = VDDA/2;;like the stages mid-ramp} -275 -312 0 0 0.18 0.18 {}
+T {reference unit, Vds = VDDA/2
+like the stages mid-ramp} -275 -312 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -300 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -330 0 1 {name=l43 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -100 -270 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-T {dominant pole, holds VBN;;against stage kicks} -75 -312 0 0 0.18 0.18 {}
+T {dominant pole, holds VBN
+against stage kicks} -75 -312 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 50 -300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 50 -330 0 1 {name=l45 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 50 -270 0 1 {name=l46 sig_type=std_logic lab=VSSA}
@@ -276,11 +280,12 @@ C {lab_pin.sym} -1080 680 0 0 {name=l185 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -1040 650 0 1 {name=l186 sig_type=std_logic lab=S[23:0]}
 C {lab_pin.sym} -1040 710 0 1 {name=l187 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -1040 680 0 1 {name=l188 sig_type=std_logic lab=VSSA}
-T {starve, 4 reference units;;long L for output resistance} -1015 668 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} -1360 560 0 0 {name=CT[23:0] model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+T {starve, 4 reference units
+long L for output resistance} -1015 668 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} -1360 560 0 0 {name=CT[23:0] model=cap_cmim w=2.0u l=2.0u m=1 spiceprefix=X}
 C {lab_pin.sym} -1360 530 0 1 {name=l189 sig_type=std_logic lab=X[23:0]}
 C {lab_pin.sym} -1360 590 0 1 {name=l190 sig_type=std_logic lab=VSSA}
-T {10 fF timing cap} -1335 548 0 0 0.18 0.18 {}
+T {6 fF timing cap} -1335 548 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 400 0 0 {name=MIP[23:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -720 400 0 0 {name=l191 sig_type=std_logic lab=X[23:0]}
 C {lab_pin.sym} -680 370 0 1 {name=l192 sig_type=std_logic lab=VDDA}
@@ -291,7 +296,8 @@ C {lab_pin.sym} -720 540 0 0 {name=l195 sig_type=std_logic lab=X[23:0]}
 C {lab_pin.sym} -680 510 0 1 {name=l196 sig_type=std_logic lab=TAP[23:0]}
 C {lab_pin.sym} -680 570 0 1 {name=l197 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -680 540 0 1 {name=l198 sig_type=std_logic lab=VSSA}
-T {low trip point: offsets the faster;;tap edge at high VDDA} -655 528 0 0 0.18 0.18 {}
+T {low trip point, less Td drift
+with VDDA} -655 528 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} -500 480 0 0 {name=CW5[23:0] model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -500 450 0 1 {name=l199 sig_type=std_logic lab=TAP[23:0]}
 C {lab_pin.sym} -500 510 0 1 {name=l200 sig_type=std_logic lab=VSSA}
