@@ -23,7 +23,7 @@ build/xschem/%.spice: design/%.sch
 
 # Synthesise the control logic and write it as a subcircuit of kit cells
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-CTRL_PORTS := CLK RST_N TEST VALID CMP DONE Q[23:0] SAMPLE LATCH_CLK DP[3:0] DN[3:0] FLIP PRE RUN TDC_CLR DOUT_C[4:0] DOUT_F[4:0] DRDY
+CTRL_PORTS := CLK RST_N TEST VALID CMP DONE Q[23:0] SAMPLE LATCH_CLK DP[3:0] DN[3:0] FLIP PRE RUN START TDC_CLR DOUT_C[4:0] DOUT_F[4:0] DRDY
 
 build/logic/thrumel_ctrl.spice: rtl/thrumel_ctrl.sv scripts/synth.tcl scripts/netlist_spice.tcl
 	@mkdir -p build/logic

@@ -1,10 +1,12 @@
-ramp generator into the C-DAC load: differential top-plate ramp linearity, slope, pre-step, headroom
+ramp generator into the C-DAC load: recovery from the SAR kicks at rest, handover, differential top-plate ramp linearity, slope, pre-step, headroom
 
-.param tpre=20n trun=24n tend=58n tedge=100p
+.param tpre=22n trun=26n tend=60n tedge=100p
+.param thold=5n tk3=7n tk2=10n tk1=13n tk0=16n
 .param tcode=8
 .param t3={floor(tcode/8)} t2={floor(tcode/4)-2*floor(tcode/8)}
 .param t1={floor(tcode/2)-2*floor(tcode/4)} t0={tcode-2*floor(tcode/2)}
 .csparam vddv={vdd} tpre={tpre} trun={trun} tend={tend}
+.csparam tk3={tk3} tk2={tk2} tk1={tk1} tk0={tk0}
 
 vdd vdda 0 {vdd}
 vss vssa 0 0
@@ -37,66 +39,65 @@ vicmp dcmp ib_cmp 0
 xdt dtdc dtdc vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 vitdc dtdc ib_tdc 0
 
-* C-DAC per side: 8C injection, 16C plus parasitic to ground
-xip1 rampp topp cap_cmim w=7u l=7u
-xip2 rampp topp cap_cmim w=7u l=7u
-xip3 rampp topp cap_cmim w=7u l=7u
-xip4 rampp topp cap_cmim w=7u l=7u
-xip5 rampp topp cap_cmim w=7u l=7u
-xip6 rampp topp cap_cmim w=7u l=7u
-xip7 rampp topp cap_cmim w=7u l=7u
-xip8 rampp topp cap_cmim w=7u l=7u
-xgp1 topp vssa cap_cmim w=7u l=7u
-xgp2 topp vssa cap_cmim w=7u l=7u
-xgp3 topp vssa cap_cmim w=7u l=7u
-xgp4 topp vssa cap_cmim w=7u l=7u
-xgp5 topp vssa cap_cmim w=7u l=7u
-xgp6 topp vssa cap_cmim w=7u l=7u
-xgp7 topp vssa cap_cmim w=7u l=7u
-xgp8 topp vssa cap_cmim w=7u l=7u
-xgp9 topp vssa cap_cmim w=7u l=7u
-xgp10 topp vssa cap_cmim w=7u l=7u
-xgp11 topp vssa cap_cmim w=7u l=7u
-xgp12 topp vssa cap_cmim w=7u l=7u
-xgp13 topp vssa cap_cmim w=7u l=7u
-xgp14 topp vssa cap_cmim w=7u l=7u
-xgp15 topp vssa cap_cmim w=7u l=7u
-xgp16 topp vssa cap_cmim w=7u l=7u
-xpp topp vssa cparasitic C=37f
-xin1 rampn topn cap_cmim w=7u l=7u
-xin2 rampn topn cap_cmim w=7u l=7u
-xin3 rampn topn cap_cmim w=7u l=7u
-xin4 rampn topn cap_cmim w=7u l=7u
-xin5 rampn topn cap_cmim w=7u l=7u
-xin6 rampn topn cap_cmim w=7u l=7u
-xin7 rampn topn cap_cmim w=7u l=7u
-xin8 rampn topn cap_cmim w=7u l=7u
-xgn1 topn vssa cap_cmim w=7u l=7u
-xgn2 topn vssa cap_cmim w=7u l=7u
-xgn3 topn vssa cap_cmim w=7u l=7u
-xgn4 topn vssa cap_cmim w=7u l=7u
-xgn5 topn vssa cap_cmim w=7u l=7u
-xgn6 topn vssa cap_cmim w=7u l=7u
-xgn7 topn vssa cap_cmim w=7u l=7u
-xgn8 topn vssa cap_cmim w=7u l=7u
-xgn9 topn vssa cap_cmim w=7u l=7u
-xgn10 topn vssa cap_cmim w=7u l=7u
-xgn11 topn vssa cap_cmim w=7u l=7u
-xgn12 topn vssa cap_cmim w=7u l=7u
-xgn13 topn vssa cap_cmim w=7u l=7u
-xgn14 topn vssa cap_cmim w=7u l=7u
-xgn15 topn vssa cap_cmim w=7u l=7u
-xgn16 topn vssa cap_cmim w=7u l=7u
-xpn topn vssa cparasitic C=37f
+* C-DAC stand-in, one side: 8C injection from RAMP, 8C 4C 2C 1C switched from VREF to VSSA,
+* 1C flip held at VSSA, 0.5C top-plate parasitic; every unit its own instance
+.subckt kload top ramp k3 k2 k1 k0 vref vdda vssa
+xc1 ramp top cap_cmim w=7u l=7u
+xc2 ramp top cap_cmim w=7u l=7u
+xc3 ramp top cap_cmim w=7u l=7u
+xc4 ramp top cap_cmim w=7u l=7u
+xc5 ramp top cap_cmim w=7u l=7u
+xc6 ramp top cap_cmim w=7u l=7u
+xc7 ramp top cap_cmim w=7u l=7u
+xc8 ramp top cap_cmim w=7u l=7u
+xc9 b3 top cap_cmim w=7u l=7u
+xc10 b3 top cap_cmim w=7u l=7u
+xc11 b3 top cap_cmim w=7u l=7u
+xc12 b3 top cap_cmim w=7u l=7u
+xc13 b3 top cap_cmim w=7u l=7u
+xc14 b3 top cap_cmim w=7u l=7u
+xc15 b3 top cap_cmim w=7u l=7u
+xc16 b3 top cap_cmim w=7u l=7u
+xc17 b2 top cap_cmim w=7u l=7u
+xc18 b2 top cap_cmim w=7u l=7u
+xc19 b2 top cap_cmim w=7u l=7u
+xc20 b2 top cap_cmim w=7u l=7u
+xc21 b1 top cap_cmim w=7u l=7u
+xc22 b1 top cap_cmim w=7u l=7u
+xc23 b0 top cap_cmim w=7u l=7u
+xc24 vssa top cap_cmim w=7u l=7u
+xcp top vssa cparasitic C=37f
+* bottom-plate switches as in the C-DAC: 3u PMOS to VREF, 1.5u NMOS to VSSA a unit
+xi3 g3 k3 vdda vssa sg13g2_inv_4
+xmp3 b3 g3 vref vref sg13_lv_pmos w=24u l=0.13u ng=8 m=1
+xmn3 b3 g3 vssa vssa sg13_lv_nmos w=12.0u l=0.13u ng=8 m=1
+xi2 g2 k2 vdda vssa sg13g2_inv_4
+xmp2 b2 g2 vref vref sg13_lv_pmos w=12u l=0.13u ng=4 m=1
+xmn2 b2 g2 vssa vssa sg13_lv_nmos w=6.0u l=0.13u ng=4 m=1
+xi1 g1 k1 vdda vssa sg13g2_inv_4
+xmp1 b1 g1 vref vref sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+xmn1 b1 g1 vssa vssa sg13_lv_nmos w=3.0u l=0.13u ng=2 m=1
+xi0 g0 k0 vdda vssa sg13g2_inv_4
+xmp0 b0 g0 vref vref sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+xmn0 b0 g0 vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+.ends
 
-* top plates held at the ramp-phase common mode until just before PRE
-vtcm tcm 0 0.11
-vhold hold 0 pwl(0 1 {tpre-2n} 1 {tpre-2n+tedge} 0)
+* SAR steps at rest, both sides at once: 8C, 4C, 2C, 1C bottom plates from VREF to VSSA
+vk3 k3 0 pwl(0 {vdd} {tk3} {vdd} {tk3+tedge} 0)
+vk2 k2 0 pwl(0 {vdd} {tk2} {vdd} {tk2+tedge} 0)
+vk1 k1 0 pwl(0 {vdd} {tk1} {vdd} {tk1+tedge} 0)
+vk0 k0 0 pwl(0 {vdd} {tk0} {vdd} {tk0+tedge} 0)
+xlp topp rampp k3 k2 k1 k0 vref vdda vssa kload
+xln topn rampn k3 k2 k1 k0 vref vdda vssa kload
+
+* top plates sampled at 0.58 V, so that after the 15 units they sit at the ramp-phase CM
+vtcm tcm 0 0.58
+vhold hold 0 pwl(0 1 {thold} 1 {thold+tedge} 0)
 shp topp tcm hold 0 swhold
 shn topn tcm hold 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
-.save v(topp) v(topn) v(run) v(pre) v(rampp) v(rampn) i(vdd) i(vicmp) i(vitdc)
+.save v(topp) v(topn) v(run) v(pre) v(rampp) v(rampn) i(vdd) i(vicmp) i(vitdc) v(xdut.cp) v(xdut.cn)
 .save @n.xdut.xmr1.nsg13_lv_nmos[vds] @n.xdut.xmr1.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr2.nsg13_lv_nmos[vds] @n.xdut.xmr2.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr9.nsg13_lv_nmos[vds] @n.xdut.xmr9.nsg13_lv_nmos[vdss]
@@ -111,7 +112,7 @@ shn topn tcm hold 0 swhold
 foreach code 0 15 8
   alterparam tcode=$code
   reset
-  tran 10p 66n
+  tran 10p 68n
   linearize
   let vd = v(topp) - v(topn)
   let half = vddv/2
@@ -138,6 +139,74 @@ foreach code 0 15 8
   let slope_now = b*1e3
   set slope$code = $&slope_now
 end
+
+* kick recovery at rest: each step timed from the top plate's half-way crossing,
+* residue = largest |RAMPx - rest| from 1.2 ns after it to the next step
+let wr0 = (time ge tk3-0.4n)*(time lt tk3-0.1n)
+let rp0 = (mean(wr0*v(rampp))*length(time))/(mean(wr0)*length(time))
+let rn0 = (mean(wr0*v(rampn))*length(time))/(mean(wr0)*length(time))
+let resmax = 0
+let wb = (time ge tk3-0.4n)*(time lt tk3-0.1n)
+let tb = (mean(wb*v(topp))*length(time))/(mean(wb)*length(time))
+let wa = (time ge tk3+1.5n)*(time lt tk3+1.8n)
+let ta = (mean(wa*v(topp))*length(time))/(mean(wa)*length(time))
+let ws = (time ge tk3)*(time lt tk3+1n)*(v(topp) gt (ta+tb)/2)
+let th = tk3 + (mean(ws)*length(time))*10p
+let wk = (time ge th+1.2n)*(time lt tk3+2.9n)
+let rp = vecmax(wk*abs(v(rampp)-rp0))*1e3
+let rn = vecmax(wk*abs(v(rampn)-rn0))*1e3
+let resmax = max(resmax, max(rp, rn))
+let kickp = rp
+let kickn = rn
+let kstep = (tb - ta)*1e3
+let wb = (time ge tk2-0.4n)*(time lt tk2-0.1n)
+let tb = (mean(wb*v(topp))*length(time))/(mean(wb)*length(time))
+let wa = (time ge tk2+1.5n)*(time lt tk2+1.8n)
+let ta = (mean(wa*v(topp))*length(time))/(mean(wa)*length(time))
+let ws = (time ge tk2)*(time lt tk2+1n)*(v(topp) gt (ta+tb)/2)
+let th = tk2 + (mean(ws)*length(time))*10p
+let wk = (time ge th+1.2n)*(time lt tk2+2.9n)
+let rp = vecmax(wk*abs(v(rampp)-rp0))*1e3
+let rn = vecmax(wk*abs(v(rampn)-rn0))*1e3
+let resmax = max(resmax, max(rp, rn))
+let wb = (time ge tk1-0.4n)*(time lt tk1-0.1n)
+let tb = (mean(wb*v(topp))*length(time))/(mean(wb)*length(time))
+let wa = (time ge tk1+1.5n)*(time lt tk1+1.8n)
+let ta = (mean(wa*v(topp))*length(time))/(mean(wa)*length(time))
+let ws = (time ge tk1)*(time lt tk1+1n)*(v(topp) gt (ta+tb)/2)
+let th = tk1 + (mean(ws)*length(time))*10p
+let wk = (time ge th+1.2n)*(time lt tk1+2.9n)
+let rp = vecmax(wk*abs(v(rampp)-rp0))*1e3
+let rn = vecmax(wk*abs(v(rampn)-rn0))*1e3
+let resmax = max(resmax, max(rp, rn))
+let wb = (time ge tk0-0.4n)*(time lt tk0-0.1n)
+let tb = (mean(wb*v(topp))*length(time))/(mean(wb)*length(time))
+let wa = (time ge tk0+1.5n)*(time lt tk0+1.8n)
+let ta = (mean(wa*v(topp))*length(time))/(mean(wa)*length(time))
+let ws = (time ge tk0)*(time lt tk0+1n)*(v(topp) gt (ta+tb)/2)
+let th = tk0 + (mean(ws)*length(time))*10p
+let wk = (time ge th+1.2n)*(time lt tk0+2.9n)
+let rp = vecmax(wk*abs(v(rampp)-rp0))*1e3
+let rn = vecmax(wk*abs(v(rampn)-rn0))*1e3
+let resmax = max(resmax, max(rp, rn))
+echo "kick_step_mv = $&kstep"
+echo "kick_residue_p_mv = $&kickp"
+echo "kick_residue_n_mv = $&kickn"
+echo "kick_residue_max_mv = $&resmax"
+
+* handover: follower VGS held by the rest drivers against the follower alone after PRE
+let wbh = (time ge tpre-0.5n)*(time lt tpre-0.2n)
+let wah = (time ge trx-0.4n)*(time lt trx-0.1n)
+let vgp_b = (mean(wbh*(v(xdut.cp)-v(rampp)))*length(time))/(mean(wbh)*length(time))
+let vgp_a = (mean(wah*(v(xdut.cp)-v(rampp)))*length(time))/(mean(wah)*length(time))
+let vgn_b = (mean(wbh*(v(rampn)-v(xdut.cn)))*length(time))/(mean(wbh)*length(time))
+let vgn_a = (mean(wah*(v(rampn)-v(xdut.cn)))*length(time))/(mean(wah)*length(time))
+let hop = (vgp_b - vgp_a)*1e3
+let hon = (vgn_b - vgn_a)*1e3
+let hom = max(abs(hop), abs(hon))
+echo "handover_p_mv = $&hop"
+echo "handover_n_mv = $&hon"
+echo "handover_step_mv = $&hom"
 
 let dev = w*(vd - a - b*x)
 let inl = vecmax(abs(dev))*1e3
@@ -214,12 +283,18 @@ let hmin = min(hmin, min(ha, hb))
 echo "headroom_min_mv = $&hmin"
 
 * bias outputs and supply
-let wa = (time ge 10n)*(time lt 60n)
+let wa = (time ge 30n)*(time lt 58n)
 let icmp = (mean(wa*i(vicmp))*length(time))/(mean(wa)*length(time))*1e6
 let itdc = (mean(wa*i(vitdc))*length(time))/(mean(wa)*length(time))*1e6
-let idd = -(mean(wa*i(vdd))*length(time))/(mean(wa)*length(time))*1e6
+* average over a conversion: rest (rest drivers on) 60 percent, ramp phase 40 percent
+let wz = (time ge 19n)*(time lt 21.5n)
+let idd_rest = -(mean(wz*i(vdd))*length(time))/(mean(wz)*length(time))*1e6
+let idd_run = -(mean(wa*i(vdd))*length(time))/(mean(wa)*length(time))*1e6
+let idd = 0.6*idd_rest + 0.4*idd_run
 echo "i_cmp_ua = $&icmp"
 echo "i_tdc_ua = $&itdc"
+echo "idd_rest_ua = $&idd_rest"
+echo "idd_ramp_ua = $&idd_run"
 echo "idd_ua = $&idd"
 .endc
 .end

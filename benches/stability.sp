@@ -33,6 +33,16 @@ cbreak xdut.fb inj 1
 vinj inj 0 dc 0 ac 1
 
 .control
+* DC operating point from the solver alone, no supply ramp: the bias must land in its one state
+op
+let opicmp = i(vicmp)*1e6
+let opidd = -i(vdd)*1e6
+let opfb = (v(xdut.fb) - v(vref))*1e3
+let oppg = v(xdut.pg)
+echo "op_i_cmp_ua = $&opicmp"
+echo "op_idd_ua = $&opidd"
+echo "op_fb_error_mv = $&opfb"
+echo "op_pg_v = $&oppg"
 alter n.xdut.xrf.nr1 m=1e-12
 ac dec 100 1k 10g
 let loop = -v(xdut.x)/v(xdut.fb)

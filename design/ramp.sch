@@ -45,12 +45,12 @@ C {lab_pin.sym} -20 400 0 0 {name=l17 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 20 430 0 1 {name=l18 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 370 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 400 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MA5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 600 0 0 {name=l21 sig_type=std_logic lab=NB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MA5 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l21 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 20 570 0 1 {name=l22 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 630 0 1 {name=l23 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 600 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {tail 2.5u} -40 525 0 0 0.2 0.2 {}
+T {tail 2.5u, gate on VREF: a tail from NB latched the loop in a second state} -40 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l25 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 0 830 0 1 {name=l26 sig_type=std_logic lab=X}
@@ -447,77 +447,176 @@ T {route to C-DAC} 7920 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 7960 400 0 0 {name=CWCN model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 7960 370 0 1 {name=l291 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 7960 430 0 1 {name=l292 sig_type=std_logic lab=VSSA}
-T {phase logic} 8680 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -600 0 0 {name=ML1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8660 -600 0 0 {name=l293 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 8700 -570 0 1 {name=l294 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 8700 -630 0 1 {name=l295 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8700 -600 0 1 {name=l296 sig_type=std_logic lab=VDDA}
-T {NOR: rest when both low} 8640 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -400 0 0 {name=ML2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8660 -400 0 0 {name=l297 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 8700 -370 0 1 {name=l298 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 -430 0 1 {name=l299 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 8700 -400 0 1 {name=l300 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -200 0 0 {name=ML3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 -200 0 0 {name=l301 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 8700 -230 0 1 {name=l302 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 -170 0 1 {name=l303 sig_type=std_logic lab=VSSA}
+T {rest drivers, P side} 8680 -720 0 0 0.4 0.4 {}
+T {Rest drivers: the C-DAC steps kick the top plates by up to 250 mV, and through the 8C injection cap RAMPP and RAMPN with them. At rest a copy of each follower at the same current density holds the level, stronger; it is cut at PRE, so the follower takes over at its own level.} 0 -860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -600 0 0 {name=MH1 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8660 -600 0 0 {name=l293 sig_type=std_logic lab=GK}
+C {lab_pin.sym} 8700 -630 0 1 {name=l294 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8700 -570 0 1 {name=l295 sig_type=std_logic lab=RAMPP}
+C {lab_pin.sym} 8700 -600 0 1 {name=l296 sig_type=std_logic lab=VSSA}
+T {3x MR9, gate at VREF like CP at rest} 8640 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -400 0 0 {name=MH2 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8660 -400 0 0 {name=l297 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 8700 -430 0 1 {name=l298 sig_type=std_logic lab=KS}
+C {lab_pin.sym} 8700 -370 0 1 {name=l299 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8700 -400 0 1 {name=l300 sig_type=std_logic lab=VSSA}
+T {3x MR10, 60u} 8640 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -200 0 0 {name=MH3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8660 -200 0 0 {name=l301 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 8700 -230 0 1 {name=l302 sig_type=std_logic lab=RAMPP}
+C {lab_pin.sym} 8700 -170 0 1 {name=l303 sig_type=std_logic lab=KS}
 C {lab_pin.sym} 8700 -200 0 1 {name=l304 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 0 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 0 0 0 {name=l305 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 8700 -30 0 1 {name=l306 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 30 0 1 {name=l307 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8700 0 0 1 {name=l308 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8680 200 0 0 {name=ML5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8660 200 0 0 {name=l309 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 230 0 1 {name=l310 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 170 0 1 {name=l311 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8700 200 0 1 {name=l312 sig_type=std_logic lab=VDDA}
-T {drives reset gates} 8640 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 400 0 0 {name=ML6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 400 0 0 {name=l313 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 370 0 1 {name=l314 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 430 0 1 {name=l315 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8700 400 0 1 {name=l316 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8680 600 0 0 {name=ML7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8660 600 0 0 {name=l317 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 630 0 1 {name=l318 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 8700 570 0 1 {name=l319 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8700 600 0 1 {name=l320 sig_type=std_logic lab=VDDA}
-T {step after reset opens} 8640 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 800 0 0 {name=ML8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 800 0 0 {name=l321 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 770 0 1 {name=l322 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 8700 830 0 1 {name=l323 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8700 800 0 1 {name=l324 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8940 -600 0 0 {name=ML9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8920 -600 0 0 {name=l325 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 8960 -570 0 1 {name=l326 sig_type=std_logic lab=ACTD}
-C {lab_pin.sym} 8960 -630 0 1 {name=l327 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8960 -600 0 1 {name=l328 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8940 -400 0 0 {name=ML10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8920 -400 0 0 {name=l329 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 8960 -430 0 1 {name=l330 sig_type=std_logic lab=ACTD}
-C {lab_pin.sym} 8960 -370 0 1 {name=l331 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8960 -400 0 1 {name=l332 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8940 -200 0 0 {name=ML11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8920 -200 0 0 {name=l333 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 8960 -170 0 1 {name=l334 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 8960 -230 0 1 {name=l335 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8960 -200 0 1 {name=l336 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8940 0 0 0 {name=ML12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8920 0 0 0 {name=l337 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 8960 -30 0 1 {name=l338 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 8960 30 0 1 {name=l339 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8960 0 0 1 {name=l340 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8940 200 0 0 {name=ML13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8920 200 0 0 {name=l341 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 8960 230 0 1 {name=l342 sig_type=std_logic lab=RUND}
-C {lab_pin.sym} 8960 170 0 1 {name=l343 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8960 200 0 1 {name=l344 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8940 400 0 0 {name=ML14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8920 400 0 0 {name=l345 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 8960 370 0 1 {name=l346 sig_type=std_logic lab=RUND}
-C {lab_pin.sym} 8960 430 0 1 {name=l347 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8960 400 0 1 {name=l348 sig_type=std_logic lab=VSSA}
+T {cut at PRE} 8640 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8680 0 0 0 {name=MH4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8660 0 0 0 {name=l305 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 8700 30 0 1 {name=l306 sig_type=std_logic lab=GK}
+C {lab_pin.sym} 8700 -30 0 1 {name=l307 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 8700 0 0 1 {name=l308 sig_type=std_logic lab=VREF}
+T {low R: kick couples into GK} 8640 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8680 200 0 0 {name=MH5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8660 200 0 0 {name=l309 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 8700 170 0 1 {name=l310 sig_type=std_logic lab=GK}
+C {lab_pin.sym} 8700 230 0 1 {name=l311 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8700 200 0 1 {name=l312 sig_type=std_logic lab=VSSA}
+T {rest drivers, N side} 9920 -720 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -600 0 0 {name=MJ1 l=0.25u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 -600 0 0 {name=l313 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 9940 -570 0 1 {name=l314 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 9940 -630 0 1 {name=l315 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 9940 -600 0 1 {name=l316 sig_type=std_logic lab=RAMPN}
+T {2.5x MQ13} 9880 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -400 0 0 {name=MJ2 l=2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 -400 0 0 {name=l317 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 9940 -370 0 1 {name=l318 sig_type=std_logic lab=JS}
+C {lab_pin.sym} 9940 -430 0 1 {name=l319 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 9940 -400 0 1 {name=l320 sig_type=std_logic lab=VDDA}
+T {2.5x MQ14, 50u} 9880 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -200 0 0 {name=MJ3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 -200 0 0 {name=l321 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 9940 -170 0 1 {name=l322 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 9940 -230 0 1 {name=l323 sig_type=std_logic lab=JS}
+C {lab_pin.sym} 9940 -200 0 1 {name=l324 sig_type=std_logic lab=VDDA}
+T {cut at PRE} 9880 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9920 0 0 0 {name=MJ4 l=0.25u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9900 0 0 0 {name=l325 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 9940 -30 0 1 {name=l326 sig_type=std_logic lab=JD}
+C {lab_pin.sym} 9940 30 0 1 {name=l327 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 9940 0 0 1 {name=l328 sig_type=std_logic lab=VSSA}
+T {slew pull-up, 5u at rest} 9880 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 200 0 0 {name=MJ5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 200 0 0 {name=l329 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 9940 230 0 1 {name=l330 sig_type=std_logic lab=JD}
+C {lab_pin.sym} 9940 170 0 1 {name=l331 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 9940 200 0 1 {name=l332 sig_type=std_logic lab=VDDA}
+T {cut at PRE} 9880 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 400 0 0 {name=MJ6 l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 400 0 0 {name=l333 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 9940 430 0 1 {name=l334 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 9940 370 0 1 {name=l335 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 9940 400 0 1 {name=l336 sig_type=std_logic lab=RN}
+T {replica of MQ13, 5u} 9880 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9920 600 0 0 {name=MJ7 l=0.25u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9900 600 0 0 {name=l337 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 9940 570 0 1 {name=l338 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 9940 630 0 1 {name=l339 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 9940 600 0 1 {name=l340 sig_type=std_logic lab=VSSA}
+T {1.5x MJ4: offsets its higher VDS} 9880 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 800 0 0 {name=MJ8 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 800 0 0 {name=l341 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 9940 830 0 1 {name=l342 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 9940 770 0 1 {name=l343 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 9940 800 0 1 {name=l344 sig_type=std_logic lab=VDDA}
+T {5u} 9880 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10180 -600 0 0 {name=MJ9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10160 -600 0 0 {name=l345 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 10200 -630 0 1 {name=l346 sig_type=std_logic lab=JK}
+C {lab_pin.sym} 10200 -570 0 1 {name=l347 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 10200 -600 0 1 {name=l348 sig_type=std_logic lab=VSSA}
+T {sinks the pull-up's 5u} 10140 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10180 -400 0 0 {name=MJ10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10160 -400 0 0 {name=l349 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 10200 -430 0 1 {name=l350 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 10200 -370 0 1 {name=l351 sig_type=std_logic lab=JK}
+C {lab_pin.sym} 10200 -400 0 1 {name=l352 sig_type=std_logic lab=VSSA}
+T {cut at PRE} 10140 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 10180 -200 0 0 {name=CGN model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 10180 -230 0 1 {name=l353 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 10180 -170 0 1 {name=l354 sig_type=std_logic lab=VSSA}
+T {holds GN against the kick} 10140 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 10180 0 0 0 {name=CWGN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 10180 -30 0 1 {name=l355 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 10180 30 0 1 {name=l356 sig_type=std_logic lab=VSSA}
+T {phase logic} 11160 -720 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11160 -600 0 0 {name=ML1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11140 -600 0 0 {name=l357 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 11180 -570 0 1 {name=l358 sig_type=std_logic lab=NO1}
+C {lab_pin.sym} 11180 -630 0 1 {name=l359 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11180 -600 0 1 {name=l360 sig_type=std_logic lab=VDDA}
+T {NOR: rest when both low} 11120 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11160 -400 0 0 {name=ML2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11140 -400 0 0 {name=l361 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 11180 -370 0 1 {name=l362 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 11180 -430 0 1 {name=l363 sig_type=std_logic lab=NO1}
+C {lab_pin.sym} 11180 -400 0 1 {name=l364 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11160 -200 0 0 {name=ML3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11140 -200 0 0 {name=l365 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 11180 -230 0 1 {name=l366 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 11180 -170 0 1 {name=l367 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 11180 -200 0 1 {name=l368 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11160 0 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11140 0 0 0 {name=l369 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 11180 -30 0 1 {name=l370 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 11180 30 0 1 {name=l371 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 11180 0 0 1 {name=l372 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11160 200 0 0 {name=ML5 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11140 200 0 0 {name=l373 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 11180 230 0 1 {name=l374 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 11180 170 0 1 {name=l375 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11180 200 0 1 {name=l376 sig_type=std_logic lab=VDDA}
+T {drives reset and rest-driver gates} 11120 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11160 400 0 0 {name=ML6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11140 400 0 0 {name=l377 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 11180 370 0 1 {name=l378 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 11180 430 0 1 {name=l379 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 11180 400 0 1 {name=l380 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11160 600 0 0 {name=ML7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11140 600 0 0 {name=l381 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 11180 630 0 1 {name=l382 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 11180 570 0 1 {name=l383 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11180 600 0 1 {name=l384 sig_type=std_logic lab=VDDA}
+T {step after reset opens} 11120 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11160 800 0 0 {name=ML8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11140 800 0 0 {name=l385 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 11180 770 0 1 {name=l386 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 11180 830 0 1 {name=l387 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 11180 800 0 1 {name=l388 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11420 -600 0 0 {name=ML9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11400 -600 0 0 {name=l389 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 11440 -570 0 1 {name=l390 sig_type=std_logic lab=ACTD}
+C {lab_pin.sym} 11440 -630 0 1 {name=l391 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11440 -600 0 1 {name=l392 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11420 -400 0 0 {name=ML10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11400 -400 0 0 {name=l393 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 11440 -430 0 1 {name=l394 sig_type=std_logic lab=ACTD}
+C {lab_pin.sym} 11440 -370 0 1 {name=l395 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 11440 -400 0 1 {name=l396 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11420 -200 0 0 {name=ML11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11400 -200 0 0 {name=l397 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 11440 -170 0 1 {name=l398 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 11440 -230 0 1 {name=l399 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11440 -200 0 1 {name=l400 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11420 0 0 0 {name=ML12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11400 0 0 0 {name=l401 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 11440 -30 0 1 {name=l402 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 11440 30 0 1 {name=l403 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 11440 0 0 1 {name=l404 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11420 200 0 0 {name=ML13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11400 200 0 0 {name=l405 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 11440 230 0 1 {name=l406 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 11440 170 0 1 {name=l407 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11440 200 0 1 {name=l408 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11420 400 0 0 {name=ML14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11400 400 0 0 {name=l409 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 11440 370 0 1 {name=l410 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 11440 430 0 1 {name=l411 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 11440 400 0 1 {name=l412 sig_type=std_logic lab=VSSA}

@@ -282,10 +282,10 @@ C {lab_pin.sym} -1040 710 0 1 {name=l187 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -1040 680 0 1 {name=l188 sig_type=std_logic lab=VSSA}
 T {starve, 4 reference units
 long L for output resistance} -1015 668 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} -1360 560 0 0 {name=CT[23:0] model=cap_cmim w=2.0u l=2.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1360 560 0 0 {name=CT[23:0] model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
 C {lab_pin.sym} -1360 530 0 1 {name=l189 sig_type=std_logic lab=X[23:0]}
 C {lab_pin.sym} -1360 590 0 1 {name=l190 sig_type=std_logic lab=VSSA}
-T {6 fF timing cap} -1335 548 0 0 0.18 0.18 {}
+T {7 fF timing cap} -1335 548 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 400 0 0 {name=MIP[23:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -720 400 0 0 {name=l191 sig_type=std_logic lab=X[23:0]}
 C {lab_pin.sym} -680 370 0 1 {name=l192 sig_type=std_logic lab=VDDA}

@@ -14,7 +14,7 @@ create_clock -name clk -period $clk_period [get_ports CLK]
 # register sees DONE's delay cell once a conversion, no later than the slow budget.
 create_clock -name valid -period $sar_step [get_ports VALID]
 create_generated_clock -name valid_clk -source [get_ports VALID] -divide_by 1 \
-  [get_pins {delay_valid.stage\[0\].short_cell.delay_cell/X}]
+  [get_pins {delay_valid.stage\[0\].long_cell.delay_cell/X}]
 create_clock -name done_clk -period $clk_period -waveform [list $done_time [expr {$done_time + 1.0}]] \
   [get_pins {delay_capture.stage\[0\].long_cell.delay_cell/X}]
 
@@ -34,7 +34,7 @@ set_input_delay -clock done_clk 0.2 -add_delay [get_ports RST_N]
 set_input_delay -clock done_clk 0.0 [get_ports {Q[*]}]
 
 # analog drives within a tenth of their step, results read on the next CLK
-set_output_delay -clock clk 5.0 [get_ports {SAMPLE LATCH_CLK DP[*] DN[*] FLIP PRE RUN TDC_CLR}]
+set_output_delay -clock clk 5.0 [get_ports {SAMPLE LATCH_CLK DP[*] DN[*] FLIP PRE RUN START TDC_CLR}]
 set_output_delay -clock valid_clk 0.14 -add_delay [get_ports {DP[*] DN[*] FLIP DOUT_C[*]}]
 set_output_delay -clock clk 2.0 [get_ports {DOUT_C[*] DOUT_F[*] DRDY}]
 set_output_delay -clock done_clk 2.0 -add_delay [get_ports {DOUT_F[*] DRDY}]

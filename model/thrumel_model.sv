@@ -22,7 +22,7 @@ module thrumel_model (
   logic        latch_clk;
   logic [3:0]  dp, dn;
   logic        flip;
-  logic        pre, run;
+  logic        pre, run, start;
   logic        tdc_clr;
   logic        cmp, cmp_n, valid, ct_out;
   logic [23:0] q;
@@ -43,12 +43,12 @@ module thrumel_model (
   thrumel_ramp ramp (.VREF(VREF), .PRE(pre), .RUN(run), .TRIM(TRIM), .RAMPP(ramp_p),
                      .RAMPN(ramp_n));
 
-  thrumel_tdc tdc (.START(run), .STOP(ct_out), .CLR(tdc_clr), .Q(q), .DONE(done));
+  thrumel_tdc tdc (.START(start), .STOP(ct_out), .CLR(tdc_clr), .Q(q), .DONE(done));
 
   thrumel_ctrl ctrl (
     .CLK(CLK), .RST_N(RST_N), .TEST(TEST), .VALID(valid), .CMP(cmp), .DONE(done), .Q(q),
     .SAMPLE(sample), .LATCH_CLK(latch_clk), .DP(dp), .DN(dn), .FLIP(flip), .PRE(pre),
-    .RUN(run), .TDC_CLR(tdc_clr), .DOUT_C(DOUT_C), .DOUT_F(DOUT_F), .DRDY(DRDY)
+    .RUN(run), .START(start), .TDC_CLR(tdc_clr), .DOUT_C(DOUT_C), .DOUT_F(DOUT_F), .DRDY(DRDY)
   );
 
   // Block figures from a plain file of 'name value' lines ('#' starts a comment),

@@ -21,6 +21,7 @@ module thrumel_ctrl (
   output logic        FLIP,
   output logic        PRE,
   output logic        RUN,
+  output logic        START,
   output logic        TDC_CLR,
   output logic [4:0]  DOUT_C,
   output logic [4:0]  DOUT_F,
@@ -69,10 +70,8 @@ module thrumel_ctrl (
   // VALID is delayed once before it clocks the decision so that CMP, which rises
   // one gate ahead of VALID, has settled; the longer delay that ends the latch
   // phase and holds reset covers the C-DAC's settling and the preamp's recovery.
-  thrumel_delay #(.STAGES(1), .KIND(1)) delay_valid (.A(VALID), .X(valid_clock));
-  logic valid_middle;
-  thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(valid_middle));
-  thrumel_delay #(.STAGES(1), .KIND(2)) delay_settle_end (.A(valid_middle), .X(valid_late));
+  thrumel_delay #(.STAGES(1)) delay_valid (.A(VALID), .X(valid_clock));
+  thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(valid_late));
 
   wire [3:0] decided = cap_p | cap_n;
   assign step_is[0] = ~decided[3];
@@ -115,6 +114,11 @@ module thrumel_ctrl (
   assign PRE = pre_late & conv;
   thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
 
+  // TDC start, behind RUN by about the comparator's continuous-time delay
+  logic run_late;
+  thrumel_delay #(.STAGES(4)) delay_start (.A(RUN), .X(run_late));
+  assign START = run_late & RUN;
+
   // results
   // The TDC's capture can fire on DONE itself (overflow), so the end waits for its
   // latches to resolve. Coarse and fine codes stay valid through tracking.
@@ -131,15 +135,15 @@ module thrumel_ctrl (
 
   // thermometer to binary
   // A stage counts as the edge when the one before it passed and it and the next
-  // did not, so a single bubble never makes a second edge; codes run from 0 (no
-  // stage passed) to 24 (all passed).
+  // did not; the lowest such edge wins, so a single bubble past the edge is ignored.
+  // Codes run from 0 (no stage passed) to 24 (all passed).
   function automatic logic [4:0] thermometer_code(input logic [23:0] taps);
     logic [26:0] padded;
     logic [4:0]  code;
     padded = {2'b00, taps, 1'b1};
     code = 5'd0;
-    for (int i = 0; i <= 24; i++)
-      if (padded[i] && !padded[i+1] && !padded[i+2]) code = code | 5'(i);
+    for (int i = 24; i >= 0; i--)
+      if (padded[i] && !padded[i+1] && !padded[i+2]) code = 5'(i);
     return code;
   endfunction
 

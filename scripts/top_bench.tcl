@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here spice.tcl]
 source [file join $here codes.tcl]
+source [file join $here converter.tcl]
 
 proc fail {message} {
     puts stderr "top_bench: $message"
@@ -27,43 +28,19 @@ set vdd $env(SIGNOFF_VDD)
 file delete [file join $folder notes.txt]
 
 # bench settings
-set vref 0.77
-set vcm 0.35
-set period 50e-9
-set first_edge 60e-9
 set conversions 34
 set frequency [expr {1249.0 / 4096 * 20e6}]
 set amplitude 0.4
 set lsb [expr {1.0 / 512}]
 set test_step [expr {16 * $lsb}]
-set sine_start [expr {$first_edge + $period + 20e-9}]
 
 if {[catch {set preamble [spice::preamble $root]} message]} { fail $message }
-
-# Sources that every deck shares: supplies, the reference through its bond wire
-set supplies [string map [list @VREF@ $vref] {
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vref vrefx 0 @VREF@
-rref vrefx vrefl 50
-lref vrefl vref 10n
-}]
-
-proc trim_sources {code} {
-    set lines {}
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "vtrim$bit trim${bit}_s 0 $level" "xtrim$bit trim$bit trim${bit}_s vddd 0 sg13g2_buf_1"
-    }
-    return [join $lines \n]
-}
 
 # ---- trim search ----
 # The ramp and TDC of this corner, driven as in a TEST conversion: the slope of the
 # differential top plate and the stage delay give g, the fine LSB per stage.
 proc trim_deck {code} {
-    global supplies vcm
-    return [string map [list @SUPPLIES@ $supplies @TRIM@ [trim_sources $code] @VCM@ $vcm] {
+    return [string map [list @SUPPLIES@ [converter::supplies] @TRIM@ [converter::trim_sources $code] @VCM@ $converter::vcm] {
 @SUPPLIES@
 vinp inp 0 @VCM@
 vinn inn 0 @VCM@
@@ -133,124 +110,44 @@ for {set code 0} {$code <= 15} {incr code} {
 note [format "trim search: TRIM = %d, g = %.4f (interpolated)" $best_code $best_g]
 
 # ---- whole converter ----
-set edges {}
-for {set n 0} {$n <= $conversions} {incr n} { lappend edges [expr {$first_edge + $n * $period}] }
-set t1 [lindex $edges 1]
-set test_off [expr {$t1 + 45e-9}]
-set level_off [expr {$t1 + 20e-9}]
-set stop [expr {[lindex $edges end] + 1e-9}]
-set half_step [expr {$test_step / 2}]
-
-set top_deck [string map [list \
-    @SUPPLIES@ $supplies @TRIM@ [trim_sources $best_code] @VCM@ $vcm \
-    @EDGE@ [expr {$first_edge - 0.05e-9}] @PERIOD@ $period \
-    @T1@ [expr {$t1 - 20e-9}] @T1B@ [expr {$t1 - 19.9e-9}] \
-    @LOFF@ $level_off @LOFFB@ [expr {$level_off + 0.1e-9}] \
-    @TOFF@ $test_off @TOFFB@ [expr {$test_off + 0.1e-9}] \
-    @HALF@ $half_step @AMP@ [expr {$amplitude / 2}] @FREQ@ $frequency @START@ $sine_start \
-    @FROM@ [lindex $edges 2] @TO@ [lindex $edges end] @STOP@ $stop] {
-@SUPPLIES@
-* input: CM, TEST levels (0, then +31.25 mV), then the sine, through 100 ohm a side
-vcmp inp_cm 0 @VCM@
-vcmn inn_cm 0 @VCM@
-vlevp inp_lev inp_cm pwl(0 0 @T1@ 0 @T1B@ @HALF@ @LOFF@ @HALF@ @LOFFB@ 0)
-vlevn inn_lev inn_cm pwl(0 0 @T1@ 0 @T1B@ {-@HALF@} @LOFF@ {-@HALF@} @LOFFB@ 0)
-vsinp inp_src inp_lev sin(0 @AMP@ @FREQ@ @START@)
-vsinn inn_src inn_lev sin(0 {-@AMP@} @FREQ@ @START@)
-rinp inp_src vinp 100
-rinn inn_src vinn 100
-
-* clock, reset and TEST through kit buffers
-vclk clk_s 0 pulse(0 {vdd} @EDGE@ 100p 100p {@PERIOD@ / 2 - 100p} @PERIOD@)
-vrst rst_s 0 pwl(0 0 30n 0 30.1n {vdd})
-vtest test_s 0 pwl(0 {vdd} @TOFF@ {vdd} @TOFFB@ 0)
-xbclk clk clk_s vddd 0 sg13g2_buf_2
-xbrst rst_n rst_s vddd 0 sg13g2_buf_1
-xbtest test test_s vddd 0 sg13g2_buf_1
-@TRIM@
-
-xdut vdda 0 vddd 0 vref vinp vinn clk rst_n test trim3 trim2 trim1 trim0
-+ c4 c3 c2 c1 c0 f4 f3 f2 f1 f0 drdy thrumel
-
-* result pins each into a kit cell input
-xl1 l1 c4 vddd 0 sg13g2_inv_1
-xl2 l2 c3 vddd 0 sg13g2_inv_1
-xl3 l3 c2 vddd 0 sg13g2_inv_1
-xl4 l4 c1 vddd 0 sg13g2_inv_1
-xl5 l5 c0 vddd 0 sg13g2_inv_1
-xl6 l6 f4 vddd 0 sg13g2_inv_1
-xl7 l7 f3 vddd 0 sg13g2_inv_1
-xl8 l8 f2 vddd 0 sg13g2_inv_1
-xl9 l9 f1 vddd 0 sg13g2_inv_1
-xl10 l10 f0 vddd 0 sg13g2_inv_1
-xl11 l11 drdy vddd 0 sg13g2_inv_1
-
-.save v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0) i(vdda) i(vddd) i(vref)
-.tran 0.1n @STOP@
-.measure tran i_vdda avg i(vdda) from=@FROM@ to=@TO@
-.measure tran i_vddd avg i(vddd) from=@FROM@ to=@TO@
-.measure tran i_vref avg i(vref) from=@FROM@ to=@TO@
-.control
-set wr_singlescale
-run
-linearize v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0)
-wrdata codes.txt v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0)
-.endc
-}]
+set levels [list 0 $test_step]
+set tests {1 1}
+for {set n 2} {$n < $conversions} {incr n} { lappend levels 0; lappend tests 0 }
+set sine_start [expr {[converter::edge 1] + 20e-9}]
+set save {v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.done) v(xdut.start)}
+set from [converter::edge 2]
+set to [converter::edge $conversions]
+set extra [join [list \
+    ".measure tran i_vdda avg i(vdda) from=$from to=$to" \
+    ".measure tran i_vddd avg i(vddd) from=$from to=$to" \
+    ".measure tran i_vref avg i(vref) from=$from to=$to"] \n]
 
 set started [clock seconds]
 if {[catch {
-    set log [spice::run $folder top "whole converter, TRIM = $best_code" "$preamble\n$top_deck"]
+    set deck [converter::deck $best_code $levels $tests [list $amplitude $frequency $sine_start] $save codes.txt $extra]
+    set log [spice::run $folder top "whole converter, TRIM = $best_code" "$preamble\n$deck"]
     set values [spice::values $log {i_vdda i_vddd i_vref}]
+    set rows [converter::table [file join $folder codes.txt] 15]
 } message]} { fail $message }
 note "whole-circuit run: [expr {[clock seconds] - $started}] s"
 
 # ---- codes ----
-proc sample_of {rows time} {
-    foreach row $rows {
-        if {[lindex $row 0] >= $time} { return $row }
-    }
-    error "no sample at $time"
-}
-
-# the table: time, SAMPLE, DRDY, C[4:0], F[4:0]
-set table [file join $folder codes.txt]
-if {![file readable $table]} { fail "no codes.txt from the whole-circuit run" }
-set rows {}
-set handle [open $table]
-foreach line [split [read $handle] \n] {
-    set line [string trim $line]
-    if {$line eq ""} continue
-    if {[llength $line] != 13} { fail "codes.txt: a line of [llength $line] fields, not 13" }
-    lappend rows $line
-}
-close $handle
-if {[llength $rows] < 100} { fail "codes.txt holds no waveform" }
-
 set missing 0
 set results {}
 set sampling {}
+set track 1.0
+set done_at_start 0
 for {set n 0} {$n < $conversions} {incr n} {
-    set edge [lindex $edges $n]
-    set read_at [expr {[lindex $edges [expr {$n + 1}]] - 0.5e-9}]
-    # sampling instant: SAMPLE through half the supply after this edge
-    set instant ""
-    set previous ""
-    foreach row $rows {
-        set time [lindex $row 0]
-        if {$time < $edge} { set previous $row; continue }
-        if {$previous ne "" && [lindex $previous 1] >= $vdd / 2 && [lindex $row 1] < $vdd / 2} {
-            set t0 [lindex $previous 0]
-            set v0 [lindex $previous 1]
-            set instant [expr {$t0 + ($time - $t0) * ($v0 - $vdd / 2) / ($v0 - [lindex $row 1])}]
-            break
-        }
-        set previous $row
-        if {$time > $edge + 5e-9} break
-    }
+    set edge [converter::edge $n]
+    set next [converter::edge [expr {$n + 1}]]
+    set instant [converter::crossing $rows 1 [expr {$vdd / 2}] fall $edge [expr {$edge + 5e-9}]]
     if {$instant eq ""} { fail "conversion $n: SAMPLE did not fall within 5 ns of its clock edge" }
     lappend sampling $instant
-    set row [sample_of $rows $read_at]
+    set tracking [converter::crossing $rows 1 [expr {$vdd / 2}] rise $edge $next]
+    if {$tracking ne "" && $next - $tracking < $track} { set track [expr {$next - $tracking}] }
+    set start [converter::crossing $rows 14 [expr {$vdd / 2}] rise $edge $next]
+    if {$start ne "" && [lindex [converter::row_at $rows $start] 13] > $vdd / 2} { incr done_at_start }
+    set row [converter::row_at $rows [expr {$next - 0.5e-9}]]
     if {[catch {
         set ready [codes::word [list [lindex $row 2]] $vdd]
         set coarse [codes::word [lrange $row 3 7] $vdd]
@@ -287,7 +184,7 @@ lassign [codes::fit_sine $codes $instants $amplitude $frequency $sine_start] del
 note "codes: $codes"
 note "errors after offset removal: [lmap e $errors {format %.2f $e}]"
 
-set power [expr {-($vdd * ([dict get $values i_vdda] + [dict get $values i_vddd]) + $vref * [dict get $values i_vref]) * 1e3}]
+set power [expr {-($vdd * ([dict get $values i_vdda] + [dict get $values i_vddd]) + $converter::vref * [dict get $values i_vref]) * 1e3}]
 
 puts [format "trim_code = %d" $best_code]
 puts [format "gain_g = %.4f" $best_g]
@@ -298,3 +195,5 @@ puts [format "offset_lsb = %.2f" $mean]
 puts [format "error_lsb = %.3f" $worst]
 puts [format "missing = %d" $missing]
 puts [format "power_mw = %.4f" $power]
+puts [format "track_ns = %.2f" [expr {$track * 1e9}]]
+puts [format "done_at_start = %d" $done_at_start]

@@ -17,14 +17,14 @@ xcmp TOPP TOPN LATCH_CLK OUTP OUTN VALID CT_OUT IB_CMP VDDA VSSA comparator
 * ramp and bias
 xramp VREF PRE RUN TRIM[3] TRIM[2] TRIM[1] TRIM[0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA ramp
 
-* TDC, started by RUN and stopped by the comparator's continuous-time output
-xtdc RUN CT_OUT DONE TDC_CLR Q[23] Q[22] Q[21] Q[20] Q[19] Q[18] Q[17] Q[16] Q[15] Q[14] Q[13] Q[12]
+* TDC, started behind RUN and stopped by the comparator's continuous-time output
+xtdc START CT_OUT DONE TDC_CLR Q[23] Q[22] Q[21] Q[20] Q[19] Q[18] Q[17] Q[16] Q[15] Q[14] Q[13] Q[12]
 + Q[11] Q[10] Q[9] Q[8] Q[7] Q[6] Q[5] Q[4] Q[3] Q[2] Q[1] Q[0] IB_TDC VDDA VSSA VDDD tdc
 
 * control logic on kit cells
 xctrl CLK RST_N TEST VALID OUTP DONE Q[23] Q[22] Q[21] Q[20] Q[19] Q[18] Q[17] Q[16] Q[15] Q[14]
 + Q[13] Q[12] Q[11] Q[10] Q[9] Q[8] Q[7] Q[6] Q[5] Q[4] Q[3] Q[2] Q[1] Q[0]
-+ SAMPLE LATCH_CLK DP[3] DP[2] DP[1] DP[0] DN[3] DN[2] DN[1] DN[0] FLIP PRE RUN TDC_CLR
++ SAMPLE LATCH_CLK DP[3] DP[2] DP[1] DP[0] DN[3] DN[2] DN[1] DN[0] FLIP PRE RUN START TDC_CLR
 + DOUT_C[4] DOUT_C[3] DOUT_C[2] DOUT_C[1] DOUT_C[0] DOUT_F[4] DOUT_F[3] DOUT_F[2] DOUT_F[1] DOUT_F[0] DRDY
 + VDDD VSSD thrumel_ctrl
 

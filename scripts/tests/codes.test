@@ -83,4 +83,43 @@ test fit-sine-error {one code 2 LSB off shows as the worst error} -body {
     expr {$worst > 1.8 && $worst < 2.0}
 } -result 1
 
+
+# An ideal coarse-fine converter: fine code F = floor(r / g + F0) for a residue r of
+# 0 to 16 LSB, corrected with F0 and k = 16 / g as a tester would measure them.
+proc mapping_dnl {g fraction} {
+    set fine_zero [expr {4 + $fraction}]
+    set steps [expr {16.0 / $g}]
+    set widths [dict create]
+    for {set i 0} {$i < 64000} {incr i} {
+        set x [expr {($i + 0.5) / 1000.0}]
+        set coarse [expr {int($x / 16)}]
+        set fine [expr {int(floor(($x - 16 * $coarse) / $g + $fine_zero))}]
+        dict incr widths [codes::corrected $coarse $fine $fine_zero $steps]
+    }
+    set worst 0.0
+    set codes [lsort -integer [dict keys $widths]]
+    foreach code [lrange $codes 1 end-1] {
+        set dnl [expr {abs([dict get $widths $code] / 1000.0 - 1.0)}]
+        if {$dnl > $worst} { set worst $dnl }
+    }
+    return $worst
+}
+
+test corrected-fraction-kept {the fraction of F0 does not shift the code} -body {
+    list [codes::corrected 3 12 4.4 16] [codes::corrected 3 12 4.0 16]
+} -result {56 56}
+test corrected-dnl-every-fraction {DNL of the correction stays within 0.8 LSB for every F0 fraction at g = 0.985 and 1.000} -body {
+    set worst 0.0
+    foreach g {0.985 1.0} {
+        foreach fraction {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9} {
+            set dnl [mapping_dnl $g $fraction]
+            if {$dnl > $worst} { set worst $dnl }
+        }
+    }
+    expr {$worst <= 0.8}
+} -result 1
+test corrected-dnl-known {at g = 1 every output code is exactly 1 LSB wide} -body {
+    format %.3f [mapping_dnl 1.0 0.4]
+} -result 0.000
+
 cleanupTests
