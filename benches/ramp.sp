@@ -97,15 +97,15 @@ shp topp tcm hold 0 swhold
 shn topn tcm hold 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
-.save v(topp) v(topn) v(run) v(pre) v(rampp) v(rampn) i(vdd) i(vicmp) i(vitdc) v(xdut.cp) v(xdut.cn)
+.save v(topp) v(topn) v(run) v(pre) v(rampp) v(rampn) i(vdd) i(vicmp) i(vitdc) v(xdut.cp) v(xdut.cn) v(xdut.vrn)
 .save @n.xdut.xmr1.nsg13_lv_nmos[vds] @n.xdut.xmr1.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr2.nsg13_lv_nmos[vds] @n.xdut.xmr2.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr9.nsg13_lv_nmos[vds] @n.xdut.xmr9.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr10.nsg13_lv_nmos[vds] @n.xdut.xmr10.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmq5.nsg13_lv_pmos[vds] @n.xdut.xmq5.nsg13_lv_pmos[vdss]
 .save @n.xdut.xmq6.nsg13_lv_pmos[vds] @n.xdut.xmq6.nsg13_lv_pmos[vdss]
-.save @n.xdut.xmq13.nsg13_lv_pmos[vds] @n.xdut.xmq13.nsg13_lv_pmos[vdss]
-.save @n.xdut.xmq14.nsg13_lv_pmos[vds] @n.xdut.xmq14.nsg13_lv_pmos[vdss]
+.save @n.xdut.xmq13.nsg13_lv_nmos[vds] @n.xdut.xmq13.nsg13_lv_nmos[vdss]
+.save @n.xdut.xmq14.nsg13_lv_nmos[vds] @n.xdut.xmq14.nsg13_lv_nmos[vdss]
 
 .control
 
@@ -194,13 +194,13 @@ echo "kick_residue_p_mv = $&kickp"
 echo "kick_residue_n_mv = $&kickn"
 echo "kick_residue_max_mv = $&resmax"
 
-* handover: follower VGS held by the rest drivers against the follower alone after PRE
+* handover: follower VGS at rest against the follower VGS after PRE, before RUN
 let wbh = (time ge tpre-0.5n)*(time lt tpre-0.2n)
 let wah = (time ge trx-0.4n)*(time lt trx-0.1n)
 let vgp_b = (mean(wbh*(v(xdut.cp)-v(rampp)))*length(time))/(mean(wbh)*length(time))
 let vgp_a = (mean(wah*(v(xdut.cp)-v(rampp)))*length(time))/(mean(wah)*length(time))
-let vgn_b = (mean(wbh*(v(rampn)-v(xdut.cn)))*length(time))/(mean(wbh)*length(time))
-let vgn_a = (mean(wah*(v(rampn)-v(xdut.cn)))*length(time))/(mean(wah)*length(time))
+let vgn_b = (mean(wbh*(v(xdut.cn)-v(rampn)))*length(time))/(mean(wbh)*length(time))
+let vgn_a = (mean(wah*(v(xdut.cn)-v(rampn)))*length(time))/(mean(wah)*length(time))
 let hop = (vgp_b - vgp_a)*1e3
 let hon = (vgn_b - vgn_a)*1e3
 let hom = max(abs(hop), abs(hon))
@@ -270,23 +270,31 @@ let hb = (mean((@n.xdut.xmq6.nsg13_lv_pmos[vds] - @n.xdut.xmq6.nsg13_lv_pmos[vds
 echo "headroom_mq6_start_mv = $&ha"
 echo "headroom_mq6_end_mv = $&hb"
 let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmq13.nsg13_lv_pmos[vds] - @n.xdut.xmq13.nsg13_lv_pmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmq13.nsg13_lv_pmos[vds] - @n.xdut.xmq13.nsg13_lv_pmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
+let ha = (mean((@n.xdut.xmq13.nsg13_lv_nmos[vds] - @n.xdut.xmq13.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
+let hb = (mean((@n.xdut.xmq13.nsg13_lv_nmos[vds] - @n.xdut.xmq13.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
 echo "headroom_mq13_start_mv = $&ha"
 echo "headroom_mq13_end_mv = $&hb"
 let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmq14.nsg13_lv_pmos[vds] - @n.xdut.xmq14.nsg13_lv_pmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmq14.nsg13_lv_pmos[vds] - @n.xdut.xmq14.nsg13_lv_pmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
+let ha = (mean((@n.xdut.xmq14.nsg13_lv_nmos[vds] - @n.xdut.xmq14.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
+let hb = (mean((@n.xdut.xmq14.nsg13_lv_nmos[vds] - @n.xdut.xmq14.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
 echo "headroom_mq14_start_mv = $&ha"
 echo "headroom_mq14_end_mv = $&hb"
 let hmin = min(hmin, min(ha, hb))
 echo "headroom_min_mv = $&hmin"
+* N ramp source stack at the ramp's top: VDDA - CN less both saturation voltages
+let vs5 = (mean(@n.xdut.xmq5.nsg13_lv_pmos[vdss]*(time ge tb-5p)*(time lt tb+5p))*length(time))
+let vs6 = (mean(@n.xdut.xmq6.nsg13_lv_pmos[vdss]*(time ge tb-5p)*(time lt tb+5p))*length(time))
+let vcn = (mean(v(xdut.cn)*(time ge tb-5p)*(time lt tb+5p))*length(time))
+let comp = (vddv - vcn - abs(vs5) - abs(vs6))*1e3
+let vcn_mv = vcn*1e3
+echo "cn_top_mv = $&vcn_mv"
+echo "compliance_n_mv = $&comp"
 
 * bias outputs and supply
 let wa = (time ge 30n)*(time lt 58n)
 let icmp = (mean(wa*i(vicmp))*length(time))/(mean(wa)*length(time))*1e6
 let itdc = (mean(wa*i(vitdc))*length(time))/(mean(wa)*length(time))*1e6
-* average over a conversion: rest (rest drivers on) 60 percent, ramp phase 40 percent
+* average over a conversion: rest 60 percent, ramp phase 40 percent
 let wz = (time ge 19n)*(time lt 21.5n)
 let idd_rest = -(mean(wz*i(vdd))*length(time))/(mean(wz)*length(time))*1e6
 let idd_run = -(mean(wa*i(vdd))*length(time))/(mean(wa)*length(time))*1e6

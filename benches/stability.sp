@@ -1,4 +1,4 @@
-ramp generator V-to-I loop gain, broken at the feedback resistor RF
+ramp generator loop gains: the V-to-I loop broken at RF, the VRN flipped follower broken at RV
 
 vdd vdda 0 {vdd}
 vss vssa 0 0
@@ -31,6 +31,10 @@ xln rampn vssa cap_cmim w=14.8u l=14.8u
 lbreak xdut.x xdut.fb 1k
 cbreak xdut.fb inj 1
 vinj inj 0 dc 0 ac 1
+* RV likewise; its source is off until the second run
+lbrk2 xdut.va xdut.vag 1k
+cbrk2 xdut.vag inj2 1
+vinj2 inj2 0 dc 0 ac 0
 
 .control
 * DC operating point from the solver alone, no supply ramp: the bias must land in its one state
@@ -53,8 +57,29 @@ let above = mag ge 1
 let pmv = 180 + phdeg + 1000*(1 - above)
 let pm = vecmin(pmv)
 let ugf = vecmax(frequency*above)/1e6
+let pm1 = pm
+set pmbias = $&pm
 echo "loop_gain_db = $&a0"
 echo "ugf_mhz = $&ugf"
+echo "bias_phase_margin_deg = $&pm1"
+alter n.xdut.xrf.nr1 m=1
+alter n.xdut.xrv.nr1 m=1e-12
+alter @vinj[acmag]=0
+alter @vinj2[acmag]=1
+ac dec 100 1k 10g
+let loop = -v(xdut.va)/v(xdut.vag)
+let mag = abs(loop)
+let phdeg = cph(loop)*180/pi
+let a0 = db(mag[0])
+let above = mag ge 1
+let pmv = 180 + phdeg + 1000*(1 - above)
+let pm2 = vecmin(pmv)
+let ugf = vecmax(frequency*above)/1e6
+echo "vrn_loop_gain_db = $&a0"
+echo "vrn_ugf_mhz = $&ugf"
+echo "vrn_phase_margin_deg = $&pm2"
+let pm1 = $pmbias
+let pm = min(pm1, pm2)
 echo "phase_margin_deg = $&pm"
 .endc
 .end

@@ -50,7 +50,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l21 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 20 570 0 1 {name=l22 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 630 0 1 {name=l23 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 600 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {tail 2.5u, gate on VREF: a tail from NB latched the loop in a second state} -40 525 0 0 0.2 0.2 {}
+T {tail 2.5u on VREF, not NB: an NB tail allowed a second state} -40 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l25 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 0 830 0 1 {name=l26 sig_type=std_logic lab=X}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 3740 770 0 1 {name=l90 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} 3740 830 0 1 {name=l91 sig_type=std_logic lab=IT1}
 C {lab_pin.sym} 3740 800 0 1 {name=l92 sig_type=std_logic lab=VSSA}
 T {trim} 4960 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MT0 l=2u w=9.05u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MT0 l=2u w=9.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 -600 0 0 {name=l93 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 -570 0 1 {name=l94 sig_type=std_logic lab=TS}
 C {lab_pin.sym} 4980 -630 0 1 {name=l95 sig_type=std_logic lab=VDDA}
@@ -234,6 +234,7 @@ C {lab_pin.sym} 5240 370 0 1 {name=l147 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 5240 400 0 1 {name=l148 sig_type=std_logic lab=VDDA}
 T {falling ramp, P side} 6200 -720 0 0 0.4 0.4 {}
 T {MR11-MR14 and MQ15-MQ18 steer a copy of the ramp current into the follower outputs during RUN. It carries the C-DAC charging current, so the follower current and VGS stay put and the ramp starts without a follower lag.} 0 -860 0 0 0.25 0.25 {}
+T {Both outputs are NMOS followers: the SAR steps only pull the top plates, and through the 8C injection caps RAMPP and RAMPN, downward, and an NMOS follower answers that with its full pull-up. 40u each, all the time, so VGS does not step at PRE.} 0 -900 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -600 0 0 {name=MR1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6180 -600 0 0 {name=l149 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 6220 -630 0 1 {name=l150 sig_type=std_logic lab=PS1}
@@ -289,18 +290,18 @@ C {lab_pin.sym} 6440 -400 0 0 {name=l181 sig_type=std_logic lab=RSTD}
 C {lab_pin.sym} 6480 -430 0 1 {name=l182 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 6480 -370 0 1 {name=l183 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 6480 -400 0 1 {name=l184 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6460 -200 0 0 {name=MR9 l=0.25u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 -200 0 0 {name=MR9 l=0.25u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6440 -200 0 0 {name=l185 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 6480 -230 0 1 {name=l186 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 6480 -170 0 1 {name=l187 sig_type=std_logic lab=RAMPP}
 C {lab_pin.sym} 6480 -200 0 1 {name=l188 sig_type=std_logic lab=VSSA}
 T {follower, short L for low Cgs} 6420 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6460 0 0 0 {name=MR10 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 0 0 0 {name=MR10 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6440 0 0 0 {name=l189 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 6480 -30 0 1 {name=l190 sig_type=std_logic lab=RAMPP}
 C {lab_pin.sym} 6480 30 0 1 {name=l191 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 6480 0 0 1 {name=l192 sig_type=std_logic lab=VSSA}
-T {follower sink 20u, plus MR11 in RUN} 6420 -75 0 0 0.2 0.2 {}
+T {follower sink 40u, plus MR11 in RUN} 6420 -75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6460 200 0 0 {name=MR11 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6440 200 0 0 {name=l193 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 6480 170 0 1 {name=l194 sig_type=std_logic lab=PF1}
@@ -341,24 +342,24 @@ C {lab_pin.sym} 7420 -400 0 0 {name=l217 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 7460 -430 0 1 {name=l218 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 -370 0 1 {name=l219 sig_type=std_logic lab=QS1}
 C {lab_pin.sym} 7460 -400 0 1 {name=l220 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 -200 0 0 {name=MQ3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 -200 0 0 {name=MQ3 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 -200 0 0 {name=l221 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 -170 0 1 {name=l222 sig_type=std_logic lab=PRS}
 C {lab_pin.sym} 7460 -230 0 1 {name=l223 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7460 -200 0 1 {name=l224 sig_type=std_logic lab=VDDA}
 T {cascoded diode} 7400 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 0 0 0 {name=MQ4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 0 0 0 {name=MQ4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 0 0 0 {name=l225 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 7460 30 0 1 {name=l226 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 -30 0 1 {name=l227 sig_type=std_logic lab=PRS}
 C {lab_pin.sym} 7460 0 0 1 {name=l228 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 200 0 0 {name=MQ5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 200 0 0 {name=MQ5 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 200 0 0 {name=l229 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 230 0 1 {name=l230 sig_type=std_logic lab=NS1}
 C {lab_pin.sym} 7460 170 0 1 {name=l231 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7460 200 0 1 {name=l232 sig_type=std_logic lab=VDDA}
-T {ramp source} 7400 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 400 0 0 {name=MQ6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ramp source, weak inversion} 7400 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 400 0 0 {name=MQ6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 400 0 0 {name=l233 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 7460 430 0 1 {name=l234 sig_type=std_logic lab=NSD}
 C {lab_pin.sym} 7460 370 0 1 {name=l235 sig_type=std_logic lab=NS1}
@@ -380,17 +381,17 @@ C {sg13g2_pr/cap_cmim.sym} 7700 -600 0 0 {name=CRN[7:0] model=cap_cmim w=7.0e-6 
 C {lab_pin.sym} 7700 -630 0 1 {name=l245 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 7700 -570 0 1 {name=l246 sig_type=std_logic lab=VSSA}
 T {ramp cap 8 x 74f} 7660 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7700 -400 0 0 {name=MQ9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7680 -400 0 0 {name=l247 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 7720 -430 0 1 {name=l248 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7720 -370 0 1 {name=l249 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 7720 -400 0 1 {name=l250 sig_type=std_logic lab=VSSA}
-T {reset to VSSA} 7660 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7700 -200 0 0 {name=MQ10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7680 -200 0 0 {name=l251 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 7720 -230 0 1 {name=l252 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7720 -170 0 1 {name=l253 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7720 -200 0 1 {name=l254 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 -400 0 0 {name=MQ9 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7680 -400 0 0 {name=l247 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 7720 -370 0 1 {name=l248 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7720 -430 0 1 {name=l249 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 7720 -400 0 1 {name=l250 sig_type=std_logic lab=VRN}
+T {reset to VRN, own n-well} 7660 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 -200 0 0 {name=MQ10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7680 -200 0 0 {name=l251 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 7720 -170 0 1 {name=l252 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7720 -230 0 1 {name=l253 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 7720 -200 0 1 {name=l254 sig_type=std_logic lab=VRN}
 T {half-size dummy} 7660 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 7700 0 0 0 {name=CSN model=cap_cmim w=2.75u l=2.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 7700 -30 0 1 {name=l255 sig_type=std_logic lab=CN}
@@ -407,25 +408,25 @@ C {lab_pin.sym} 7680 400 0 0 {name=l261 sig_type=std_logic lab=ACTD}
 C {lab_pin.sym} 7720 370 0 1 {name=l262 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 7720 430 0 1 {name=l263 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 7720 400 0 1 {name=l264 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7700 600 0 0 {name=MQ13 l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 600 0 0 {name=MQ13 l=0.25u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7680 600 0 0 {name=l265 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 7720 630 0 1 {name=l266 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 7720 570 0 1 {name=l267 sig_type=std_logic lab=RAMPN}
-C {lab_pin.sym} 7720 600 0 1 {name=l268 sig_type=std_logic lab=RAMPN}
-T {follower, bulk to source} 7660 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7700 800 0 0 {name=MQ14 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7680 800 0 0 {name=l269 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 7720 830 0 1 {name=l270 sig_type=std_logic lab=RAMPN}
-C {lab_pin.sym} 7720 770 0 1 {name=l271 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 7720 800 0 1 {name=l272 sig_type=std_logic lab=VDDA}
-T {follower source 20u, plus MQ15 in RUN} 7660 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -600 0 0 {name=MQ15 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7720 570 0 1 {name=l266 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 7720 630 0 1 {name=l267 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 7720 600 0 1 {name=l268 sig_type=std_logic lab=VSSA}
+T {follower, as MR9} 7660 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 800 0 0 {name=MQ14 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7680 800 0 0 {name=l269 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 7720 770 0 1 {name=l270 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 7720 830 0 1 {name=l271 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 7720 800 0 1 {name=l272 sig_type=std_logic lab=VSSA}
+T {follower sink 40u, less MQ15 in RUN} 7660 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -600 0 0 {name=MQ15 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7940 -600 0 0 {name=l273 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7980 -570 0 1 {name=l274 sig_type=std_logic lab=NF1}
 C {lab_pin.sym} 7980 -630 0 1 {name=l275 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7980 -600 0 1 {name=l276 sig_type=std_logic lab=VDDA}
 T {C-DAC load current, half of ramp} 7920 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -400 0 0 {name=MQ16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -400 0 0 {name=MQ16 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7940 -400 0 0 {name=l277 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 7980 -370 0 1 {name=l278 sig_type=std_logic lab=NFD}
 C {lab_pin.sym} 7980 -430 0 1 {name=l279 sig_type=std_logic lab=NF1}
@@ -447,176 +448,111 @@ T {route to C-DAC} 7920 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 7960 400 0 0 {name=CWCN model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 7960 370 0 1 {name=l291 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 7960 430 0 1 {name=l292 sig_type=std_logic lab=VSSA}
-T {rest drivers, P side} 8680 -720 0 0 0.4 0.4 {}
-T {Rest drivers: the C-DAC steps kick the top plates by up to 250 mV, and through the 8C injection cap RAMPP and RAMPN with them. At rest a copy of each follower at the same current density holds the level, stronger; it is cut at PRE, so the follower takes over at its own level.} 0 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -600 0 0 {name=MH1 l=0.25u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 -600 0 0 {name=l293 sig_type=std_logic lab=GK}
-C {lab_pin.sym} 8700 -630 0 1 {name=l294 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 8700 -570 0 1 {name=l295 sig_type=std_logic lab=RAMPP}
-C {lab_pin.sym} 8700 -600 0 1 {name=l296 sig_type=std_logic lab=VSSA}
-T {3x MR9, gate at VREF like CP at rest} 8640 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -400 0 0 {name=MH2 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 -400 0 0 {name=l297 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 8700 -430 0 1 {name=l298 sig_type=std_logic lab=KS}
+T {N reset level} 8680 -720 0 0 0.4 0.4 {}
+T {VRN: flipped follower, a stiff reset level for CN near 0.65 V, so the N ramp source keeps its compliance at 1.08 V. CN comes back from above at each reset: MV2 sinks that charge with loop gain.} 0 -940 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -600 0 0 {name=MV1 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8660 -600 0 0 {name=l293 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8700 -570 0 1 {name=l294 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 8700 -630 0 1 {name=l295 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 8700 -600 0 1 {name=l296 sig_type=std_logic lab=VRN}
+T {VSG sets VRN} 8640 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -400 0 0 {name=MV2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8660 -400 0 0 {name=l297 sig_type=std_logic lab=VAG}
+C {lab_pin.sym} 8700 -430 0 1 {name=l298 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8700 -370 0 1 {name=l299 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 8700 -400 0 1 {name=l300 sig_type=std_logic lab=VSSA}
-T {3x MR10, 60u} 8640 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -200 0 0 {name=MH3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 -200 0 0 {name=l301 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 8700 -230 0 1 {name=l302 sig_type=std_logic lab=RAMPP}
-C {lab_pin.sym} 8700 -170 0 1 {name=l303 sig_type=std_logic lab=KS}
-C {lab_pin.sym} 8700 -200 0 1 {name=l304 sig_type=std_logic lab=VSSA}
-T {cut at PRE} 8640 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8680 0 0 0 {name=MH4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8660 0 0 0 {name=l305 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 30 0 1 {name=l306 sig_type=std_logic lab=GK}
-C {lab_pin.sym} 8700 -30 0 1 {name=l307 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 8700 0 0 1 {name=l308 sig_type=std_logic lab=VREF}
-T {low R: kick couples into GK} 8640 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 200 0 0 {name=MH5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 8660 200 0 0 {name=l309 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 8700 170 0 1 {name=l310 sig_type=std_logic lab=GK}
-C {lab_pin.sym} 8700 230 0 1 {name=l311 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 8700 200 0 1 {name=l312 sig_type=std_logic lab=VSSA}
-T {rest drivers, N side} 9920 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -600 0 0 {name=MJ1 l=0.25u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9900 -600 0 0 {name=l313 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 9940 -570 0 1 {name=l314 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 9940 -630 0 1 {name=l315 sig_type=std_logic lab=RAMPN}
-C {lab_pin.sym} 9940 -600 0 1 {name=l316 sig_type=std_logic lab=RAMPN}
-T {2.5x MQ13} 9880 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -400 0 0 {name=MJ2 l=2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9900 -400 0 0 {name=l317 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 9940 -370 0 1 {name=l318 sig_type=std_logic lab=JS}
-C {lab_pin.sym} 9940 -430 0 1 {name=l319 sig_type=std_logic lab=VDDA}
+T {shunt} 8640 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 8680 -200 0 0 {name=RV w=0.5u l=1u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8680 -230 0 1 {name=l301 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 8680 -170 0 1 {name=l302 sig_type=std_logic lab=VAG}
+T {loop-gain break point} 8640 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8680 0 0 0 {name=MV3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8660 0 0 0 {name=l303 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 8700 -30 0 1 {name=l304 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 8700 30 0 1 {name=l305 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 8700 0 0 1 {name=l306 sig_type=std_logic lab=VSSA}
+T {5u} 8640 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8680 200 0 0 {name=MV4 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8660 200 0 0 {name=l307 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 8700 230 0 1 {name=l308 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 8700 170 0 1 {name=l309 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 8700 200 0 1 {name=l310 sig_type=std_logic lab=VDDA}
+T {10u} 8640 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 8680 400 0 0 {name=CVR model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 8680 370 0 1 {name=l311 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 8680 430 0 1 {name=l312 sig_type=std_logic lab=VSSA}
+T {dominant pole} 8640 325 0 0 0.2 0.2 {}
+T {phase logic} 9920 -720 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -600 0 0 {name=ML1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 -600 0 0 {name=l313 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 9940 -570 0 1 {name=l314 sig_type=std_logic lab=NO1}
+C {lab_pin.sym} 9940 -630 0 1 {name=l315 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 9940 -600 0 1 {name=l316 sig_type=std_logic lab=VDDA}
+T {NOR: rest when both low} 9880 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -400 0 0 {name=ML2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 -400 0 0 {name=l317 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 9940 -370 0 1 {name=l318 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 9940 -430 0 1 {name=l319 sig_type=std_logic lab=NO1}
 C {lab_pin.sym} 9940 -400 0 1 {name=l320 sig_type=std_logic lab=VDDA}
-T {2.5x MQ14, 50u} 9880 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -200 0 0 {name=MJ3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9900 -200 0 0 {name=l321 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 9940 -170 0 1 {name=l322 sig_type=std_logic lab=RAMPN}
-C {lab_pin.sym} 9940 -230 0 1 {name=l323 sig_type=std_logic lab=JS}
-C {lab_pin.sym} 9940 -200 0 1 {name=l324 sig_type=std_logic lab=VDDA}
-T {cut at PRE} 9880 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9920 0 0 0 {name=MJ4 l=0.25u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9900 0 0 0 {name=l325 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 9940 -30 0 1 {name=l326 sig_type=std_logic lab=JD}
-C {lab_pin.sym} 9940 30 0 1 {name=l327 sig_type=std_logic lab=RAMPN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9920 -200 0 0 {name=ML3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9900 -200 0 0 {name=l321 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 9940 -230 0 1 {name=l322 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 9940 -170 0 1 {name=l323 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 9940 -200 0 1 {name=l324 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9920 0 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9900 0 0 0 {name=l325 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 9940 -30 0 1 {name=l326 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 9940 30 0 1 {name=l327 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 9940 0 0 1 {name=l328 sig_type=std_logic lab=VSSA}
-T {slew pull-up, 5u at rest} 9880 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9920 200 0 0 {name=MJ5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9900 200 0 0 {name=l329 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 9940 230 0 1 {name=l330 sig_type=std_logic lab=JD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 200 0 0 {name=ML5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 200 0 0 {name=l329 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 9940 230 0 1 {name=l330 sig_type=std_logic lab=ACT}
 C {lab_pin.sym} 9940 170 0 1 {name=l331 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 9940 200 0 1 {name=l332 sig_type=std_logic lab=VDDA}
-T {cut at PRE} 9880 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9920 400 0 0 {name=MJ6 l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9900 400 0 0 {name=l333 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 9940 430 0 1 {name=l334 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 9940 370 0 1 {name=l335 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 9940 400 0 1 {name=l336 sig_type=std_logic lab=RN}
-T {replica of MQ13, 5u} 9880 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9920 600 0 0 {name=MJ7 l=0.25u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9900 600 0 0 {name=l337 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 9940 570 0 1 {name=l338 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 9940 630 0 1 {name=l339 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 9940 600 0 1 {name=l340 sig_type=std_logic lab=VSSA}
-T {1.5x MJ4: offsets its higher VDS} 9880 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9920 800 0 0 {name=MJ8 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9900 800 0 0 {name=l341 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 9940 830 0 1 {name=l342 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 9940 770 0 1 {name=l343 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 9940 800 0 1 {name=l344 sig_type=std_logic lab=VDDA}
-T {5u} 9880 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10180 -600 0 0 {name=MJ9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10160 -600 0 0 {name=l345 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 10200 -630 0 1 {name=l346 sig_type=std_logic lab=JK}
-C {lab_pin.sym} 10200 -570 0 1 {name=l347 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 10200 -600 0 1 {name=l348 sig_type=std_logic lab=VSSA}
-T {sinks the pull-up's 5u} 10140 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10180 -400 0 0 {name=MJ10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10160 -400 0 0 {name=l349 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 10200 -430 0 1 {name=l350 sig_type=std_logic lab=RAMPN}
-C {lab_pin.sym} 10200 -370 0 1 {name=l351 sig_type=std_logic lab=JK}
+T {drives reset gates} 9880 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9920 400 0 0 {name=ML6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9900 400 0 0 {name=l333 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 9940 370 0 1 {name=l334 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 9940 430 0 1 {name=l335 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 9940 400 0 1 {name=l336 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9920 600 0 0 {name=ML7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9900 600 0 0 {name=l337 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 9940 630 0 1 {name=l338 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 9940 570 0 1 {name=l339 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 9940 600 0 1 {name=l340 sig_type=std_logic lab=VDDA}
+T {step after reset opens} 9880 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9920 800 0 0 {name=ML8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9900 800 0 0 {name=l341 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 9940 770 0 1 {name=l342 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 9940 830 0 1 {name=l343 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 9940 800 0 1 {name=l344 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10180 -600 0 0 {name=ML9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10160 -600 0 0 {name=l345 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 10200 -570 0 1 {name=l346 sig_type=std_logic lab=ACTD}
+C {lab_pin.sym} 10200 -630 0 1 {name=l347 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 10200 -600 0 1 {name=l348 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10180 -400 0 0 {name=ML10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10160 -400 0 0 {name=l349 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 10200 -430 0 1 {name=l350 sig_type=std_logic lab=ACTD}
+C {lab_pin.sym} 10200 -370 0 1 {name=l351 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 10200 -400 0 1 {name=l352 sig_type=std_logic lab=VSSA}
-T {cut at PRE} 10140 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 10180 -200 0 0 {name=CGN model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
-C {lab_pin.sym} 10180 -230 0 1 {name=l353 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 10180 -170 0 1 {name=l354 sig_type=std_logic lab=VSSA}
-T {holds GN against the kick} 10140 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 10180 0 0 0 {name=CWGN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 10180 -30 0 1 {name=l355 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 10180 30 0 1 {name=l356 sig_type=std_logic lab=VSSA}
-T {phase logic} 11160 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11160 -600 0 0 {name=ML1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11140 -600 0 0 {name=l357 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 11180 -570 0 1 {name=l358 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 11180 -630 0 1 {name=l359 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 11180 -600 0 1 {name=l360 sig_type=std_logic lab=VDDA}
-T {NOR: rest when both low} 11120 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11160 -400 0 0 {name=ML2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11140 -400 0 0 {name=l361 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 11180 -370 0 1 {name=l362 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 11180 -430 0 1 {name=l363 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 11180 -400 0 1 {name=l364 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11160 -200 0 0 {name=ML3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11140 -200 0 0 {name=l365 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 11180 -230 0 1 {name=l366 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 11180 -170 0 1 {name=l367 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 11180 -200 0 1 {name=l368 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11160 0 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11140 0 0 0 {name=l369 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 11180 -30 0 1 {name=l370 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 11180 30 0 1 {name=l371 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 11180 0 0 1 {name=l372 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11160 200 0 0 {name=ML5 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11140 200 0 0 {name=l373 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 11180 230 0 1 {name=l374 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 11180 170 0 1 {name=l375 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 11180 200 0 1 {name=l376 sig_type=std_logic lab=VDDA}
-T {drives reset and rest-driver gates} 11120 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11160 400 0 0 {name=ML6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11140 400 0 0 {name=l377 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 11180 370 0 1 {name=l378 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 11180 430 0 1 {name=l379 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 11180 400 0 1 {name=l380 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11160 600 0 0 {name=ML7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11140 600 0 0 {name=l381 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 11180 630 0 1 {name=l382 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 11180 570 0 1 {name=l383 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 11180 600 0 1 {name=l384 sig_type=std_logic lab=VDDA}
-T {step after reset opens} 11120 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11160 800 0 0 {name=ML8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11140 800 0 0 {name=l385 sig_type=std_logic lab=ACT}
-C {lab_pin.sym} 11180 770 0 1 {name=l386 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 11180 830 0 1 {name=l387 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 11180 800 0 1 {name=l388 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11420 -600 0 0 {name=ML9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11400 -600 0 0 {name=l389 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 11440 -570 0 1 {name=l390 sig_type=std_logic lab=ACTD}
-C {lab_pin.sym} 11440 -630 0 1 {name=l391 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 11440 -600 0 1 {name=l392 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11420 -400 0 0 {name=ML10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11400 -400 0 0 {name=l393 sig_type=std_logic lab=RSTD}
-C {lab_pin.sym} 11440 -430 0 1 {name=l394 sig_type=std_logic lab=ACTD}
-C {lab_pin.sym} 11440 -370 0 1 {name=l395 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 11440 -400 0 1 {name=l396 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11420 -200 0 0 {name=ML11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11400 -200 0 0 {name=l397 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 11440 -170 0 1 {name=l398 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 11440 -230 0 1 {name=l399 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 11440 -200 0 1 {name=l400 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11420 0 0 0 {name=ML12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11400 0 0 0 {name=l401 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 11440 -30 0 1 {name=l402 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 11440 30 0 1 {name=l403 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 11440 0 0 1 {name=l404 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11420 200 0 0 {name=ML13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11400 200 0 0 {name=l405 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 11440 230 0 1 {name=l406 sig_type=std_logic lab=RUND}
-C {lab_pin.sym} 11440 170 0 1 {name=l407 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 11440 200 0 1 {name=l408 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11420 400 0 0 {name=ML14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11400 400 0 0 {name=l409 sig_type=std_logic lab=RUNB}
-C {lab_pin.sym} 11440 370 0 1 {name=l410 sig_type=std_logic lab=RUND}
-C {lab_pin.sym} 11440 430 0 1 {name=l411 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 11440 400 0 1 {name=l412 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10180 -200 0 0 {name=ML11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10160 -200 0 0 {name=l353 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 10200 -170 0 1 {name=l354 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 10200 -230 0 1 {name=l355 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 10200 -200 0 1 {name=l356 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10180 0 0 0 {name=ML12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10160 0 0 0 {name=l357 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 10200 -30 0 1 {name=l358 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 10200 30 0 1 {name=l359 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 10200 0 0 1 {name=l360 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10180 200 0 0 {name=ML13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10160 200 0 0 {name=l361 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 10200 230 0 1 {name=l362 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 10200 170 0 1 {name=l363 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 10200 200 0 1 {name=l364 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10180 400 0 0 {name=ML14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10160 400 0 0 {name=l365 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 10200 370 0 1 {name=l366 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 10200 430 0 1 {name=l367 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 10200 400 0 1 {name=l368 sig_type=std_logic lab=VSSA}

@@ -94,6 +94,9 @@ proc converter::deck {trim levels tests sine save table extra} {
     foreach pin {c4 c3 c2 c1 c0 f4 f3 f2 f1 f0 drdy} {
         lappend lines "xload[incr index] load$index $pin vddd 0 sg13g2_inv_1"
     }
+    # KLU halves the run time of this netlist; a looser relative tolerance than the
+    # block benches' halves it again and still resolves a tenth of an LSB
+    lappend lines ".options klu reltol=5e-4"
     lappend lines ".save [join $save] i(vdda) i(vddd) i(vref)" ".tran 0.1n $stop" $extra
     lappend lines ".control" "set wr_singlescale" "run" "linearize [join $save]" "wrdata $table [join $save]" ".endc"
     return [join $lines \n]
