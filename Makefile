@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists logic conversion test unit signoff clean
+.PHONY: all netlists logic conversion test unit signoff logic-test flow clean
 
 all: netlists logic conversion
 
@@ -29,6 +29,26 @@ build/logic/thrumel_ctrl.spice: rtl/thrumel_ctrl.sv scripts/synth.tcl scripts/ne
 	@mkdir -p build/logic
 	SYNTH_OUT=build/logic/thrumel_ctrl TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl > /dev/null
 	tclsh scripts/netlist_spice.tcl build/logic/thrumel_ctrl.json $(STDCELLS) thrumel_ctrl $@ "$(CTRL_PORTS)"
+
+# One whole-converter run at the typical corner: trim search, TEST and sine conversions
+conversion: netlists logic
+	signoff sim signoff/thrumel.toml top --corner tt --out build/conversion
+	cat build/conversion/spec/top/tt/notes.txt
+
+unit:
+	tclsh scripts/tests/all.tcl
+
+logic-test:
+	tclsh tests/logic/run_bench.tcl
+	tclsh tests/logic/run_reset.tcl
+
+flow: logic
+	tclsh flow/run.tcl
+
+signoff: netlists logic
+	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run $$config; done
+
+test: unit signoff
 
 clean:
 	rm -rf build

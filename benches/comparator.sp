@@ -1,6 +1,6 @@
 Thrumel comparator: latch and CT trip points, delays, preamp gain, supply current
 
-.param vcm=0.11 mode=0 center=0
+.param vcm=0.11 mode=0 wide=0 center=0
 
 * supplies and bias
 vdda vdda 0 {vdd}
@@ -11,15 +11,19 @@ iib ib vssa 10u
 
 * first run: coarse latch ramps up and down (0.4 mV a decision), slow CT ramps up and
 * down, the 2.44 mV/ns ramp-phase slope, one 50 ns conversion with 5 decisions, then
-* short ramps at CM 0.35, 0.45 and 0.07 V
+* short ramps at CM 0.35, 0.45 and 0.07 V, then a 31.25 mV step at CM 0.35 V
 vpw1 pw1 0 pwl(0 -8m 20n -8m 92n 8m 164n -8m 180n -8m 300n 8m 420n -8m
 + 430n 16m 450n 16m 463.115n -16m 475n -16m 476n 2m 530n 2m
-+ 555n -6m 595n 6m 620n 6m 660n -6m 685n -6m 725n 6m)
-vcmin cm 0 pwl(0 {vcm} 530n {vcm} 535n 0.35 595n 0.35 600n 0.45 660n 0.45 665n 0.07)
-* second run: fine latch ramps (0.05 mV a decision) around the coarse trip point, then 1 mV past it
++ 555n -6m 595n 6m 620n 6m 660n -6m 685n -6m 725n 6m
++ 730n 15.625m 745n 15.625m 745.1n -15.625m)
+vcmin cm 0 pwl(0 {vcm} 530n {vcm} 535n 0.35 595n 0.35 600n 0.45 660n 0.45 665n 0.07
++ 725n 0.07 730n 0.35)
+* second run: fine latch ramps (0.05 mV a decision) around the coarse trip point, then 1 mV past it;
+* third run: latch ramps of 0.33 mV a decision at the first decision's CM
 vpw2 pw2 0 pwl(0 {center-0.6m} 10n {center-0.6m} 53.2n {center+0.6m} 96.4n {center-0.6m}
 + 97n {center+1m})
-bvid vid 0 v = (1 - mode) * v(pw1) + mode * v(pw2)
+vpw3 pw3 0 pwl(0 -4m 10n -4m 53.2n 4m 96.4n -4m)
+bvid vid 0 v = (1 - mode) * v(pw1) + mode * (1 - wide) * v(pw2) + mode * wide * v(pw3)
 ep inps cm vid 0 0.5
 en inns cm vid 0 -0.5
 rsp inps inp 100
@@ -49,11 +53,11 @@ xlc lc ct_out vdl 0 sg13g2_inv_1
 xcs ct_out 0 cparasitic C=10f
 
 .options method=gear reltol=1e-4
-.save v(vdda) v(inp) v(inn) v(latch_clk) v(outp) v(outn) v(valid) v(ct_out) i(vdda)
+.save v(vdda) v(inp) v(inn) v(inps) v(inns) v(latch_clk) v(outp) v(outn) v(valid) v(ct_out) i(vdda)
 + v(xdut.pap) v(xdut.pan) v(xdut.ptail)
 
 .control
-tran 100p 730n
+tran 100p 760n
 let vdiff = v(inp) - v(inn)
 let vpa = v(xdut.pap) - v(xdut.pan)
 
@@ -105,6 +109,19 @@ meas tran pt007 avg v(xdut.ptail) from=695n to=715n > /dev/null
 * supply current over one 50 ns conversion with 5 decisions
 meas tran iavg avg i(vdda) from=480n to=530n > /dev/null
 
+* kickback: top-plate disturbance from its source during the same decisions
+let kpn = abs(v(inp) - v(inps))
+let knn = abs(v(inn) - v(inns))
+let kdn = abs(vdiff - (v(inps) - v(inns)))
+meas tran kp max kpn from=480n to=530n > /dev/null
+meas tran kn max knn from=480n to=530n > /dev/null
+meas tran kd max kdn from=480n to=530n > /dev/null
+
+* preamp recovery: residue 1.2 ns after a 31.25 mV step, latch idle
+meas tran ra find vpa at=744.9n > /dev/null
+meas tran rb find vpa at=746.25n > /dev/null
+meas tran rc find vpa at=759.9n > /dev/null
+
 meas tran vddv avg v(vdda) from=0 to=10n > /dev/null
 set center = $&coarse
 set ct_trip = $&ct_trip
@@ -128,6 +145,12 @@ let tail_vsd_cm007_mv = (vddv - pt007) * 1000
 set tail_vsd_cm007_mv = $&tail_vsd_cm007_mv
 let idd_ua = -iavg * 1e6
 set idd_ua = $&idd_ua
+let kickback_mv = 1000 * max(kp, kn)
+set kickback_mv = $&kickback_mv
+let kickback_diff_mv = 1000 * kd
+set kickback_diff_mv = $&kickback_diff_mv
+let preamp_residue = (rb - rc) / (ra - rc)
+set preamp_residue = $&preamp_residue
 
 * fine latch trip, same sample, around the coarse one
 alterparam mode = 1
@@ -149,16 +172,36 @@ let latch_trip = ((vp - step / 2) + (vn + step / 2)) / 2
 * latch delay at 1 mV past the coarse trip point
 meas tran tel when v(latch_clk)=0.6 rise=1 from=105.5n > /dev/null
 meas tran tvl when v(valid)=0.6 rise=1 from=$&tel > /dev/null
-
-let offset_diff_mv = (latch_trip - ($ct_trip)) * 1000
-let latch_trip_mv = latch_trip * 1000
-let ct_trip_mv = ($ct_trip) * 1000
 let latch_delay_ns = (tvl - tel) * 1e9
+set latch_delay_ns = $&latch_delay_ns
+set latch_trip = $&latch_trip
+
+* latch trip at the first decision's CM
+alterparam wide = 1
+alterparam vcm = 0.35
+reset
+tran 100p 97n
+let vdiff = v(inp) - v(inn)
+let step = 8m / 24
+meas tran tp when v(outp)=0.6 rise=1 from=10n > /dev/null
+let t1 = tp - 1.2n
+meas tran tep when v(latch_clk)=0.6 rise=1 from=$&t1 > /dev/null
+meas tran vp find vdiff at=$&tep > /dev/null
+meas tran tn when v(outn)=0.6 rise=1 from=54n > /dev/null
+let t2 = tn - 1.2n
+meas tran ten when v(latch_clk)=0.6 rise=1 from=$&t2 > /dev/null
+meas tran vn find vdiff at=$&ten > /dev/null
+let latch_trip_cm035_mv = ((vp - step / 2) + (vn + step / 2)) / 2 * 1000
+
+let offset_diff_mv = (($latch_trip) - ($ct_trip)) * 1000
+let latch_trip_mv = ($latch_trip) * 1000
+let ct_trip_mv = ($ct_trip) * 1000
 echo "offset_diff_mv = $&offset_diff_mv"
 echo "latch_trip_mv = $&latch_trip_mv"
+echo "latch_trip_cm035_mv = $&latch_trip_cm035_mv"
 echo "ct_trip_mv = $&ct_trip_mv"
 echo "ct_delay_ns = $ct_delay_ns"
-echo "latch_delay_ns = $&latch_delay_ns"
+echo "latch_delay_ns = $latch_delay_ns"
 echo "preamp_gain = $preamp_gain"
 echo "preamp_gain_cm035 = $preamp_gain_cm035"
 echo "preamp_gain_cm045 = $preamp_gain_cm045"
@@ -168,6 +211,9 @@ echo "tail_vsd_cm035_mv = $tail_vsd_cm035_mv"
 echo "tail_vsd_cm045_mv = $tail_vsd_cm045_mv"
 echo "tail_vsd_cm007_mv = $tail_vsd_cm007_mv"
 echo "idd_ua = $idd_ua"
+echo "preamp_residue = $preamp_residue"
+echo "kickback_mv = $kickback_mv"
+echo "kickback_diff_mv = $kickback_diff_mv"
 .endc
 
 .end

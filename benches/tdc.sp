@@ -5,6 +5,9 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vlog vlog 0 {vdd}
 
+* the ss operating point does not converge without a DC path on every node
+.options rshunt=1e12
+
 * ramp block sink on IB_TDC (ideal in a block bench)
 iib IB_TDC 0 10u
 

@@ -114,9 +114,9 @@ module thrumel_ctrl (
   assign PRE = pre_late & conv;
   thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
 
-  // TDC start, behind RUN by about the comparator's continuous-time delay
+  // TDC start, behind RUN by about the comparator's continuous-time delay (3.6 ns)
   logic run_late;
-  thrumel_delay #(.STAGES(4)) delay_start (.A(RUN), .X(run_late));
+  thrumel_delay #(.STAGES(10)) delay_start (.A(RUN), .X(run_late));
   assign START = run_late & RUN;
 
   // results

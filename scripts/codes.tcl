@@ -23,14 +23,17 @@ proc codes::word {voltages vdd} {
     return $word
 }
 
-# One-point gain correction: D = 16 C + round(16 (F - floor(F0)) / k)
-# Only the whole part of F0 is taken off. Its fraction, taken off too, would let the
-# rounding merge two whole fine codes inside a segment; kept, the surplus code falls
-# at the coarse boundary among the partial codes.
+# One-point gain correction: D = 16 C + round(16 (F - floor(F0)) / k) - round(16 frac(F0) / k)
+# Only the whole part of F0 is scaled with F. Its fraction, scaled too, would let the
+# rounding merge two whole fine codes inside a segment; taken off as a whole number
+# of codes instead, the surplus code falls at the coarse boundary among the partial
+# codes.
 proc codes::corrected {coarse fine fine_zero fine_per_step} {
     foreach value [list $coarse $fine $fine_zero $fine_per_step] { check_number $value "code" }
     if {$fine_per_step <= 0} { error "codes: fine codes per coarse step must be positive, not $fine_per_step" }
-    return [expr {16 * $coarse + round(16.0 * ($fine - floor($fine_zero)) / $fine_per_step)}]
+    set whole [expr {floor($fine_zero)}]
+    return [expr {16 * $coarse + round(16.0 * ($fine - $whole) / $fine_per_step)
+                  - round(16.0 * ($fine_zero - $whole) / $fine_per_step)}]
 }
 
 # Ideal code of a differential input: Vd / LSB + 256, LSB = 1 V / 512

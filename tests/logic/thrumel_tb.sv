@@ -59,8 +59,11 @@ module thrumel_tb;
     conversions++;
   endtask
 
+  // only the whole part of F0 scales with k, so no two whole fine codes merge; its
+  // fraction comes off as a whole number of codes
   function automatic integer corrected(input integer c, input integer f);
-    return 16 * c + $rtoi($floor(16.0 * (f - f0) / k + 0.5));
+    return 16 * c + $rtoi($floor(16.0 * (f - $floor(f0)) / k + 0.5))
+                  - $rtoi($floor(16.0 * (f0 - $floor(f0)) / k + 0.5));
   endfunction
 
   function automatic integer ideal(input real x);

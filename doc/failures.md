@@ -34,9 +34,20 @@ a corner is named.
   width from 0.5 to 0.3 um (148 mV).
 - **Kicks at rest.** Wired to the real C-DACs, the MSB step pulled RAMPN down by 275 mV, and it was
   still 44 mV low 1.9 ns later because the PMOS follower cannot pull up; RAMPP was 10 mV low. An NMOS
-  clamp biased from a replica follower brought RAMPN back only to within 23 mV after 4 ns. A rest-only
-  3x follower copy on PG and NB pushed the bias into a second operating point (PG at 0.18 V, 1.4 mA).
-  Open: see signoff/pending.
+  clamp from a replica follower and, later, rest-only follower copies were too weak or moved the rest
+  level. Fix: both outputs are NMOS followers at 40 uA, which answer a downward kick with a large
+  pull-up current; the N ramp cap is reset to an internal level VRN and charged upward. RAMPN is
+  back within 1 to 2 mV 1.2 ns after the MSB kick. RAMPP still shows 5 to 7 mV, because the
+  bench's VREF is itself pulled down by the C-DAC and the P cap is reset to VREF (open).
+- **Bias second state.** With extra devices on PG and NB, the operating point landed with the
+  master fully on (PG at 0.18 V, 1.4 mA), because the V-to-I opamp's tail mirrored from NB follows
+  PG. Fix: the tail's gate is on VREF.
+- **VRN loop at 39 degrees** with a 150 fF cap. Fix: about 1.2 pF on VRN (49 to 73 degrees).
+- **Ramp slope 8% low** after the wider followers loaded the ramp caps. Fix: trim base device from
+  9.05 to 9.9 um.
+- **N cascode out of saturation.** The shared cascode bias left 0.25 V on the wide source device.
+  Fix: narrower cascode devices and a lower VRN; at slow_cold the cascode still leaves saturation
+  30 ns into the ramp, past the 23 ns window (open).
 
 ## Comparator
 
@@ -45,6 +56,18 @@ a corner is named.
 - **CT systematic offset.** An inverter slicing the second CT stage tripped about 150 mV above the
   mirror level, 0.85 mV at the input. Fix: an NMOS slicer at half the mirror device's size, fed half
   its current, trips at the mirror level.
+- **CT path delay of 3.6 ns**, 4.5 fine LSB of ramp time, against the 1.5 ns that the TDC's start
+  replica budgets. Most of it is the second CT stage, a high-impedance node that slews out of
+  saturation (2.1 ns), and the 5 uA slicer (1.3 ns). Resizing the first stage (40 uA, 12.5 kOhm)
+  reached 3.1 ns but raised the second stage's offset. Workaround: the logic's START lags RUN by
+  ten kit delay cells (about 3.6 ns at tt). Open: the CT path needs low-gain wide-band stages.
+- **Offset difference sigma 1.23 mV** (5 samples), against 1.0 mV. The rppd loads were suspected
+  and are not the cause (0.4% a resistor). The latch path carries most of it (1.1 to 1.35 mV
+  sigma): its input pair runs at about 0.5 V overdrive, where the kit's length mismatch adds as much
+  as the threshold mismatch. Larger latch pairs loaded the preamp (recovery residue 5.4% to 14%) and
+  a narrower tail left the latch unresolved at slow_cold. Open: feeding the latch from the first CT
+  stage would divide the latch offset by about 20; that changes the architecture and waits for
+  review.
 - **Latch at slow_cold.** With small cross-coupled devices the latch never resolved 1 mV within
   0.8 ns. Fix: cross-coupled devices and tail doubled.
 

@@ -1,0 +1,105 @@
+# Thrumel
+
+Thrumel is a 9-bit, 20 MS/s element-level ADC IP on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to
+85 C), one converter per transducer element of a transesophageal 3D echo probe. Full scale is
+1.0 Vppd. A 5-bit monotonic SAR finds the coarse code on a bootstrapped, top-plate-sampled C-DAC,
+and the residue is resolved into 4 fine bits by a ramp injected into the C-DAC and a 24-stage
+delay-line TDC, with 4 LSB of over-range on each side. One preamplifier feeds both the SAR's
+dynamic latch and the ramp phase's continuous-time stages, so only the two second stages' offsets
+differ between the coarse and the fine decision.
+
+```
+ VINP -[sampler]-+-TOPP-[cdac P]--RAMPP--+          +--------- ramp ----------+
+                 |                        |          | VREF/R bias, cascoded    |
+ VINN -[sampler]-+-TOPN-[cdac N]--RAMPN--+<---------| mirrors + TRIM, ramp caps|
+                 |                                   | NMOS followers           |
+                 |                                   +---IB_CMP---IB_TDC-------+
+                 +--> [comparator] --VALID,OUTP--> [thrumel_ctrl] --DOUT_C,DOUT_F,DRDY
+                       preamp -> latch                ^   |  SAMPLE LATCH_CLK DP DN
+                              -> CT stages --CT_OUT-+ |   |  FLIP PRE RUN START TDC_CLR
+                                                    | |   v
+                                                    +-STOP-> [tdc] --Q[23:0],DONE-->
+```
+
+## Results
+
+Every figure below is from the schematic (leaf cells as transistors with estimated wire loads,
+the logic as its synthesised netlist on the kit's cells); nothing is drawn or extracted yet. The
+run that made each figure is named beside it.
+
+RESULTS_TABLE
+
+Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
+
+## Building and testing
+
+    make          # netlists from xschem, logic synthesis, and one typical-corner conversion run
+    make test     # measurement unit tests, then `signoff run` on every configuration in signoff/
+
+`.ci/run` installs what these need and calls `make test`.
+
+The project's sign-off is `signoff`, a tested command installed on the machine; the project
+needs it and does not copy or wrap it. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+RUN_TIMES
+
+## Blocks
+
+| cell | file | ports |
+|---|---|---|
+| sampler | design/sampler.sch | VIN TOP SAMPLE VDDA VSSA |
+| cdac | design/cdac.sch | TOP D[3:0] FLIP RAMP VREF VDDA VSSA |
+| comparator | design/comparator.sch | INP INN LATCH_CLK OUTP OUTN VALID CT_OUT IB VDDA VSSA |
+| ramp | design/ramp.sch | VREF PRE RUN TRIM[3:0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA |
+| tdc | design/tdc.sch | START STOP DONE CLR Q[23:0] IB_TDC VDDA VSSA VDDD |
+| thrumel_ctrl | rtl/thrumel_ctrl.sv | CLK RST_N TEST VALID CMP DONE Q[23:0] -> SAMPLE LATCH_CLK DP[3:0] DN[3:0] FLIP PRE RUN START TDC_CLR DOUT_C[4:0] DOUT_F[4:0] DRDY |
+| thrumel | spice/thrumel.spice | VDDA VSSA VDDD VSSD VREF VINP VINN CLK RST_N TEST TRIM[3:0] DOUT_C[4:0] DOUT_F[4:0] DRDY |
+
+Three ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
+goes straight to the TDC's STOP and the logic never needs it. The logic has a START output, which
+is RUN delayed by four kit delay cells (about 1.4 ns at tt) and stands in for the replica of the
+comparator's continuous-time delay on the TDC's start. The P side's FLIP pin is tied low in the top
+level, because only the N side's flip cap ever switches.
+
+The ramp's followers are both NMOS followers, where the plan had a PMOS follower on the rising N
+ramp. The SAR steps pull both top plates, and with them both ramp outputs, downward, and a PMOS
+follower cannot pull its output back up; an NMOS follower does so with a large current.
+
+## Conversion
+
+A CLK rising edge ends tracking. The logic waits about 0.7 ns for the switches to open and clears
+the TDC, then runs five self-timed decisions: the comparator's latch fires, VALID (delayed by one
+kit delay cell) registers OUTP and switches the higher side's cap down, and a second delay covers
+the C-DAC's settling and the preamp's recovery before the latch fires again. After the fifth
+decision the N side's flip cap goes down when INP < INN, which leaves a residue of 0 to 16 LSB.
+PRE then applies the ramp's pre-step of +4 LSB, RUN starts the ramps, and START launches the delay
+line about 3.6 ns later. The comparator's CT_OUT stops the line when the ramp crosses; DONE, the
+last tap, forces the capture when it never does. The coarse code (DOUT_C) and the thermometer code
+(DOUT_F, 0 to 24) are then held, DRDY rises, and the converter tracks until the next edge.
+
+With TEST high, the decisions and the flip are skipped and both 8C caps switch at once, so the
+fine stage converts the input itself at the usual ramp-phase common mode. A TEST conversion at 0
+and one at 31.25 mV give F0 and k = F1 - F0 fine codes per coarse step, and the output is
+corrected downstream as D = 16 C + round(16 (F - floor(F0)) / k).
+
+## Files
+
+| folder | contents |
+|---|---|
+| design/ | xschem leaf cells |
+| spice/ | the top level |
+| rtl/ | the control logic |
+| model/ | the real-number SystemVerilog model around the control logic |
+| benches/ | ngspice decks of the block benches |
+| scripts/ | Tcl: synthesis, netlist writing, command benches and measurements, with tcltest tests in scripts/tests |
+| tests/logic/ | the logic's self-checking bench and reset test |
+| flow/ | the kit's stock OpenROAD flow on the control logic |
+| signoff/ | the configuration, the locked limits' copy and the pending list |
+| doc/ | design review, design failures |
+
+## Tools
+
+ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, OpenROAD-flow-scripts, tclsh 8.6
+with tcllib (math::fourier, json, tcltest) and `signoff`, with the IHP SG13G2 kit under
+`PDK_ROOT`.
