@@ -58,13 +58,15 @@ module thrumel_ctrl (
   assign SAMPLE = ~conv;
 
   // start of conversion
-  // The delay lets the sampling switch open before the first decision. Its leading
-  // part clears the SAR registers and the TDC, whose results were held through
-  // tracking as the outputs.
+  // The first decision waits for the sampling switch to open, and the SAR registers
+  // are cleared meanwhile. The TDC, whose result was held through tracking as the
+  // output, gets a longer clear that ends well before its START.
   thrumel_delay #(.STAGES(2)) delay_go (.A(conv), .X(conv_go));
-  assign TDC_CLR = conv & ~conv_go;
+  logic clear_done;
+  thrumel_delay #(.STAGES(4)) delay_clear (.A(conv_go), .X(clear_done));
   assign armed   = conv & conv_go;
-  wire   clear_n = RST_N & ~TDC_CLR;
+  assign TDC_CLR = conv & ~clear_done;
+  wire   clear_n = RST_N & ~(conv & ~conv_go);
 
   // self-timed decision loop
   // VALID is delayed once before it clocks the decision so that CMP, which rises

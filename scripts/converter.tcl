@@ -96,7 +96,8 @@ proc converter::deck {trim levels tests sine save table extra} {
     }
     # KLU halves the run time of this netlist; a looser relative tolerance than the
     # block benches' halves it again and still resolves a tenth of an LSB
-    lappend lines ".options klu reltol=5e-4"
+    # rshunt lets the slow corner's operating point converge (the TDC's bias)
+    lappend lines ".options klu reltol=5e-4 rshunt=1e12"
     lappend lines ".save [join $save] i(vdda) i(vddd) i(vref)" ".tran 0.1n $stop" $extra
     lappend lines ".control" "set wr_singlescale" "run" "linearize [join $save]" "wrdata $table [join $save]" ".endc"
     return [join $lines \n]

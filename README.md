@@ -58,7 +58,7 @@ RUN_TIMES
 
 Three ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
 goes straight to the TDC's STOP and the logic never needs it. The logic has a START output, which
-is RUN delayed by four kit delay cells (about 1.4 ns at tt) and stands in for the replica of the
+is RUN delayed by ten kit delay cells (about 3.6 ns at tt) and stands in for the replica of the
 comparator's continuous-time delay on the TDC's start. The P side's FLIP pin is tied low in the top
 level, because only the N side's flip cap ever switches.
 

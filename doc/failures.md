@@ -71,6 +71,29 @@ a corner is named.
 - **Latch at slow_cold.** With small cross-coupled devices the latch never resolved 1 mV within
   0.8 ns. Fix: cross-coupled devices and tail doubled.
 
+## TDC
+
+- **Charge sharing at switch-on.** A PMOS-starved stage with its current source at the rail dumped
+  the source's triode channel charge onto the MIM node when it switched on, a 0.2 to 0.35 V jump
+  that grew faster than VDDA. Fix: NMOS starving with a small-area unit, and the node held high
+  between conversions.
+- **Hidden supply trend.** A diode-connected reference fed by an ideal current source kept its Vds
+  fixed and hid the delay's supply dependence. Fix: the bias loop sets the reference device's Vds to
+  VDDA/2, near the stages' mid-ramp value.
+- **Bias loop railed.** A long NMOS of W/L = 1 needed only 0.37 V of gate drive, below the
+  amplifier's output floor, and the loop sat 85 mV off. Fix: a 0.3/2 um unit (gate about 0.55 V)
+  and the divider at VDDA/2.
+- **Supply drift of the stage delay.** Over 1.08 to 1.32 V the delay moves +8.4% / -4.3% against
+  the 1.5% that the gain budget allows (design review R2): the inverter's effective trip point rises
+  as a share of VDDA, and the starving current grows 1 to 2% faster than VDDA. Open.
+- **Clear pulse too short.** The TDC needs 1.2 ns (tt) to 1.8 ns (slow_cold) to clear, and the
+  first control logic cleared it for two delay cells (0.7 ns). Fix: the logic's TDC_CLR lasts six
+  delay cells, while the SAR registers keep their own two-cell clear.
+- **Operating point at slow_cold** did not converge (every node NaN). Workaround: `rshunt=1e12` in
+  the whole-circuit decks; the cause is not found.
+- **Local symbols.** With the kit's xschemrc, xschem does not find symbols beside the schematic.
+  Fix: one flat schematic with 24-wide device arrays.
+
 ## Benches
 
 - An ngspice `.measure` cannot take another measure's result in `at=` or in a braced `param=`; the
