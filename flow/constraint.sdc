@@ -23,9 +23,11 @@ create_clock -name done_clk -period $clk_period -waveform [list $done_time [expr
 set_clock_groups -asynchronous -group clk -group {valid valid_clk} -group done_clk
 set_clock_uncertainty 0.05 [all_clocks]
 
-# comparator decision: settles a gate ahead of VALID, held until the latch resets
+# comparator decision: settles a gate ahead of VALID, and is held until the latch
+# resets, which LATCH_CLK starts two long delay cells after VALID (1.2 ns at the fast
+# corner); 1.0 ns leaves the comparator's reset out of the margin
 set_input_delay -clock valid -max [expr {$sar_step - 0.05}] [get_ports CMP]
-set_input_delay -clock valid -min 0.5 [get_ports CMP]
+set_input_delay -clock valid -min 1.0 [get_ports CMP]
 
 # reset released on CLK, mode pin static, thermometer held from its capture to the next start
 set_input_delay -clock clk 10.0 [get_ports {RST_N TEST}]
@@ -37,7 +39,7 @@ set_input_delay -clock done_clk 0.0 [get_ports {Q[*]}]
 set_output_delay -clock clk 5.0 [get_ports {SAMPLE LATCH_CLK DP[*] DN[*] FLIP PRE RUN START TDC_CLR}]
 set_output_delay -clock valid_clk 0.14 -add_delay [get_ports {DP[*] DN[*] FLIP DOUT_C[*]}]
 set_output_delay -clock clk 2.0 [get_ports {DOUT_C[*] DOUT_F[*] DRDY}]
-set_output_delay -clock done_clk 2.0 -add_delay [get_ports {DOUT_F[*] DRDY}]
+set_output_delay -clock done_clk 2.0 -add_delay [get_ports DRDY]
 
 set_load 0.01 [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
