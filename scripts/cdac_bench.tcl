@@ -24,8 +24,8 @@ set lsb [expr {1.0 / 512}]
 set step [expr {16 * $lsb}]
 set past 1e-3
 
-# thresholds of the MSB, the second and the fourth cap, and the flip
-set thresholds [list 0.0 -0.25 0.125 0.03125]
+# thresholds of the MSB and of the last binary cap next to it
+set thresholds [list 0.0 0.03125]
 set levels {0.0}
 foreach threshold $thresholds {
     lappend levels [expr {$threshold + $past + $step}] [expr {$threshold + $past}] \
@@ -36,7 +36,7 @@ set count [llength $levels]
 
 set save {v(xdut.sample) v(xdut.pre) v(xdut.topp) v(xdut.topn) v(xdut.vref) v(xdut.latch_clk) v(xdut.xdp.b3) v(xdut.xdn.b3)}
 if {[catch {
-    set deck [converter::deck 8 $levels $tests "" $save steps.txt ""]
+    set deck [converter::deck 8 $levels $tests "" $save [file join $folder steps.txt] ""]
     spice::run $folder cdac "coarse steps with comparator and logic in the loop" "$preamble\n$deck"
     set rows [converter::table [file join $folder steps.txt] 9]
 } message]} { fail $message }

@@ -45,8 +45,10 @@ proc converter::steps {initial changes} {
 }
 
 # A run of conversions: LEVELS are the differential inputs (V) of each conversion,
-# TESTS its TEST pin (0 or 1); SINE, when given, is {amplitude frequency start} added
-# on top; SAVE lists the vectors written to TABLE; EXTRA holds more deck lines.
+# TESTS its TEST pin (0 or 1); SINE, when given, is {amplitude frequency start phase}
+# (phase in degrees) added on top; SAVE lists the vectors written to TABLE, a full
+# path because ngspice runs in the project's root; EXTRA
+# holds more deck lines.
 proc converter::deck {trim levels tests sine save table extra} {
     variable vcm
     set count [llength $levels]
@@ -72,9 +74,9 @@ proc converter::deck {trim levels tests sine save table extra} {
         "vlevp inp_lev inp_cm [steps $half $level_changes]" \
         "vlevn inn_lev inn_cm [steps [expr {-$half}] $negative]"
     if {$sine ne ""} {
-        lassign $sine amplitude frequency start
-        lappend lines "vsinp inp_src inp_lev sin(0 [expr {$amplitude / 2.0}] $frequency $start)" \
-            "vsinn inn_src inn_lev sin(0 [expr {-$amplitude / 2.0}] $frequency $start)"
+        lassign $sine amplitude frequency start phase
+        lappend lines "vsinp inp_src inp_lev sin(0 [expr {$amplitude / 2.0}] $frequency $start 0 $phase)" \
+            "vsinn inn_src inn_lev sin(0 [expr {-$amplitude / 2.0}] $frequency $start 0 $phase)"
     } else {
         lappend lines "vsinp inp_src inp_lev 0" "vsinn inn_src inn_lev 0"
     }

@@ -23,7 +23,7 @@ set lsb [expr {1.0 / 512}]
 set levels [list 0.0 [expr {-8 * $lsb}] [expr {21 * $lsb}]]
 set save {v(drdy) v(f4) v(f3) v(f2) v(f1) v(f0)}
 if {[catch {
-    set deck [converter::deck 8 $levels {1 1 1} "" $save range.txt ""]
+    set deck [converter::deck 8 $levels {1 1 1} "" $save [file join $folder range.txt] ""]
     spice::run $folder range "TEST conversions beyond both ends of the fine range" "$preamble\n$deck"
     set rows [converter::table [file join $folder range.txt] 7]
     set fine {}

@@ -18,14 +18,29 @@ proc spice::preamble {root} {
         ".include $logic"] \n]
 }
 
-# Writes FOLDER/NAME.sp, runs it, and returns the log; any error in the log fails
-proc spice::run {folder name title body} {
+# Writes FOLDER/NAME.sp and starts ngspice on it; returns the run's channel
+proc spice::start {folder name title body} {
     set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
     set handle [open $deck w]
     puts $handle "* $title\n$body\n.end"
     close $handle
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    # the channel is ngspice's standard input, which it never reads; closing it waits
+    return [open "|ngspice -b $deck >& [file join $folder $name.log]" w]
+}
+
+# Waits for a started run and returns its log; any error in the log fails
+proc spice::finish {folder name channel} {
+    set log [file join $folder $name.log]
+    set status [catch {close $channel} message]
+    return [check $log $name $status $message]
+}
+
+# Writes FOLDER/NAME.sp, runs it, and returns the log; any error in the log fails
+proc spice::run {folder name title body} {
+    return [finish $folder $name [start $folder $name $title $body]]
+}
+
+proc spice::check {log name status message} {
     set handle [open $log]
     set text [read $handle]
     close $handle

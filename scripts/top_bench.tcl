@@ -111,58 +111,96 @@ for {set code 0} {$code <= 15} {incr code} {
 note [format "trim search: TRIM = %d, g = %.4f (interpolated)" $best_code $best_g]
 
 # ---- whole converter ----
-set levels [list 0 $test_step]
-set tests {1 1}
-for {set n 2} {$n < $conversions} {incr n} { lappend levels 0; lappend tests 0 }
+# The 34 conversions run as four decks at once, each after a warm-up conversion of
+# its own (the first deck's TEST conversions need none). Every deck keeps the
+# sequence's clock, and its sine the phase that it has at the same conversion.
 set sine_start [expr {[converter::edge 1] + 20e-9}]
+set chunks {{0 8} {9 17} {18 25} {26 33}}
 set save {v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.done) v(xdut.start)}
-set from [converter::edge 2]
-set to [converter::edge $conversions]
-set extra [join [list \
-    ".measure tran i_vdda avg i(vdda) from=$from to=$to" \
-    ".measure tran i_vddd avg i(vddd) from=$from to=$to" \
-    ".measure tran i_vref avg i(vref) from=$from to=$to"] \n]
 
 set started [clock seconds]
-if {[catch {
-    set deck [converter::deck $best_code $levels $tests [list $amplitude $frequency $sine_start] $save codes.txt $extra]
-    set log [spice::run $folder top "whole converter, TRIM = $best_code" "$preamble\n$deck"]
-    set values [spice::values $log {i_vdda i_vddd i_vref}]
-    set rows [converter::table [file join $folder codes.txt] 15]
-} message]} { fail $message }
-note "whole-circuit run: [expr {[clock seconds] - $started}] s"
+set runs {}
+foreach chunk $chunks {
+    lassign $chunk first last
+    set warm [expr {$first > 0}]
+    set levels {}
+    set tests {}
+    set map {}
+    if {$warm} { lappend levels 0; lappend tests 0; lappend map -1 }
+    for {set n $first} {$n <= $last} {incr n} {
+        lappend levels [expr {$n == 1 ? $test_step : 0}]
+        lappend tests [expr {$n < 2}]
+        lappend map $n
+    }
+    # local conversion j stands for conversion n, shifted by edge(n) - edge(j)
+    set shift [expr {[converter::edge $first] - [converter::edge $warm]}]
+    if {$first == 0} {
+        set sine [list $amplitude $frequency $sine_start 0]
+    } else {
+        set phase [expr {fmod(360.0 * $frequency * ($shift - $sine_start), 360.0)}]
+        set sine [list $amplitude $frequency 0 $phase]
+    }
+    set count [llength $levels]
+    set from [converter::edge [expr {$first == 0 ? 2 : 1}]]
+    set to [converter::edge $count]
+    set extra [join [list \
+        ".measure tran i_vdda avg i(vdda) from=$from to=$to" \
+        ".measure tran i_vddd avg i(vddd) from=$from to=$to" \
+        ".measure tran i_vref avg i(vref) from=$from to=$to"] \n]
+    set name top_$first
+    if {[catch {
+        set deck [converter::deck $best_code $levels $tests $sine $save [file join $folder $name.txt] $extra]
+        set channel [spice::start $folder $name "whole converter, conversions $first to $last, TRIM = $best_code" "$preamble\n$deck"]
+    } message]} { fail $message }
+    lappend runs [list $name $channel $map $shift [expr {$to - $from}]]
+}
 
-# ---- codes ----
+set power_sum 0.0
+set power_time 0.0
 set missing 0
-set results {}
-set sampling {}
+set results [lrepeat $conversions {}]
+set sampling [lrepeat $conversions {}]
 set track 1.0
 set done_at_start 0
-for {set n 0} {$n < $conversions} {incr n} {
-    set edge [converter::edge $n]
-    set next [converter::edge [expr {$n + 1}]]
-    set instant [converter::crossing $rows 1 [expr {$vdd / 2}] fall $edge [expr {$edge + 5e-9}]]
-    if {$instant eq ""} { fail "conversion $n: SAMPLE did not fall within 5 ns of its clock edge" }
-    lappend sampling $instant
-    set tracking [converter::crossing $rows 1 [expr {$vdd / 2}] rise $edge $next]
-    if {$tracking ne "" && $next - $tracking < $track} { set track [expr {$next - $tracking}] }
-    set start [converter::crossing $rows 14 [expr {$vdd / 2}] rise $edge $next]
-    if {$start ne "" && [lindex [converter::row_at $rows $start] 13] > $vdd / 2} { incr done_at_start }
-    set row [converter::row_at $rows [expr {$next - 0.5e-9}]]
+foreach run $runs {
+    lassign $run name channel map shift span
     if {[catch {
-        set ready [codes::word [list [lindex $row 2]] $vdd]
-        set coarse [codes::word [lrange $row 3 7] $vdd]
-        set fine [codes::word [lrange $row 8 12] $vdd]
-    } message]} {
-        note "conversion $n: $message"
-        incr missing
-        lappend results {}
-        continue
+        set log [spice::finish $folder $name $channel]
+        set values [spice::values $log {i_vdda i_vddd i_vref}]
+        set rows [converter::table [file join $folder $name.txt] 15]
+    } message]} { fail $message }
+    set power [expr {-($vdd * ([dict get $values i_vdda] + [dict get $values i_vddd]) + $converter::vref * [dict get $values i_vref])}]
+    set power_sum [expr {$power_sum + $power * $span}]
+    set power_time [expr {$power_time + $span}]
+
+    for {set j 0} {$j < [llength $map]} {incr j} {
+        set n [lindex $map $j]
+        if {$n < 0} continue
+        set edge [converter::edge $j]
+        set next [converter::edge [expr {$j + 1}]]
+        set instant [converter::crossing $rows 1 [expr {$vdd / 2}] fall $edge [expr {$edge + 5e-9}]]
+        if {$instant eq ""} { fail "conversion $n: SAMPLE did not fall within 5 ns of its clock edge" }
+        lset sampling $n [expr {$instant + $shift}]
+        set tracking [converter::crossing $rows 1 [expr {$vdd / 2}] rise $edge $next]
+        if {$tracking ne "" && $next - $tracking < $track} { set track [expr {$next - $tracking}] }
+        set start [converter::crossing $rows 14 [expr {$vdd / 2}] rise $edge $next]
+        if {$start ne "" && [lindex [converter::row_at $rows $start] 13] > $vdd / 2} { incr done_at_start }
+        set row [converter::row_at $rows [expr {$next - 0.5e-9}]]
+        if {[catch {
+            set ready [codes::word [list [lindex $row 2]] $vdd]
+            set coarse [codes::word [lrange $row 3 7] $vdd]
+            set fine [codes::word [lrange $row 8 12] $vdd]
+        } message]} {
+            note "conversion $n: $message"
+            incr missing
+            continue
+        }
+        if {!$ready || $fine < 1 || $fine > 23} { incr missing }
+        lset results $n [list $coarse $fine $ready]
+        note [format "conversion %2d: sampled at %.3f ns, C = %2d, F = %2d, DRDY = %d" $n [expr {($instant + $shift) * 1e9}] $coarse $fine $ready]
     }
-    if {!$ready || $fine < 1 || $fine > 23} { incr missing }
-    lappend results [list $coarse $fine $ready]
-    note [format "conversion %2d: sampled at %.3f ns, C = %2d, F = %2d, DRDY = %d" $n [expr {$instant * 1e9}] $coarse $fine $ready]
 }
+note "whole-circuit runs: [expr {[clock seconds] - $started}] s"
 
 # one-point correction from the two TEST conversions
 lassign [lindex $results 0] - fine_zero
@@ -185,7 +223,7 @@ lassign [codes::fit_sine $codes $instants $amplitude $frequency $sine_start] del
 note "codes: $codes"
 note "errors after offset removal: [lmap e $errors {format %.2f $e}]"
 
-set power [expr {-($vdd * ([dict get $values i_vdda] + [dict get $values i_vddd]) + $converter::vref * [dict get $values i_vref]) * 1e3}]
+set power [expr {$power_sum / $power_time * 1e3}]
 
 puts [format "trim_code = %d" $best_code]
 puts [format "gain_g = %.4f" $best_g]
