@@ -34,7 +34,7 @@ foreach threshold $thresholds {
 set tests [lrepeat [llength $levels] 0]
 set count [llength $levels]
 
-set save {v(xdut.sample) v(xdut.pre) v(xdut.topp) v(xdut.topn) v(xdut.vref) v(xdut.latch_clk) v(xdut.xdp.b3) v(xdut.xdn.b3)}
+set save {v(xdut.sample) v(xdut.pre) v(xdut.topp) v(xdut.topn) v(vref) v(xdut.latch_clk) v(xdut.xdp.b3) v(xdut.xdn.b3)}
 if {[catch {
     set deck [converter::deck 8 $levels $tests "" $save [file join $folder steps.txt] ""]
     spice::run $folder cdac "coarse steps with comparator and logic in the loop" "$preamble\n$deck"

@@ -20,7 +20,7 @@ proc note {message} {
 }
 
 set root [file dirname $here]
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
 set folder $env(SIGNOFF_DIR)
@@ -35,6 +35,11 @@ set lsb [expr {1.0 / 512}]
 set test_step [expr {16 * $lsb}]
 
 if {[catch {set preamble [spice::preamble $root]} message]} { fail $message }
+
+# The trim, F0 and k are found once, as on the tester, at 1.2 V and 27 C with this
+# corner's process, and frozen for the corner's own supply and temperature.
+set nominal [expr {$vdd == 1.2 && $env(SIGNOFF_TEMP) == 27}]
+set at_test "$preamble\n.temp 27\n.param vdd=1.2"
 
 # ---- trim search ----
 # The ramp and TDC of this corner, driven as in a TEST conversion: the slope of the
@@ -82,7 +87,7 @@ xtdc run low done clr q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9
 set gains {}
 foreach code {0 15} {
     if {[catch {
-        set log [spice::run $folder trim_$code "trim search, TRIM = $code" "$preamble\n[trim_deck $code]"]
+        set log [spice::run $folder trim_$code "trim search at 1.2 V and 27 C, TRIM = $code" "$at_test\n[trim_deck $code]"]
         set values [spice::values $log {vp_early vn_early vp_late vn_late t_tap0 t_tap23}]
     } message]} { fail $message }
     set early [expr {[dict get $values vp_early] - [dict get $values vn_early]}]
@@ -119,6 +124,14 @@ set chunks {{0 8} {9 17} {18 25} {26 33}}
 set save {v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.done) v(xdut.start)}
 
 set started [clock seconds]
+if {!$nominal} {
+    # the tester's TEST conversions, at 1.2 V and 27 C, alongside the corner's runs
+    set save_test {v(drdy) v(f4) v(f3) v(f2) v(f1) v(f0)}
+    if {[catch {
+        set deck [converter::deck $best_code [list 0 $test_step] {1 1} "" $save_test [file join $folder test.txt] ""]
+        set test_channel [spice::start $folder test "TEST conversions at 1.2 V and 27 C, TRIM = $best_code" "$at_test\n$deck"]
+    } message]} { fail $message }
+}
 set runs {}
 foreach chunk $chunks {
     lassign $chunk first last
@@ -206,6 +219,23 @@ note "whole-circuit runs: [expr {[clock seconds] - $started}] s"
 lassign [lindex $results 0] - fine_zero
 lassign [lindex $results 1] - fine_one
 if {$fine_zero eq "" || $fine_one eq ""} { fail "a TEST conversion gave no code" }
+set corner_zero $fine_zero
+set corner_steps [expr {$fine_one - $fine_zero}]
+if {!$nominal} {
+    set table [file join $folder test.txt]
+    if {[catch {
+        spice::finish $folder test $test_channel
+        set rows [converter::table $table 7]
+        set fine {}
+        foreach n {0 1} {
+            set row [converter::row_at $rows [expr {[converter::edge [expr {$n + 1}]] - 0.5e-9}]]
+            if {![codes::word [list [lindex $row 1]] 1.2]} { error "TEST conversion $n at 1.2 V did not finish" }
+            lappend fine [codes::word [lrange $row 2 6] 1.2]
+        }
+    } message]} { fail $message }
+    lassign $fine fine_zero fine_one
+    note "TEST at 1.2 V and 27 C: F0 = $fine_zero, F1 = $fine_one; at this corner: F0 = $corner_zero, k = $corner_steps"
+}
 set steps [expr {$fine_one - $fine_zero}]
 if {$steps <= 0} { fail "TEST conversions gave F0 = $fine_zero and F1 = $fine_one" }
 
@@ -229,6 +259,8 @@ puts [format "trim_code = %d" $best_code]
 puts [format "gain_g = %.4f" $best_g]
 puts [format "f0 = %d" $fine_zero]
 puts [format "k = %d" $steps]
+puts [format "f0_corner = %d" $corner_zero]
+puts [format "k_corner = %d" $corner_steps]
 puts [format "aperture_ns = %.3f" [expr {$delay * 1e9}]]
 puts [format "offset_lsb = %.2f" $mean]
 puts [format "error_lsb = %.3f" $worst]

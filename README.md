@@ -27,7 +27,26 @@ Every figure below is from the schematic (leaf cells as transistors with estimat
 the logic as its synthesised netlist on the kit's cells); nothing is drawn or extracted yet. The
 run that made each figure is named beside it.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| sampler SFDR, 19/64 fs, 0.8 Vppd | >= 62 dB | 85.4 | 84.7 | 88.1 | sampler bench |
+| ramp INL over 24 LSB | <= 0.3 mV | 0.021 | 0.018 | 0.027 | ramp bench |
+| stability, smallest phase margin | >= 45 deg | 49.5 | 50.8 | 63.5 | stability bench |
+| start-up, bias within 2% | <= 1000 ns | 32 | 51 | 30 | startup bench |
+| comparator offset difference, no mismatch | (sigma <= 1 mV) | -0.06 mV | 0.14 mV | -0.13 mV | comparator bench |
+| comparator CT delay | (1.5 ns budget) | 3.64 ns | 3.58 ns | 3.99 ns | comparator bench |
+| TDC stage delay | (0.80 ns at tt) | 0.806 ns | 1.177 ns | 0.614 ns | tdc bench |
+| underflow, TEST at -8 LSB | F = 0 | 0 | | | range bench |
+| overflow, TEST at +21 LSB | F = 24 | 24 | | | range bench |
+TOP_ROWS
+| logic bench failures | 0 | 0 | | | logic bench (Icarus, RTL around the model) |
+| logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) |
+| routing violations | 0 | 0 | | | flow bench (stock ORFS flow) |
+| worst slack, slow and fast, 5% derate | >= 0 ns | 0.036 | | | flow bench |
+
+The block benches' figures come from `signoff sim signoff/thrumel.toml BENCH` runs of the
+schematics at each corner without mismatch; the comparator's offset row with 30 mismatch samples,
+the model's rows and the power row are in the list below the table only where they are open.
 
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 
