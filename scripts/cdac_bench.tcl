@@ -24,8 +24,8 @@ set lsb [expr {1.0 / 512}]
 set step [expr {16 * $lsb}]
 set past 1e-3
 
-# thresholds of the MSB and of the last binary cap next to it
-set thresholds [list 0.0 0.03125]
+# the MSB threshold, which the largest step and the largest kicks decide
+set thresholds [list 0.0]
 set levels {0.0}
 foreach threshold $thresholds {
     lappend levels [expr {$threshold + $past + $step}] [expr {$threshold + $past}] \

@@ -1,6 +1,8 @@
 # Decks of the whole converter on transistors, for the command benches
 namespace eval converter {
-    variable vref 0.77
+    # VREF sets full scale: 0.77 V left the codes 2.4% wide of 1.0 Vppd in the first
+    # whole-circuit run at tt (input and wiring capacitance on the top plates)
+    variable vref 0.789
     variable vcm 0.35
     variable period 50e-9
     variable first_edge 60e-9
