@@ -33,20 +33,27 @@ run that made each figure is named beside it.
 | ramp INL over 24 LSB | <= 0.3 mV | 0.021 | 0.018 | 0.027 | ramp bench |
 | stability, smallest phase margin | >= 45 deg | 49.5 | 50.8 | 63.5 | stability bench |
 | start-up, bias within 2% | <= 1000 ns | 32 | 51 | 30 | startup bench |
-| comparator offset difference, no mismatch | (sigma <= 1 mV) | -0.06 mV | 0.14 mV | -0.13 mV | comparator bench |
+| comparator offset difference, no mismatch | | -0.06 mV | 0.14 mV | -0.13 mV | comparator bench |
+| comparator offset difference sigma, 30 samples | <= 1.0 mV | about 1.6 mV (sample 25 unresolved) | | | comparator bench, mismatch |
+| coarse-step error, four thresholds, VREF 0.77 V | <= 7.8 mV | 3.0 | | | cdac bench (first run) |
 | comparator CT delay | (1.5 ns budget) | 3.64 ns | 3.58 ns | 3.99 ns | comparator bench |
 | TDC stage delay | (0.80 ns at tt) | 0.806 ns | 1.177 ns | 0.614 ns | tdc bench |
 | underflow, TEST at -8 LSB | F = 0 | 0 | | | range bench |
 | overflow, TEST at +21 LSB | F = 24 | 24 | | | range bench |
-TOP_ROWS
+| function, worst code error after correction | <= 1.5 LSB | 6.2 (VREF 0.77 V) | | | top bench |
+| function, conversions missed or out of 1..23 | 0 | 3 (underflows) | | | top bench |
+| power, logic included | <= 0.8 mW | 0.608 | | | top bench |
 | logic bench failures | 0 | 0 | | | logic bench (Icarus, RTL around the model) |
 | logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) |
 | routing violations | 0 | 0 | | | flow bench (stock ORFS flow) |
 | worst slack, slow and fast, 5% derate | >= 0 ns | 0.036 | | | flow bench |
 
 The block benches' figures come from `signoff sim signoff/thrumel.toml BENCH` runs of the
-schematics at each corner without mismatch; the comparator's offset row with 30 mismatch samples,
-the model's rows and the power row are in the list below the table only where they are open.
+schematics at each corner without mismatch. The top bench's figures at tt come from its first run
+with VREF at 0.77 V, which left a 2.4% full-scale gain error; the whole-circuit benches now set
+VREF to 0.789 V, and CI's run gives the current figures at every corner. Empty cells were not run
+outside CI. The whole converter does not meet its function rows yet; signoff/pending gives each
+open row with its reason.
 
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 
@@ -61,7 +68,10 @@ The project's sign-off is `signoff`, a tested command installed on the machine; 
 needs it and does not copy or wrap it. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-RUN_TIMES
+A conversion of the whole circuit costs about 3 CPU minutes in ngspice. The top bench's 34
+conversions run as four decks at once and took 2,591 s at tt on an 8-core machine (about 43
+minutes, against the 20 minutes that the plan allows); a whole `signoff run` takes more than an
+hour there.
 
 ## Blocks
 
