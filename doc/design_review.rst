@@ -100,7 +100,9 @@ does yet.
      - risks DNL
      - trim once a process corner at 1.2 V and 27 C and freeze TRIM, F0 and k for the corner's
        supply and temperature
-     - still open: the top bench trims at the corner it judges; listed in signoff/pending
+     - the top bench finds TRIM, F0 and k at 1.2 V and 27 C with each corner's process and
+       converts the sine at the corner's supply and temperature with them frozen; the model rows,
+       not built yet, must do the same (listed in signoff/pending)
    * - S2
      - TEST conversions see the whole CT-path offset, which can push F1 past 24 and spoil k.
      - risks DNL at test
@@ -111,7 +113,10 @@ does yet.
        (DNL +0.97 LSB at g = 0.985).
      - risks DNL
      - subtract the integer part of F0 and keep k fractional
-     - still open; the first-cut F0 is a single integer code; listed in signoff/pending
+     - the correction takes only the whole part of F0 into the scaling and removes its fraction as a
+       whole number of codes; a unit test of the correction sweeps F0's fraction at g = 0.985 and
+       1.000 and holds DNL within 0.8 LSB; the fractional F0 itself (stepped TEST levels) is not built
+       (listed)
    * - S4
      - At slow_cold the MOS term of Td leaves g at 1.15 before trim, beyond the trim's -12%.
      - risks DNL and function at slow_cold
