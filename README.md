@@ -97,10 +97,11 @@ follower cannot pull its output back up; an NMOS follower does so with a large c
 
 ## Conversion
 
-A CLK rising edge ends tracking. The logic waits about 0.7 ns for the switches to open and clears
-the TDC, then runs five self-timed decisions: the comparator's latch fires, VALID (delayed by one
-kit delay cell) registers OUTP and switches the higher side's cap down, and a second delay covers
-the C-DAC's settling and the preamp's recovery before the latch fires again. After the fifth
+A CLK rising edge ends tracking. The logic waits about 0.7 ns for the switches to open while it
+clears the SAR registers, clears the TDC for about 2 ns, and runs five self-timed decisions. In
+each, the comparator's latch fires, VALID (delayed by one kit delay cell) registers OUTP and
+switches the higher side's cap down, and a second delay covers the C-DAC's settling and the
+preamp's recovery before the latch fires again. After the fifth
 decision the N side's flip cap goes down when INP < INN, which leaves a residue of 0 to 16 LSB.
 PRE then applies the ramp's pre-step of +4 LSB, RUN starts the ramps, and START launches the delay
 line about 3.6 ns later. The comparator's CT_OUT stops the line when the ramp crosses; DONE, the
@@ -110,7 +111,9 @@ last tap, forces the capture when it never does. The coarse code (DOUT_C) and th
 With TEST high, the decisions and the flip are skipped and both 8C caps switch at once, so the
 fine stage converts the input itself at the usual ramp-phase common mode. A TEST conversion at 0
 and one at 31.25 mV give F0 and k = F1 - F0 fine codes per coarse step, and the output is
-corrected downstream as D = 16 C + round(16 (F - floor(F0)) / k).
+corrected downstream as D = 16 C + round(16 (F - floor(F0)) / k) - round(16 (F0 - floor(F0)) / k).
+The top bench finds TRIM, F0 and k at 1.2 V and 27 C, as a tester would, and keeps them for the
+corner's own supply and temperature.
 
 ## Files
 
