@@ -94,9 +94,29 @@ a corner is named.
 - **Local symbols.** With the kit's xschemrc, xschem does not find symbols beside the schematic.
   Fix: one flat schematic with 24-wide device arrays.
 
+## Whole converter
+
+- **Full-scale gain 2.4% high.** The first top-bench run at tt, with VREF at 0.77 V, gave codes that
+  grew 2.4% faster than the input: the comparator's input pair and the samplers add capacitance to
+  the top plates beyond the plan's 0.5C, so each coarse step is smaller than 128 LSB. Fix: the
+  whole-circuit benches set VREF to 0.789 V.
+- **k in whole codes.** F0 and F1 from one TEST conversion each gave k = 15 where about 16.1 was
+  expected, which leaves up to about 1 LSB at the ends of each coarse segment. Open: stepped TEST
+  levels for fractional codes.
+- **Overflow row at slow_cold.** The range bench converts at TRIM 8 with no trim search; at
+  slow_cold g is about 1.2 there, so +21 LSB crosses before the last stage (F = 22). Open: the range
+  bench should use the top bench's trim search.
+- **Conversion longer than the period at slow_cold.** SAR (about 16 ns), the logic's delay chains
+  (about 10 ns) and the TDC (28.6 ns to DONE) add up to about 55 ns. Open.
+
 ## Benches
 
 - An ngspice `.measure` cannot take another measure's result in `at=` or in a braced `param=`; the
   trim search measures at fixed times and computes the slope in the script.
+- **Error lines passed the log check.** The whole-circuit benches' check for ngspice errors used
+  `\b`, which is a backspace in Tcl's regular expressions, so `Error: no such vector` went through and
+  the bench failed later on a missing table. Fix: `\y`, and unit tests of the check.
+- **Tables written into the project's root.** ngspice runs in the project's root, so `wrdata` with a
+  bare file name wrote there, and two benches could overwrite each other's table. Fix: full paths.
 - `v(a,b)` cannot be used in a `find` measure or in a control-block `meas`; differences are made with
   `let` first or measured one node at a time.
