@@ -33,27 +33,27 @@ run that made each figure is named beside it.
 | ramp INL over 24 LSB | <= 0.3 mV | 0.021 | 0.018 | 0.027 | ramp bench |
 | stability, smallest phase margin | >= 45 deg | 49.5 | 50.8 | 63.5 | stability bench |
 | start-up, bias within 2% | <= 1000 ns | 32 | 51 | 30 | startup bench |
-| comparator offset difference, no mismatch | | -0.06 mV | 0.14 mV | -0.13 mV | comparator bench |
-| comparator offset difference sigma, 30 samples | <= 1.0 mV | about 1.6 mV (sample 25 unresolved) | | | comparator bench, mismatch |
-| coarse-step error, four thresholds, VREF 0.77 V | <= 7.8 mV | 3.0 | | | cdac bench (first run) |
+| comparator offset difference sigma, 30 samples | <= 1.0 mV | about 1.6 (sample 25 unresolved) | | | comparator bench |
 | comparator CT delay | (1.5 ns budget) | 3.64 ns | 3.58 ns | 3.99 ns | comparator bench |
 | TDC stage delay | (0.80 ns at tt) | 0.806 ns | 1.177 ns | 0.614 ns | tdc bench |
-| underflow, TEST at -8 LSB | F = 0 | 0 | | | range bench |
-| overflow, TEST at +21 LSB | F = 24 | 24 | | | range bench |
-| function, worst code error after correction | <= 1.5 LSB | 6.2 (VREF 0.77 V) | | | top bench |
-| function, conversions missed or out of 1..23 | 0 | 3 (underflows) | | | top bench |
-| power, logic included | <= 0.8 mW | 0.608 | | | top bench |
+| coarse-step error | <= 7.8 mV | 2.94 | no conversion ends in its period | 2.10 | cdac bench |
+| underflow, TEST at -8 LSB | F = 0 | 0 | 0 | 0 | range bench |
+| overflow, TEST at +21 LSB | F = 24 | 24 | 22 (no trim) | 24 | range bench |
+| function, worst code error after correction | <= 1.5 LSB | 2.53 | 2.46 (16 conversions) | 3.38 | top bench |
+| function, conversions missed or out of 1..23 | 0 | 3 | 32 | 0 | top bench |
+| power, logic included | <= 0.8 mW (tt) | 0.615 | 0.419 | 0.822 | top bench |
 | logic bench failures | 0 | 0 | | | logic bench (Icarus, RTL around the model) |
 | logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) |
 | routing violations | 0 | 0 | | | flow bench (stock ORFS flow) |
 | worst slack, slow and fast, 5% derate | >= 0 ns | 0.036 | | | flow bench |
 
-The block benches' figures come from `signoff sim signoff/thrumel.toml BENCH` runs of the
-schematics at each corner without mismatch. The top bench's figures at tt come from its first run
-with VREF at 0.77 V, which left a 2.4% full-scale gain error; the whole-circuit benches now set
-VREF to 0.789 V, and CI's run gives the current figures at every corner. Empty cells were not run
-outside CI. The whole converter does not meet its function rows yet; signoff/pending gives each
-open row with its reason.
+The sampler, ramp, stability, startup, comparator and TDC figures come from `signoff sim
+signoff/thrumel.toml BENCH` runs at each corner without mismatch, and the offset sigma from 30
+mismatch samples at tt. The coarse-step, range, top, logic and flow figures come from the CI run
+(`.ci/run`, `signoff run signoff/thrumel.toml`) on a fresh clone of commit f1d3573, which ended
+SIGNOFF OPEN. The top bench trims at 1.2 V and 27 C with each corner's process (TRIM 8, 5 and 9)
+and converts with that trim frozen; at slow_cold a conversion takes about 55 ns, so every other
+one is skipped. The model's rows are not built.
 
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 
@@ -69,9 +69,9 @@ needs it and does not copy or wrap it. Its last line is the verdict, and only `S
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 A conversion of the whole circuit costs about 3 CPU minutes in ngspice. The top bench's 34
-conversions run as four decks at once and took 2,591 s at tt on an 8-core machine (about 43
-minutes, against the 20 minutes that the plan allows); a whole `signoff run` takes more than an
-hour there.
+conversions run as four decks at once; at tt they took 2,591 s alone on an 8-core machine, and
+2,383 s in the CI run, against the 20 minutes that the plan allows. The whole CI run on a fresh
+clone (`.ci/run`) took 48 minutes on 8 cores; it was not timed on two.
 
 ## Blocks
 
