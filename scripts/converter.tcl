@@ -1,11 +1,29 @@
 # Decks of the whole converter on transistors, for the command benches
 namespace eval converter {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     # VREF sets full scale: 0.77 V left the codes 2.4% wide of 1.0 Vppd in the first
     # whole-circuit run at tt (input and wiring capacitance on the top plates)
     variable vref 0.789
     variable vcm 0.35
     variable period 50e-9
     variable first_edge 60e-9
+}
+
+# Run folder, supply and deck preamble of a command bench; a missing variable or
+# netlist ends the bench with an error
+proc converter::bench_setup {bench} {
+    variable root
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            puts stderr "$bench: $name is not set"
+            exit 1
+        }
+    }
+    if {[catch {set preamble [spice::preamble $root]} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
+    return [list $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD) $preamble]
 }
 
 # Clock edge that starts conversion N

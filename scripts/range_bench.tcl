@@ -11,13 +11,7 @@ proc fail {message} {
     exit 1
 }
 
-set root [file dirname $here]
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} { fail "$name is not set" }
-}
-set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-if {[catch {set preamble [spice::preamble $root]} message]} { fail $message }
+lassign [converter::bench_setup range_bench] folder vdd preamble
 
 set lsb [expr {1.0 / 512}]
 set levels [list 0.0 [expr {-8 * $lsb}] [expr {21 * $lsb}]]
