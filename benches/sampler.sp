@@ -35,11 +35,15 @@ xdn topn dlow dlow dlow dlow dlow rampn vref vdda 0 cdac
 xcip topp 0 cparasitic c=20f
 xcin topn 0 cparasitic c=20f
 
-.save v(topp) v(topn) v(inp) v(inn) v(xsp.g) v(xsp.gd) v(xsp.topb) v(xsp.botb) v(xsp.gp) v(vdda)
-.tran 0.1n 3.35u
+* the top plates float until the first SAMPLE rises at 35 ns: hold them at the input's
+* common mode for the operating point, so it converges without a transient fallback
+.ic v(topp)=0.35 v(topn)=0.35
 
+.save v(topp) v(topn) v(inp) v(inn) v(xsp.g) v(xsp.gd) v(xsp.topb) v(xsp.botb) v(xsp.gp) v(vdda)
+
+* the one transient runs here; a .tran line as well would simulate the deck twice
 .control
-run
+tran 0.1n 3.35u
 let held = v(topp) - v(topn)
 wrdata held.txt held
 * device stress: largest gate-oxide and drain-source pair of the P sampler

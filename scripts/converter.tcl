@@ -120,8 +120,10 @@ proc converter::deck {trim levels tests sine save table extra} {
     # block benches' halves it again and still resolves a tenth of an LSB
     # rshunt lets the slow corner's operating point converge (the TDC's bias)
     lappend lines ".options klu reltol=5e-4 rshunt=1e12"
-    lappend lines ".save [join $save] i(vdda) i(vddd) i(vref)" ".tran 0.1n $stop" $extra
-    lappend lines ".control" "set wr_singlescale" "run" "linearize [join $save]" "wrdata $table [join $save]" ".endc"
+    # the one transient runs from .control: a .tran line as well would make 'ngspice -b'
+    # simulate the whole deck a second time after the block
+    lappend lines ".save [join $save] i(vdda) i(vddd) i(vref)" $extra
+    lappend lines ".control" "set wr_singlescale" "tran 0.1n $stop" "linearize [join $save]" "wrdata $table [join $save]" ".endc"
     return [join $lines \n]
 }
 

@@ -28,19 +28,23 @@ proc spice::start {folder name title body} {
     return [open "|ngspice -b $deck >& [file join $folder $name.log]" w]
 }
 
-# Waits for a started run and returns its log; any error in the log fails
-proc spice::finish {folder name channel} {
+# Waits for a started run and returns its log; any error in the log fails, and so
+# does a number of transient analyses other than ANALYSES
+proc spice::finish {folder name channel {analyses 1}} {
     set log [file join $folder $name.log]
     set status [catch {close $channel} message]
-    return [check $log $name $status $message]
+    return [check $log $name $status $message $analyses]
 }
 
 # Writes FOLDER/NAME.sp, runs it, and returns the log; any error in the log fails
-proc spice::run {folder name title body} {
-    return [finish $folder $name [start $folder $name $title $body]]
+proc spice::run {folder name title body {analyses 1}} {
+    return [finish $folder $name [start $folder $name $title $body] $analyses]
 }
 
-proc spice::check {log name status message} {
+# Under 'ngspice -b' a deck's analysis lines run after its .control block, so a deck
+# holding both simulates twice: each transient prints 'Initial Transient Solution'
+# once, and the count must be the one the bench asked for
+proc spice::check {log name status message {analyses 1}} {
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -53,6 +57,10 @@ proc spice::check {log name status message} {
     if {$found ne ""} { error "spice: $name failed: [lindex $found 0] (see $log)" }
     if {$status && ![regexp {child process exited normally} $message]} {
         error "spice: $name: ngspice did not finish ($message, see $log)"
+    }
+    set count [regexp -all -line {^\s*Initial Transient Solution} $text]
+    if {$count != $analyses} {
+        error "spice: $name ran $count transient analyses, not $analyses (see $log)"
     }
     return $text
 }

@@ -3,10 +3,25 @@ namespace import tcltest::*
 source [file join [file dirname [info script]] .. spice.tcl]
 
 test check-clean {a clean log passes and is returned} -setup {
-    set log [makeFile "Circuit: * x\nNo. of Data Rows : 10\nvalue = 1.5\n" clean.log]
+    set log [makeFile "Circuit: * x\nInitial Transient Solution\nNo. of Data Rows : 10\nvalue = 1.5\n" clean.log]
 } -body {
     string length [spice::check $log clean 0 ""]
-} -result 47
+} -result 74
+test check-twice {a deck that simulates twice fails} -setup {
+    set log [makeFile "Circuit: * x\nInitial Transient Solution\nNo. of Data Rows : 10\n Initial Transient Solution\nNo. of Data Rows : 10\n" twice.log]
+} -body {
+    spice::check $log twice 0 ""
+} -returnCodes error -match glob -result {*ran 2 transient analyses, not 1*}
+test check-none {a log without a transient analysis fails} -setup {
+    set log [makeFile "Circuit: * x\nvalue = 1.5\n" none.log]
+} -body {
+    spice::check $log none 0 ""
+} -returnCodes error -match glob -result {*ran 0 transient analyses, not 1*}
+test check-counted {a bench that asks for two analyses passes with two} -setup {
+    set log [makeFile "Initial Transient Solution\nInitial Transient Solution\n" two.log]
+} -body {
+    string length [spice::check $log two 0 "" 2]
+} -result 54
 test check-error-line {an ngspice error line fails the run} -setup {
     set log [makeFile "Circuit: * x\nError: no such vector v(xdut.vref)\nNo. of Data Rows : 10\n" error.log]
 } -body {

@@ -2,7 +2,7 @@
 # Coarse steps on transistors: the whole converter, comparator and logic in the loop,
 # converts inputs 1 mV past coarse thresholds, each after a 16-LSB step, and the
 # residue left on the top plates when PRE rises is held to its ideal [0, 16) LSB.
-set here [file dirname [file normalize [info script]]]
+set here [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
 source [file join $here spice.tcl]
 source [file join $here codes.tcl]
 source [file join $here converter.tcl]

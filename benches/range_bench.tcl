@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Fine range ends on transistors: TEST conversions 8 LSB below zero must give F = 0
 # (underflow) and 21 LSB above it F = 24 (overflow), never a folded code.
-set here [file dirname [file normalize [info script]]]
+set here [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
 source [file join $here spice.tcl]
 source [file join $here codes.tcl]
 source [file join $here converter.tcl]

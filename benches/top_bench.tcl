@@ -2,7 +2,7 @@
 # Whole converter on transistors at one corner: trim search on the ramp and TDC, two
 # TEST conversions, then 32 conversions of a 0.8 Vppd sine at 1249/4096 fs.
 # Figures go to stdout as 'name = value'; everything else goes to the run folder.
-set here [file dirname [file normalize [info script]]]
+set here [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
 source [file join $here spice.tcl]
 source [file join $here codes.tcl]
 source [file join $here converter.tcl]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Held differential top-plate voltage of the sampler bench, one value a period, and its SFDR
 # reads $SIGNOFF_DIR/held.txt (time, TOPP - TOPN) written by the bench
-source [file join [file dirname [info script]] spectrum.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts spectrum.tcl]
 
 # record as set up in benches/sampler.sp
 set period 50e-9

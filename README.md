@@ -123,8 +123,8 @@ corner's own supply and temperature.
 | spice/ | the top level |
 | rtl/ | the control logic |
 | model/ | the real-number SystemVerilog model around the control logic |
-| benches/ | ngspice decks of the block benches |
-| scripts/ | Tcl: synthesis, netlist writing, command benches and measurements, with tcltest tests in scripts/tests |
+| benches/ | ngspice decks of the block benches and the Tcl command benches (top, cdac, range, the sampler's SFDR) |
+| scripts/ | Tcl: synthesis, netlist writing, deck and measurement libraries, with tcltest tests in scripts/tests |
 | tests/logic/ | the logic's self-checking bench and reset test |
 | flow/ | the kit's stock OpenROAD flow on the control logic |
 | signoff/ | the configuration, the locked limits' copy and the pending list |

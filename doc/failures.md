@@ -120,3 +120,12 @@ a corner is named.
   bare file name wrote there, and two benches could overwrite each other's table. Fix: full paths.
 - `v(a,b)` cannot be used in a `find` measure or in a control-block `meas`; differences are made with
   `let` first or measured one node at a time.
+
+## Whole-circuit decks simulated twice
+Cause: the command benches' decks held a `.tran` line and a `.control` block with `run`,
+`linearize` and `wrdata`; under `ngspice -b` the deck's analysis line runs again after the
+block, so every top, cdac and range deck simulated twice (two 'Initial Transient Solution'
+lines in each log); the sampler deck had the same pair.
+Fix: the one transient is a `tran` command inside `.control`, with no `.tran` line, and the
+command benches fail a run whose log holds a number of transient analyses other than the
+one they asked for (spice helper tests).
