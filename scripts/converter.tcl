@@ -121,9 +121,11 @@ proc converter::deck {trim levels tests sine save table extra} {
     # rshunt lets the slow corner's operating point converge (the TDC's bias)
     lappend lines ".options klu reltol=5e-4 rshunt=1e12"
     # the one transient runs from .control: a .tran line as well would make 'ngspice -b'
-    # simulate the whole deck a second time after the block
-    lappend lines ".save [join $save] i(vdda) i(vddd) i(vref)" $extra
-    lappend lines ".control" "set wr_singlescale" "tran 0.1n $stop" "linearize [join $save]" "wrdata $table [join $save]" ".endc"
+    # simulate the whole deck a second time after the block; linearize evaluates the
+    # deck's .measure lines again on its new plot, so it keeps the supply currents too
+    set vectors "[join $save] i(vdda) i(vddd) i(vref)"
+    lappend lines ".save $vectors" $extra
+    lappend lines ".control" "set wr_singlescale" "tran 0.1n $stop" "linearize $vectors" "wrdata $table [join $save]" ".endc"
     return [join $lines \n]
 }
 

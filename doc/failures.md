@@ -129,3 +129,8 @@ lines in each log); the sampler deck had the same pair.
 Fix: the one transient is a `tran` command inside `.control`, with no `.tran` line, and the
 command benches fail a run whose log holds a number of transient analyses other than the
 one they asked for (spice helper tests).
+Second failure, in the first fresh-clone CI run of that fix: every top deck stopped on
+"measure i_vdda: no such vector as 'i(vdda)'". After a `tran` command, `linearize`
+evaluates the deck's `.measure` lines again on its new plot, which held only the saved
+node voltages. Fix: linearize keeps the supply currents as well; a two-conversion deck
+at tt then printed i_vdda and i_vref from one analysis.
