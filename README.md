@@ -68,10 +68,15 @@ The project's sign-off is `signoff`, a tested command installed on the machine; 
 needs it and does not copy or wrap it. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-A conversion of the whole circuit costs about 3 CPU minutes in ngspice. The top bench's 34
-conversions run as four decks at once; at tt they took 2,591 s alone on an 8-core machine, and
-2,383 s in the CI run, against the 20 minutes that the plan allows. The whole CI run on a fresh
-clone (`.ci/run`) took 48 minutes on 8 cores; it was not timed on two.
+Each whole-circuit deck runs its one transient from `.control` (until then every top, cdac
+and range deck simulated twice), and the benches fail a log with any other number of
+transient analyses. The top bench's 34 conversions run as four decks at once; in the CI run of
+commit "Whole-circuit decks: linearize keeps the supply currents..." (a fresh clone with an
+empty HOME on 8 cores, schematic) its decks took 1,545 s at tt, 1,019 s at slow_cold and
+1,441 s at fast_hot, and the whole `.ci/run` took 31.2 minutes and 227 CPU minutes (user
+time), against the plan's 30 minutes and 200 CPU minutes; it was not timed on two cores. The
+codes and row figures were those of the earlier CI run (2.53 LSB at tt, 32 missing at
+slow_cold, F = 22 at +21 LSB at slow_cold).
 
 ## Blocks
 
