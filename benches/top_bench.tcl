@@ -1,16 +1,12 @@
 #!/usr/bin/env tclsh
-# Whole converter on transistors at one corner: trim search on the ramp and TDC, two
-# TEST conversions, then 32 conversions of a 0.8 Vppd sine at 1249/4096 fs.
+# Whole converter on transistors at one corner, as a tester would use it: the DLL's
+# loop node found by replica-only runs, the trim search and two TEST conversions at
+# 1.2 V and 27 C with this corner's process, then 32 conversions of a 0.8 Vppd sine
+# at 1249/4096 fs at the corner's own supply and temperature, TRIM, F0 and k frozen.
 # Figures go to stdout as 'name = value'; everything else goes to the run folder.
 set here [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
-source [file join $here spice.tcl]
-source [file join $here codes.tcl]
 source [file join $here converter.tcl]
-
-proc fail {message} {
-    puts stderr "top_bench: $message"
-    exit 1
-}
+namespace import converter::fail
 
 proc note {message} {
     puts stderr $message
@@ -19,257 +15,292 @@ proc note {message} {
     close $handle
 }
 
-set root [file dirname $here]
-foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($name)]} { fail "$name is not set" }
-}
-set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
+lassign [converter::bench_setup top_bench] folder vdd preamble
+if {![info exists env(SIGNOFF_TEMP)]} { fail "SIGNOFF_TEMP is not set" }
 file delete [file join $folder notes.txt]
 
 # bench settings
-set conversions 34
 set frequency [expr {1249.0 / 4096 * 20e6}]
 set amplitude 0.4
 set lsb [expr {1.0 / 512}]
 set test_step [expr {16 * $lsb}]
-
-if {[catch {set preamble [spice::preamble $root]} message]} { fail $message }
-
-# The trim, F0 and k are found once, as on the tester, at 1.2 V and 27 C with this
-# corner's process, and frozen for the corner's own supply and temperature.
-set nominal [expr {$vdd == 1.2 && $env(SIGNOFF_TEMP) == 27}]
-set at_test "$preamble\n.temp 27\n.param vdd=1.2"
-
-# ---- trim search ----
-# The ramp and TDC of this corner, driven as in a TEST conversion: the slope of the
-# differential top plate and the stage delay give g, the fine LSB per stage.
-proc trim_deck {code} {
-    return [string map [list @SUPPLIES@ [converter::supplies] @TRIM@ [converter::trim_sources $code] @VCM@ $converter::vcm] {
-@SUPPLIES@
-vinp inp 0 @VCM@
-vinn inn 0 @VCM@
-rinp inp vinp_pin 100
-rinn inn vinn_pin 100
-vsample sample_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-vclr clr_s 0 pwl(0 0 20.5n 0 20.6n {vdd} 22n {vdd} 22.1n 0)
-vmsb msb_s 0 pwl(0 0 21n 0 21.1n {vdd})
-vpre pre_s 0 pwl(0 0 23n 0 23.1n {vdd})
-vrun run_s 0 pwl(0 0 26n 0 26.1n {vdd})
-vlow low_s 0 0
-xb1 sample sample_s vddd 0 sg13g2_buf_2
-xb2 clr clr_s vddd 0 sg13g2_buf_1
-xb3 msb msb_s vddd 0 sg13g2_buf_1
-xb4 pre pre_s vddd 0 sg13g2_buf_1
-xb5 run run_s vddd 0 sg13g2_buf_1
-xb6 low low_s vddd 0 sg13g2_buf_1
-@TRIM@
-xsp vinp_pin topp sample vdda 0 sampler
-xsn vinn_pin topn sample vdda 0 sampler
-xdp topp msb low low low low rampp vref vdda 0 cdac
-xdn topn msb low low low low rampn vref vdda 0 cdac
-xcmp topp topn low outp outn valid ct_out ib_cmp vdda 0 comparator
-xramp vref pre run trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda 0 ramp
-xtdc run low done clr q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
-.options klu rshunt=1e12
-.tran 0.05n 60n
-.save v(topp) v(topn) v(run) v(xtdc.tap[0]) v(xtdc.tap[23])
-.measure tran t_run when v(run)={vdd/2} rise=1
-.measure tran vp_early find v(topp) at=29n
-.measure tran vn_early find v(topn) at=29n
-.measure tran vp_late find v(topp) at=41n
-.measure tran vn_late find v(topn) at=41n
-.measure tran t_tap0 when v(xtdc.tap[0])={vdd/2} cross=1 td=26n
-.measure tran t_tap23 when v(xtdc.tap[23])={vdd/2} cross=1 td=26n
-}]
-}
-
-set gains {}
-foreach code {0 15} {
-    if {[catch {
-        set log [spice::run $folder trim_$code "trim search at 1.2 V and 27 C, TRIM = $code" "$at_test\n[trim_deck $code]"]
-        set values [spice::values $log {vp_early vn_early vp_late vn_late t_tap0 t_tap23}]
-    } message]} { fail $message }
-    set early [expr {[dict get $values vp_early] - [dict get $values vn_early]}]
-    set late [expr {[dict get $values vp_late] - [dict get $values vn_late]}]
-    set slope [expr {($early - $late) / 12e-9}]
-    set delay [expr {([dict get $values t_tap23] - [dict get $values t_tap0]) / 23}]
-    set g [expr {$slope * $delay / $lsb}]
-    note [format "trim %2d: slope %.4f mV/ns, Td %.4f ns, g %.4f" $code [expr {$slope * 1e-6}] [expr {$delay * 1e9}] $g]
-    dict set gains $code $g
-}
-
-# g is linear in the trim code; take the code nearest the middle of 0.985 .. 1.000
-set g0 [dict get $gains 0]
-set g15 [dict get $gains 15]
-set best_code -1
-set best_distance 1e9
-for {set code 0} {$code <= 15} {incr code} {
-    set g [expr {$g0 + ($g15 - $g0) * $code / 15.0}]
-    set distance [expr {abs($g - 0.9925)}]
-    if {$distance < $best_distance} {
-        set best_distance $distance
-        set best_code $code
-        set best_g $g
-    }
-}
-note [format "trim search: TRIM = %d, g = %.4f (interpolated)" $best_code $best_g]
-
-# ---- whole converter ----
-# The 34 conversions run as four decks at once, each after a warm-up conversion of
-# its own (the first deck's TEST conversions need none). Every deck keeps the
-# sequence's clock, and its sine the phase that it has at the same conversion.
-set sine_start [expr {[converter::edge 1] + 20e-9}]
-set chunks {{0 8} {9 17} {18 25} {26 33}}
-set save {v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0) v(xdut.done) v(xdut.start)}
-
+set at_test [converter::at_test $preamble]
 set started [clock seconds]
-if {!$nominal} {
-    # the tester's TEST conversions, at 1.2 V and 27 C, alongside the corner's runs
-    set save_test {v(drdy) v(f4) v(f3) v(f2) v(f1) v(f0)}
-    if {[catch {
-        set deck [converter::deck $best_code [list 0 $test_step] {1 1} "" $save_test [file join $folder test.txt] ""]
-        set test_channel [spice::start $folder test "TEST conversions at 1.2 V and 27 C, TRIM = $best_code" "$at_test\n$deck"]
-    } message]} { fail $message }
-}
+
+# ---- the DLL's loop node, locked at test conditions and at this corner ----
+if {[catch {
+    set locks [converter::locks $folder [list \
+        [list lock_test $at_test "at 1.2 V and 27 C"] \
+        [list lock_corner $preamble "at this corner's supply and temperature"]]]
+} message]} { fail $message }
+set lock_test [dict get $locks lock_test]
+set lock_corner [dict get $locks lock_corner]
+note "DLL loop nodes at test: $lock_test; at this corner: $lock_corner"
+
+# ---- trim search at 1.2 V and 27 C ----
+if {[catch {
+    lassign [converter::trim_search $folder $at_test [converter::lock_ic $lock_test xtdc] note] trim gain
+} message]} { fail $message }
+
+# ---- TEST conversions at 1.2 V and 27 C, and the sine at the corner ----
+# Each deck saves the vectors below; the taps and CT_OUT give each conversion's fine
+# position between taps, the top plates the instant at which the ramp crossed.
+set taps {}
+for {set k 0} {$k < 24} {incr k} { lappend taps "v(xdut.xtdc.tap\[$k\])" }
+set save [concat {v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0)
+    v(xdut.done) v(xdut.run) v(xdut.start) v(xdut.ct_out) v(xdut.topp) v(xdut.topn)} $taps]
+set columns [expr {[llength $save] + 1}]
+
+# the tester's two TEST levels, 0 and one coarse step, after a reset period
 set runs {}
-foreach chunk $chunks {
+if {[catch {
+    set deck [converter::deck $trim [list 0 $test_step] {1 1} "" $save [file join $folder test.txt] \
+        [converter::lock_ic $lock_test xdut.xtdc]]
+    lappend runs [list test [spice::start $folder test "TEST conversions at 1.2 V and 27 C, TRIM = $trim" "$at_test\n$deck"] {0 1} 0 0]
+} message]} { fail $message }
+
+# 32 sine conversions (2 to 33 of the sequence) as four decks at once, each after a
+# warm-up conversion of its own; every deck keeps the sequence's clock, and its sine
+# the phase that it has at the same conversion
+set sine_start [expr {[converter::edge 1] + 20e-9}]
+foreach chunk {{2 9} {10 17} {18 25} {26 33}} {
     lassign $chunk first last
-    set warm [expr {$first > 0}]
-    set levels {}
-    set tests {}
-    set map {}
-    if {$warm} { lappend levels 0; lappend tests 0; lappend map -1 }
+    set levels {0}
+    set map {-1}
     for {set n $first} {$n <= $last} {incr n} {
-        lappend levels [expr {$n == 1 ? $test_step : 0}]
-        lappend tests [expr {$n < 2}]
+        lappend levels 0
         lappend map $n
     }
     # local conversion j stands for conversion n, shifted by edge(n) - edge(j)
-    set shift [expr {[converter::edge $first] - [converter::edge $warm]}]
-    if {$first == 0} {
-        set sine [list $amplitude $frequency $sine_start 0]
-    } else {
-        set phase [expr {fmod(360.0 * $frequency * ($shift - $sine_start), 360.0)}]
-        set sine [list $amplitude $frequency 0 $phase]
-    }
+    set shift [expr {[converter::edge $first] - [converter::edge 1]}]
+    set phase [expr {fmod(360.0 * $frequency * ($shift - $sine_start), 360.0)}]
     set count [llength $levels]
-    set from [converter::edge [expr {$first == 0 ? 2 : 1}]]
+    set from [converter::edge 1]
     set to [converter::edge $count]
     set extra [join [list \
         ".measure tran i_vdda avg i(vdda) from=$from to=$to" \
         ".measure tran i_vddd avg i(vddd) from=$from to=$to" \
-        ".measure tran i_vref avg i(vref) from=$from to=$to"] \n]
+        ".measure tran i_vref avg i(vref) from=$from to=$to" \
+        [converter::lock_ic $lock_corner xdut.xtdc]] \n]
     set name top_$first
     if {[catch {
-        set deck [converter::deck $best_code $levels $tests $sine $save [file join $folder $name.txt] $extra]
-        set channel [spice::start $folder $name "whole converter, conversions $first to $last, TRIM = $best_code" "$preamble\n$deck"]
+        set deck [converter::deck $trim $levels [lrepeat $count 0] [list $amplitude $frequency 0 $phase] \
+            $save [file join $folder $name.txt] $extra]
+        set channel [spice::start $folder $name "whole converter, conversions $first to $last, TRIM = $trim" "$preamble\n$deck"]
     } message]} { fail $message }
     lappend runs [list $name $channel $map $shift [expr {$to - $from}]]
 }
 
+# ---- each conversion's timing and codes ----
+proc column {vector} { return [converter::column $::save $vector] }
+set c_sample [column v(xdut.sample)]
+set c_run [column v(xdut.run)]
+set c_start [column v(xdut.start)]
+set c_ct [column v(xdut.ct_out)]
+set c_topp [column v(xdut.topp)]
+set c_topn [column v(xdut.topn)]
+set c_done [column v(xdut.done)]
+set c_tap0 [column [lindex $taps 0]]
+
+# differential top plate (P minus N) as a table of its own, for its zero crossing
+proc differential {rows} {
+    global c_topp c_topn
+    return [lmap row $rows { list [lindex $row 0] [expr {[lindex $row $c_topp] - [lindex $row $c_topn]}] }]
+}
+
+# one conversion of a table: a dict of its instants, codes and fine position, or
+# a dict with 'missing' and the reason
+proc conversion {rows diff j} {
+    global vdd c_sample c_run c_start c_ct c_done c_tap0
+    set half [expr {$vdd / 2}]
+    set edge [converter::edge $j]
+    set next [converter::edge [expr {$j + 1}]]
+    set sampled [converter::crossing $rows $c_sample $half fall $edge [expr {$edge + 5e-9}]]
+    if {$sampled eq ""} {
+        # the previous conversion ran into this period, so this one never started
+        return [dict create missing "SAMPLE did not fall within 5 ns of its clock edge"]
+    }
+    set result [dict create sampled $sampled]
+    set ended [converter::crossing $rows $c_sample $half rise $sampled [expr {$next + 20e-9}]]
+    if {$ended ne ""} {
+        dict set result converting [expr {$ended - $sampled}]
+        dict set result tracking [expr {$next - $ended}]
+    }
+    set run [converter::crossing $rows $c_run $half rise $sampled $next]
+    set start [converter::crossing $rows $c_start $half rise $sampled $next]
+    if {$run ne "" && $start ne ""} {
+        dict set result start_lag [expr {$start - $run}]
+        if {[lindex [converter::row_at $rows $start] $c_done] > $half} { dict set result done_at_start 1 }
+        # the ramp's crossing of the differential zero and CT_OUT's rise after it
+        set cross [converter::crossing $diff 1 0.0 fall $run $next]
+        set stop [converter::crossing $rows $c_ct $half rise $run $next]
+        if {$cross ne "" && $stop ne ""} {
+            dict set result ct_delay [expr {$stop - $cross}]
+        }
+        if {$stop ne ""} {
+            set instants {}
+            for {set k 0} {$k < 24} {incr k} {
+                set tap [converter::crossing $rows [expr {$c_tap0 + $k}] $half rise $start $next]
+                if {$tap eq ""} break
+                lappend instants $tap
+            }
+            if {[llength $instants] == 24 && ![catch {codes::fine_position $stop $instants} position]} {
+                dict set result position $position
+            }
+        }
+    }
+    set row [converter::row_at $rows [expr {$next - 0.5e-9}]]
+    if {[catch {
+        set ready [codes::word [list [lindex $row 2]] $vdd]
+        set coarse [codes::word [lrange $row 3 7] $vdd]
+        set fine [codes::word [lrange $row 8 12] $vdd]
+    } message]} {
+        dict set result missing $message
+        return $result
+    }
+    dict set result coarse $coarse
+    dict set result fine $fine
+    if {!$ready} {
+        dict set result missing "DRDY low at the end of its period"
+    } elseif {$fine < 1 || $fine > 23} {
+        dict set result missing "fine code $fine outside 1 to 23"
+    }
+    return $result
+}
+
+set results [dict create]
 set power_sum 0.0
 set power_time 0.0
-set missing 0
-set results [lrepeat $conversions {}]
-set sampling [lrepeat $conversions {}]
-set track 1.0
-set done_at_start 0
+set shares {vdda 0.0 vddd 0.0 vref 0.0}
 foreach run $runs {
     lassign $run name channel map shift span
     if {[catch {
         set log [spice::finish $folder $name $channel]
-        set values [spice::values $log {i_vdda i_vddd i_vref}]
-        set rows [converter::table [file join $folder $name.txt] 15]
+        set rows [converter::table [file join $folder $name.txt] $columns]
     } message]} { fail $message }
-    set power [expr {-($vdd * ([dict get $values i_vdda] + [dict get $values i_vddd]) + $converter::vref * [dict get $values i_vref])}]
-    set power_sum [expr {$power_sum + $power * $span}]
-    set power_time [expr {$power_time + $span}]
-
+    set diff [differential $rows]
     for {set j 0} {$j < [llength $map]} {incr j} {
         set n [lindex $map $j]
         if {$n < 0} continue
-        set edge [converter::edge $j]
-        set next [converter::edge [expr {$j + 1}]]
-        set instant [converter::crossing $rows 1 [expr {$vdd / 2}] fall $edge [expr {$edge + 5e-9}]]
-        if {$instant eq ""} {
-            # the previous conversion ran into this period, so this one never started
-            note "conversion $n: SAMPLE did not fall within 5 ns of its clock edge"
-            incr missing
-            continue
+        set result [conversion $rows $diff $j]
+        if {[dict exists $result sampled]} { dict set result sampled [expr {[dict get $result sampled] + $shift}] }
+        dict set results $n $result
+        if {[dict exists $result missing]} {
+            note "conversion $n: missing, [dict get $result missing]"
+        } else {
+            note [format "conversion %2d: sampled at %.3f ns, C = %2d, F = %2d, position %s" $n \
+                [expr {[dict get $result sampled] * 1e9}] [dict get $result coarse] [dict get $result fine] \
+                [expr {[dict exists $result position] ? [format %.3f [dict get $result position]] : "none"}]]
         }
-        lset sampling $n [expr {$instant + $shift}]
-        set tracking [converter::crossing $rows 1 [expr {$vdd / 2}] rise $edge $next]
-        if {$tracking ne "" && $next - $tracking < $track} { set track [expr {$next - $tracking}] }
-        set start [converter::crossing $rows 14 [expr {$vdd / 2}] rise $edge $next]
-        if {$start ne "" && [lindex [converter::row_at $rows $start] 13] > $vdd / 2} { incr done_at_start }
-        set row [converter::row_at $rows [expr {$next - 0.5e-9}]]
-        if {[catch {
-            set ready [codes::word [list [lindex $row 2]] $vdd]
-            set coarse [codes::word [lrange $row 3 7] $vdd]
-            set fine [codes::word [lrange $row 8 12] $vdd]
-        } message]} {
-            note "conversion $n: $message"
-            incr missing
-            continue
+    }
+    if {$name ne "test"} {
+        if {[catch {set values [spice::values $log {i_vdda i_vddd i_vref}]} message]} { fail $message }
+        set parts [dict create \
+            vdda [expr {-$vdd * [dict get $values i_vdda]}] \
+            vddd [expr {-$vdd * [dict get $values i_vddd]}] \
+            vref [expr {-$converter::vref * [dict get $values i_vref]}]]
+        dict for {supply part} $parts {
+            dict set shares $supply [expr {[dict get $shares $supply] + $part * $span}]
+            set power_sum [expr {$power_sum + $part * $span}]
         }
-        if {!$ready || $fine < 1 || $fine > 23} { incr missing }
-        lset results $n [list $coarse $fine $ready]
-        note [format "conversion %2d: sampled at %.3f ns, C = %2d, F = %2d, DRDY = %d" $n [expr {($instant + $shift) * 1e9}] $coarse $fine $ready]
+        set power_time [expr {$power_time + $span}]
     }
 }
-note "whole-circuit runs: [expr {[clock seconds] - $started}] s"
+note "whole-circuit runs: [expr {[clock seconds] - $started}] s from the bench's start"
 
-# one-point correction from the two TEST conversions
-lassign [lindex $results 0] - fine_zero
-lassign [lindex $results 1] - fine_one
-if {$fine_zero eq "" || $fine_one eq ""} { fail "a TEST conversion gave no code" }
-set corner_zero $fine_zero
-set corner_steps [expr {$fine_one - $fine_zero}]
-if {!$nominal} {
-    set table [file join $folder test.txt]
-    if {[catch {
-        spice::finish $folder test $test_channel
-        set rows [converter::table $table 7]
-        set fine {}
-        foreach n {0 1} {
-            set row [converter::row_at $rows [expr {[converter::edge [expr {$n + 1}]] - 0.5e-9}]]
-            if {![codes::word [list [lindex $row 1]] 1.2]} { error "TEST conversion $n at 1.2 V did not finish" }
-            lappend fine [codes::word [lrange $row 2 6] 1.2]
-        }
-    } message]} { fail $message }
-    lassign $fine fine_zero fine_one
-    note "TEST at 1.2 V and 27 C: F0 = $fine_zero, F1 = $fine_one; at this corner: F0 = $corner_zero, k = $corner_steps"
+# ---- F0 and k to a fraction of a code, from the TEST conversions at test ----
+set fractions {}
+foreach n {0 1} {
+    set result [dict get $results $n]
+    if {![dict exists $result position]} { fail "TEST conversion $n at 1.2 V and 27 C gave no fine position" }
+    lappend fractions [dict get $result position]
 }
-set steps [expr {$fine_one - $fine_zero}]
-if {$steps <= 0} { fail "TEST conversions gave F0 = $fine_zero and F1 = $fine_one" }
+lassign $fractions f0 f1
+set k [expr {$f1 - $f0}]
+if {$k <= 0} { fail "TEST conversions gave F0 = $f0 and F1 = $f1" }
+note [format "TEST at 1.2 V and 27 C: F0 = %.3f, F1 = %.3f, k = %.3f (codes %d and %d)" $f0 $f1 $k \
+    [dict get $results 0 fine] [dict get $results 1 fine]]
 
+# ---- codes of the sine, corrected with the frozen F0 and k ----
+set missing 0
 set codes {}
 set instants {}
-for {set n 2} {$n < $conversions} {incr n} {
-    set result [lindex $results $n]
-    if {$result eq ""} continue
-    lassign $result coarse fine
-    lappend codes [codes::corrected $coarse $fine $fine_zero $steps]
-    lappend instants [lindex $sampling $n]
+set order {}
+set longest 0.0
+set track 1.0
+set done_at_start 0
+set low 1e9
+set high 1e9
+set ct_start {}
+for {set n 0} {$n < 34} {incr n} {
+    set result [dict get $results $n]
+    if {[dict exists $result missing]} { incr missing }
+    if {[dict exists $result converting]} {
+        set longest [expr {max($longest, [dict get $result converting])}]
+        set track [expr {min($track, [dict get $result tracking])}]
+    }
+    if {[dict exists $result done_at_start]} { incr done_at_start }
+    if {$n < 2} continue
+    if {[dict exists $result ct_delay]} {
+        lappend ct_start [expr {[dict get $result ct_delay] - [dict get $result start_lag]}]
+    }
+    if {[dict exists $result position]} {
+        # margin of the line's position to both ends of the fine range, in LSB
+        set x [expr {[dict get $result position] - 0.5}]
+        set low [expr {min($low, $x * 16 / $k)}]
+        set high [expr {min($high, (23 - $x) * 16 / $k)}]
+    }
+    if {![dict exists $result coarse]} continue
+    lappend codes [codes::corrected [dict get $result coarse] [dict get $result fine] $f0 $k]
+    lappend instants [dict get $result sampled]
+    lappend order $n
 }
 if {[llength $codes] < 16} { fail "only [llength $codes] sine conversions gave a code" }
 lassign [codes::fit_sine $codes $instants $amplitude $frequency $sine_start] delay mean worst errors
 note "codes: $codes"
 note "errors after offset removal: [lmap e $errors {format %.2f $e}]"
 
-set power [expr {$power_sum / $power_time * 1e3}]
+# mean code of even conversions minus odd ones (the DLL's replica runs every other period)
+set sums {0 0.0 1 0.0}
+set counts {0 0 1 0}
+foreach n $order error $errors {
+    dict set sums [expr {$n % 2}] [expr {[dict get $sums [expr {$n % 2}]] + $error}]
+    dict incr counts [expr {$n % 2}]
+}
+if {[dict get $counts 0] == 0 || [dict get $counts 1] == 0} { fail "no even or no odd sine conversion gave a code" }
+set parity [expr {[dict get $sums 0] / [dict get $counts 0] - [dict get $sums 1] / [dict get $counts 1]}]
 
-puts [format "trim_code = %d" $best_code]
-puts [format "gain_g = %.4f" $best_g]
-puts [format "f0 = %d" $fine_zero]
-puts [format "k = %d" $steps]
-puts [format "f0_corner = %d" $corner_zero]
-puts [format "k_corner = %d" $corner_steps]
+# CT delay minus START's lag behind RUN, at the corner against the TEST conversions
+if {$ct_start eq ""} { fail "no sine conversion gave a CT delay" }
+set test_ct {}
+foreach n {0 1} {
+    set result [dict get $results $n]
+    if {[dict exists $result ct_delay]} { lappend test_ct [expr {[dict get $result ct_delay] - [dict get $result start_lag]}] }
+}
+if {$test_ct eq ""} { fail "no TEST conversion gave a CT delay" }
+set ct_corner [expr {[tcl::mathop::+ {*}$ct_start] / [llength $ct_start]}]
+set ct_test [expr {[tcl::mathop::+ {*}$test_ct] / [llength $test_ct]}]
+
+set power [expr {$power_sum / $power_time * 1e3}]
+note "bench: [expr {[clock seconds] - $started}] s"
+
+puts [format "trim_code = %d" $trim]
+puts [format "gain_g = %.4f" $gain]
+puts [format "f0 = %.3f" $f0]
+puts [format "k = %.3f" $k]
 puts [format "aperture_ns = %.3f" [expr {$delay * 1e9}]]
 puts [format "offset_lsb = %.2f" $mean]
 puts [format "error_lsb = %.3f" $worst]
 puts [format "missing = %d" $missing]
 puts [format "power_mw = %.4f" $power]
+dict for {supply part} $shares {
+    puts [format "power_%s_mw = %.4f" $supply [expr {$part / $power_time * 1e3}]]
+}
+puts [format "conversion_ns = %.2f" [expr {$longest * 1e9}]]
 puts [format "track_ns = %.2f" [expr {$track * 1e9}]]
 puts [format "done_at_start = %d" $done_at_start]
+puts [format "ct_minus_start_ns = %.3f" [expr {$ct_corner * 1e9}]]
+puts [format "ct_minus_start_drift_ns = %.3f" [expr {($ct_corner - $ct_test) * 1e9}]]
+puts [format "margin_low_lsb = %.2f" $low]
+puts [format "margin_high_lsb = %.2f" $high]
+puts [format "parity_lsb = %.3f" $parity]

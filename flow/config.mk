@@ -28,7 +28,7 @@ export SETUP_SLACK_MARGIN = 0.05
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_delays.tcl
 
 # clock tree: liberty fanout limit of 8 binds the tree too
-export CTS_CLUSTER_SIZE = 8
+export CTS_CLUSTER_SIZE = 12
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl

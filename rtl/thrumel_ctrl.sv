@@ -70,12 +70,22 @@ module thrumel_ctrl (
 
   // self-timed decision loop
   // VALID is delayed once before it clocks the decision so that CMP, which rises
-  // one gate ahead of VALID, has settled; the longer delay that ends the latch
-  // phase and holds reset covers the C-DAC's settling and the preamp's recovery.
+  // one gate ahead of VALID, has settled. The delay that ends the latch phase and
+  // holds reset covers the C-DAC's settling and the preamp's recovery; the
+  // comparator equalises its preamp while VALID is high. The MSB and 4C steps
+  // (before decisions 2 and 3) move the top plates by 250 and 125 mV, so those two
+  // get the long settling chain (two more long cells, about 0.7 ns more on each edge
+  // at tt); the smaller steps the short one.
+  logic settle_short;
+  logic settle_long;
   thrumel_delay #(.STAGES(1)) delay_valid (.A(VALID), .X(valid_clock));
-  thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(valid_late));
+  thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(settle_short));
+  thrumel_delay #(.STAGES(2)) delay_settle_more (.A(settle_short), .X(settle_long));
 
   wire [3:0] decided = cap_p | cap_n;
+  // after decision 1 or 2: the select changes only while both chains are low
+  wire big_step = decided[3] & ~decided[1];
+  assign valid_late = big_step ? settle_long : settle_short;
   assign step_is[0] = ~decided[3];
   assign step_is[1] = decided[3] & ~decided[2];
   assign step_is[2] = decided[2] & ~decided[1];
@@ -116,9 +126,9 @@ module thrumel_ctrl (
   assign PRE = pre_late & conv;
   thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
 
-  // TDC start, behind RUN by about the comparator's continuous-time delay (3.6 ns)
+  // TDC start, behind RUN by about the comparator's continuous-time delay (1.4 ns)
   logic run_late;
-  thrumel_delay #(.STAGES(10)) delay_start (.A(RUN), .X(run_late));
+  thrumel_delay #(.STAGES(4)) delay_start (.A(RUN), .X(run_late));
   assign START = run_late & RUN;
 
   // results

@@ -83,3 +83,31 @@ proc codes::fit_sine {codes edges amplitude frequency start {span 2e-9} {step 5e
     }
     return [lrange $best 1 end]
 }
+
+# Fine code with its fraction, from where STOP fell between the delay line's taps.
+# TAPS are the instants at which taps 0 to 23 passed, STOP the instant at which the
+# comparator's CT_OUT rose. Code F means that F taps had passed, so the line's
+# position x = F - 1 + (STOP - tap F-1) / (tap F - tap F-1) lies in [F - 1, F), and
+# code F stands for the middle of that bin: the fine code is x + 1/2. This is the
+# information that a tester's 8 input steps over one code give. A STOP before the
+# first tap or after the last (underflow, overflow) has no fraction and fails.
+proc codes::fine_position {stop taps} {
+    check_number $stop "STOP instant"
+    if {[llength $taps] < 2} { error "codes: [llength $taps] tap instants" }
+    set previous ""
+    foreach tap $taps {
+        check_number $tap "tap instant"
+        if {$previous ne "" && $tap <= $previous} { error "codes: tap instants do not increase ($previous, then $tap)" }
+        set previous $tap
+    }
+    set passed 0
+    foreach tap $taps {
+        if {$tap >= $stop} break
+        incr passed
+    }
+    if {$passed == 0} { error "codes: STOP at $stop came before the first tap (underflow)" }
+    if {$passed == [llength $taps]} { error "codes: STOP at $stop came after the last tap (overflow)" }
+    set before [lindex $taps [expr {$passed - 1}]]
+    set after [lindex $taps $passed]
+    return [expr {$passed - 1 + ($stop - $before) / ($after - $before) + 0.5}]
+}

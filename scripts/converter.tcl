@@ -1,5 +1,9 @@
 # Decks of the whole converter on transistors, for the command benches
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] codes.tcl]
+
 namespace eval converter {
+    namespace export fail
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # VREF sets full scale: 0.77 V left the codes 2.4% wide of 1.0 Vppd in the first
     # whole-circuit run at tt (input and wiring capacitance on the top plates)
@@ -7,6 +11,15 @@ namespace eval converter {
     variable vcm 0.35
     variable period 50e-9
     variable first_edge 60e-9
+    # the DLL's loop nodes inside the TDC, and how long a lock run lasts
+    variable dll_nodes {}
+    variable lock_time 1e-6
+}
+
+# Ends a command bench: the message on stderr under the bench's name, exit status 1
+proc converter::fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
 }
 
 # Run folder, supply and deck preamble of a command bench; a missing variable or
@@ -43,10 +56,11 @@ proc converter::supplies {} {
         "lref vrefl vref 10n"] \n]
 }
 
+# The ramp's static TRIM[5:0] pins, each through a kit buffer
 proc converter::trim_sources {code} {
-    if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "converter: TRIM code '$code'" }
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} { error "converter: TRIM code '$code'" }
     set lines {}
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
         lappend lines "vtrim$bit trim${bit}_s 0 $level" "xtrim$bit trim$bit trim${bit}_s vddd 0 sg13g2_buf_1"
     }
@@ -109,7 +123,7 @@ proc converter::deck {trim levels tests sine save table extra} {
         "xbrst rst_n rst_s vddd 0 sg13g2_buf_1" \
         "xbtest test test_s vddd 0 sg13g2_buf_1" \
         [trim_sources $trim]
-    lappend lines "xdut vdda 0 vddd 0 vref vinp vinn clk rst_n test trim3 trim2 trim1 trim0" \
+    lappend lines "xdut vdda 0 vddd 0 vref vinp vinn clk rst_n test trim5 trim4 trim3 trim2 trim1 trim0" \
         "+ c4 c3 c2 c1 c0 f4 f3 f2 f1 f0 drdy thrumel"
     lappend lines "* result pins each into a kit cell input"
     set index 0
@@ -172,4 +186,172 @@ proc converter::crossing {rows column level direction from to} {
         set previous $row
     }
     return ""
+}
+
+# Index of a saved vector in a wrdata table whose first column is time
+proc converter::column {save vector} {
+    set index [lsearch -exact $save $vector]
+    if {$index < 0} { error "converter: $vector is not among the saved vectors" }
+    return [expr {$index + 1}]
+}
+
+# Deck lines that hold conditions at test: 1.2 V and 27 C with the corner's process
+proc converter::at_test {preamble} {
+    return "$preamble\n.temp 27\n.param vdd=1.2"
+}
+
+# ---- trim search ----
+# The ramp and TDC of this corner, driven as in a TEST conversion at 0: the slope of
+# the differential top plate and the stage delay give g, the fine LSB per stage.
+# IC holds the .ic lines of the TDC's loop (instance xtdc).
+proc converter::trim_deck {code ic} {
+    variable vcm
+    variable first_edge
+    return [string map [list @SUPPLIES@ [supplies] @TRIM@ [trim_sources $code] @VCM@ $vcm @IC@ $ic] {
+@SUPPLIES@
+vinp inp 0 @VCM@
+vinn inn 0 @VCM@
+rinp inp vinp_pin 100
+rinn inn vinn_pin 100
+vclk clk_s 0 pulse(0 {vdd} 9.95n 100p 100p 24.9n 50n)
+vsample sample_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vclr clr_s 0 pwl(0 0 20.5n 0 20.6n {vdd} 22n {vdd} 22.1n 0)
+vmsb msb_s 0 pwl(0 0 21n 0 21.1n {vdd})
+vpre pre_s 0 pwl(0 0 23n 0 23.1n {vdd})
+vrun run_s 0 pwl(0 0 26n 0 26.1n {vdd})
+vlow low_s 0 0
+xb0 clk clk_s vddd 0 sg13g2_buf_2
+xb1 sample sample_s vddd 0 sg13g2_buf_2
+xb2 clr clr_s vddd 0 sg13g2_buf_1
+xb3 msb msb_s vddd 0 sg13g2_buf_1
+xb4 pre pre_s vddd 0 sg13g2_buf_1
+xb5 run run_s vddd 0 sg13g2_buf_1
+xb6 low low_s vddd 0 sg13g2_buf_1
+@TRIM@
+xsp vinp_pin topp sample vdda 0 sampler
+xsn vinn_pin topn sample vdda 0 sampler
+xdp topp msb low low low low rampp vref vdda 0 cdac
+xdn topn msb low low low low rampn vref vdda 0 cdac
+xcmp topp topn low outp outn valid ct_out ib_cmp vdda 0 comparator
+xramp vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda 0 ramp
+xtdc run low done clr clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
+@IC@
+.options klu rshunt=1e12
+.save v(topp) v(topn) v(run) v(xtdc.tap[0]) v(xtdc.tap[23])
+.measure tran t_run when v(run)={vdd/2} rise=1
+.measure tran vp_early find v(topp) at=29n
+.measure tran vn_early find v(topn) at=29n
+.measure tran vp_late find v(topp) at=41n
+.measure tran vn_late find v(topn) at=41n
+.measure tran t_tap0 when v(xtdc.tap[0])={vdd/2} cross=1 td=26n
+.measure tran t_tap23 when v(xtdc.tap[23])={vdd/2} cross=1 td=26n
+.control
+tran 0.05n 60n
+.endc
+}]
+}
+
+# g of the given trim codes, each a deck run at once; returns a dict code -> g
+proc converter::trim_gains {folder at_test codes ic note} {
+    set lsb [expr {1.0 / 512}]
+    set channels {}
+    foreach code $codes {
+        dict set channels $code [spice::start $folder trim_$code "trim search at 1.2 V and 27 C, TRIM = $code" "$at_test\n[trim_deck $code $ic]"]
+    }
+    set gains {}
+    foreach code $codes {
+        set log [spice::finish $folder trim_$code [dict get $channels $code]]
+        set values [spice::values $log {vp_early vn_early vp_late vn_late t_tap0 t_tap23}]
+        set early [expr {[dict get $values vp_early] - [dict get $values vn_early]}]
+        set late [expr {[dict get $values vp_late] - [dict get $values vn_late]}]
+        set slope [expr {($early - $late) / 12e-9}]
+        set delay [expr {([dict get $values t_tap23] - [dict get $values t_tap0]) / 23}]
+        set g [expr {$slope * $delay / $lsb}]
+        {*}$note [format "trim %2d: slope %.4f mV/ns, Td %.4f ns, g %.4f" $code [expr {$slope * 1e-6}] [expr {$delay * 1e9}] $g]
+        dict set gains $code $g
+    }
+    return $gains
+}
+
+# The trim search of a tester at 1.2 V and 27 C: g at both ends of the code range,
+# the code that a straight line between them puts nearest 0.9925 (the middle of
+# 0.985 to 1.000), then that code and its neighbour towards the target simulated;
+# the simulated code nearest the target wins. Returns {code g}.
+proc converter::trim_search {folder at_test ic note} {
+    set target 0.9925
+    set ends [trim_gains $folder $at_test {0 63} $ic $note]
+    set g0 [dict get $ends 0]
+    set g63 [dict get $ends 63]
+    if {$g63 <= $g0} { error "converter: g does not rise with TRIM (g0 $g0, g63 $g63)" }
+    set code [expr {max(0, min(63, round(($target - $g0) / ($g63 - $g0) * 63)))}]
+    set line [expr {$g0 + ($g63 - $g0) * $code / 63.0}]
+    set other [expr {$line < $target ? $code + 1 : $code - 1}]
+    set other [expr {max(0, min(63, $other))}]
+    set more {}
+    foreach candidate [lsort -unique -integer [list $code $other]] {
+        if {![dict exists $ends $candidate]} { lappend more $candidate }
+    }
+    set gains $ends
+    if {$more ne ""} { set gains [dict merge $ends [trim_gains $folder $at_test $more $ic $note]] }
+    set best ""
+    dict for {candidate g} $gains {
+        if {$best eq "" || abs($g - $target) < abs([lindex $best 1] - $target)} { set best [list $candidate $g] }
+    }
+    {*}$note [format "trim search: TRIM = %d, g = %.4f" {*}$best]
+    return $best
+}
+
+# ---- the TDC's delay-locked loop ----
+# Replica-only runs: the TDC with its clock, and the ramp and comparator that bias
+# it, at rest otherwise, long enough for the loop to lock from its power-up preset.
+# The loop's nodes at the end are the values that the converter's decks start from,
+# so that they need not simulate the lock (the startup bench shows the lock itself).
+# RUNS lists {name conditions title}; all run at once. Returns a dict name -> a dict
+# node -> volts.
+proc converter::locks {folder runs} {
+    variable dll_nodes
+    variable lock_time
+    variable vcm
+    set lines [list [supplies] \
+        "vcm cm 0 $vcm" \
+        "vclk clk_s 0 pulse(0 {vdd} 9.95n 100p 100p 24.9n 50n)" \
+        "vlow low_s 0 0" \
+        "xbclk clk clk_s vddd 0 sg13g2_buf_2" \
+        "xblow low low_s vddd 0 sg13g2_buf_1" \
+        "xramp vref low low low low low low low low rampp rampn ib_cmp ib_tdc vdda 0 ramp" \
+        "xcmp cm cm low outp outn valid ct_out ib_cmp vdda 0 comparator" \
+        "xtdc low low done low clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc" \
+        ".options klu rshunt=1e12"]
+    set names {}
+    foreach node $dll_nodes {
+        set measure [string tolower [string map {. _ \[ _ \] _} $node]]
+        lappend lines ".measure tran $measure find v(xtdc.$node) at=$lock_time"
+        lappend names $measure
+    }
+    lappend lines ".control" "tran 0.1n $lock_time" ".endc"
+    set channels {}
+    foreach run $runs {
+        lassign $run name conditions title
+        dict set channels $name [spice::start $folder $name "DLL lock of the TDC, $title" "$conditions\n[join $lines \n]"]
+    }
+    set result {}
+    foreach run $runs {
+        set name [lindex $run 0]
+        set values [spice::values [spice::finish $folder $name [dict get $channels $name]] $names]
+        set nodes {}
+        foreach node $dll_nodes measure $names {
+            dict set nodes $node [dict get $values $measure]
+        }
+        dict set result $name $nodes
+    }
+    return $result
+}
+
+# .ic lines that start the loop's nodes of the TDC instance PATH at the values of a lock run
+proc converter::lock_ic {nodes path} {
+    set lines {}
+    dict for {node volts} $nodes {
+        lappend lines ".ic v($path.$node)=$volts"
+    }
+    return [join $lines \n]
 }

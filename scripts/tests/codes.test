@@ -123,3 +123,27 @@ test corrected-dnl-known {at g = 1 every output code is exactly 1 LSB wide} -bod
 } -result 0.000
 
 cleanupTests
+
+# taps 1 ns apart from 1 ns: tap n passes at n + 1 ns
+proc line {} { set t {}; for {set n 0} {$n < 24} {incr n} { lappend t [expr {($n + 1) * 1e-9}] }; return $t }
+test position-known {STOP a quarter past tap 4 is code 5 at x = 4.25, fine code 4.75} -body {
+    format %.4f [codes::fine_position 5.25e-9 [line]]
+} -result 4.7500
+test position-middle {STOP in the middle of code 5's bin gives 5} -body {
+    format %.4f [codes::fine_position 5.5e-9 [line]]
+} -result 5.0000
+test position-uneven {an uneven bin is interpolated inside itself} -body {
+    format %.4f [codes::fine_position 3.5e-9 {1e-9 2e-9 3e-9 5e-9 6e-9}]
+} -result 2.7500
+test position-swapped {taps out of order fail} -body {
+    codes::fine_position 3.5e-9 {1e-9 3e-9 2e-9 5e-9}
+} -returnCodes error -match glob -result {*do not increase*}
+test position-underflow {STOP before the first tap fails} -body {
+    codes::fine_position 0.5e-9 [line]
+} -returnCodes error -match glob -result {*underflow*}
+test position-overflow {STOP after the last tap fails} -body {
+    codes::fine_position 30e-9 [line]
+} -returnCodes error -match glob -result {*overflow*}
+test position-garbled {a garbled instant fails} -body {
+    codes::fine_position 3e-9 {1e-9 x 5e-9}
+} -returnCodes error -match glob -result {*not a number*}
