@@ -30,10 +30,19 @@ build/logic/thrumel_ctrl.spice: rtl/thrumel_ctrl.sv scripts/synth.tcl scripts/ne
 	SYNTH_OUT=build/logic/thrumel_ctrl TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl > /dev/null
 	tclsh scripts/netlist_spice.tcl build/logic/thrumel_ctrl.json $(STDCELLS) thrumel_ctrl $@ "$(CTRL_PORTS)"
 
-# One whole-converter run at the typical corner: trim search, TEST and sine conversions
+# A short whole-converter run at the typical corner on the schematic, as the range
+# bench makes it: the DLL's lock runs, the trim search at 1.2 V and 27 C and three TEST
+# conversions (0, -8 and +21 LSB). Each deck says when it starts and finishes, and the
+# codes and figures follow. It exits 0 whatever the figures: `make test` judges them.
 conversion: netlists logic
-	signoff sim signoff/thrumel.toml top --corner tt --out build/conversion
-	cat build/conversion/spec/top/tt/notes.txt
+	@echo "conversion: range bench at tt (a few minutes on 8 cores)"
+	@rm -rf build/conversion build/conversion.txt
+	@log=build/conversion/spec/range/tt/command.log; \
+	signoff sim signoff/thrumel.toml range --corner tt --out build/conversion > build/conversion.txt 2>&1 & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null && [ ! -f $$log ]; do sleep 1; done; \
+	if [ -f $$log ]; then tail -n +1 -f --pid=$$pid $$log; fi; \
+	wait $$pid || echo "conversion: signoff sim ended with a missed row or an error (see build/conversion.txt)"; \
+	cat build/conversion.txt
 
 unit:
 	tclsh scripts/tests/all.tcl

@@ -12,7 +12,7 @@ export THRUMEL_SDC = $(SDC_FILE)
 
 # floorplan
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.65
 export TNS_END_PERCENT = 100
 
 # The comparator's decision has one delay cell of setup margin, so inputs are not
@@ -28,7 +28,7 @@ export SETUP_SLACK_MARGIN = 0.05
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_delays.tcl
 
 # clock tree: liberty fanout limit of 8 binds the tree too
-export CTS_CLUSTER_SIZE = 12
+export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl

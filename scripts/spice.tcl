@@ -25,14 +25,23 @@ proc spice::start {folder name title body} {
     puts $handle "* $title\n$body\n.end"
     close $handle
     # the channel is ngspice's standard input, which it never reads; closing it waits
-    return [open "|ngspice -b $deck >& [file join $folder $name.log]" w]
+    set channel [open "|ngspice -b $deck >& [file join $folder $name.log]" w]
+    variable started
+    set started($channel) [clock seconds]
+    puts stderr "deck $name started: $title"
+    return $channel
 }
 
 # Waits for a started run and returns its log; any error in the log fails, and so
 # does a number of transient analyses other than ANALYSES
 proc spice::finish {folder name channel {analyses 1}} {
     set log [file join $folder $name.log]
+    variable started
     set status [catch {close $channel} message]
+    if {[info exists started($channel)]} {
+        puts stderr "deck $name finished after [expr {[clock seconds] - $started($channel)}] s"
+        unset started($channel)
+    }
     return [check $log $name $status $message $analyses]
 }
 
