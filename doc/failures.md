@@ -21,6 +21,12 @@ a corner is named.
 - **Flow stopped at clock-tree synthesis (ODB-0370)** on a dont_touch delay cell on the VALID
   clock's net. Fix: the cells are released before clock-tree synthesis and kept again after it.
 - **Port buffers on CMP** took 0.09 ns of setup margin. Fix: the flow buffers outputs only.
+- **Slack lost with the longer settling chains.** With two more delay cells and a select for
+  the settling before decisions 2 and 3, the stock flow left -0.02 ns (hold of CMP into the flip
+  register and setup of DP[3], both behind a three-level tree on the VALID clock). Larger repair
+  margins (0.1 ns) and a clock-tree cluster size of 12 changed nothing; starting the settling
+  chains at VALID through their own cells made it -0.117 ns. Fix: placement density 0.65 in place
+  of 0.60 (+0.030 ns); 0.55 gave -0.018 ns.
 
 ## Ramp
 
