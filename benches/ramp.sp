@@ -1,18 +1,17 @@
-ramp generator into the C-DAC load: recovery from the SAR kicks at rest, handover, differential top-plate ramp linearity, slope, pre-step, headroom
+ramp generator into the C-DAC load: recovery from the SAR kicks at rest, handover, differential top-plate ramp linearity, slope per trim code, slope drift, trim search over R x C, pre-step, headroom
 
 .param tpre=22n trun=26n tend=60n tedge=100p
 .param thold=5n tk3=7n tk2=10n tk1=13n tk0=16n
-.param tcode=8
-.param t3={floor(tcode/8)} t2={floor(tcode/4)-2*floor(tcode/8)}
-.param t1={floor(tcode/2)-2*floor(tcode/4)} t0={tcode-2*floor(tcode/2)}
+* nominal code 22: 78 base units + 22 = 100 units of 1 percent each
+.param tcode=22
 .csparam vddv={vdd} tpre={tpre} trun={trun} tend={tend}
 .csparam tk3={tk3} tk2={tk2} tk1={tk1} tk0={tk0}
 
 vdd vdda 0 {vdd}
 vss vssa 0 0
 
-* bench reference through its package and board
-vrefs vrefs 0 0.77
+* bench reference through its package and board; 0.789 V as at the top level
+vrefs vrefs 0 0.789
 rref vrefs vref1 50
 lref vref1 vref 10n
 xcref vref vssa cap_cmim w=81.6u l=81.6u
@@ -22,16 +21,28 @@ vpre pres 0 pwl(0 0 {tpre} 0 {tpre+tedge} {vdd} {tend} {vdd} {tend+tedge} 0)
 vrun runs 0 pwl(0 0 {trun} 0 {trun+tedge} {vdd} {tend} {vdd} {tend+tedge} 0)
 xbpre pre pres vdda vssa sg13g2_buf_2
 xbrun run runs vdda vssa sg13g2_buf_2
-vt3 t3s 0 {t3*vdd}
-vt2 t2s 0 {t2*vdd}
-vt1 t1s 0 {t1*vdd}
-vt0 t0s 0 {t0*vdd}
+* one code source, so that a DC sweep walks all 64 codes; bit k of the code drives TRIM[k]
+vcode code 0 {tcode}
+bt5 t5s 0 v={vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+bt4 t4s 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+bt3 t3s 0 v={vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bt2 t2s 0 v={vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bt1 t1s 0 v={vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bt0 t0s 0 v={vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+xbt5 trim5 t5s vdda vssa sg13g2_buf_2
+xbt4 trim4 t4s vdda vssa sg13g2_buf_2
 xbt3 trim3 t3s vdda vssa sg13g2_buf_2
 xbt2 trim2 t2s vdda vssa sg13g2_buf_2
 xbt1 trim1 t1s vdda vssa sg13g2_buf_2
 xbt0 trim0 t0s vdda vssa sg13g2_buf_2
 
-xdut vref pre run trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
+xdut vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
+
+* R x C of this corner against tt at 27 C: a copy of R0 on 0.789 V, one 7x7 ramp-cap unit on AC
+xrt rt vssa vssa rppd w=0.5u l=151u
+vrt rt 0 0.789
+xct ct vssa cap_cmim w=7.0e-6 l=7.0e-6
+vct ct 0 dc 0 ac 1
 
 * comparator and TDC bias diodes
 xdc dcmp dcmp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
@@ -98,6 +109,7 @@ shn topn tcm hold 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
 .save v(topp) v(topn) v(run) v(pre) v(rampp) v(rampn) i(vdd) i(vicmp) i(vitdc) v(xdut.cp) v(xdut.cn) v(xdut.vrn)
+.save @n.xdut.xmr1.nsg13_lv_nmos[ids] @n.xdut.xmq5.nsg13_lv_pmos[ids] i(vrt) i(vct)
 .save @n.xdut.xmr1.nsg13_lv_nmos[vds] @n.xdut.xmr1.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr2.nsg13_lv_nmos[vds] @n.xdut.xmr2.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr9.nsg13_lv_nmos[vds] @n.xdut.xmr9.nsg13_lv_nmos[vdss]
@@ -108,14 +120,45 @@ shn topn tcm hold 0 swhold
 .save @n.xdut.xmq14.nsg13_lv_nmos[vds] @n.xdut.xmq14.nsg13_lv_nmos[vdss]
 
 .control
+set vcorner = $&vddv
 
-foreach code 0 15 8
-  alterparam tcode=$code
-  reset
-  tran 10p 68n
+* ---- R x C of this corner: a copy of R0 at the operating point, one ramp-cap unit at 1 MHz
+op
+let rc_r = 0.789/abs(i(vrt))
+set rc_r = $&rc_r
+ac lin 1 1meg 1meg
+let rc_c = abs(imag(i(vct)))/(2*pi*1e6)
+set rc_c = $&rc_c
+
+* ---- ramp current at every trim code, DC, with RUN low (current in the dump): P sink MR1 plus
+* N source MQ5; the transient slopes below calibrate it and check that slope follows it
+dc vcode 0 63 1
+set dcplot = $curplot
+let idc = abs(@n.xdut.xmr1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xmq5.nsg13_lv_pmos[ids])
+
+* ---- transient slope at codes 0 1 31 32 62 63, at the nominal code 22 (kept for the
+* kick, handover, INL and headroom figures), and at code 22 again at 1.2 V and 27 C (99)
+foreach code 0 1 31 32 62 63 22 99
+  set vnow = $vcorner
+  if $code = 99
+    alterparam tcode=22
+    alterparam vdd=1.2
+    reset
+    option temp=27
+    set vnow = 1.2
+  else
+    alterparam tcode=$code
+    reset
+  end
+  if $code = 22
+    tran 10p 68n
+  else
+    tran 10p 58n
+  end
   linearize
   let vd = v(topp) - v(topn)
-  let half = vddv/2
+  let half = $vnow/2
+  let tstop = time[length(time)-1]
 
   * RUN edge at the cell pin, then the 24-LSB window from the TDC start
   let wr = (time gt trun-2n)*(time lt trun+2n)
@@ -136,9 +179,19 @@ foreach code 0 15 8
     let a = (sy - b*sx)/sw
     let tw = 0.046875/abs(b)
   end
-  let slope_now = b*1e3
+  * the fitted span must lie inside the run
+  let span_end = t0 + tw*1e-9 + 0.5n
+  if span_end gt tstop
+    echo "ramp: code $code, the 24-LSB span ends after the transient"
+    quit 1
+  end
+  let slope_now = abs(b)*1e3
   set slope$code = $&slope_now
+  if $code = 22
+    set nomplot = $curplot
+  end
 end
+setplot $nomplot
 
 * kick recovery at rest: each step timed from the top plate's half-way crossing,
 * residue = largest |RAMPx - rest| from 1.2 ns after it to the next step
@@ -212,19 +265,39 @@ let dev = w*(vd - a - b*x)
 let inl = vecmax(abs(dev))*1e3
 echo "inl_mv = $&inl"
 let slope0 = $slope0
-let slope8 = $slope8
-let slope15 = $slope15
-echo "slope_mv_per_ns = $&slope8"
+let slope1 = $slope1
+let slope31 = $slope31
+let slope32 = $slope32
+let slope62 = $slope62
+let slope63 = $slope63
+let slope22 = $slope22
+let slope_ref = $slope99
+echo "slope_mv_per_ns = $&slope22"
 echo "slope_trim0 = $&slope0"
-echo "slope_trim15 = $&slope15"
-let step_pct = 100*(slope15 - slope0)/(15*slope8)
-let span_lo_pct = 100*(slope0/slope8 - 1)
-let span_hi_pct = 100*(slope15/slope8 - 1)
+echo "slope_trim63 = $&slope63"
+echo "slope_trim1 = $&slope1"
+echo "slope_trim31 = $&slope31"
+echo "slope_trim32 = $&slope32"
+echo "slope_trim62 = $&slope62"
+let step_pct = 100*(slope63 - slope0)/(63*slope22)
+let span_lo_pct = 100*(slope0/slope22 - 1)
+let span_hi_pct = 100*(slope63/slope22 - 1)
 echo "trim_step_pct = $&step_pct"
 echo "trim_low_pct = $&span_lo_pct"
 echo "trim_high_pct = $&span_hi_pct"
+* single-code steps at the binary carries, transient, in percent of the nominal slope
+let st01 = 100*(slope1 - slope0)/slope22
+let st3132 = 100*(slope32 - slope31)/slope22
+let st6263 = 100*(slope63 - slope62)/slope22
+echo "step_0_1_pct = $&st01"
+echo "step_31_32_pct = $&st3132"
+echo "step_62_63_pct = $&st6263"
 let window_ns = tw
 echo "window_ns = $&window_ns"
+* drift: same code, this corner's supply and temperature against 1.2 V and 27 C
+let drift = 100*(slope22/slope_ref - 1)
+echo "slope_ref_mv_per_ns = $&slope_ref"
+echo "slope_drift_pct = $&drift"
 
 * pre-step, differential at the top plates
 let vrest = (mean((vd)*(time ge tpre-0.5n-5p)*(time lt tpre-0.5n+5p))*length(time))
@@ -304,5 +377,77 @@ echo "i_tdc_ua = $&itdc"
 echo "idd_rest_ua = $&idd_rest"
 echo "idd_ramp_ua = $&idd_run"
 echo "idd_ua = $&idd"
+
+* ---- slope per code and trim search (in the DC sweep's plot)
+setplot $dcplot
+let cv = vector(64)
+let i22 = idc[22]
+let s22 = $slope22
+let sc = s22*idc/i22
+* the DC currents against the transient slopes at the six measured codes
+let e0 = abs(sc[0]/$slope0 - 1)
+let e1 = abs(sc[1]/$slope1 - 1)
+let e31 = abs(sc[31]/$slope31 - 1)
+let e32 = abs(sc[32]/$slope32 - 1)
+let e62 = abs(sc[62]/$slope62 - 1)
+let e63 = abs(sc[63]/$slope63 - 1)
+let dcerr = 100*max(max(max(e0, e1), max(e31, e32)), max(e62, e63))
+echo "slope_dc_model_err_pct = $&dcerr"
+* largest and smallest single-code step over all 63 steps, in percent of the nominal slope
+let ds = 100*(idc[1,63] - idc[0,62])/i22
+let stmax = vecmax(ds)
+let stmin = vecmin(ds)
+echo "step_max_pct = $&stmax"
+echo "step_min_pct = $&stmin"
+* g per code with the locked stage delay, 0.694 ns; 1 LSB = 1.953125 mV differential
+let gcode = sc*0.694/1.953125
+let g22 = gcode[22]
+echo "g_nominal = $&g22"
+* the corner's own R x C against tt at 27 C (151u rppd: 75.93 kOhm; 7x7 cap_cmim: 73.96 fF);
+* the search spans R x C of -18 to +24 percent about tt, so this corner's curve is first
+* brought back to tt's R x C: g(code, x) = g(code) (1 + xc) / (1 + x)
+let rcr = $rc_r
+let rcc = $rc_c
+let xc = rcr*rcc/(75.93e3*73.96e-15) - 1
+let xc_pct = 100*xc
+echo "rc_r_kohm = $&rcr"
+let rcc_ff = rcc*1e15
+echo "rc_c_ff = $&rcc_ff"
+echo "rc_dev_pct = $&xc_pct"
+let gn = gcode*(1 + xc)
+let gmin = 10
+let gmax = 0
+let wdist = -1
+let wx = 0
+let code_x0 = -1
+let xi = -18
+while xi le 24
+  let gx = gn/(1 + xi/100)
+  let dist = abs(gx - 0.9925)
+  let m = vecmin(dist)
+  let sel = dist le m
+  let gsel = mean(sel*gx)/mean(sel)
+  let csel = mean(sel*cv)/mean(sel)
+  let gmin = min(gmin, gsel)
+  let gmax = max(gmax, gsel)
+  if m gt wdist
+    let wdist = m
+    let wx = xi
+    let wcode = csel
+    let wg = gsel
+  end
+  if xi = 0
+    let code_x0 = csel
+    let g_x0 = gsel
+  end
+  let xi = xi + 1
+end
+echo "trim_g_min = $&gmin"
+echo "trim_g_max = $&gmax"
+echo "trim_worst_x_pct = $&wx"
+echo "trim_worst_code = $&wcode"
+echo "trim_worst_g = $&wg"
+echo "trim_code_x0 = $&code_x0"
+echo "trim_g_x0 = $&g_x0"
 .endc
 .end

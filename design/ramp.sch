@@ -7,7 +7,7 @@ E {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=VREF}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=PRE}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=RUN}
-C {ipin.sym} -400 -510 0 0 {name=p4 lab=TRIM[3:0]}
+C {ipin.sym} -400 -510 0 0 {name=p4 lab=TRIM[5:0]}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=RAMPP}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=RAMPN}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=IB_CMP}
@@ -155,57 +155,6 @@ C {lab_pin.sym} 3740 770 0 1 {name=l90 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} 3740 830 0 1 {name=l91 sig_type=std_logic lab=IT1}
 C {lab_pin.sym} 3740 800 0 1 {name=l92 sig_type=std_logic lab=VSSA}
 T {trim} 4960 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MT0 l=2u w=9.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 -600 0 0 {name=l93 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 -570 0 1 {name=l94 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 4980 -630 0 1 {name=l95 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 -600 0 1 {name=l96 sig_type=std_logic lab=VDDA}
-T {base, code 8 is nominal} 4920 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -400 0 0 {name=MT1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 -400 0 0 {name=l97 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 -370 0 1 {name=l98 sig_type=std_logic lab=TD0}
-C {lab_pin.sym} 4980 -430 0 1 {name=l99 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 -400 0 1 {name=l100 sig_type=std_logic lab=VDDA}
-T {1.5 percent} 4920 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -200 0 0 {name=MT2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 -200 0 0 {name=l101 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 -170 0 1 {name=l102 sig_type=std_logic lab=TD1}
-C {lab_pin.sym} 4980 -230 0 1 {name=l103 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 -200 0 1 {name=l104 sig_type=std_logic lab=VDDA}
-T {3 percent} 4920 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 0 0 0 {name=MT3 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 0 0 0 {name=l105 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 30 0 1 {name=l106 sig_type=std_logic lab=TD2}
-C {lab_pin.sym} 4980 -30 0 1 {name=l107 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 0 0 1 {name=l108 sig_type=std_logic lab=VDDA}
-T {6 percent} 4920 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 200 0 0 {name=MT4 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 200 0 0 {name=l109 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 230 0 1 {name=l110 sig_type=std_logic lab=TD3}
-C {lab_pin.sym} 4980 170 0 1 {name=l111 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 200 0 1 {name=l112 sig_type=std_logic lab=VDDA}
-T {12 percent} 4920 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 400 0 0 {name=MT5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 400 0 0 {name=l113 sig_type=std_logic lab=TRIMB[0]}
-C {lab_pin.sym} 4980 430 0 1 {name=l114 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 4980 370 0 1 {name=l115 sig_type=std_logic lab=TD0}
-C {lab_pin.sym} 4980 400 0 1 {name=l116 sig_type=std_logic lab=VDDA}
-T {trim switches} 4920 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 600 0 0 {name=MT6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 600 0 0 {name=l117 sig_type=std_logic lab=TRIMB[1]}
-C {lab_pin.sym} 4980 630 0 1 {name=l118 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 4980 570 0 1 {name=l119 sig_type=std_logic lab=TD1}
-C {lab_pin.sym} 4980 600 0 1 {name=l120 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 800 0 0 {name=MT7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 800 0 0 {name=l121 sig_type=std_logic lab=TRIMB[2]}
-C {lab_pin.sym} 4980 830 0 1 {name=l122 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 4980 770 0 1 {name=l123 sig_type=std_logic lab=TD2}
-C {lab_pin.sym} 4980 800 0 1 {name=l124 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5220 -600 0 0 {name=MT8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5200 -600 0 0 {name=l125 sig_type=std_logic lab=TRIMB[3]}
-C {lab_pin.sym} 5240 -570 0 1 {name=l126 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 5240 -630 0 1 {name=l127 sig_type=std_logic lab=TD3}
-C {lab_pin.sym} 5240 -600 0 1 {name=l128 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5220 -400 0 0 {name=MT9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5200 -400 0 0 {name=l129 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 5240 -370 0 1 {name=l130 sig_type=std_logic lab=NR}
@@ -216,22 +165,11 @@ C {lab_pin.sym} 5200 -200 0 0 {name=l133 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 5240 -230 0 1 {name=l134 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 5240 -170 0 1 {name=l135 sig_type=std_logic lab=NRS}
 C {lab_pin.sym} 5240 -200 0 1 {name=l136 sig_type=std_logic lab=VSSA}
-T {ramp reference 5u at code 8} 5180 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5220 0 0 0 {name=MT11 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5200 0 0 0 {name=l137 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 5240 -30 0 1 {name=l138 sig_type=std_logic lab=NRS}
 C {lab_pin.sym} 5240 30 0 1 {name=l139 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 5240 0 0 1 {name=l140 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5220 200 0 0 {name=MT12[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5200 200 0 0 {name=l141 sig_type=std_logic lab=TRIM[3:0]}
-C {lab_pin.sym} 5240 170 0 1 {name=l142 sig_type=std_logic lab=TRIMB[3:0]}
-C {lab_pin.sym} 5240 230 0 1 {name=l143 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 5240 200 0 1 {name=l144 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5220 400 0 0 {name=MT13[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5200 400 0 0 {name=l145 sig_type=std_logic lab=TRIM[3:0]}
-C {lab_pin.sym} 5240 430 0 1 {name=l146 sig_type=std_logic lab=TRIMB[3:0]}
-C {lab_pin.sym} 5240 370 0 1 {name=l147 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 5240 400 0 1 {name=l148 sig_type=std_logic lab=VDDA}
 T {falling ramp, P side} 6200 -720 0 0 0.4 0.4 {}
 T {MR11-MR14 and MQ15-MQ18 steer a copy of the ramp current into the follower outputs during RUN. It carries the C-DAC charging current, so the follower current and VGS stay put and the ramp starts without a follower lag.} 0 -860 0 0 0.25 0.25 {}
 T {Both outputs are NMOS followers: the SAR steps only pull the top plates, and through the 8C injection caps RAMPP and RAMPN, downward, and an NMOS follower answers that with its full pull-up. 40u each, all the time, so VGS does not step at PRE.} 0 -900 0 0 0.25 0.25 {}
@@ -556,3 +494,62 @@ C {lab_pin.sym} 10160 400 0 0 {name=l365 sig_type=std_logic lab=RUNB}
 C {lab_pin.sym} 10200 370 0 1 {name=l366 sig_type=std_logic lab=RUND}
 C {lab_pin.sym} 10200 430 0 1 {name=l367 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 10200 400 0 1 {name=l368 sig_type=std_logic lab=VSSA}
+T {base: 78 units, -22 percent; one unit = 1 percent of the code-22 current} 4920 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MTB[77:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 -600 0 0 {name=l369 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 -570 0 1 {name=l370 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 4980 -630 0 1 {name=l371 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 -600 0 1 {name=l372 sig_type=std_logic lab=VDDA}
+T {bit 0: 1 unit, 1 percent} 4920 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -400 0 0 {name=MU0 l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 -400 0 0 {name=l373 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 -370 0 1 {name=l374 sig_type=std_logic lab=TD[0]}
+C {lab_pin.sym} 4980 -430 0 1 {name=l375 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 -400 0 1 {name=l376 sig_type=std_logic lab=VDDA}
+T {bit 1: 2 units, 2 percent} 4920 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -200 0 0 {name=MU1[1:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 -200 0 0 {name=l377 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 -170 0 1 {name=l378 sig_type=std_logic lab=TD[1]}
+C {lab_pin.sym} 4980 -230 0 1 {name=l379 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 -200 0 1 {name=l380 sig_type=std_logic lab=VDDA}
+T {bit 2: 4 units, 4 percent} 4920 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 0 0 0 {name=MU2[3:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 0 0 0 {name=l381 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 30 0 1 {name=l382 sig_type=std_logic lab=TD[2]}
+C {lab_pin.sym} 4980 -30 0 1 {name=l383 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 0 0 1 {name=l384 sig_type=std_logic lab=VDDA}
+T {bit 3: 8 units, 8 percent} 4920 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 200 0 0 {name=MU3[7:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 200 0 0 {name=l385 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 230 0 1 {name=l386 sig_type=std_logic lab=TD[3]}
+C {lab_pin.sym} 4980 170 0 1 {name=l387 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 200 0 1 {name=l388 sig_type=std_logic lab=VDDA}
+T {bit 4: 16 units, 16 percent} 4920 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 400 0 0 {name=MU4[15:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 400 0 0 {name=l389 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 430 0 1 {name=l390 sig_type=std_logic lab=TD[4]}
+C {lab_pin.sym} 4980 370 0 1 {name=l391 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 400 0 1 {name=l392 sig_type=std_logic lab=VDDA}
+T {bit 5: 32 units, 32 percent} 4920 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 600 0 0 {name=MU5[31:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 600 0 0 {name=l393 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 630 0 1 {name=l394 sig_type=std_logic lab=TD[5]}
+C {lab_pin.sym} 4980 570 0 1 {name=l395 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 600 0 1 {name=l396 sig_type=std_logic lab=VDDA}
+T {trim switches, a few mV at 32 units} 4920 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 800 0 0 {name=MTS[5:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 800 0 0 {name=l397 sig_type=std_logic lab=TRIMB[5:0]}
+C {lab_pin.sym} 4980 830 0 1 {name=l398 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 4980 770 0 1 {name=l399 sig_type=std_logic lab=TD[5:0]}
+C {lab_pin.sym} 4980 800 0 1 {name=l400 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5220 200 0 0 {name=MT12[5:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5200 200 0 0 {name=l401 sig_type=std_logic lab=TRIM[5:0]}
+C {lab_pin.sym} 5240 170 0 1 {name=l402 sig_type=std_logic lab=TRIMB[5:0]}
+C {lab_pin.sym} 5240 230 0 1 {name=l403 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 5240 200 0 1 {name=l404 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5220 400 0 0 {name=MT13[5:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5200 400 0 0 {name=l405 sig_type=std_logic lab=TRIM[5:0]}
+C {lab_pin.sym} 5240 430 0 1 {name=l406 sig_type=std_logic lab=TRIMB[5:0]}
+C {lab_pin.sym} 5240 370 0 1 {name=l407 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 5240 400 0 1 {name=l408 sig_type=std_logic lab=VDDA}
+T {ramp reference 5.8u at code 22} 5180 -275 0 0 0.2 0.2 {}
