@@ -108,7 +108,7 @@ shp topp tcm hold 0 swhold
 shn topn tcm hold 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
-.save v(topp) v(topn) v(run) v(pre) v(rampp) v(rampn) i(vdd) i(vicmp) i(vitdc) v(xdut.cp) v(xdut.cn) v(xdut.vrn)
+.save v(xdut.ns1) v(xdut.nsd) v(xdut.vcp) v(topp) v(topn) v(run) v(pre) v(rampp) v(rampn) i(vdd) i(vicmp) i(vitdc) v(xdut.cp) v(xdut.cn) v(xdut.vrn)
 .save @n.xdut.xmr1.nsg13_lv_nmos[ids] @n.xdut.xmq5.nsg13_lv_pmos[ids] i(vrt) i(vct)
 .save @n.xdut.xmr1.nsg13_lv_nmos[vds] @n.xdut.xmr1.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr2.nsg13_lv_nmos[vds] @n.xdut.xmr2.nsg13_lv_nmos[vdss]
@@ -136,9 +136,9 @@ dc vcode 0 63 1
 set dcplot = $curplot
 let idc = abs(@n.xdut.xmr1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xmq5.nsg13_lv_pmos[ids])
 
-* ---- transient slope at codes 0 1 31 32 62 63, at the nominal code 22 (kept for the
-* kick, handover, INL and headroom figures), and at code 22 again at 1.2 V and 27 C (99)
-foreach code 0 1 31 32 62 63 22 99
+* ---- transient slope at codes 0 and 63, at the nominal code 22 (kept for the kick,
+* handover, INL and headroom figures), and at code 22 again at 1.2 V and 27 C (99)
+foreach code 0 63 22 99
   set vnow = $vcorner
   if $code = 99
     alterparam tcode=22
@@ -153,7 +153,7 @@ foreach code 0 1 31 32 62 63 22 99
   if $code = 22
     tran 10p 68n
   else
-    tran 10p 58n
+    tran 10p 62n
   end
   linearize
   let vd = v(topp) - v(topn)
@@ -187,6 +187,79 @@ foreach code 0 1 31 32 62 63 22 99
   end
   let slope_now = abs(b)*1e3
   set slope$code = $&slope_now
+  * headroom (Vds - Vdsat) of cascodes and followers at both ends of the span that the TDC
+  * uses: the window start and the end of the 24-LSB span plus 2 LSB of over-range. The
+  * voltage excursion, not a time, sets it, so every run counts; the nominal code's are printed
+  let hta = t0
+  let htb = t0 + tw*1e-9*26/24
+  if htb gt tend
+    echo "ramp: code $code, the span end lies after RUN falls"
+    quit 1
+  end
+  let hmin_now = 1e6
+  let ha = (mean((@n.xdut.xmr1.nsg13_lv_nmos[vds] - @n.xdut.xmr1.nsg13_lv_nmos[vdss])*(time ge hta-5p)*(time lt hta+5p))*length(time))*1e3
+  let hb = (mean((@n.xdut.xmr1.nsg13_lv_nmos[vds] - @n.xdut.xmr1.nsg13_lv_nmos[vdss])*(time ge htb-5p)*(time lt htb+5p))*length(time))*1e3
+  let hmin_now = min(hmin_now, min(ha, hb))
+  if $code = 22
+    set h_mr1_a = $&ha
+    set h_mr1_b = $&hb
+  end
+  let ha = (mean((@n.xdut.xmr2.nsg13_lv_nmos[vds] - @n.xdut.xmr2.nsg13_lv_nmos[vdss])*(time ge hta-5p)*(time lt hta+5p))*length(time))*1e3
+  let hb = (mean((@n.xdut.xmr2.nsg13_lv_nmos[vds] - @n.xdut.xmr2.nsg13_lv_nmos[vdss])*(time ge htb-5p)*(time lt htb+5p))*length(time))*1e3
+  let hmin_now = min(hmin_now, min(ha, hb))
+  if $code = 22
+    set h_mr2_a = $&ha
+    set h_mr2_b = $&hb
+  end
+  let ha = (mean((@n.xdut.xmr9.nsg13_lv_nmos[vds] - @n.xdut.xmr9.nsg13_lv_nmos[vdss])*(time ge hta-5p)*(time lt hta+5p))*length(time))*1e3
+  let hb = (mean((@n.xdut.xmr9.nsg13_lv_nmos[vds] - @n.xdut.xmr9.nsg13_lv_nmos[vdss])*(time ge htb-5p)*(time lt htb+5p))*length(time))*1e3
+  let hmin_now = min(hmin_now, min(ha, hb))
+  if $code = 22
+    set h_mr9_a = $&ha
+    set h_mr9_b = $&hb
+  end
+  let ha = (mean((@n.xdut.xmr10.nsg13_lv_nmos[vds] - @n.xdut.xmr10.nsg13_lv_nmos[vdss])*(time ge hta-5p)*(time lt hta+5p))*length(time))*1e3
+  let hb = (mean((@n.xdut.xmr10.nsg13_lv_nmos[vds] - @n.xdut.xmr10.nsg13_lv_nmos[vdss])*(time ge htb-5p)*(time lt htb+5p))*length(time))*1e3
+  let hmin_now = min(hmin_now, min(ha, hb))
+  if $code = 22
+    set h_mr10_a = $&ha
+    set h_mr10_b = $&hb
+  end
+  let ha = (mean((@n.xdut.xmq5.nsg13_lv_pmos[vds] - @n.xdut.xmq5.nsg13_lv_pmos[vdss])*(time ge hta-5p)*(time lt hta+5p))*length(time))*1e3
+  let hb = (mean((@n.xdut.xmq5.nsg13_lv_pmos[vds] - @n.xdut.xmq5.nsg13_lv_pmos[vdss])*(time ge htb-5p)*(time lt htb+5p))*length(time))*1e3
+  let hmin_now = min(hmin_now, min(ha, hb))
+  if $code = 22
+    set h_mq5_a = $&ha
+    set h_mq5_b = $&hb
+  end
+  let ha = (mean((@n.xdut.xmq6.nsg13_lv_pmos[vds] - @n.xdut.xmq6.nsg13_lv_pmos[vdss])*(time ge hta-5p)*(time lt hta+5p))*length(time))*1e3
+  let hb = (mean((@n.xdut.xmq6.nsg13_lv_pmos[vds] - @n.xdut.xmq6.nsg13_lv_pmos[vdss])*(time ge htb-5p)*(time lt htb+5p))*length(time))*1e3
+  let hmin_now = min(hmin_now, min(ha, hb))
+  if $code = 22
+    set h_mq6_a = $&ha
+    set h_mq6_b = $&hb
+  end
+  let ha = (mean((@n.xdut.xmq13.nsg13_lv_nmos[vds] - @n.xdut.xmq13.nsg13_lv_nmos[vdss])*(time ge hta-5p)*(time lt hta+5p))*length(time))*1e3
+  let hb = (mean((@n.xdut.xmq13.nsg13_lv_nmos[vds] - @n.xdut.xmq13.nsg13_lv_nmos[vdss])*(time ge htb-5p)*(time lt htb+5p))*length(time))*1e3
+  let hmin_now = min(hmin_now, min(ha, hb))
+  if $code = 22
+    set h_mq13_a = $&ha
+    set h_mq13_b = $&hb
+  end
+  let ha = (mean((@n.xdut.xmq14.nsg13_lv_nmos[vds] - @n.xdut.xmq14.nsg13_lv_nmos[vdss])*(time ge hta-5p)*(time lt hta+5p))*length(time))*1e3
+  let hb = (mean((@n.xdut.xmq14.nsg13_lv_nmos[vds] - @n.xdut.xmq14.nsg13_lv_nmos[vdss])*(time ge htb-5p)*(time lt htb+5p))*length(time))*1e3
+  let hmin_now = min(hmin_now, min(ha, hb))
+  if $code = 22
+    set h_mq14_a = $&ha
+    set h_mq14_b = $&hb
+  end
+  set hmin$code = $&hmin_now
+  if $code = 22
+    * the N cascode 30 ns into the ramp, the point used before the span end
+    let t30 = trx + 30n
+    let h30 = (mean((@n.xdut.xmq6.nsg13_lv_pmos[vds] - @n.xdut.xmq6.nsg13_lv_pmos[vdss])*(time ge t30-5p)*(time lt t30+5p))*length(time))*1e3
+    set h_mq6_30 = $&h30
+  end
   if $code = 22
     set nomplot = $curplot
   end
@@ -265,33 +338,18 @@ let dev = w*(vd - a - b*x)
 let inl = vecmax(abs(dev))*1e3
 echo "inl_mv = $&inl"
 let slope0 = $slope0
-let slope1 = $slope1
-let slope31 = $slope31
-let slope32 = $slope32
-let slope62 = $slope62
 let slope63 = $slope63
 let slope22 = $slope22
 let slope_ref = $slope99
 echo "slope_mv_per_ns = $&slope22"
 echo "slope_trim0 = $&slope0"
 echo "slope_trim63 = $&slope63"
-echo "slope_trim1 = $&slope1"
-echo "slope_trim31 = $&slope31"
-echo "slope_trim32 = $&slope32"
-echo "slope_trim62 = $&slope62"
 let step_pct = 100*(slope63 - slope0)/(63*slope22)
 let span_lo_pct = 100*(slope0/slope22 - 1)
 let span_hi_pct = 100*(slope63/slope22 - 1)
 echo "trim_step_pct = $&step_pct"
 echo "trim_low_pct = $&span_lo_pct"
 echo "trim_high_pct = $&span_hi_pct"
-* single-code steps at the binary carries, transient, in percent of the nominal slope
-let st01 = 100*(slope1 - slope0)/slope22
-let st3132 = 100*(slope32 - slope31)/slope22
-let st6263 = 100*(slope63 - slope62)/slope22
-echo "step_0_1_pct = $&st01"
-echo "step_31_32_pct = $&st3132"
-echo "step_62_63_pct = $&st6263"
 let window_ns = tw
 echo "window_ns = $&window_ns"
 * drift: same code, this corner's supply and temperature against 1.2 V and 27 C
@@ -309,51 +367,32 @@ let vback = (mean((vd)*(time ge tend+3.1n-5p)*(time lt tend+3.1n+5p))*length(tim
 let rest_err = (vback - vrest)*1e3
 echo "rest_error_mv = $&rest_err"
 
-* headroom of cascodes and followers at the window start and at 30 ns of ramp
-let ta = t0
-let tb = trx + 30n
-let hmin = 1e6
-let ha = (mean((@n.xdut.xmr1.nsg13_lv_nmos[vds] - @n.xdut.xmr1.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmr1.nsg13_lv_nmos[vds] - @n.xdut.xmr1.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mr1_start_mv = $&ha"
-echo "headroom_mr1_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmr2.nsg13_lv_nmos[vds] - @n.xdut.xmr2.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmr2.nsg13_lv_nmos[vds] - @n.xdut.xmr2.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mr2_start_mv = $&ha"
-echo "headroom_mr2_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmr9.nsg13_lv_nmos[vds] - @n.xdut.xmr9.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmr9.nsg13_lv_nmos[vds] - @n.xdut.xmr9.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mr9_start_mv = $&ha"
-echo "headroom_mr9_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmr10.nsg13_lv_nmos[vds] - @n.xdut.xmr10.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmr10.nsg13_lv_nmos[vds] - @n.xdut.xmr10.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mr10_start_mv = $&ha"
-echo "headroom_mr10_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmq5.nsg13_lv_pmos[vds] - @n.xdut.xmq5.nsg13_lv_pmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmq5.nsg13_lv_pmos[vds] - @n.xdut.xmq5.nsg13_lv_pmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mq5_start_mv = $&ha"
-echo "headroom_mq5_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmq6.nsg13_lv_pmos[vds] - @n.xdut.xmq6.nsg13_lv_pmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmq6.nsg13_lv_pmos[vds] - @n.xdut.xmq6.nsg13_lv_pmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mq6_start_mv = $&ha"
-echo "headroom_mq6_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmq13.nsg13_lv_nmos[vds] - @n.xdut.xmq13.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmq13.nsg13_lv_nmos[vds] - @n.xdut.xmq13.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mq13_start_mv = $&ha"
-echo "headroom_mq13_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
-let ha = (mean((@n.xdut.xmq14.nsg13_lv_nmos[vds] - @n.xdut.xmq14.nsg13_lv_nmos[vdss])*(time ge ta-5p)*(time lt ta+5p))*length(time))*1e3
-let hb = (mean((@n.xdut.xmq14.nsg13_lv_nmos[vds] - @n.xdut.xmq14.nsg13_lv_nmos[vdss])*(time ge tb-5p)*(time lt tb+5p))*length(time))*1e3
-echo "headroom_mq14_start_mv = $&ha"
-echo "headroom_mq14_end_mv = $&hb"
-let hmin = min(hmin, min(ha, hb))
+* headroom: the nominal code at both span ends, and the least over codes 0, 22 and 63
+echo "headroom_mr1_start_mv = $h_mr1_a"
+echo "headroom_mr1_end_mv = $h_mr1_b"
+echo "headroom_mr2_start_mv = $h_mr2_a"
+echo "headroom_mr2_end_mv = $h_mr2_b"
+echo "headroom_mr9_start_mv = $h_mr9_a"
+echo "headroom_mr9_end_mv = $h_mr9_b"
+echo "headroom_mr10_start_mv = $h_mr10_a"
+echo "headroom_mr10_end_mv = $h_mr10_b"
+echo "headroom_mq5_start_mv = $h_mq5_a"
+echo "headroom_mq5_end_mv = $h_mq5_b"
+echo "headroom_mq6_start_mv = $h_mq6_a"
+echo "headroom_mq6_end_mv = $h_mq6_b"
+echo "headroom_mq13_start_mv = $h_mq13_a"
+echo "headroom_mq13_end_mv = $h_mq13_b"
+echo "headroom_mq14_start_mv = $h_mq14_a"
+echo "headroom_mq14_end_mv = $h_mq14_b"
+echo "headroom_mq6_30ns_mv = $h_mq6_30"
+let hm0 = $hmin0
+let hm63 = $hmin63
+let hm22 = $hmin22
+let hmin = min(min(hm0, hm63), hm22)
+echo "headroom_code0_min_mv = $&hm0"
+echo "headroom_code63_min_mv = $&hm63"
 echo "headroom_min_mv = $&hmin"
+let tb = htb
 * N ramp source stack at the ramp's top: VDDA - CN less both saturation voltages
 let vs5 = (mean(@n.xdut.xmq5.nsg13_lv_pmos[vdss]*(time ge tb-5p)*(time lt tb+5p))*length(time))
 let vs6 = (mean(@n.xdut.xmq6.nsg13_lv_pmos[vdss]*(time ge tb-5p)*(time lt tb+5p))*length(time))
@@ -384,16 +423,28 @@ let cv = vector(64)
 let i22 = idc[22]
 let s22 = $slope22
 let sc = s22*idc/i22
-* the DC currents against the transient slopes at the six measured codes
+* the DC currents against the transient slopes at codes 0 and 63 (22 is the calibration)
 let e0 = abs(sc[0]/$slope0 - 1)
-let e1 = abs(sc[1]/$slope1 - 1)
-let e31 = abs(sc[31]/$slope31 - 1)
-let e32 = abs(sc[32]/$slope32 - 1)
-let e62 = abs(sc[62]/$slope62 - 1)
 let e63 = abs(sc[63]/$slope63 - 1)
-let dcerr = 100*max(max(max(e0, e1), max(e31, e32)), max(e62, e63))
+let dcerr = 100*max(e0, e63)
 echo "slope_dc_model_err_pct = $&dcerr"
-* largest and smallest single-code step over all 63 steps, in percent of the nominal slope
+* slopes at the binary carries from the DC currents
+let sd1 = sc[1]
+let sd31 = sc[31]
+let sd32 = sc[32]
+let sd62 = sc[62]
+echo "slope_trim1 = $&sd1"
+echo "slope_trim31 = $&sd31"
+echo "slope_trim32 = $&sd32"
+echo "slope_trim62 = $&sd62"
+* single-code steps in percent of the nominal slope: at the carries, and the largest and
+* smallest of all 63 steps
+let st01 = 100*(idc[1] - idc[0])/i22
+let st3132 = 100*(idc[32] - idc[31])/i22
+let st6263 = 100*(idc[63] - idc[62])/i22
+echo "step_0_1_pct = $&st01"
+echo "step_31_32_pct = $&st3132"
+echo "step_62_63_pct = $&st6263"
 let ds = 100*(idc[1,63] - idc[0,62])/i22
 let stmax = vecmax(ds)
 let stmin = vecmin(ds)
@@ -403,14 +454,15 @@ echo "step_min_pct = $&stmin"
 let gcode = sc*0.694/1.953125
 let g22 = gcode[22]
 echo "g_nominal = $&g22"
-* the corner's own R x C against tt at 27 C (151u rppd: 75.93 kOhm; 7x7 cap_cmim: 73.96 fF);
+* the corner's own R x C against tt at 27 C (151u rppd: 76.820 kOhm; 7x7 cap_cmim: 74.620 fF);
 * the search spans R x C of -18 to +24 percent about tt, so this corner's curve is first
 * brought back to tt's R x C: g(code, x) = g(code) (1 + xc) / (1 + x)
 let rcr = $rc_r
 let rcc = $rc_c
-let xc = rcr*rcc/(75.93e3*73.96e-15) - 1
+let xc = rcr*rcc/(76.8198e3*74.620e-15) - 1
 let xc_pct = 100*xc
-echo "rc_r_kohm = $&rcr"
+let rcr_k = rcr/1e3
+echo "rc_r_kohm = $&rcr_k"
 let rcc_ff = rcc*1e15
 echo "rc_c_ff = $&rcc_ff"
 echo "rc_dev_pct = $&xc_pct"

@@ -103,12 +103,12 @@ C {lab_pin.sym} 2500 -230 0 1 {name=l54 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2500 -170 0 1 {name=l55 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2500 -200 0 1 {name=l56 sig_type=std_logic lab=VSSA}
 T {fed from VCN, so no dead start} 2440 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 0 0 0 {name=MB4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 0 0 0 {name=MB4 l=4u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 0 0 0 {name=l57 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2500 30 0 1 {name=l58 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2500 -30 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2500 0 0 1 {name=l60 sig_type=std_logic lab=VDDA}
-T {low W/L diode} 2440 -75 0 0 0.2 0.2 {}
+T {VCP 0.38 V at slow_cold: wide cascodes at low overdrive} 2440 -75 0 0 0.2 0.2 {}
 T {nmos bias} 3720 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -600 0 0 {name=MB5 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3700 -600 0 0 {name=l61 sig_type=std_logic lab=PG}
@@ -116,11 +116,12 @@ C {lab_pin.sym} 3740 -570 0 1 {name=l62 sig_type=std_logic lab=PB5}
 C {lab_pin.sym} 3740 -630 0 1 {name=l63 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 3740 -600 0 1 {name=l64 sig_type=std_logic lab=VDDA}
 T {5u} 3680 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -400 0 0 {name=MB6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -400 0 0 {name=MB6 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3700 -400 0 0 {name=l65 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 3740 -370 0 1 {name=l66 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3740 -430 0 1 {name=l67 sig_type=std_logic lab=PB5}
 C {lab_pin.sym} 3740 -400 0 1 {name=l68 sig_type=std_logic lab=VDDA}
+T {wide: PB5 near its old level with VCP raised, so IB_CMP and IB_TDC stay} 3680 -475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -200 0 0 {name=MB7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3700 -200 0 0 {name=l69 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 3740 -230 0 1 {name=l70 sig_type=std_logic lab=NB}
@@ -155,7 +156,7 @@ C {lab_pin.sym} 3740 770 0 1 {name=l90 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} 3740 830 0 1 {name=l91 sig_type=std_logic lab=IT1}
 C {lab_pin.sym} 3740 800 0 1 {name=l92 sig_type=std_logic lab=VSSA}
 T {trim} 4960 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5220 -400 0 0 {name=MT9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5220 -400 0 0 {name=MT9 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5200 -400 0 0 {name=l129 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 5240 -370 0 1 {name=l130 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 5240 -430 0 1 {name=l131 sig_type=std_logic lab=TS}
@@ -280,29 +281,29 @@ C {lab_pin.sym} 7420 -400 0 0 {name=l217 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 7460 -430 0 1 {name=l218 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 -370 0 1 {name=l219 sig_type=std_logic lab=QS1}
 C {lab_pin.sym} 7460 -400 0 1 {name=l220 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 -200 0 0 {name=MQ3 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 -200 0 0 {name=MQ3 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 -200 0 0 {name=l221 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 -170 0 1 {name=l222 sig_type=std_logic lab=PRS}
 C {lab_pin.sym} 7460 -230 0 1 {name=l223 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7460 -200 0 1 {name=l224 sig_type=std_logic lab=VDDA}
 T {cascoded diode} 7400 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 0 0 0 {name=MQ4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 0 0 0 {name=MQ4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 0 0 0 {name=l225 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 7460 30 0 1 {name=l226 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 -30 0 1 {name=l227 sig_type=std_logic lab=PRS}
 C {lab_pin.sym} 7460 0 0 1 {name=l228 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 200 0 0 {name=MQ5 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 200 0 0 {name=MQ5 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 200 0 0 {name=l229 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 230 0 1 {name=l230 sig_type=std_logic lab=NS1}
 C {lab_pin.sym} 7460 170 0 1 {name=l231 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7460 200 0 1 {name=l232 sig_type=std_logic lab=VDDA}
-T {ramp source, weak inversion} 7400 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 400 0 0 {name=MQ6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ramp source, 16/1 for low Vdsat} 7400 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 400 0 0 {name=MQ6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 400 0 0 {name=l233 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 7460 430 0 1 {name=l234 sig_type=std_logic lab=NSD}
 C {lab_pin.sym} 7460 370 0 1 {name=l235 sig_type=std_logic lab=NS1}
 C {lab_pin.sym} 7460 400 0 1 {name=l236 sig_type=std_logic lab=VDDA}
-T {cascode} 7400 325 0 0 0.2 0.2 {}
+T {cascode 4/0.5, 60 mV margin at slow_cold} 7400 325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7440 600 0 0 {name=MQ7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 600 0 0 {name=l237 sig_type=std_logic lab=RUNB}
 C {lab_pin.sym} 7460 630 0 1 {name=l238 sig_type=std_logic lab=CN}
@@ -358,13 +359,13 @@ C {lab_pin.sym} 7720 770 0 1 {name=l270 sig_type=std_logic lab=RAMPN}
 C {lab_pin.sym} 7720 830 0 1 {name=l271 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 7720 800 0 1 {name=l272 sig_type=std_logic lab=VSSA}
 T {follower sink 40u, less MQ15 in RUN} 7660 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -600 0 0 {name=MQ15 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -600 0 0 {name=MQ15 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7940 -600 0 0 {name=l273 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7980 -570 0 1 {name=l274 sig_type=std_logic lab=NF1}
 C {lab_pin.sym} 7980 -630 0 1 {name=l275 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7980 -600 0 1 {name=l276 sig_type=std_logic lab=VDDA}
 T {C-DAC load current, half of ramp} 7920 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -400 0 0 {name=MQ16 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -400 0 0 {name=MQ16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7940 -400 0 0 {name=l277 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 7980 -370 0 1 {name=l278 sig_type=std_logic lab=NFD}
 C {lab_pin.sym} 7980 -430 0 1 {name=l279 sig_type=std_logic lab=NF1}
@@ -388,12 +389,12 @@ C {lab_pin.sym} 7960 370 0 1 {name=l291 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 7960 430 0 1 {name=l292 sig_type=std_logic lab=VSSA}
 T {N reset level} 8680 -720 0 0 0.4 0.4 {}
 T {VRN: flipped follower, a stiff reset level for CN near 0.65 V, so the N ramp source keeps its compliance at 1.08 V. CN comes back from above at each reset: MV2 sinks that charge with loop gain.} 0 -940 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -600 0 0 {name=MV1 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -600 0 0 {name=MV1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8660 -600 0 0 {name=l293 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 8700 -570 0 1 {name=l294 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 8700 -630 0 1 {name=l295 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8700 -600 0 1 {name=l296 sig_type=std_logic lab=VRN}
-T {VSG sets VRN} 8640 -675 0 0 0.2 0.2 {}
+T {VSG sets VRN, 4u: N stack compliance} 8640 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -400 0 0 {name=MV2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8660 -400 0 0 {name=l297 sig_type=std_logic lab=VAG}
 C {lab_pin.sym} 8700 -430 0 1 {name=l298 sig_type=std_logic lab=VRN}
@@ -494,44 +495,44 @@ C {lab_pin.sym} 10160 400 0 0 {name=l365 sig_type=std_logic lab=RUNB}
 C {lab_pin.sym} 10200 370 0 1 {name=l366 sig_type=std_logic lab=RUND}
 C {lab_pin.sym} 10200 430 0 1 {name=l367 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 10200 400 0 1 {name=l368 sig_type=std_logic lab=VSSA}
-T {base: 78 units, -22 percent; one unit = 1 percent of the code-22 current} 4920 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MTB[77:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {base 78 percent: master L and finger, tracks MP0 over process} 4920 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MT0 l=2u w=9.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 -600 0 0 {name=l369 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 -570 0 1 {name=l370 sig_type=std_logic lab=TS}
 C {lab_pin.sym} 4980 -630 0 1 {name=l371 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4980 -600 0 1 {name=l372 sig_type=std_logic lab=VDDA}
 T {bit 0: 1 unit, 1 percent} 4920 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -400 0 0 {name=MU0 l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -400 0 0 {name=MU0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 -400 0 0 {name=l373 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 -370 0 1 {name=l374 sig_type=std_logic lab=TD[0]}
 C {lab_pin.sym} 4980 -430 0 1 {name=l375 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4980 -400 0 1 {name=l376 sig_type=std_logic lab=VDDA}
 T {bit 1: 2 units, 2 percent} 4920 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -200 0 0 {name=MU1[1:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -200 0 0 {name=MU1[1:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 -200 0 0 {name=l377 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 -170 0 1 {name=l378 sig_type=std_logic lab=TD[1]}
 C {lab_pin.sym} 4980 -230 0 1 {name=l379 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4980 -200 0 1 {name=l380 sig_type=std_logic lab=VDDA}
 T {bit 2: 4 units, 4 percent} 4920 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 0 0 0 {name=MU2[3:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 0 0 0 {name=MU2[3:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 0 0 0 {name=l381 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 30 0 1 {name=l382 sig_type=std_logic lab=TD[2]}
 C {lab_pin.sym} 4980 -30 0 1 {name=l383 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4980 0 0 1 {name=l384 sig_type=std_logic lab=VDDA}
 T {bit 3: 8 units, 8 percent} 4920 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 200 0 0 {name=MU3[7:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 200 0 0 {name=MU3[7:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 200 0 0 {name=l385 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 230 0 1 {name=l386 sig_type=std_logic lab=TD[3]}
 C {lab_pin.sym} 4980 170 0 1 {name=l387 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4980 200 0 1 {name=l388 sig_type=std_logic lab=VDDA}
 T {bit 4: 16 units, 16 percent} 4920 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 400 0 0 {name=MU4[15:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 400 0 0 {name=MU4[15:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 400 0 0 {name=l389 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 430 0 1 {name=l390 sig_type=std_logic lab=TD[4]}
 C {lab_pin.sym} 4980 370 0 1 {name=l391 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 4980 400 0 1 {name=l392 sig_type=std_logic lab=VDDA}
 T {bit 5: 32 units, 32 percent} 4920 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 600 0 0 {name=MU5[31:0] l=6.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 600 0 0 {name=MU5[31:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 600 0 0 {name=l393 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 4980 630 0 1 {name=l394 sig_type=std_logic lab=TD[5]}
 C {lab_pin.sym} 4980 570 0 1 {name=l395 sig_type=std_logic lab=VDDA}
@@ -552,4 +553,4 @@ C {lab_pin.sym} 5200 400 0 0 {name=l405 sig_type=std_logic lab=TRIM[5:0]}
 C {lab_pin.sym} 5240 430 0 1 {name=l406 sig_type=std_logic lab=TRIMB[5:0]}
 C {lab_pin.sym} 5240 370 0 1 {name=l407 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 5240 400 0 1 {name=l408 sig_type=std_logic lab=VDDA}
-T {ramp reference 5.8u at code 22} 5180 -275 0 0 0.2 0.2 {}
+T {ramp reference 6.5u at code 22} 5180 -275 0 0 0.2 0.2 {}
