@@ -30,12 +30,14 @@ xlp rampp vssa cap_cmim w=14.8u l=14.8u
 xln rampn vssa cap_cmim w=14.8u l=14.8u
 
 * RF is opened by alter below; DC closes through lbreak, AC enters through cbreak
+* (cbrk2 is 1 uF: with 1 F the VRN loop read garbage above 0.4 MHz at fast_hot, a pivoting
+* trap; 1 uF is still below 0.2 ohm at 1 MHz against the 1 kH break)
 lbreak xdut.x xdut.fb 1k
 cbreak xdut.fb inj 1
 vinj inj 0 dc 0 ac 1
 * RV likewise; its source is off until the second run
 lbrk2 xdut.va xdut.vag 1k
-cbrk2 xdut.vag inj2 1
+cbrk2 xdut.vag inj2 1u
 vinj2 inj2 0 dc 0 ac 0
 
 .control

@@ -417,10 +417,10 @@ C {lab_pin.sym} 8700 230 0 1 {name=l308 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8700 170 0 1 {name=l309 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 8700 200 0 1 {name=l310 sig_type=std_logic lab=VDDA}
 T {10u} 8640 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 8680 400 0 0 {name=CVR model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8680 400 0 0 {name=CVR model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 8680 370 0 1 {name=l311 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8680 430 0 1 {name=l312 sig_type=std_logic lab=VSSA}
-T {dominant pole} 8640 325 0 0 0.2 0.2 {}
+T {dominant pole, 1.3 pF: 50 degrees with MV1 at 4u} 8640 325 0 0 0.2 0.2 {}
 T {phase logic} 9920 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -600 0 0 {name=ML1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9900 -600 0 0 {name=l313 sig_type=std_logic lab=PRE}

@@ -47,7 +47,32 @@ a corner is named.
   9.05 to 9.9 um.
 - **N cascode out of saturation.** The shared cascode bias left 0.25 V on the wide source device.
   Fix: narrower cascode devices and a lower VRN; at slow_cold the cascode still leaves saturation
-  30 ns into the ramp, past the 23 ns window (open).
+  30 ns into the ramp, past the 23 ns window (closed by the 6-bit trim revision below).
+- **Trim units off the master over process.** A first 6-bit trim built the whole ramp reference
+  from 0.3/6.44 um units (78 for the base, 63 for the steps). Their narrow width moved the current
+  per code by -11% (ss) and +17% (ff) against the 20/2 um master, so at fast_hot the trim search
+  ran out of low codes (g 1.085 at R x C -18%), and the slope drifted -4.0% from 1.2 V 27 C to
+  fast_hot. Fix: the base is one device on the master's L and finger width (MT0, 9.9/2 um, as
+  before), and only the 63 step units are small, 0.5/10 um (ss -1.9%, ff +2.8% at code 22 in DC);
+  drift -0.05% to +0.8%, g 0.987 to 0.998 at every corner.
+- **N ramp stack at slow_cold with 16% more current.** Raising the ramp current for the 0.694 ns
+  stage put the N cascode MQ6 at -46 mV (Vds - Vdsat) at the end of the 24-LSB span and -70 mV at
+  30 ns at slow_cold; the stack had 4 mV in all. Fix: every VCP cascode four to eight times wider
+  at low overdrive (MQ4, MQ6 4/0.5; MQ16 2/0.5; MT9 and MB6 32/0.5), VCP raised by about 0.12 V
+  (MB4 2.2/4 um), the N source and its mirror twice as wide (MQ3, MQ5 16/1; MQ15 8/1) and VRN
+  about 40 mV lower (MV1 4/2 um). Least headroom over codes 0, 22 and 63 is now positive at every
+  corner. MB6 is the widest so that PB5, and with it IB_CMP and IB_TDC, stays within 0.4% of
+  before.
+- **VRN loop margin fell to 42 degrees** at tt with MV1 widened (UGF 85 MHz). Fix: CVR from 28 to
+  36 um a side (1.3 pF): 49.6 degrees at tt, 51.3 at slow_cold, 73 at fast_hot.
+- **Stability bench trap, not a circuit fault.** With the trim revision the VRN loop's AC read
+  garbage above 0.4 MHz at fast_hot (loop gain jumping by 30 dB between points, UGF 10 GHz):
+  the 1 F injection cap against device conductances near 1e-12 S left the sparse solver a bad
+  pivot. Fix: the injection cap is 1 uF; tt reads the same 49.6495 degrees either way.
+- **Bench trap: the trim search counted the corner's R x C twice.** At slow_cold the ramp's own
+  rppd and MIM cap already sit +20% in R x C, and at fast_hot -18%; sweeping -18% to +24% on top
+  asked for R x C up to +45%. Fix: the bench measures a copy of R0 and one ramp-cap unit at the
+  corner and refers each corner's curve to tt's R x C before the sweep (g(code) (1 + xc) / (1 + x)).
 
 ## Comparator
 
