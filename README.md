@@ -30,9 +30,11 @@ run that made each figure is named beside it.
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | sampler SFDR, 19/64 fs, 0.8 Vppd | >= 62 dB | 85.4 | 84.7 | 88.1 | sampler bench |
-| ramp INL over 24 LSB | <= 0.3 mV | 0.021 | 0.018 | 0.027 | ramp bench |
-| stability, smallest phase margin | >= 45 deg | 49.5 | 50.8 | 63.5 | stability bench |
-| start-up, bias within 2% | <= 1000 ns | 32 | 51 | 30 | startup bench |
+| ramp INL over 24 LSB | <= 0.3 mV | 0.017 | 0.021 | 0.014 | ramp bench |
+| ramp slope drift, nominal code, to the corner's supply and temperature | -1.5 .. 1.5 % | 0 | 0.78 | -0.05 | ramp bench |
+| ramp trim search, R x C -18..+24%, g of the chosen codes (Td 0.694 ns) | 0.985 .. 1.000 | 0.9876 .. 0.9974 | 0.9883 .. 0.9965 | 0.9875 .. 0.9974 | ramp bench |
+| stability, smallest phase margin | >= 45 deg | 49.6 | 51.3 | 64.6 | stability bench |
+| start-up, bias within 2% | <= 1000 ns | 51 | 88 | 42 | startup bench |
 | comparator offset difference sigma, 30 samples | <= 1.0 mV | about 1.6 (sample 25 unresolved) | | | comparator bench |
 | comparator CT delay | (1.5 ns budget) | 3.64 ns | 3.58 ns | 3.99 ns | comparator bench |
 | TDC stage delay | (0.80 ns at tt) | 0.806 ns | 1.177 ns | 0.614 ns | tdc bench |
@@ -51,7 +53,12 @@ The sampler, ramp, stability, startup, comparator and TDC figures come from `sig
 signoff/thrumel.toml BENCH` runs at each corner without mismatch, and the offset sigma from 30
 mismatch samples at tt. The coarse-step, range, top, logic and flow figures come from the CI run
 (`.ci/run`, `signoff run signoff/thrumel.toml`) on a fresh clone of commit f1d3573, which ended
-SIGNOFF OPEN. The top bench trims at 1.2 V and 27 C with each corner's process (TRIM 8, 5 and 9)
+SIGNOFF OPEN. The ramp, stability and startup figures are from the ramp's 6-bit trim revision
+(commit "Ramp: VRN cap 36 um a side...", runs build/sim/ramp_CORNER, stability_CORNER and
+startup_CORNER); the ramp bench's CPU time is 83 s at tt, 78 s at slow_cold and 86 s at fast_hot.
+The top level, `scripts/converter.tcl` and `benches/top_bench.tcl` still drive TRIM[3:0] and are
+not yet on the 6-bit ramp, so the top, cdac and range figures are from the 4-bit ramp.
+The top bench trims at 1.2 V and 27 C with each corner's process (TRIM 8, 5 and 9)
 and converts with that trim frozen; at slow_cold a conversion takes about 55 ns, so every other
 one is skipped. The model's rows are not built.
 
@@ -63,6 +70,9 @@ Rows not met, and parts not built, are listed in `signoff/pending` with their re
     make test     # measurement unit tests, then `signoff run` on every configuration in signoff/
 
 `.ci/run` installs what these need and calls `make test`.
+
+Test inputs the project writes are in `tests/cases/`: `ramp_trim_worst.txt` holds the R x C
+deviation at which the ramp bench's trim search lands farthest from g = 0.9925.
 
 The project's sign-off is `signoff`, a tested command installed on the machine; the project
 needs it and does not copy or wrap it. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -85,7 +95,7 @@ slow_cold, F = 22 at +21 LSB at slow_cold).
 | sampler | design/sampler.sch | VIN TOP SAMPLE VDDA VSSA |
 | cdac | design/cdac.sch | TOP D[3:0] FLIP RAMP VREF VDDA VSSA |
 | comparator | design/comparator.sch | INP INN LATCH_CLK OUTP OUTN VALID CT_OUT IB VDDA VSSA |
-| ramp | design/ramp.sch | VREF PRE RUN TRIM[3:0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA |
+| ramp | design/ramp.sch | VREF PRE RUN TRIM[5:0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA |
 | tdc | design/tdc.sch | START STOP DONE CLR Q[23:0] IB_TDC VDDA VSSA VDDD |
 | thrumel_ctrl | rtl/thrumel_ctrl.sv | CLK RST_N TEST VALID CMP DONE Q[23:0] -> SAMPLE LATCH_CLK DP[3:0] DN[3:0] FLIP PRE RUN START TDC_CLR DOUT_C[4:0] DOUT_F[4:0] DRDY |
 | thrumel | spice/thrumel.spice | VDDA VSSA VDDD VSSD VREF VINP VINN CLK RST_N TEST TRIM[3:0] DOUT_C[4:0] DOUT_F[4:0] DRDY |
@@ -95,6 +105,16 @@ goes straight to the TDC's STOP and the logic never needs it. The logic has a ST
 is RUN delayed by ten kit delay cells (about 3.6 ns at tt) and stands in for the replica of the
 comparator's continuous-time delay on the TDC's start. The P side's FLIP pin is tied low in the top
 level, because only the N side's flip cap ever switches.
+
+The ramp's trim is 6 bits (TRIM[5:0]) of 1% of the nominal current each: a base device on the
+master's length and finger width carries 78% and 63 unit devices of 0.5/10 um, switched in
+binary groups of 1 to 32, carry the rest, so code 0 is -22%, code 63 +41% and code 22 is nominal
+(2.807 mV/ns at tt, g = 0.997 with Td = 0.694 ns). The ramp bench takes the ramp current of all 64
+codes from one DC sweep and scales it by the transient slope at code 22; the transient slopes at
+codes 0 and 63 agree with that within 0.08% at every corner (0.075% at tt for codes 0, 1, 31, 32,
+62 and 63 in an earlier run that simulated all six), and every single-code step lies between
+0.94% and 1.05% of the nominal slope. The trim search refers each corner's curve to tt's R x C,
+which it measures on a copy of R0 and one ramp-cap unit, before sweeping -18% to +24%.
 
 The ramp's followers are both NMOS followers, where the plan had a PMOS follower on the rising N
 ramp. The SAR steps pull both top plates, and with them both ramp outputs, downward, and a PMOS
