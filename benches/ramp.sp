@@ -428,6 +428,11 @@ let e0 = abs(sc[0]/$slope0 - 1)
 let e63 = abs(sc[63]/$slope63 - 1)
 let dcerr = 100*max(e0, e63)
 echo "slope_dc_model_err_pct = $&dcerr"
+* the trim search below rests on this model: a run where it misses by more than 0.5% fails
+if dcerr gt 0.5
+  echo "ramp: the DC current model misses the transient slope by more than 0.5 percent"
+  quit 1
+end
 * slopes at the binary carries from the DC currents
 let sd1 = sc[1]
 let sd31 = sc[31]

@@ -111,9 +111,10 @@ master's length and finger width carries 78% and 63 unit devices of 0.5/10 um, s
 binary groups of 1 to 32, carry the rest, so code 0 is -22%, code 63 +41% and code 22 is nominal
 (2.807 mV/ns at tt, g = 0.997 with Td = 0.694 ns). The ramp bench takes the ramp current of all 64
 codes from one DC sweep and scales it by the transient slope at code 22; the transient slopes at
-codes 0 and 63 agree with that within 0.08% at every corner (0.075% at tt for codes 0, 1, 31, 32,
-62 and 63 in an earlier run that simulated all six), and every single-code step lies between
-0.94% and 1.05% of the nominal slope. The trim search refers each corner's curve to tt's R x C,
+codes 0 and 63 agree with that within 0.08% at every corner (a one-off tt run of this schematic
+with transients at codes 0, 1, 31, 32, 62 and 63 agreed within 0.062%, and its transient carry
+steps 0-1, 31-32 and 62-63 were 1.003%, 0.989% and 1.004%), and every single-code step lies
+between 0.94% and 1.05% of the nominal slope; a run whose model misses by more than 0.5% fails. The trim search refers each corner's curve to tt's R x C,
 which it measures on a copy of R0 and one ramp-cap unit, before sweeping -18% to +24%.
 
 The ramp's followers are both NMOS followers, where the plan had a PMOS follower on the rising N
