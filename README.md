@@ -55,7 +55,7 @@ mismatch samples at tt. The coarse-step, range, top, logic and flow figures come
 (`.ci/run`, `signoff run signoff/thrumel.toml`) on a fresh clone of commit f1d3573, which ended
 SIGNOFF OPEN. The ramp, stability and startup figures are from the ramp's 6-bit trim revision
 (commit "Ramp: VRN cap 36 um a side...", runs build/sim/ramp_CORNER, stability_CORNER and
-startup_CORNER); the ramp bench's CPU time is 83 s at tt, 78 s at slow_cold and 86 s at fast_hot.
+startup_CORNER); the ramp bench's CPU time is 77 s at tt, 75 s at slow_cold and 84 s at fast_hot.
 The top level, `scripts/converter.tcl` and `benches/top_bench.tcl` still drive TRIM[3:0] and are
 not yet on the 6-bit ramp, so the top, cdac and range figures are from the 4-bit ramp.
 The top bench trims at 1.2 V and 27 C with each corner's process (TRIM 8, 5 and 9)
