@@ -2,22 +2,24 @@ ramp generator loop gains: the V-to-I loop broken at RF, the VRN flipped followe
 
 vdd vdda 0 {vdd}
 vss vssa 0 0
-vrefs vrefs 0 0.77
+vrefs vrefs 0 0.789
 rref vrefs vref1 50
 lref vref1 vref 10n
 xcref vref vssa cap_cmim w=81.6u l=81.6u
 
-* converter at rest: PRE and RUN low, trim at code 8
+* converter at rest: PRE and RUN low, trim at the nominal code 22
 vlo lo 0 0
 vhi hi 0 {vdd}
 xbpre pre lo vdda vssa sg13g2_buf_2
 xbrun run lo vdda vssa sg13g2_buf_2
-xbt3 trim3 hi vdda vssa sg13g2_buf_2
-xbt2 trim2 lo vdda vssa sg13g2_buf_2
-xbt1 trim1 lo vdda vssa sg13g2_buf_2
+xbt5 trim5 lo vdda vssa sg13g2_buf_2
+xbt4 trim4 hi vdda vssa sg13g2_buf_2
+xbt3 trim3 lo vdda vssa sg13g2_buf_2
+xbt2 trim2 hi vdda vssa sg13g2_buf_2
+xbt1 trim1 hi vdda vssa sg13g2_buf_2
 xbt0 trim0 lo vdda vssa sg13g2_buf_2
 
-xdut vref pre run trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
+xdut vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
 
 xdc dcmp dcmp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 vicmp dcmp ib_cmp 0
@@ -28,12 +30,14 @@ xlp rampp vssa cap_cmim w=14.8u l=14.8u
 xln rampn vssa cap_cmim w=14.8u l=14.8u
 
 * RF is opened by alter below; DC closes through lbreak, AC enters through cbreak
+* (cbrk2 is 1 uF: with 1 F the VRN loop read garbage above 0.4 MHz at fast_hot, a pivoting
+* trap; 1 uF is still below 0.2 ohm at 1 MHz against the 1 kH break)
 lbreak xdut.x xdut.fb 1k
 cbreak xdut.fb inj 1
 vinj inj 0 dc 0 ac 1
 * RV likewise; its source is off until the second run
 lbrk2 xdut.va xdut.vag 1k
-cbrk2 xdut.vag inj2 1
+cbrk2 xdut.vag inj2 1u
 vinj2 inj2 0 dc 0 ac 0
 
 .control

@@ -7,7 +7,7 @@ E {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=VREF}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=PRE}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=RUN}
-C {ipin.sym} -400 -510 0 0 {name=p4 lab=TRIM[3:0]}
+C {ipin.sym} -400 -510 0 0 {name=p4 lab=TRIM[5:0]}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=RAMPP}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=RAMPN}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=IB_CMP}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 2500 -230 0 1 {name=l54 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2500 -170 0 1 {name=l55 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2500 -200 0 1 {name=l56 sig_type=std_logic lab=VSSA}
 T {fed from VCN, so no dead start} 2440 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 0 0 0 {name=MB4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 0 0 0 {name=MB4 l=4u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 0 0 0 {name=l57 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2500 30 0 1 {name=l58 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2500 -30 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2500 0 0 1 {name=l60 sig_type=std_logic lab=VDDA}
-T {low W/L diode} 2440 -75 0 0 0.2 0.2 {}
+T {VCP 0.38 V at slow_cold: wide cascodes at low overdrive} 2440 -75 0 0 0.2 0.2 {}
 T {nmos bias} 3720 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -600 0 0 {name=MB5 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3700 -600 0 0 {name=l61 sig_type=std_logic lab=PG}
@@ -116,11 +116,12 @@ C {lab_pin.sym} 3740 -570 0 1 {name=l62 sig_type=std_logic lab=PB5}
 C {lab_pin.sym} 3740 -630 0 1 {name=l63 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 3740 -600 0 1 {name=l64 sig_type=std_logic lab=VDDA}
 T {5u} 3680 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -400 0 0 {name=MB6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -400 0 0 {name=MB6 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3700 -400 0 0 {name=l65 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 3740 -370 0 1 {name=l66 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3740 -430 0 1 {name=l67 sig_type=std_logic lab=PB5}
 C {lab_pin.sym} 3740 -400 0 1 {name=l68 sig_type=std_logic lab=VDDA}
+T {wide: PB5 near its old level with VCP raised, so IB_CMP and IB_TDC stay} 3680 -475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -200 0 0 {name=MB7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3700 -200 0 0 {name=l69 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 3740 -230 0 1 {name=l70 sig_type=std_logic lab=NB}
@@ -155,58 +156,7 @@ C {lab_pin.sym} 3740 770 0 1 {name=l90 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} 3740 830 0 1 {name=l91 sig_type=std_logic lab=IT1}
 C {lab_pin.sym} 3740 800 0 1 {name=l92 sig_type=std_logic lab=VSSA}
 T {trim} 4960 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MT0 l=2u w=9.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 -600 0 0 {name=l93 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 -570 0 1 {name=l94 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 4980 -630 0 1 {name=l95 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 -600 0 1 {name=l96 sig_type=std_logic lab=VDDA}
-T {base, code 8 is nominal} 4920 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -400 0 0 {name=MT1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 -400 0 0 {name=l97 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 -370 0 1 {name=l98 sig_type=std_logic lab=TD0}
-C {lab_pin.sym} 4980 -430 0 1 {name=l99 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 -400 0 1 {name=l100 sig_type=std_logic lab=VDDA}
-T {1.5 percent} 4920 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -200 0 0 {name=MT2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 -200 0 0 {name=l101 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 -170 0 1 {name=l102 sig_type=std_logic lab=TD1}
-C {lab_pin.sym} 4980 -230 0 1 {name=l103 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 -200 0 1 {name=l104 sig_type=std_logic lab=VDDA}
-T {3 percent} 4920 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 0 0 0 {name=MT3 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 0 0 0 {name=l105 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 30 0 1 {name=l106 sig_type=std_logic lab=TD2}
-C {lab_pin.sym} 4980 -30 0 1 {name=l107 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 0 0 1 {name=l108 sig_type=std_logic lab=VDDA}
-T {6 percent} 4920 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 200 0 0 {name=MT4 l=2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 200 0 0 {name=l109 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 4980 230 0 1 {name=l110 sig_type=std_logic lab=TD3}
-C {lab_pin.sym} 4980 170 0 1 {name=l111 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 4980 200 0 1 {name=l112 sig_type=std_logic lab=VDDA}
-T {12 percent} 4920 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 400 0 0 {name=MT5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 400 0 0 {name=l113 sig_type=std_logic lab=TRIMB[0]}
-C {lab_pin.sym} 4980 430 0 1 {name=l114 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 4980 370 0 1 {name=l115 sig_type=std_logic lab=TD0}
-C {lab_pin.sym} 4980 400 0 1 {name=l116 sig_type=std_logic lab=VDDA}
-T {trim switches} 4920 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 600 0 0 {name=MT6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 600 0 0 {name=l117 sig_type=std_logic lab=TRIMB[1]}
-C {lab_pin.sym} 4980 630 0 1 {name=l118 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 4980 570 0 1 {name=l119 sig_type=std_logic lab=TD1}
-C {lab_pin.sym} 4980 600 0 1 {name=l120 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 800 0 0 {name=MT7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 800 0 0 {name=l121 sig_type=std_logic lab=TRIMB[2]}
-C {lab_pin.sym} 4980 830 0 1 {name=l122 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 4980 770 0 1 {name=l123 sig_type=std_logic lab=TD2}
-C {lab_pin.sym} 4980 800 0 1 {name=l124 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5220 -600 0 0 {name=MT8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5200 -600 0 0 {name=l125 sig_type=std_logic lab=TRIMB[3]}
-C {lab_pin.sym} 5240 -570 0 1 {name=l126 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 5240 -630 0 1 {name=l127 sig_type=std_logic lab=TD3}
-C {lab_pin.sym} 5240 -600 0 1 {name=l128 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5220 -400 0 0 {name=MT9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5220 -400 0 0 {name=MT9 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5200 -400 0 0 {name=l129 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 5240 -370 0 1 {name=l130 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 5240 -430 0 1 {name=l131 sig_type=std_logic lab=TS}
@@ -216,22 +166,11 @@ C {lab_pin.sym} 5200 -200 0 0 {name=l133 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 5240 -230 0 1 {name=l134 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 5240 -170 0 1 {name=l135 sig_type=std_logic lab=NRS}
 C {lab_pin.sym} 5240 -200 0 1 {name=l136 sig_type=std_logic lab=VSSA}
-T {ramp reference 5u at code 8} 5180 -275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5220 0 0 0 {name=MT11 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5200 0 0 0 {name=l137 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 5240 -30 0 1 {name=l138 sig_type=std_logic lab=NRS}
 C {lab_pin.sym} 5240 30 0 1 {name=l139 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 5240 0 0 1 {name=l140 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5220 200 0 0 {name=MT12[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5200 200 0 0 {name=l141 sig_type=std_logic lab=TRIM[3:0]}
-C {lab_pin.sym} 5240 170 0 1 {name=l142 sig_type=std_logic lab=TRIMB[3:0]}
-C {lab_pin.sym} 5240 230 0 1 {name=l143 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 5240 200 0 1 {name=l144 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5220 400 0 0 {name=MT13[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5200 400 0 0 {name=l145 sig_type=std_logic lab=TRIM[3:0]}
-C {lab_pin.sym} 5240 430 0 1 {name=l146 sig_type=std_logic lab=TRIMB[3:0]}
-C {lab_pin.sym} 5240 370 0 1 {name=l147 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 5240 400 0 1 {name=l148 sig_type=std_logic lab=VDDA}
 T {falling ramp, P side} 6200 -720 0 0 0.4 0.4 {}
 T {MR11-MR14 and MQ15-MQ18 steer a copy of the ramp current into the follower outputs during RUN. It carries the C-DAC charging current, so the follower current and VGS stay put and the ramp starts without a follower lag.} 0 -860 0 0 0.25 0.25 {}
 T {Both outputs are NMOS followers: the SAR steps only pull the top plates, and through the 8C injection caps RAMPP and RAMPN, downward, and an NMOS follower answers that with its full pull-up. 40u each, all the time, so VGS does not step at PRE.} 0 -900 0 0 0.25 0.25 {}
@@ -342,29 +281,29 @@ C {lab_pin.sym} 7420 -400 0 0 {name=l217 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 7460 -430 0 1 {name=l218 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 -370 0 1 {name=l219 sig_type=std_logic lab=QS1}
 C {lab_pin.sym} 7460 -400 0 1 {name=l220 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 -200 0 0 {name=MQ3 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 -200 0 0 {name=MQ3 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 -200 0 0 {name=l221 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 -170 0 1 {name=l222 sig_type=std_logic lab=PRS}
 C {lab_pin.sym} 7460 -230 0 1 {name=l223 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7460 -200 0 1 {name=l224 sig_type=std_logic lab=VDDA}
 T {cascoded diode} 7400 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 0 0 0 {name=MQ4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 0 0 0 {name=MQ4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 0 0 0 {name=l225 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 7460 30 0 1 {name=l226 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 -30 0 1 {name=l227 sig_type=std_logic lab=PRS}
 C {lab_pin.sym} 7460 0 0 1 {name=l228 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 200 0 0 {name=MQ5 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 200 0 0 {name=MQ5 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 200 0 0 {name=l229 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7460 230 0 1 {name=l230 sig_type=std_logic lab=NS1}
 C {lab_pin.sym} 7460 170 0 1 {name=l231 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7460 200 0 1 {name=l232 sig_type=std_logic lab=VDDA}
-T {ramp source, weak inversion} 7400 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7440 400 0 0 {name=MQ6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ramp source, 16/1 for low Vdsat} 7400 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7440 400 0 0 {name=MQ6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 400 0 0 {name=l233 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 7460 430 0 1 {name=l234 sig_type=std_logic lab=NSD}
 C {lab_pin.sym} 7460 370 0 1 {name=l235 sig_type=std_logic lab=NS1}
 C {lab_pin.sym} 7460 400 0 1 {name=l236 sig_type=std_logic lab=VDDA}
-T {cascode} 7400 325 0 0 0.2 0.2 {}
+T {cascode 4/0.5, 60 mV margin at slow_cold} 7400 325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7440 600 0 0 {name=MQ7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7420 600 0 0 {name=l237 sig_type=std_logic lab=RUNB}
 C {lab_pin.sym} 7460 630 0 1 {name=l238 sig_type=std_logic lab=CN}
@@ -420,13 +359,13 @@ C {lab_pin.sym} 7720 770 0 1 {name=l270 sig_type=std_logic lab=RAMPN}
 C {lab_pin.sym} 7720 830 0 1 {name=l271 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 7720 800 0 1 {name=l272 sig_type=std_logic lab=VSSA}
 T {follower sink 40u, less MQ15 in RUN} 7660 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -600 0 0 {name=MQ15 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -600 0 0 {name=MQ15 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7940 -600 0 0 {name=l273 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7980 -570 0 1 {name=l274 sig_type=std_logic lab=NF1}
 C {lab_pin.sym} 7980 -630 0 1 {name=l275 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7980 -600 0 1 {name=l276 sig_type=std_logic lab=VDDA}
 T {C-DAC load current, half of ramp} 7920 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -400 0 0 {name=MQ16 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -400 0 0 {name=MQ16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7940 -400 0 0 {name=l277 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 7980 -370 0 1 {name=l278 sig_type=std_logic lab=NFD}
 C {lab_pin.sym} 7980 -430 0 1 {name=l279 sig_type=std_logic lab=NF1}
@@ -450,12 +389,12 @@ C {lab_pin.sym} 7960 370 0 1 {name=l291 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 7960 430 0 1 {name=l292 sig_type=std_logic lab=VSSA}
 T {N reset level} 8680 -720 0 0 0.4 0.4 {}
 T {VRN: flipped follower, a stiff reset level for CN near 0.65 V, so the N ramp source keeps its compliance at 1.08 V. CN comes back from above at each reset: MV2 sinks that charge with loop gain.} 0 -940 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -600 0 0 {name=MV1 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -600 0 0 {name=MV1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8660 -600 0 0 {name=l293 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 8700 -570 0 1 {name=l294 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 8700 -630 0 1 {name=l295 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8700 -600 0 1 {name=l296 sig_type=std_logic lab=VRN}
-T {VSG sets VRN} 8640 -675 0 0 0.2 0.2 {}
+T {VSG sets VRN, 4u: N stack compliance} 8640 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -400 0 0 {name=MV2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8660 -400 0 0 {name=l297 sig_type=std_logic lab=VAG}
 C {lab_pin.sym} 8700 -430 0 1 {name=l298 sig_type=std_logic lab=VRN}
@@ -478,10 +417,10 @@ C {lab_pin.sym} 8700 230 0 1 {name=l308 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8700 170 0 1 {name=l309 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 8700 200 0 1 {name=l310 sig_type=std_logic lab=VDDA}
 T {10u} 8640 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 8680 400 0 0 {name=CVR model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8680 400 0 0 {name=CVR model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 8680 370 0 1 {name=l311 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8680 430 0 1 {name=l312 sig_type=std_logic lab=VSSA}
-T {dominant pole} 8640 325 0 0 0.2 0.2 {}
+T {dominant pole, 1.3 pF: 50 degrees with MV1 at 4u} 8640 325 0 0 0.2 0.2 {}
 T {phase logic} 9920 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -600 0 0 {name=ML1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9900 -600 0 0 {name=l313 sig_type=std_logic lab=PRE}
@@ -556,3 +495,62 @@ C {lab_pin.sym} 10160 400 0 0 {name=l365 sig_type=std_logic lab=RUNB}
 C {lab_pin.sym} 10200 370 0 1 {name=l366 sig_type=std_logic lab=RUND}
 C {lab_pin.sym} 10200 430 0 1 {name=l367 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 10200 400 0 1 {name=l368 sig_type=std_logic lab=VSSA}
+T {base 78 percent: master L and finger, tracks MP0 over process} 4920 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -600 0 0 {name=MT0 l=2u w=9.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 -600 0 0 {name=l369 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 -570 0 1 {name=l370 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 4980 -630 0 1 {name=l371 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 -600 0 1 {name=l372 sig_type=std_logic lab=VDDA}
+T {bit 0: 1 unit, 1 percent} 4920 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -400 0 0 {name=MU0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 -400 0 0 {name=l373 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 -370 0 1 {name=l374 sig_type=std_logic lab=TD[0]}
+C {lab_pin.sym} 4980 -430 0 1 {name=l375 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 -400 0 1 {name=l376 sig_type=std_logic lab=VDDA}
+T {bit 1: 2 units, 2 percent} 4920 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -200 0 0 {name=MU1[1:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 -200 0 0 {name=l377 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 -170 0 1 {name=l378 sig_type=std_logic lab=TD[1]}
+C {lab_pin.sym} 4980 -230 0 1 {name=l379 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 -200 0 1 {name=l380 sig_type=std_logic lab=VDDA}
+T {bit 2: 4 units, 4 percent} 4920 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 0 0 0 {name=MU2[3:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 0 0 0 {name=l381 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 30 0 1 {name=l382 sig_type=std_logic lab=TD[2]}
+C {lab_pin.sym} 4980 -30 0 1 {name=l383 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 0 0 1 {name=l384 sig_type=std_logic lab=VDDA}
+T {bit 3: 8 units, 8 percent} 4920 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 200 0 0 {name=MU3[7:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 200 0 0 {name=l385 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 230 0 1 {name=l386 sig_type=std_logic lab=TD[3]}
+C {lab_pin.sym} 4980 170 0 1 {name=l387 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 200 0 1 {name=l388 sig_type=std_logic lab=VDDA}
+T {bit 4: 16 units, 16 percent} 4920 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 400 0 0 {name=MU4[15:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 400 0 0 {name=l389 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 430 0 1 {name=l390 sig_type=std_logic lab=TD[4]}
+C {lab_pin.sym} 4980 370 0 1 {name=l391 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 400 0 1 {name=l392 sig_type=std_logic lab=VDDA}
+T {bit 5: 32 units, 32 percent} 4920 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 600 0 0 {name=MU5[31:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 600 0 0 {name=l393 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 4980 630 0 1 {name=l394 sig_type=std_logic lab=TD[5]}
+C {lab_pin.sym} 4980 570 0 1 {name=l395 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4980 600 0 1 {name=l396 sig_type=std_logic lab=VDDA}
+T {trim switches, a few mV at 32 units} 4920 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 800 0 0 {name=MTS[5:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 800 0 0 {name=l397 sig_type=std_logic lab=TRIMB[5:0]}
+C {lab_pin.sym} 4980 830 0 1 {name=l398 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 4980 770 0 1 {name=l399 sig_type=std_logic lab=TD[5:0]}
+C {lab_pin.sym} 4980 800 0 1 {name=l400 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5220 200 0 0 {name=MT12[5:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5200 200 0 0 {name=l401 sig_type=std_logic lab=TRIM[5:0]}
+C {lab_pin.sym} 5240 170 0 1 {name=l402 sig_type=std_logic lab=TRIMB[5:0]}
+C {lab_pin.sym} 5240 230 0 1 {name=l403 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 5240 200 0 1 {name=l404 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5220 400 0 0 {name=MT13[5:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5200 400 0 0 {name=l405 sig_type=std_logic lab=TRIM[5:0]}
+C {lab_pin.sym} 5240 430 0 1 {name=l406 sig_type=std_logic lab=TRIMB[5:0]}
+C {lab_pin.sym} 5240 370 0 1 {name=l407 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 5240 400 0 1 {name=l408 sig_type=std_logic lab=VDDA}
+T {ramp reference 6.5u at code 22} 5180 -275 0 0 0.2 0.2 {}
