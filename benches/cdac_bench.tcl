@@ -14,8 +14,8 @@ lassign [converter::bench_setup cdac_bench] folder vdd preamble
 set lsb [expr {1.0 / 512}]
 set step [expr {16 * $lsb}]
 
-# the residue does not depend on the trim; TRIM 28 is the ramp's middle code
-set trim 28
+# the residue does not depend on the trim; TRIM 22 is the ramp's nominal code
+set trim 22
 set decks [dict create]
 set levels {0.0}
 set past 1e-3
