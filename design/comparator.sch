@@ -40,14 +40,14 @@ C {lab_pin.sym} 1020 -470 0 1 {name=l14 lab=PTAIL}
 C {lab_pin.sym} 1020 -410 0 1 {name=l15 lab=A1P}
 C {lab_pin.sym} 1020 -440 0 1 {name=l16 lab=PTAIL}
 T {bulk to tail: no body effect on VSG} 1060 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 -280 0 0 {name=RP1 w=0.5e-6 l=7.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -280 0 0 {name=RP1 w=0.5e-6 l=8.05e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -310 0 1 {name=l17 lab=A1N}
 C {lab_pin.sym} 620 -250 0 1 {name=l18 lab=VSSA}
-T {4k: gain about 6, 0.3 V at 75 uA} 650 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1020 -280 0 0 {name=RP2 w=0.5e-6 l=7.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {4.27k: 0.32 V at 75 uA, pair still saturated at ff 85 C; gain about 4} 650 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 -280 0 0 {name=RP2 w=0.5e-6 l=8.05e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -310 0 1 {name=l19 lab=A1P}
 C {lab_pin.sym} 1020 -250 0 1 {name=l20 lab=VSSA}
-T {4k: gain about 6, 0.3 V at 75 uA} 1050 -290 0 0 0.2 0.2 {}
+T {4.27k: 0.32 V at 75 uA, pair still saturated at ff 85 C; gain about 4} 1050 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 -280 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 800 -310 0 1 {name=l21 lab=A1P}
 C {lab_pin.sym} 800 -250 0 1 {name=l22 lab=VSSA}
@@ -63,32 +63,32 @@ C {lab_pin.sym} 620 -90 0 1 {name=l27 lab=A1N}
 C {lab_pin.sym} 620 -120 0 1 {name=l28 lab=VSSA}
 T {equaliser: shorts stage 1 from the decision (VALID) until the latch resets} 660 -130 0 0 0.2 0.2 {}
 T {Preamplifier stage 2: wide band, 40 uA, rppd loads} 1560 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MQ0 l=0.4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MQ0 l=0.4u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -600 0 0 {name=l29 lab=IB}
 C {lab_pin.sym} 1620 -630 0 1 {name=l30 lab=VDDA}
 C {lab_pin.sym} 1620 -570 0 1 {name=l31 lab=QTAIL}
 C {lab_pin.sym} 1620 -600 0 1 {name=l32 lab=VDDA}
-T {4x unit, 40 uA} 1660 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -440 0 0 {name=MQ1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6x unit, 60 uA: tau 0.2 ns at 10k} 1660 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -440 0 0 {name=MQ1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -440 0 0 {name=l33 lab=A1P}
 C {lab_pin.sym} 1620 -470 0 1 {name=l34 lab=QTAIL}
 C {lab_pin.sym} 1620 -410 0 1 {name=l35 lab=A2N}
 C {lab_pin.sym} 1620 -440 0 1 {name=l36 lab=QTAIL}
 T {short L: small load on stage 1} 1660 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -440 0 0 {name=MQ2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -440 0 0 {name=MQ2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -440 0 0 {name=l37 lab=A1N}
 C {lab_pin.sym} 2020 -470 0 1 {name=l38 lab=QTAIL}
 C {lab_pin.sym} 2020 -410 0 1 {name=l39 lab=A2P}
 C {lab_pin.sym} 2020 -440 0 1 {name=l40 lab=QTAIL}
 T {offset divided by stage 1 gain} 2060 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1620 -280 0 0 {name=RQ1 w=0.5e-6 l=15.3e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -280 0 0 {name=RQ1 w=0.5e-6 l=19.2e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -310 0 1 {name=l41 lab=A2N}
 C {lab_pin.sym} 1620 -250 0 1 {name=l42 lab=VSSA}
-T {8k: gain about 3, 0.16 V at 20 uA} 1650 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 -280 0 0 {name=RQ2 w=0.5e-6 l=15.3e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {10k: 0.3 V at 30 uA, gain about 3.9} 1650 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 -280 0 0 {name=RQ2 w=0.5e-6 l=19.2e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 -310 0 1 {name=l43 lab=A2P}
 C {lab_pin.sym} 2020 -250 0 1 {name=l44 lab=VSSA}
-T {8k: gain about 3, 0.16 V at 20 uA} 2050 -290 0 0 0.2 0.2 {}
+T {10k: 0.3 V at 30 uA, gain about 3.9} 2050 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 -280 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 -310 0 1 {name=l45 lab=A2P}
 C {lab_pin.sym} 1800 -250 0 1 {name=l46 lab=VSSA}
@@ -249,31 +249,31 @@ C {lab_pin.sym} 3620 390 0 1 {name=l154 lab=VNAND}
 C {lab_pin.sym} 3620 450 0 1 {name=l155 lab=VSSA}
 C {lab_pin.sym} 3620 420 0 1 {name=l156 lab=VSSA}
 T {CT path: one low-gain wide-band stage on stage 2 and a replica slicer} 4560 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -600 0 0 {name=MC3 l=0.4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -600 0 0 {name=MC3 l=0.4u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 -600 0 0 {name=l157 lab=IB}
 C {lab_pin.sym} 4820 -630 0 1 {name=l158 lab=VDDA}
 C {lab_pin.sym} 4820 -570 0 1 {name=l159 lab=CTAIL}
 C {lab_pin.sym} 4820 -600 0 1 {name=l160 lab=VDDA}
-T {2x unit, 20 uA} 4860 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -440 0 0 {name=MC4 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3x unit, 30 uA} 4860 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -440 0 0 {name=MC4 l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4580 -440 0 0 {name=l161 lab=A2N}
 C {lab_pin.sym} 4620 -470 0 1 {name=l162 lab=CTAIL}
 C {lab_pin.sym} 4620 -410 0 1 {name=l163 lab=C2D}
 C {lab_pin.sym} 4620 -440 0 1 {name=l164 lab=CTAIL}
-T {WL 1.2 um2: about 2.9 mV pair} 4660 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -440 0 0 {name=MC5 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {WL 0.72 um2: about 3.7 mV pair, small load on stage 2} 4660 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -440 0 0 {name=MC5 l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4980 -440 0 0 {name=l165 lab=A2P}
 C {lab_pin.sym} 5020 -470 0 1 {name=l166 lab=CTAIL}
 C {lab_pin.sym} 5020 -410 0 1 {name=l167 lab=C2O}
 C {lab_pin.sym} 5020 -440 0 1 {name=l168 lab=CTAIL}
-T {WL 1.2 um2: about 2.9 mV pair} 5060 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -280 0 0 {name=MC6 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WL 0.72 um2: about 3.7 mV pair, small load on stage 2} 5060 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -280 0 0 {name=MC6 l=0.3u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4580 -280 0 0 {name=l169 lab=C2D}
 C {lab_pin.sym} 4620 -310 0 1 {name=l170 lab=C2D}
 C {lab_pin.sym} 4620 -250 0 1 {name=l171 lab=VSSA}
 C {lab_pin.sym} 4620 -280 0 1 {name=l172 lab=VSSA}
-T {mirror, WL 1.2 um2} 4660 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -280 0 0 {name=MC7 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, 15 uA, short L for a fast C2D pole} 4660 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -280 0 0 {name=MC7 l=0.3u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 -280 0 0 {name=l173 lab=C2D}
 C {lab_pin.sym} 5020 -310 0 1 {name=l174 lab=C2O}
 C {lab_pin.sym} 5020 -250 0 1 {name=l175 lab=VSSA}
@@ -283,19 +283,20 @@ C {lab_pin.sym} 4580 -120 0 0 {name=l177 lab=IB}
 C {lab_pin.sym} 4620 -150 0 1 {name=l178 lab=VDDA}
 C {lab_pin.sym} 4620 -90 0 1 {name=l179 lab=C2OB}
 C {lab_pin.sym} 4620 -120 0 1 {name=l180 lab=VDDA}
-T {1x unit, 10 uA: the mirror's current} 4660 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MC9 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1x unit, 10 uA: two thirds of the mirror's current} 4660 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MC9 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4580 0 0 0 {name=l181 lab=C2O}
 C {lab_pin.sym} 4620 -30 0 1 {name=l182 lab=C2OB}
 C {lab_pin.sym} 4620 30 0 1 {name=l183 lab=VSSA}
 C {lab_pin.sym} 4620 0 0 1 {name=l184 lab=VSSA}
-T {same as MC7 at its current: trips at the C2D level} 4660 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -120 0 0 {name=MC10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two thirds of MC7 at two thirds of its current: trips at the C2D level} 4660 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -120 0 0 {name=MC10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4980 -120 0 0 {name=l185 lab=C2OB}
 C {lab_pin.sym} 5020 -150 0 1 {name=l186 lab=VDDA}
 C {lab_pin.sym} 5020 -90 0 1 {name=l187 lab=CT_OUT}
 C {lab_pin.sym} 5020 -120 0 1 {name=l188 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 0 0 0 {name=MC11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small: light load on C2OB} 5060 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 0 0 0 {name=MC11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 0 0 0 {name=l189 lab=C2OB}
 C {lab_pin.sym} 5020 -30 0 1 {name=l190 lab=CT_OUT}
 C {lab_pin.sym} 5020 30 0 1 {name=l191 lab=VSSA}
