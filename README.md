@@ -33,8 +33,8 @@ run that made each figure is named beside it.
 | ramp INL over 24 LSB | <= 0.3 mV | 0.021 | 0.018 | 0.027 | ramp bench |
 | stability, smallest phase margin | >= 45 deg | 49.5 | 50.8 | 63.5 | stability bench |
 | start-up, bias within 2% | <= 1000 ns | 32 | 51 | 30 | startup bench |
-| comparator offset difference sigma, 30 samples | <= 1.0 mV | about 1.6 (sample 25 unresolved) | | | comparator bench |
-| comparator CT delay | (1.5 ns budget) | 3.64 ns | 3.58 ns | 3.99 ns | comparator bench |
+| comparator offset difference sigma, 30 samples | <= 1.0 mV | 0.947 (all resolved) | | | comparator bench |
+| comparator CT delay | <= 1.5 ns (tt), <= 2.0 ns | 2.00 ns | 2.05 ns | 2.11 ns | comparator bench |
 | TDC stage delay | (0.80 ns at tt) | 0.806 ns | 1.177 ns | 0.614 ns | tdc bench |
 | coarse-step error | <= 7.8 mV | 2.94 | no conversion ends in its period | 2.10 | cdac bench |
 | underflow, TEST at -8 LSB | F = 0 | 0 | 0 | 0 | range bench |

@@ -70,6 +70,37 @@ a corner is named.
   review.
 - **Latch at slow_cold.** With small cross-coupled devices the latch never resolved 1 mV within
   0.8 ns. Fix: cross-coupled devices and tail doubled.
+- **Two-stage preamplifier short of gain at the plan's second-stage current.** With a 40 uA second
+  stage (8u/0.13 pair, 8 kOhm loads) loaded by the CT pair (4u/0.3) and the latch pair, the preamp
+  gain was 9.0 and the second stage's tau 0.21 ns at tt (comparator bench, 30 samples at tt): each
+  stage's gain is its gm/I times its loads' DC drop, and the PMOS pairs reach only 12 to 15 /V at
+  these currents. Fix: second stage at 60 uA with a 12u/0.13 pair and 10 kOhm loads (0.3 V), CT pair
+  2.4u/0.3: gain 15.2, taus 0.197 and 0.218 ns at tt (build/sim/cmp_tt).
+- **Offset difference sigma 1.56 mV at a preamp gain of 9** (30 samples at tt, schematic). The
+  difference scales with 1/gain: at gain 15.2 it is 0.947 mV (build/sim/cmp_mc), so the paths'
+  own offsets are about 14 mV at the second stage's output, several times the input pairs'
+  3.3 to 3.7 mV; the CT mirror (4.5u/0.3) and the latch's minimum-length cross-coupled devices
+  are the likely rest. Per-device checks with the kit's mm_ok switch do not separate them,
+  because switching a device's mismatch off moves every other device's draw. Open: 0.5 mV target.
+- **First-stage loads at 0.4 V.** Raising the first stage's load drop from 0.30 to 0.40 V for gain
+  put its input pair out of saturation at fast_hot, and the stage's gain fell from 3.0 to 2.1 (AC
+  runs of the preamp). Fix: 4.27 kOhm, 0.32 V.
+- **Latch unresolved at slow_cold** with its cross-coupled devices at L = 0.2 um (tried for
+  matching): the fine search found no decision. Fix: L = 0.13 um again. Widening them to 4 um at
+  0.13 um lengthened the latch delay at slow_cold from 1.0 to 4.8 ns; not kept.
+- **CT delay 2.0 ns against 1.5 ns** (2.00 / 2.05 / 2.11 ns at tt / slow_cold / fast_hot,
+  build/sim/cmp_tt, cmp_sc, cmp_fh), down from 3.6 ns. The CT stage's mirror-load output rests at
+  ground while the ramp approaches and must swing 0.4 V to the slicer's level only after the
+  crossing, integrating a current that grows with the ramp (about 0.8 ns), and the 10 uA replica
+  slicer adds about 0.5 ns. Tried on single-ramp runs of the schematic's netlist: a resistor
+  across the mirror output stopped the rail but the replica slicer then tripped 2.3 mV off; a
+  resistively loaded CT stage into a mirror-load slicer and an inverter chain gave 1.47 ns at tt
+  and 1.76 ns at slow_cold, but at fast_hot the slicer's top level (its tail node, 0.68 V) sits at
+  the inverter's threshold and the trip moved 3.5 to 9 mV; the same with a replica slicer gave
+  1.98 to 2.29 ns; a 0.6 um mirror for matching added 0.37 ns. Open.
+- **Preamp gain 9.8 at fast_hot** against 14 (15.2 at tt, 19.3 at slow_cold): the PMOS pairs'
+  gm/I falls with temperature, and the first stage's load drop cannot rise (above). Taus exceed
+  0.2 ns by up to 0.04 ns at slow_cold. Open.
 
 ## TDC
 
