@@ -62,7 +62,7 @@ C {lab_pin.sym} 620 -150 0 1 {name=l26 lab=A1P}
 C {lab_pin.sym} 620 -90 0 1 {name=l27 lab=A1N}
 C {lab_pin.sym} 620 -120 0 1 {name=l28 lab=VSSA}
 T {equaliser: shorts stage 1 from the decision (VALID) until the latch resets} 660 -130 0 0 0.2 0.2 {}
-T {Preamplifier stage 2: wide band, 40 uA, rppd loads} 1560 -760 0 0 0.3 0.3 {}
+T {Preamplifier stage 2: wide band, 60 uA, rppd loads; feeds the latch and the CT stage} 1560 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MQ0 l=0.4u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -600 0 0 {name=l29 lab=IB}
 C {lab_pin.sym} 1620 -630 0 1 {name=l30 lab=VDDA}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 3580 420 0 0 {name=l153 lab=LO2B}
 C {lab_pin.sym} 3620 390 0 1 {name=l154 lab=VNAND}
 C {lab_pin.sym} 3620 450 0 1 {name=l155 lab=VSSA}
 C {lab_pin.sym} 3620 420 0 1 {name=l156 lab=VSSA}
-T {CT path: one low-gain wide-band stage on stage 2 and a replica slicer} 4560 -760 0 0 0.3 0.3 {}
+T {CT path: one mirror-load stage on stage 2, a replica slicer and an inverter} 4560 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -600 0 0 {name=MC3 l=0.4u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 -600 0 0 {name=l157 lab=IB}
 C {lab_pin.sym} 4820 -630 0 1 {name=l158 lab=VDDA}
