@@ -126,9 +126,9 @@ module thrumel_ctrl (
   assign PRE = pre_late & conv;
   thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
 
-  // TDC start, behind RUN by about the comparator's continuous-time delay (1.4 ns)
+  // TDC start, behind RUN by about the comparator's continuous-time delay (2.0 ns)
   logic run_late;
-  thrumel_delay #(.STAGES(4)) delay_start (.A(RUN), .X(run_late));
+  thrumel_delay #(.STAGES(5)) delay_start (.A(RUN), .X(run_late));
   assign START = run_late & RUN;
 
   // results
