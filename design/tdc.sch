@@ -22,13 +22,13 @@ C {lab_pin.sym} -1340 -530 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -1340 -470 0 1 {name=l3 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} -1340 -500 0 1 {name=l4 sig_type=std_logic lab=VDDA}
 T {10 uA in, 1 uA a finger} -1315 -512 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -340 0 0 {name=MPT l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -340 0 0 {name=MPT l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 -340 0 0 {name=l5 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} -1340 -370 0 1 {name=l6 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -1340 -310 0 1 {name=l7 sig_type=std_logic lab=NT}
 C {lab_pin.sym} -1340 -340 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {1 uA into the NMOS mirror} -1315 -352 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1360 -180 0 0 {name=MNT0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3 uA into the NMOS mirror} -1315 -352 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1360 -180 0 0 {name=MNT0 l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1380 -180 0 0 {name=l9 sig_type=std_logic lab=NT}
 C {lab_pin.sym} -1340 -210 0 1 {name=l10 sig_type=std_logic lab=NT}
 C {lab_pin.sym} -1340 -150 0 1 {name=l11 sig_type=std_logic lab=VSSA}
@@ -301,54 +301,54 @@ C {lab_pin.sym} 460 690 0 1 {name=l238 sig_type=std_logic lab=LE[23:0]}
 C {lab_pin.sym} 460 750 0 1 {name=l239 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 460 720 0 1 {name=l240 sig_type=std_logic lab=VSSA}
 T {DLL loop: charge pump on VC; each line gets its own RC-filtered copy of VC} 1800 -1080 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1000 0 0 {name=MPUP l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1000 0 0 {name=MPUP l=1u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -1000 0 0 {name=n1 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} 1820 -1030 0 1 {name=n2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1820 -970 0 1 {name=n3 sig_type=std_logic lab=PU1}
 C {lab_pin.sym} 1820 -1000 0 1 {name=n4 sig_type=std_logic lab=VDDA}
-T {UP source, 4 uA from IB_TDC} 1845 -1012 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -880 0 0 {name=MSUP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {UP source, 6 uA from IB_TDC: about 0.7 of the error corrected at once} 1845 -1012 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -880 0 0 {name=MSUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -880 0 0 {name=n5 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 1820 -910 0 1 {name=n6 sig_type=std_logic lab=PU1}
 C {lab_pin.sym} 1820 -850 0 1 {name=n7 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1820 -880 0 1 {name=n8 sig_type=std_logic lab=VDDA}
 T {UP switch} 1845 -892 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -760 0 0 {name=MSDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -760 0 0 {name=MSDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -760 0 0 {name=n9 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1820 -790 0 1 {name=n10 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1820 -730 0 1 {name=n11 sig_type=std_logic lab=PD1}
 C {lab_pin.sym} 1820 -760 0 1 {name=n12 sig_type=std_logic lab=VSSA}
 T {DN switch} 1845 -772 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -640 0 0 {name=MNDN l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -640 0 0 {name=MNDN l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -640 0 0 {name=n13 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1820 -670 0 1 {name=n14 sig_type=std_logic lab=PD1}
 C {lab_pin.sym} 1820 -610 0 1 {name=n15 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1820 -640 0 1 {name=n16 sig_type=std_logic lab=VSSA}
-T {DN sink, 4 uA from NT} 1845 -652 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -1000 0 0 {name=CL model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {DN sink, 6 uA: 2 x NT} 1845 -652 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -1000 0 0 {name=CL model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -1030 0 1 {name=n17 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2100 -970 0 1 {name=n18 sig_type=std_logic lab=VSSA}
-T {loop node, 2 pF} 2125 -1012 0 0 0.18 0.18 {}
+T {loop node, 1 pF} 2125 -1012 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 2100 -850 0 0 {name=RM w=0.5u l=10u model=rppd body=VSSA spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 2100 -880 0 1 {name=n19 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2100 -820 0 1 {name=n20 sig_type=std_logic lab=VBM}
-T {main feed, 52 kohm: 200 ns with CM} 2125 -862 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CM model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {main feed, 52 kohm} 2125 -862 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CM model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -730 0 1 {name=n21 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 2100 -670 0 1 {name=n22 sig_type=std_logic lab=VSSA}
-T {main bias node, 2 pF + 1.8 pF of gates} 2125 -712 0 0 0.18 0.18 {}
+T {main bias node, 3 pF: about 170 ns with RM} 2125 -712 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -580 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2100 -610 0 1 {name=n23 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 2100 -550 0 1 {name=n24 sig_type=std_logic lab=VSSA}
 T {VBM wire} 2125 -592 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2400 -850 0 0 {name=RRF w=1u l=19u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -850 0 0 {name=RRF w=0.5u l=20u model=rppd body=VSSA spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 2400 -880 0 1 {name=n25 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2400 -820 0 1 {name=n26 sig_type=std_logic lab=VBR}
-T {replica feed, 5 kohm} 2425 -862 0 0 0.18 0.18 {}
+T {replica feed, 21 kohm: 25 ns with CR, keeps replica kicks off VC} 2425 -862 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -700 0 0 {name=CR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -730 0 1 {name=n27 sig_type=std_logic lab=VBR}
 C {lab_pin.sym} 2400 -670 0 1 {name=n28 sig_type=std_logic lab=VSSA}
-T {replica bias node, 1 pF + 5.5 pF of gates} 2425 -712 0 0 0.18 0.18 {}
+T {replica bias node, 1 pF} 2425 -712 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -580 0 0 {name=CW7 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 2400 -610 0 1 {name=n29 sig_type=std_logic lab=VBR}
 C {lab_pin.sym} 2400 -550 0 1 {name=n30 sig_type=std_logic lab=VSSA}
@@ -360,10 +360,10 @@ C {lab_pin.sym} 1820 -330 0 1 {name=n32 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1820 -270 0 1 {name=n33 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1820 -300 0 1 {name=n34 sig_type=std_logic lab=VDDA}
 T {1 uA into CPT} 1845 -312 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -300 0 0 {name=CPT model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -300 0 0 {name=CPT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -330 0 1 {name=n35 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 2100 -270 0 1 {name=n36 sig_type=std_logic lab=VSSA}
-T {1 pF: preset lasts about 0.6 us from IB_TDC} 2125 -312 0 0 0.18 0.18 {}
+T {0.6 pF: preset lasts about 0.35 us from IB_TDC} 2125 -312 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MPI1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -150 0 0 {name=n37 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1820 -180 0 1 {name=n38 sig_type=std_logic lab=VDDA}
@@ -391,10 +391,10 @@ C {lab_pin.sym} 1820 70 0 1 {name=n54 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1820 130 0 1 {name=n55 sig_type=std_logic lab=PR1}
 C {lab_pin.sym} 1820 100 0 1 {name=n56 sig_type=std_logic lab=VDDA}
 T {preset feed switch} 1845 88 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1800 220 0 0 {name=RD w=0.5u l=10u model=rppd body=VSSA spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rppd.sym} 1800 220 0 0 {name=RD w=0.5u l=13.5u model=rppd body=VSSA spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1800 190 0 1 {name=n57 sig_type=std_logic lab=PR1}
 C {lab_pin.sym} 1800 250 0 1 {name=n58 sig_type=std_logic lab=VC}
-T {R_d: sets the preset current (VDDA - VC)/R_d} 1825 208 0 0 0.18 0.18 {}
+T {R_d, 14 kohm: preset current (VDDA - VC)/R_d, VC near lock at tt} 1825 208 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MDP l=2u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 100 0 0 {name=n59 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2120 70 0 1 {name=n60 sig_type=std_logic lab=VC}
@@ -411,14 +411,14 @@ T {launch every 4th CLK (Johnson pair A B), detector reset while A is low} 2700 
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -1000 0 0 {name=XJA VDD=VDDD VSS=VSSA prefix=sg13g2_ }
 C {lab_pin.sym} 2710 -1020 0 0 {name=n67 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2710 -1000 0 0 {name=n68 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 2710 -980 0 0 {name=n69 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2710 -980 0 0 {name=n69 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 2890 -1020 0 1 {name=n70 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2890 -1000 0 1 {name=n71 sig_type=std_logic lab=AN}
-T {A: high 2 of 4 periods} 2740 -1060 0 0 0.18 0.18 {}
+T {A: high 2 of 4 periods; held at 0 during the preset} 2740 -1060 0 0 0.18 0.18 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -850 0 0 {name=XJB VDD=VDDD VSS=VSSA prefix=sg13g2_ }
 C {lab_pin.sym} 2710 -870 0 0 {name=n72 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2710 -850 0 0 {name=n73 sig_type=std_logic lab=A}
-C {lab_pin.sym} 2710 -830 0 0 {name=n74 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2710 -830 0 0 {name=n74 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 2890 -870 0 1 {name=n75 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2890 -850 0 1 {name=n76 sig_type=std_logic lab=BN}
 T {B: A one period later} 2740 -910 0 0 0.18 0.18 {}
