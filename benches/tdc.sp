@@ -14,7 +14,7 @@ iib IB_TDC 0 10u
 * CLK at 20 MHz, rising at 2 ns + k x 50 ns; controls through kit buffers, 100 ps edges, 50 ns periods
 * period 0: no STOP (overflow), START held past CLR so CLR alone clears the line
 * period 1: STOP 8.4 ns after START; period 2: STOP before START (underflow)
-* period 3: STOP 12.6 ns after START
+* period 3: STOP 12.6 ns after START; period 4: no STOP
 * the replica launches on one of the four CLK edges (the divider's phase comes from the operating point)
 vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 24.9n 50n)
 vclr clr_s 0 pulse(0 {vdd} 0 100p 100p 15n 50n)
@@ -104,21 +104,22 @@ set num_threads=1
 * ---- at this corner's supply and temperature ----
 * 0.5 ns maximum step: edges are held by the truncation-error control, the 5 ps linearized grid
 * serves only the code, clear and current measures below
-tran 5p 210n 0 0.5n
+tran 5p 260n 0 1n
 linearize
 let vth = v(vddd)[0] / 2
 
-* locked stage delay in each of the four periods, from interpolated crossings
+* locked stage delay in periods 1 to 4 (period 0 follows the release of the held nodes), from
+* crossings interpolated on the grid
 let tdp = unitvec(4)
 foreach p 0 1 2 3
-  let tw = $p * 50e-9 + 19e-9
+  let tw = $p * 50e-9 + 69e-9
   meas tran ta when v(xdut.tap[0])=$&vth rise=1 td=$&tw
   meas tran tb when v(xdut.tap[23])=$&vth rise=1 td=$&tw
   let tdp[$p] = (tb - ta) / 23
 end
 * the period in which the replica runs: the launch at the CLK edge 2 ns into it
-meas tran tl when v(xdut.rin)=$&vth rise=1
-let lp = floor((tl - 1e-9) / 50e-9)
+meas tran tl when v(xdut.rin)=$&vth rise=1 td=50n
+let lp = floor((tl - 51e-9) / 50e-9)
 let tdl = tdp[lp]
 * worst difference to a period without a launch
 let dw = 0
@@ -129,10 +130,11 @@ end
 let td_ns = mean(tdp) * 1e9
 let td_split_pct = 100 * dw / (tdl - dw)
 * phase error at that launch's update: replica edge minus reference edge
-meas tran tre when v(xdut.e)=$&vth rise=1
-meas tran trf when v(xdut.rf)=$&vth rise=1
+let tw = tl + 40n
+meas tran tre when v(xdut.e)=$&vth rise=1 td=$&tw
+meas tran trf when v(xdut.rf)=$&vth rise=1 td=$&tw
 let pe_ps = (trf - tre) * 1e12
-let lp_echo = lp
+let lp_echo = lp + 1
 
 * codes, clear time and current on the 5 ps grid
 let step = 5e-12
@@ -178,9 +180,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
 end
 let clr_ns = (tlast - tclr) * 1e9
 
-* supply current of the cell, VDDA and VDDD, over one whole launch cycle (four periods)
-let k1 = 2e-9 / step
-let k2 = 202e-9 / step
+* supply current of the cell, VDDA and VDDD, over one whole launch cycle (periods 1 to 4)
+let k1 = 52e-9 / step
+let k2 = 252e-9 / step
 let idd_ua = -mean(i(vdda)[k1,k2] + i(vddd)[k1,k2]) * 1e6
 let vc_end = v(xdut.vc)[length(time) - 1]
 let vbm_end = v(xdut.vbm)[length(time) - 1]
@@ -210,16 +212,18 @@ alter vpc dc=$&vlock27
 alter vpm dc=$&vlock27
 alter vpr dc=$&vlock27
 option temp=27
-tran 5p 205n 0 0.5n
+tran 5p 256n 0 1n
 let tdq = unitvec(4)
 foreach p 0 1 2 3
-  let tw = $p * 50e-9 + 19e-9
+  let tw = $p * 50e-9 + 69e-9
   meas tran ta when v(xdut.tap[0])=0.6 rise=1 td=$&tw
   meas tran tb when v(xdut.tap[23])=0.6 rise=1 td=$&tw
   let tdq[$p] = (tb - ta) / 23
 end
-meas tran tre when v(xdut.e)=0.6 rise=1
-meas tran trf when v(xdut.rf)=0.6 rise=1
+meas tran tl when v(xdut.rin)=0.6 rise=1 td=50n
+let tw = tl + 40n
+meas tran tre when v(xdut.e)=0.6 rise=1 td=$&tw
+meas tran trf when v(xdut.rf)=0.6 rise=1 td=$&tw
 let pe_test_ps = (trf - tre) * 1e12
 let td_test_ns = mean(tdq) * 1e9
 let td_ns = $tdcorner
