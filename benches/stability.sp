@@ -120,8 +120,6 @@ let pm3 = vecmin(pmv)
 let ugf = vecmax(real(frequency)*above)/1e3
 echo "dll_ugf_khz = $&ugf"
 echo "dll_phase_margin_deg = $&pm3"
-let mx = vecmax(pmv*0 + mag*(real(frequency) gt 2e6))
-echo "dll_max_gain_above_2mhz = $&mx"
 let pm1 = $pmbias
 let pm2 = $pmvrn
 let pm = min(min(pm1, pm2), pm3)

@@ -31,7 +31,7 @@ xdut START STOP DONE CLR CLK Q23 Q22 Q21 Q20 Q19 Q18 Q17 Q16 Q15 Q14 Q13 Q12 Q11
 * the loop starts at its lock point: the loop node and both line bias nodes are held at the values
 * of a locked run (the DLL's own lock from the preset is in benches/startup.sp) for the first
 * nanosecond, then released; the power-up preset is over (PT at the rail)
-.param vtt=0.5749 vss=0.6550 vff=0.5180 vss27=0.6150 vff27=0.5490
+.param vtt=0.5760 vss=0.6550 vff=0.5090 vss27=0.6150 vff27=0.4900
 .param vlock={vdd < 1.14 ? vss : (vdd > 1.26 ? vff : vtt)}
 .param vlock27={vdd < 1.14 ? vss27 : (vdd > 1.26 ? vff27 : vtt)}
 .csparam vlock27={vlock27}
@@ -130,7 +130,7 @@ end
 let td_ns = mean(tdp) * 1e9
 let td_split_pct = 100 * dw / (tdl - dw)
 * phase error at that launch's update: replica edge minus reference edge
-let tw = tl + 40n
+let tw = tl + 20n
 meas tran tre when v(xdut.e)=$&vth rise=1 td=$&tw
 meas tran trf when v(xdut.rf)=$&vth rise=1 td=$&tw
 let pe_ps = (trf - tre) * 1e12
@@ -221,7 +221,7 @@ foreach p 0 1 2 3
   let tdq[$p] = (tb - ta) / 23
 end
 meas tran tl when v(xdut.rin)=0.6 rise=1 td=50n
-let tw = tl + 40n
+let tw = tl + 20n
 meas tran tre when v(xdut.e)=0.6 rise=1 td=$&tw
 meas tran trf when v(xdut.rf)=0.6 rise=1 td=$&tw
 let pe_test_ps = (trf - tre) * 1e12
