@@ -6,7 +6,9 @@ vddd vddd 0 {vdd}
 vlog vlog 0 {vdd}
 
 * the ss operating point does not converge without a DC path on every node
-.options rshunt=1e12
+* KLU: at slow_cold the default sparse solver ends the operating point in NaN (the DLL's
+* loop node and resistor feeds); KLU converges
+.options rshunt=1e12 klu
 
 * ramp block sink on IB_TDC (ideal in a block bench)
 iib IB_TDC 0 10u

@@ -11,8 +11,11 @@ namespace eval converter {
     variable vcm 0.35
     variable period 50e-9
     variable first_edge 60e-9
-    # the DLL's loop nodes inside the TDC, and how long a lock run lasts
-    variable dll_nodes {}
+    # the DLL's loop node VC, the main and replica lines' bias nodes VBM and VBR, and
+    # the power-up preset's timer PT; a lock run starts with the preset over and the
+    # bias nodes at a level between the corners' lock points, and lasts five updates
+    variable dll_nodes {VC VBM VBR PT}
+    variable lock_start 0.6
     variable lock_time 1e-6
 }
 
@@ -310,6 +313,7 @@ proc converter::trim_search {folder at_test ic note} {
 # node -> volts.
 proc converter::locks {folder runs} {
     variable dll_nodes
+    variable lock_start
     variable lock_time
     variable vcm
     set lines [list [supplies] \
@@ -321,7 +325,8 @@ proc converter::locks {folder runs} {
         "xramp vref low low low low low low low low rampp rampn ib_cmp ib_tdc vdda 0 ramp" \
         "xcmp cm cm low outp outn valid ct_out ib_cmp vdda 0 comparator" \
         "xtdc low low done low clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc" \
-        ".options klu rshunt=1e12"]
+        ".options klu rshunt=1e12" \
+        ".ic v(xtdc.PT)={vdd} v(xtdc.VC)=$lock_start v(xtdc.VBM)=$lock_start v(xtdc.VBR)=$lock_start"]
     set names {}
     foreach node $dll_nodes {
         set measure [string tolower [string map {. _ \[ _ \] _} $node]]
