@@ -1,4 +1,4 @@
-tdc bench: locked stage delay at the corner and at 1.2 V 27 C, conversion split by replica launch, codes, clear time, supply current
+tdc bench: stage delay, codes at known START-to-STOP intervals, clear time and supply current
 
 * supplies: cell rails, and a separate one for the bench logic so idd is the cell alone
 vdda vdda 0 {vdd}
@@ -13,39 +13,21 @@ vlog vlog 0 {vdd}
 * ramp block sink on IB_TDC (ideal in a block bench)
 iib IB_TDC 0 10u
 
-* CLK at 20 MHz, rising at 2 ns + k x 50 ns; controls through kit buffers, 100 ps edges, 50 ns periods
-* period 0: no STOP (overflow), START held past CLR so CLR alone clears the line
-* period 1: STOP 8.4 ns after START; period 2: STOP before START (underflow)
-* period 3: STOP 12.6 ns after START; period 4: no STOP
-* the replica launches on one of the four CLK edges (the divider's phase comes from the operating point)
-vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 24.9n 50n)
-vclr clr_s 0 pulse(0 {vdd} 0 100p 100p 15n 50n)
-vstart start_s 0 pulse(0 {vdd} 20n 100p 100p 30.4n 50n)
+* controls through kit buffers, 100 ps edges, 50 ns periods
+* period 1: no STOP (overflow), START held past CLR so CLR alone clears the line
+* period 2: STOP 8.4 ns after START; period 3: STOP before START (underflow)
+* period 4: STOP 12.6 ns after START
+vclr clr_s 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 50n 0 50.1n {vdd} 65n {vdd} 65.1n 0
++ 100n 0 100.1n {vdd} 115n {vdd} 115.1n 0 150n 0 150.1n {vdd} 165n {vdd} 165.1n 0)
+vstart start_s 0 pwl(0 0 20n 0 20.1n {vdd} 50.5n {vdd} 50.6n 0 70n 0 70.1n {vdd} 99n {vdd} 99.1n 0
++ 120n 0 120.1n {vdd} 149n {vdd} 149.1n 0 170n 0 170.1n {vdd} 199n {vdd} 199.1n 0)
 vstop stop_s 0 pwl(0 0 78.4n 0 78.5n {vdd} 99.5n {vdd} 99.6n 0 112n 0 112.1n {vdd} 149.5n {vdd} 149.6n 0
 + 182.6n 0 182.7n {vdd} 199.5n {vdd} 199.6n 0)
-xbk CLK clk_s vlog 0 sg13g2_buf_2
 xbc CLR clr_s vlog 0 sg13g2_buf_2
 xbs START start_s vlog 0 sg13g2_buf_2
 xbp STOP stop_s vlog 0 sg13g2_buf_2
 
-xdut START STOP DONE CLR CLK Q23 Q22 Q21 Q20 Q19 Q18 Q17 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 IB_TDC vdda 0 vddd tdc
-
-* the loop starts at its lock point: the loop node and both line bias nodes are held at the values
-* of a locked run (the DLL's own lock from the preset is in benches/startup.sp) for the first
-* nanosecond, then released; the power-up preset is over (PT at the rail)
-.param vtt=0.5760 vss=0.6550 vff=0.5090 vss27=0.6150 vff27=0.4900
-.param vlock={vdd < 1.14 ? vss : (vdd > 1.26 ? vff : vtt)}
-.param vlock27={vdd < 1.14 ? vss27 : (vdd > 1.26 ? vff27 : vtt)}
-.csparam vlock27={vlock27}
-vpc pc 0 {vlock}
-vpm pm 0 {vlock}
-vpr pr 0 {vlock}
-vhold hold 0 pwl(0 1 1n 1 1.1n 0)
-.model hsw sw vt=0.5 vh=0 ron=1 roff=1e15
-shc xdut.vc pc hold 0 hsw
-shm xdut.vbm pm hold 0 hsw
-shr xdut.vbr pr hold 0 hsw
-.ic v(xdut.pt)={vdd}
+xdut START STOP DONE CLR Q23 Q22 Q21 Q20 Q19 Q18 Q17 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 IB_TDC vdda 0 vddd tdc
 
 * next stage: one kit cell input on every output
 xq0 nq0 Q0 vlog 0 sg13g2_inv_1
@@ -75,7 +57,6 @@ xq23 nq23 Q23 vlog 0 sg13g2_inv_1
 xqd nqd DONE vlog 0 sg13g2_inv_1
 
 .save v(START) v(CLR) v(DONE) i(vdda) i(vddd) v(vddd)
-.save v(xdut.rin) v(xdut.e) v(xdut.rf) v(xdut.vc) v(xdut.vbm) v(xdut.vbr)
 .save v(nq0) v(xdut.tap[0]) v(xdut.x[0])
 .save v(nq1) v(xdut.tap[1]) v(xdut.x[1])
 .save v(nq2) v(xdut.tap[2]) v(xdut.x[2])
@@ -103,51 +84,22 @@ xqd nqd DONE vlog 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-* ---- at this corner's supply and temperature ----
-* 0.5 ns maximum step: edges are held by the truncation-error control, the 5 ps linearized grid
-* serves only the code, clear and current measures below
-tran 5p 260n 0 1n
+tran 5p 200n
 linearize
-let vth = v(vddd)[0] / 2
-
-* locked stage delay in periods 1 to 4 (period 0 follows the release of the held nodes), from
-* crossings interpolated on the grid
-let tdp = unitvec(4)
-foreach p 0 1 2 3
-  let tw = $p * 50e-9 + 69e-9
-  meas tran ta when v(xdut.tap[0])=$&vth rise=1 td=$&tw
-  meas tran tb when v(xdut.tap[23])=$&vth rise=1 td=$&tw
-  let tdp[$p] = (tb - ta) / 23
-end
-* the period in which the replica runs: the launch at the CLK edge 2 ns into it
-meas tran tl when v(xdut.rin)=$&vth rise=1 td=50n
-let lp = floor((tl - 51e-9) / 50e-9)
-let tdl = tdp[lp]
-* worst difference to a period without a launch
-let dw = 0
-foreach p 0 1 2 3
-  let d = (tdl - tdp[$p]) * (lp ne $p)
-  let dw = dw + (d - dw) * (abs(d) gt abs(dw))
-end
-let td_ns = mean(tdp) * 1e9
-let td_split_pct = 100 * dw / (tdl - dw)
-* phase error at that launch's update: replica edge minus reference edge
-let tw = tl + 20n
-meas tran tre when v(xdut.e)=$&vth rise=1 td=$&tw
-meas tran trf when v(xdut.rf)=$&vth rise=1 td=$&tw
-let pe_ps = (trf - tre) * 1e12
-let lp_echo = lp + 1
-
-* codes, clear time and current on the 5 ps grid
+* 5 ps grid: index = t / 5 ps
+let vth = v(vddd)[100] / 2
 let step = 5e-12
-let tcross = unitvec(24)
+
+* stage delays, overflow period (taps rise once after START at 20 ns)
 let i1 = 20e-9 / step
 let i2 = 49e-9 / step
+let tcross = unitvec(24)
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   let vt = "xdut.tap[$k]"
   let tcross[$k] = 20e-9 + mean(vt[i1,i2] lt vth) * (i2 - i1) * step
 end
 let dly = tcross[1,23] - tcross[0,22]
+let td_ns = (tcross[23] - tcross[0]) / 23 * 1e9
 let td_min_ns = vecmin(dly) * 1e9
 let td_max_ns = vecmax(dly) * 1e9
 let tstart = 20e-9 + mean(v(START)[i1,i2] lt vth) * (i2 - i1) * step
@@ -182,17 +134,12 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
 end
 let clr_ns = (tlast - tclr) * 1e9
 
-* supply current of the cell, VDDA and VDDD, over one whole launch cycle (periods 1 to 4)
-let k1 = 52e-9 / step
-let k2 = 252e-9 / step
+* supply current of the cell, VDDA and VDDD, over the mid-code period
+let k1 = 50e-9 / step
+let k2 = 100e-9 / step
 let idd_ua = -mean(i(vdda)[k1,k2] + i(vddd)[k1,k2]) * 1e6
-let vc_end = v(xdut.vc)[length(time) - 1]
-let vbm_end = v(xdut.vbm)[length(time) - 1]
-let vbr_end = v(xdut.vbr)[length(time) - 1]
-set tdcorner = "$&td_ns"
-echo "td_split_pct = $&td_split_pct"
-echo "launch_period = $&lp_echo"
-echo "pe_ps = $&pe_ps"
+
+echo "td_ns = $&td_ns"
 echo "td_min_ns = $&td_min_ns"
 echo "td_max_ns = $&td_max_ns"
 echo "done_ns = $&done_ns"
@@ -202,40 +149,5 @@ echo "f_hi = $&f_hi"
 echo "f_over = $&f_over"
 echo "clr_ns = $&clr_ns"
 echo "idd_ua = $&idd_ua"
-echo "vc_end_v = $&vc_end"
-echo "vbm_end_v = $&vbm_end"
-echo "vbr_end_v = $&vbr_end"
-
-* ---- the same cell at 1.2 V and 27 C, this corner's process, from its own lock point ----
-alter vdda dc=1.2
-alter vddd dc=1.2
-alter vlog dc=1.2
-alter vpc dc=$&vlock27
-alter vpm dc=$&vlock27
-alter vpr dc=$&vlock27
-option temp=27
-tran 5p 256n 0 1n
-let tdq = unitvec(4)
-foreach p 0 1 2 3
-  let tw = $p * 50e-9 + 69e-9
-  meas tran ta when v(xdut.tap[0])=0.6 rise=1 td=$&tw
-  meas tran tb when v(xdut.tap[23])=0.6 rise=1 td=$&tw
-  let tdq[$p] = (tb - ta) / 23
-end
-meas tran tl when v(xdut.rin)=0.6 rise=1 td=50n
-let tw = tl + 20n
-meas tran tre when v(xdut.e)=0.6 rise=1 td=$&tw
-meas tran trf when v(xdut.rf)=0.6 rise=1 td=$&tw
-let pe_test_ps = (trf - tre) * 1e12
-let td_test_ns = mean(tdq) * 1e9
-let td_ns = $tdcorner
-let td_drift_pct = 100 * (td_ns / td_test_ns - 1)
-let vc27_end = v(xdut.vc)[length(time) - 1]
-
-echo "td_ns = $&td_ns"
-echo "td_test_ns = $&td_test_ns"
-echo "td_drift_pct = $&td_drift_pct"
-echo "pe_test_ps = $&pe_test_ps"
-echo "vc27_end_v = $&vc27_end"
 .endc
 .end

@@ -147,8 +147,7 @@ a corner is named.
   and the divider at VDDA/2.
 - **Supply drift of the stage delay.** Over 1.08 to 1.32 V the delay moves +8.4% / -4.3% against
   the 1.5% that the gain budget allows (design review R2): the inverter's effective trip point rises
-  as a share of VDDA, and the starving current grows 1 to 2% faster than VDDA. Fix: the delay-locked
-  loop on a 72-stage replica holds Td to the clock (tdc bench, td_drift_pct).
+  as a share of VDDA, and the starving current grows 1 to 2% faster than VDDA. Open.
 - **Clear pulse too short.** The TDC needs 1.2 ns (tt) to 1.8 ns (slow_cold) to clear, and the
   first control logic cleared it for two delay cells (0.7 ns). Fix: the logic's TDC_CLR lasts six
   delay cells, while the SAR registers keep their own two-cell clear.
@@ -156,28 +155,6 @@ a corner is named.
   the whole-circuit decks; the cause is not found.
 - **Local symbols.** With the kit's xschemrc, xschem does not find symbols beside the schematic.
   Fix: one flat schematic with 24-wide device arrays.
-- **DLL pump gain about 2 per update.** With a 30 uA pump on a 0.3 pF loop node and a 5 kohm
-  replica feed, the replica's bias node carried only about 1.2 pF (the starve gates hold far less
-  than first estimated), each update corrected about twice the error, and from the preset the
-  replica's phase error alternated and grew: -1.0, +4.0, -4.0, +6.0, -5.0, +6.9 ns (tt). Fix: 6 uA
-  pump, 1 pF loop node, 21 kohm replica feed, 3 pF on the main line's node.
-- **DLL bench cost.** 2 us of the cell with the DLL at a 50 ps maximum step cost 1,600 CPU s at tt
-  (about 5 ms a Newton iteration over about 1,000 PSP devices). Fix: a 1 ns maximum step (edges are
-  held by the truncation-error control), the loop node and both bias nodes held at the lock point
-  for the first nanosecond, and 260 ns a corner and 256 ns at 1.2 V 27 C.
-- **Split read from the settling period.** The first period after the held nodes are released read
-  0.70% slower than the three after it, which agreed within 0.07% (tt). Fix: Td and the split come
-  from periods 1 to 4.
-- **Bench device on VBR broke the ramp's loop reading.** In the stability deck, a bench copy of the
-  starve device with its gate on the TDC's VBR made the ramp's RF-broken bias loop read a gain above
-  1 up to 10 GHz (phase margin -180 deg); each of the three DLL bench parts alone did not. Cause not
-  found. Fix: the bench device takes the lock voltage from its own source.
-- **Delayed phase in the margin search.** The DLL's half-update delay makes the loop phase reach
-  -3,600 deg at 100 MHz, beyond the 1,000 deg offset that masks points below unity gain, and the
-  margin read -2,548 deg. Fix: a 1e6 deg offset.
-- **Operating point at slow_cold with the DLL** fails again (VDDA NaN, gmin and source stepping and
-  the transient start all fail) with `rshunt=1e12`, with or without the held bias nodes, the preset
-  resistor or the preset diode. Open: the tdc bench has no slow_cold figure.
 
 ## Whole converter
 
