@@ -6,9 +6,7 @@ vddd vddd 0 {vdd}
 vlog vlog 0 {vdd}
 
 * the ss operating point does not converge without a DC path on every node
-* KLU: at slow_cold the default sparse solver ends the operating point in NaN (the DLL's
-* loop node and resistor feeds); KLU converges
-.options rshunt=1e12 klu
+.options rshunt=1e12
 
 * ramp block sink on IB_TDC (ideal in a block bench)
 iib IB_TDC 0 10u

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# Whole converter on transistors at one corner, as a tester would use it: the DLL's
-# loop node found by replica-only runs, the trim search and two TEST conversions at
-# 1.2 V and 27 C with this corner's process, then 32 conversions of a 0.8 Vppd sine
+# Whole converter on transistors at one corner, as a tester would use it: the trim
+# search and two TEST conversions at 1.2 V and 27 C with this corner's process, then
+# 32 conversions of a 0.8 Vppd sine
 # at 1249/4096 fs at the corner's own supply and temperature, TRIM, F0 and k frozen.
 # Figures go to stdout as 'name = value'; everything else goes to the run folder.
 set here [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
@@ -27,19 +27,9 @@ set test_step [expr {16 * $lsb}]
 set at_test [converter::at_test $preamble]
 set started [clock seconds]
 
-# ---- the DLL's loop node, locked at test conditions and at this corner ----
-if {[catch {
-    set locks [converter::locks $folder [list \
-        [list lock_test $at_test "at 1.2 V and 27 C"] \
-        [list lock_corner $preamble "at this corner's supply and temperature"]]]
-} message]} { fail $message }
-set lock_test [dict get $locks lock_test]
-set lock_corner [dict get $locks lock_corner]
-note "DLL loop nodes at test: $lock_test; at this corner: $lock_corner"
-
 # ---- trim search at 1.2 V and 27 C ----
 if {[catch {
-    lassign [converter::trim_search $folder $at_test [converter::lock_ic $lock_test xtdc] note] trim gain
+    lassign [converter::trim_search $folder $at_test note] trim gain
 } message]} { fail $message }
 
 # ---- TEST conversions at 1.2 V and 27 C, and the sine at the corner ----
@@ -54,8 +44,7 @@ set columns [expr {[llength $save] + 1}]
 # the tester's two TEST levels, 0 and one coarse step, after a reset period
 set runs {}
 if {[catch {
-    set deck [converter::deck $trim [list 0 $test_step] {1 1} "" $save [file join $folder test.txt] \
-        [converter::lock_ic $lock_test xdut.xtdc]]
+    set deck [converter::deck $trim [list 0 $test_step] {1 1} "" $save [file join $folder test.txt] ""]
     lappend runs [list test [spice::start $folder test "TEST conversions at 1.2 V and 27 C, TRIM = $trim" "$at_test\n$deck"] {0 1} 0 0]
 } message]} { fail $message }
 
@@ -80,8 +69,7 @@ foreach chunk {{2 9} {10 17} {18 25} {26 33}} {
     set extra [join [list \
         ".measure tran i_vdda avg i(vdda) from=$from to=$to" \
         ".measure tran i_vddd avg i(vddd) from=$from to=$to" \
-        ".measure tran i_vref avg i(vref) from=$from to=$to" \
-        [converter::lock_ic $lock_corner xdut.xtdc]] \n]
+        ".measure tran i_vref avg i(vref) from=$from to=$to"] \n]
     set name top_$first
     if {[catch {
         set deck [converter::deck $trim $levels [lrepeat $count 0] [list $amplitude $frequency 0 $phase] \
@@ -260,7 +248,7 @@ lassign [codes::fit_sine $codes $instants $amplitude $frequency $sine_start] del
 note "codes: $codes"
 note "errors after offset removal: [lmap e $errors {format %.2f $e}]"
 
-# mean code of even conversions minus odd ones (the DLL's replica runs every other period)
+# mean code of even conversions minus odd ones
 set sums {0 0.0 1 0.0}
 set counts {0 0 1 0}
 foreach n $order error $errors {

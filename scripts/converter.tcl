@@ -11,12 +11,6 @@ namespace eval converter {
     variable vcm 0.35
     variable period 50e-9
     variable first_edge 60e-9
-    # the DLL's loop node VC, the main and replica lines' bias nodes VBM and VBR, and
-    # the power-up preset's timer PT; a lock run starts with the preset over and the
-    # bias nodes at a level between the corners' lock points, and lasts five updates
-    variable dll_nodes {VC VBM VBR PT}
-    variable lock_start 0.6
-    variable lock_time 1e-6
 }
 
 # Ends a command bench: the message on stderr under the bench's name, exit status 1
@@ -206,24 +200,20 @@ proc converter::at_test {preamble} {
 # ---- trim search ----
 # The ramp and TDC of this corner, driven as in a TEST conversion at 0: the slope of
 # the differential top plate and the stage delay give g, the fine LSB per stage.
-# IC holds the .ic lines of the TDC's loop (instance xtdc).
-proc converter::trim_deck {code ic} {
+proc converter::trim_deck {code} {
     variable vcm
-    variable first_edge
-    return [string map [list @SUPPLIES@ [supplies] @TRIM@ [trim_sources $code] @VCM@ $vcm @IC@ $ic] {
+    return [string map [list @SUPPLIES@ [supplies] @TRIM@ [trim_sources $code] @VCM@ $vcm] {
 @SUPPLIES@
 vinp inp 0 @VCM@
 vinn inn 0 @VCM@
 rinp inp vinp_pin 100
 rinn inn vinn_pin 100
-vclk clk_s 0 pulse(0 {vdd} 9.95n 100p 100p 24.9n 50n)
 vsample sample_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vclr clr_s 0 pwl(0 0 20.5n 0 20.6n {vdd} 22n {vdd} 22.1n 0)
 vmsb msb_s 0 pwl(0 0 21n 0 21.1n {vdd})
 vpre pre_s 0 pwl(0 0 23n 0 23.1n {vdd})
 vrun run_s 0 pwl(0 0 26n 0 26.1n {vdd})
 vlow low_s 0 0
-xb0 clk clk_s vddd 0 sg13g2_buf_2
 xb1 sample sample_s vddd 0 sg13g2_buf_2
 xb2 clr clr_s vddd 0 sg13g2_buf_1
 xb3 msb msb_s vddd 0 sg13g2_buf_1
@@ -237,8 +227,7 @@ xdp topp msb low low low low rampp vref vdda 0 cdac
 xdn topn msb low low low low rampn vref vdda 0 cdac
 xcmp topp topn low outp outn valid ct_out ib_cmp vdda 0 comparator
 xramp vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda 0 ramp
-xtdc run low done clr clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
-@IC@
+xtdc run low done clr q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
 .options klu rshunt=1e12
 .save v(topp) v(topn) v(run) v(xtdc.tap[0]) v(xtdc.tap[23])
 .measure tran t_run when v(run)={vdd/2} rise=1
@@ -255,11 +244,11 @@ tran 0.05n 60n
 }
 
 # g of the given trim codes, each a deck run at once; returns a dict code -> g
-proc converter::trim_gains {folder at_test codes ic note} {
+proc converter::trim_gains {folder at_test codes note} {
     set lsb [expr {1.0 / 512}]
     set channels {}
     foreach code $codes {
-        dict set channels $code [spice::start $folder trim_$code "trim search at 1.2 V and 27 C, TRIM = $code" "$at_test\n[trim_deck $code $ic]"]
+        dict set channels $code [spice::start $folder trim_$code "trim search at 1.2 V and 27 C, TRIM = $code" "$at_test\n[trim_deck $code]"]
     }
     set gains {}
     foreach code $codes {
@@ -280,9 +269,9 @@ proc converter::trim_gains {folder at_test codes ic note} {
 # the code that a straight line between them puts nearest 0.9925 (the middle of
 # 0.985 to 1.000), then that code and its neighbour towards the target simulated;
 # the simulated code nearest the target wins. Returns {code g}.
-proc converter::trim_search {folder at_test ic note} {
+proc converter::trim_search {folder at_test note} {
     set target 0.9925
-    set ends [trim_gains $folder $at_test {0 63} $ic $note]
+    set ends [trim_gains $folder $at_test {0 63} $note]
     set g0 [dict get $ends 0]
     set g63 [dict get $ends 63]
     if {$g63 <= $g0} { error "converter: g does not rise with TRIM (g0 $g0, g63 $g63)" }
@@ -295,68 +284,11 @@ proc converter::trim_search {folder at_test ic note} {
         if {![dict exists $ends $candidate]} { lappend more $candidate }
     }
     set gains $ends
-    if {$more ne ""} { set gains [dict merge $ends [trim_gains $folder $at_test $more $ic $note]] }
+    if {$more ne ""} { set gains [dict merge $ends [trim_gains $folder $at_test $more $note]] }
     set best ""
     dict for {candidate g} $gains {
         if {$best eq "" || abs($g - $target) < abs([lindex $best 1] - $target)} { set best [list $candidate $g] }
     }
     {*}$note [format "trim search: TRIM = %d, g = %.4f" {*}$best]
     return $best
-}
-
-# ---- the TDC's delay-locked loop ----
-# Replica-only runs: the TDC with its clock, and the ramp and comparator that bias
-# it, at rest otherwise, long enough for the loop to lock from its power-up preset.
-# The loop's nodes at the end are the values that the converter's decks start from,
-# so that they need not simulate the lock (the startup bench shows the lock itself).
-# RUNS lists {name conditions title}; all run at once. Returns a dict name -> a dict
-# node -> volts.
-proc converter::locks {folder runs} {
-    variable dll_nodes
-    variable lock_start
-    variable lock_time
-    variable vcm
-    set lines [list [supplies] \
-        "vcm cm 0 $vcm" \
-        "vclk clk_s 0 pulse(0 {vdd} 9.95n 100p 100p 24.9n 50n)" \
-        "vlow low_s 0 0" \
-        "xbclk clk clk_s vddd 0 sg13g2_buf_2" \
-        "xblow low low_s vddd 0 sg13g2_buf_1" \
-        "xramp vref low low low low low low low low rampp rampn ib_cmp ib_tdc vdda 0 ramp" \
-        "xcmp cm cm low outp outn valid ct_out ib_cmp vdda 0 comparator" \
-        "xtdc low low done low clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc" \
-        ".options klu rshunt=1e12" \
-        ".ic v(xtdc.PT)={vdd} v(xtdc.VC)=$lock_start v(xtdc.VBM)=$lock_start v(xtdc.VBR)=$lock_start"]
-    set names {}
-    foreach node $dll_nodes {
-        set measure [string tolower [string map {. _ \[ _ \] _} $node]]
-        lappend lines ".measure tran $measure find v(xtdc.$node) at=$lock_time"
-        lappend names $measure
-    }
-    lappend lines ".control" "tran 0.1n $lock_time" ".endc"
-    set channels {}
-    foreach run $runs {
-        lassign $run name conditions title
-        dict set channels $name [spice::start $folder $name "DLL lock of the TDC, $title" "$conditions\n[join $lines \n]"]
-    }
-    set result {}
-    foreach run $runs {
-        set name [lindex $run 0]
-        set values [spice::values [spice::finish $folder $name [dict get $channels $name]] $names]
-        set nodes {}
-        foreach node $dll_nodes measure $names {
-            dict set nodes $node [dict get $values $measure]
-        }
-        dict set result $name $nodes
-    }
-    return $result
-}
-
-# .ic lines that start the loop's nodes of the TDC instance PATH at the values of a lock run
-proc converter::lock_ic {nodes path} {
-    set lines {}
-    dict for {node volts} $nodes {
-        lappend lines ".ic v($path.$node)=$volts"
-    }
-    return [join $lines \n]
 }
