@@ -156,6 +156,34 @@ a corner is named.
 - **Local symbols.** With the kit's xschemrc, xschem does not find symbols beside the schematic.
   Fix: one flat schematic with 24-wide device arrays.
 
+A first cut of the delay-locked loop (a 72-stage replica line launched every fourth CLK, a
+detector reset at each launch with a missing edge as UP, a 6 uA charge pump, the main and replica
+lines fed from the loop node through their own rppd and MIM nodes, a power-up preset) was built
+and benched at tt and fast_hot in the commit "tdc: bench: fast_hot lock points from its first run"
+and merged as "Merge branch 'tdc' into next"; the converter's top level returned to the line
+without its loop in "Top level back on the TDC without its loop". What it met:
+
+- **DLL pump gain about 2 per update.** With a 30 uA pump on a 0.3 pF loop node and a 5 kohm
+  replica feed, each update corrected about twice the error, and from the preset the replica's
+  phase error alternated and grew: -1.0, +4.0, -4.0, +6.0, -5.0, +6.9 ns (tt). Fix: 6 uA pump,
+  1 pF loop node, 21 kohm replica feed, 3 pF on the main line's node.
+- **DLL bench cost.** 2 us of the cell with the DLL at a 50 ps maximum step cost 1,600 CPU s at tt.
+  Fix: a 1 ns maximum step and the loop's nodes held at the lock point for the first nanosecond;
+  the tdc bench then took 465 CPU s at tt and 564 CPU s at fast_hot, still over its 300 s aim.
+- **Even and odd conversions.** The period in which the replica runs read 0.32% (tt) and 0.37%
+  (fast_hot) slower than the others, against 0.2%. Open.
+- **Operating point at slow_cold with the DLL** ended in NaN on every node with rshunt, with or
+  without the held bias nodes, the preset resistor or the preset diode. A bare operating point of
+  the cell at ss, 0 C and 1.08 V converged with KLU (or with rshunt at 1e9) and not with the
+  default sparse solver; with KLU the tdc bench then ran but found no replica edge to time (its
+  measure 'trf' found nothing). Open.
+- **Lock runs in the converter's benches.** A replica-only lock run of 1 us (five updates, from
+  the preset's end with the bias nodes at 0.6 V) with the ramp and comparator that bias the TDC
+  took 437 CPU s at tt and ended at VC = 0.578 V; with two such runs a corner in each of the top
+  and range benches and one in the cdac bench, the lock runs alone would take about 37 CPU minutes
+  a corner, against the 200 CPU minutes of the whole CI. Open: the loop stays out of the
+  converter until its lock costs less and it locks at slow_cold.
+
 ## Whole converter
 
 - **Full-scale gain 2.4% high.** The first top-bench run at tt, with VREF at 0.77 V, gave codes that
