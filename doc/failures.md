@@ -159,7 +159,8 @@ a corner is named.
 A first cut of the delay-locked loop (a 72-stage replica line launched every fourth CLK, a
 detector reset at each launch with a missing edge as UP, a 6 uA charge pump, the main and replica
 lines fed from the loop node through their own rppd and MIM nodes, a power-up preset) was built
-and benched at tt and fast_hot in the commit "tdc: bench: fast_hot lock points from its first run"
+and benched at tt and fast_hot in the commit "tdc bench: fast_hot lock points from its first
+run; stability: DLL margin search"
 and merged as "Merge branch 'tdc' into next"; the converter's top level returned to the line
 without its loop in "Top level back on the TDC without its loop". What it met:
 
