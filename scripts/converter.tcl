@@ -134,9 +134,23 @@ proc converter::deck {trim levels tests sine save table extra} {
     # the one transient runs from .control: a .tran line as well would make 'ngspice -b'
     # simulate the whole deck a second time after the block; linearize evaluates the
     # deck's .measure lines again on its new plot, so it keeps the supply currents too
+    # a node name with brackets reads as an index in .control, so such a vector is
+    # copied under a plain name before linearize and wrdata take it
+    set copies {}
+    set written {}
+    foreach vector $save {
+        if {[regexp {^v\((.*\[.*)\)$} $vector -> node]} {
+            set name "probe[llength $copies]"
+            lappend copies "let $name = \"$node\""
+            lappend written $name
+        } else {
+            lappend written $vector
+        }
+    }
     set vectors "[join $save] i(vdda) i(vddd) i(vref)"
     lappend lines ".save $vectors" $extra
-    lappend lines ".control" "set wr_singlescale" "tran 0.1n $stop" "linearize $vectors" "wrdata $table [join $save]" ".endc"
+    lappend lines ".control" "set wr_singlescale" "tran 0.1n $stop" {*}$copies \
+        "linearize [join $written] i(vdda) i(vddd) i(vref)" "wrdata $table [join $written]" ".endc"
     return [join $lines \n]
 }
 
