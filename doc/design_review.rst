@@ -129,3 +129,112 @@ does yet.
      - the flow defines clocks on VALID and DONE's delay cells and keeps the delay cells
      - partly covered: the flow's SDC times the loop; the top bench still uses the synthesised,
        not the routed, netlist (listed)
+
+Second round
+------------
+
+The first whole-circuit run measured R14 to R19; a reviewer then worked V1 to V5 with hand
+calculations and short cell runs, and a second reviewer W1 to W4 on the delay-locked loop's first
+cut. The last column says what covers each case now, and what does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R14
+     - With TRIM frozen at 1.2 V and 27 C, g reads about 1.16 at slow_cold: the stage delay
+       grows 15% while the ramp moves 1%.
+     - blocks DNL, SNDR, function at the corners
+     - a DLL on a 72-stage replica holds Td to the clock; a 6-bit ramp trim in 1% steps
+     - ramp bench: slope drift to each corner (row ramp_slope_drift) and the trim search over
+       R x C (rows ramp_trim_g, ramp_trim_g_max); the DLL is not in the converter yet (its first
+       cut is recorded in the design failures), so the TDC's drift stays open (listed)
+   * - R15
+     - Converting took about 55 ns at slow_cold, so every other conversion was lost.
+     - blocks function at slow_cold
+     - Td locked at 0.694 ns; START and PRE chains cut
+     - the top bench prints ``conversion_ns`` and ``track_ns`` at each corner; without the DLL
+       the slow_cold conversion still overruns (listed)
+   * - R16
+     - Offset difference sigma about 1.6 mV over 30 samples; one sample's latch trip not found.
+     - blocks the offset rows
+     - one preamplifier of two stages before the latch and the CT stage
+     - comparator bench, 30 samples at tt with trip points to 0.05 mV under the SAR clocking:
+       0.947 mV sigma, every sample resolved, on the schematic; the drawn comparator is not built
+   * - R17
+     - CT delay 3.6 ns against 1.5 ns; START lags RUN by ten cells that drift otherwise.
+     - risks function at the corners
+     - one CT stage after the shared preamp; the START chain matched to it
+     - comparator bench rows ct_delay_tt and ct_delay (2.00 ns at tt, not met, listed); the
+       START chain is five long delay cells; the top bench prints ``ct_minus_start_ns`` and its
+       drift from the TEST conversions at 1.2 V and 27 C
+   * - R18
+     - F0 and k from single TEST conversions are whole codes.
+     - blocks function_tt
+     - F0 and F1 to a fraction of a code
+     - unit tests of the fine position between taps (known bins, an uneven bin, taps out of
+       order, underflow, overflow, a garbled instant); the top bench prints ``f0`` and ``k`` with
+       their fractions
+   * - R19
+     - About 4.8 CPU minutes a conversion; CI 48 minutes on 8 cores.
+     - risks CI
+     - measure where the time goes and cut it
+     - each deck runs once; README records the CI run's CPU time; the 1.2 CPU minutes a
+       conversion are not reached (listed)
+   * - V1
+     - After the MSB step an input 3 mV past the B2 threshold is decided wrongly.
+     - blocks coarse-step error, function
+     - both preamp stages equalised while VALID is high; decisions 2 and 3 get a longer settling
+       chain
+     - cdac bench: inputs 0.5 and 5 mV past the B2 and B3 thresholds at every corner
+   * - V2
+     - A static trip-point replica still leaves +15.7% of Td drift.
+     - blocks DNL, function
+     - the DLL of R14
+     - as R14
+   * - V3
+     - With the measured SAR and Td drift, converting takes 47.7 ns at slow_cold.
+     - blocks function at slow_cold
+     - as R15
+     - as R15
+   * - V4
+     - A tester's trim and 8-step TEST on transistors costs 64 conversions a corner.
+     - risks CI
+     - one TEST conversion a point with its fraction from CT_OUT between taps; TRIM from ramp runs
+       in the bench
+     - the top and range benches run the trim search (codes 0 and 63, then the two codes nearest
+       g = 0.9925) and the top bench two TEST conversions with fractions
+   * - V5
+     - The over-range budget with CT noise comes to 3.44 of 3.82 LSB before V1 and V2.
+     - risks function, offset rows
+     - pairs of at most 4 mV sigma, gain at least 14
+     - the top bench prints each residue's smallest margin to both ends of the fine range
+       (``margin_low_lsb``, ``margin_high_lsb``); the model's histogram is not built (listed)
+   * - W1
+     - From a discharged loop node a three-state detector never locks.
+     - blocks startup and every function row
+     - detector reset at each launch, a missing edge as UP, preset at power-up
+     - built in the DLL's first cut; its cold-start lock was not run, and the loop is not in the
+       converter (listed)
+   * - W2
+     - With one bias node, even and odd conversions differ by 0.84% in Td.
+     - risks the g budget, model agreement
+     - each line's own MIM-decoupled bias node fed through a kit resistor
+     - the DLL's first cut read 0.32% (tt) and 0.37% (fast_hot), not met; the top bench prints
+       the mean code difference of even and odd conversions (``parity_lsb``)
+   * - W3
+     - The replica adds 26 CPU s a launch.
+     - risks CI
+     - taps loaded by one kit device; launch ratio chosen with measured CPU
+     - a lock run of 1 us took 437 CPU s at tt (design failures); not solved (listed)
+   * - W4
+     - 5 bits of 1.5% cannot hold g within the window at the R x C ends.
+     - risks DNL, model agreement
+     - a raised base and 6 bits of 1% of the nominal current
+     - ramp bench trim search from R x C -18% to +24% in 1% steps; the worst point is kept in
+       tests/cases/ramp_trim_worst.txt
