@@ -56,8 +56,6 @@ mismatch samples at tt. The coarse-step, range, top, logic and flow figures come
 SIGNOFF OPEN. The ramp, stability and startup figures are from the ramp's 6-bit trim revision
 (commit "Ramp: VRN cap 36 um a side...", runs build/sim/ramp_CORNER, stability_CORNER and
 startup_CORNER); the ramp bench's CPU time is 77 s at tt, 75 s at slow_cold and 84 s at fast_hot.
-The top level, `scripts/converter.tcl` and `benches/top_bench.tcl` still drive TRIM[3:0] and are
-not yet on the 6-bit ramp, so the top, cdac and range figures are from the 4-bit ramp.
 The top bench trims at 1.2 V and 27 C with each corner's process (TRIM 8, 5 and 9)
 and converts with that trim frozen; at slow_cold a conversion takes about 55 ns, so every other
 one is skipped. The model's rows are not built.
@@ -66,7 +64,7 @@ Rows not met, and parts not built, are listed in `signoff/pending` with their re
 
 ## Building and testing
 
-    make          # netlists from xschem, logic synthesis, and one typical-corner conversion run
+    make          # netlists, logic synthesis, and a few TEST conversions at tt with their progress
     make test     # measurement unit tests, then `signoff run` on every configuration in signoff/
 
 `.ci/run` installs what these need and calls `make test`.
@@ -98,13 +96,21 @@ slow_cold, F = 22 at +21 LSB at slow_cold).
 | ramp | design/ramp.sch | VREF PRE RUN TRIM[5:0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA |
 | tdc | design/tdc.sch | START STOP DONE CLR Q[23:0] IB_TDC VDDA VSSA VDDD |
 | thrumel_ctrl | rtl/thrumel_ctrl.sv | CLK RST_N TEST VALID CMP DONE Q[23:0] -> SAMPLE LATCH_CLK DP[3:0] DN[3:0] FLIP PRE RUN START TDC_CLR DOUT_C[4:0] DOUT_F[4:0] DRDY |
-| thrumel | spice/thrumel.spice | VDDA VSSA VDDD VSSD VREF VINP VINN CLK RST_N TEST TRIM[3:0] DOUT_C[4:0] DOUT_F[4:0] DRDY |
+| thrumel | spice/thrumel.spice | VDDA VSSA VDDD VSSD VREF VINP VINN CLK RST_N TEST TRIM[5:0] DOUT_C[4:0] DOUT_F[4:0] DRDY |
 
-Three ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
+Four ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
 goes straight to the TDC's STOP and the logic never needs it. The logic has a START output, which
-is RUN delayed by ten kit delay cells (about 3.6 ns at tt) and stands in for the replica of the
-comparator's continuous-time delay on the TDC's start. The P side's FLIP pin is tied low in the top
-level, because only the N side's flip cap ever switches.
+is RUN delayed by five kit delay cells (about 1.8 ns at tt) and stands in for the comparator's
+continuous-time delay (2.0 ns at tt) on the TDC's start. The P side's FLIP pin is tied low in the
+top level, because only the N side's flip cap ever switches. The TDC has no CLK port yet: its
+delay-locked loop was built and benched as a first cut (see the design failures, TDC) but is not
+in the converter, because its lock runs cost 437 CPU s each and its slow_cold bench found no lock.
+
+The comparator is one preamplifier of two resistively loaded stages (a PMOS pair of 40/0.13 um at
+150 uA into 4.27 kohm, then a PMOS pair of 12/0.13 um at 60 uA into 10 kohm), each stage's outputs
+shorted by an NMOS while VALID is high, so the preamp is equalised from each decision until the
+latch resets; the second stage feeds a StrongARM latch (input pair 3/0.3 um) and a 30 uA CT stage
+with a replica-trip slicer to CT_OUT.
 
 The ramp's trim is 6 bits (TRIM[5:0]) of 1% of the nominal current each: a base device on the
 master's length and finger width carries 78% and 63 unit devices of 0.5/10 um, switched in
@@ -127,16 +133,19 @@ A CLK rising edge ends tracking. The logic waits about 0.7 ns for the switches t
 clears the SAR registers, clears the TDC for about 2 ns, and runs five self-timed decisions. In
 each, the comparator's latch fires, VALID (delayed by one kit delay cell) registers OUTP and
 switches the higher side's cap down, and a second delay covers the C-DAC's settling and the
-preamp's recovery before the latch fires again. After the fifth
+preamp's recovery before the latch fires again; after the MSB and 4C steps (before decisions 2
+and 3) that delay is three cells long instead of one. After the fifth
 decision the N side's flip cap goes down when INP < INN, which leaves a residue of 0 to 16 LSB.
 PRE then applies the ramp's pre-step of +4 LSB, RUN starts the ramps, and START launches the delay
-line about 3.6 ns later. The comparator's CT_OUT stops the line when the ramp crosses; DONE, the
+line about 1.8 ns later. The comparator's CT_OUT stops the line when the ramp crosses; DONE, the
 last tap, forces the capture when it never does. The coarse code (DOUT_C) and the thermometer code
 (DOUT_F, 0 to 24) are then held, DRDY rises, and the converter tracks until the next edge.
 
 With TEST high, the decisions and the flip are skipped and both 8C caps switch at once, so the
 fine stage converts the input itself at the usual ramp-phase common mode. A TEST conversion at 0
-and one at 31.25 mV give F0 and k = F1 - F0 fine codes per coarse step, and the output is
+and one at 31.25 mV give F0 and k = F1 - F0 fine codes per coarse step, each to a fraction of a
+code: the top bench reads where CT_OUT rose between its two neighbouring taps, the information
+that a tester's 8 input steps over one code give. The output is
 corrected downstream as D = 16 C + round(16 (F - floor(F0)) / k) - round(16 (F0 - floor(F0)) / k).
 The top bench finds TRIM, F0 and k at 1.2 V and 27 C, as a tester would, and keeps them for the
 corner's own supply and temperature.
