@@ -187,6 +187,15 @@ without its loop in "Top level back on the TDC without its loop". What it met:
 
 ## Whole converter
 
+- **Coarse-step bow with the two-stage comparator.** The top bench at tt on the two-stage
+  comparator and the 6-bit ramp gave 4.09 LSB worst error (2.53 before) with no conversion missed
+  and every residue inside the fine range. The errors follow the coarse code, not F0 or k (a fit
+  over k from 15.0 to 16.5 and F0 from 3.0 to 4.0 left 4.0 LSB or more): about +2 to +4 LSB at
+  C = 3 to 4, -2 LSB at C = 10 to 16 and within 1 LSB above C = 20. The likely cause is the wide
+  PMOS input pair (40/0.13 um a side), whose gate capacitance on the top plates changes with the
+  common mode that each coarse step lowers. Open. The TEST conversions also read k = 15.23 where
+  the trim search's g of 0.997 gives 16.05.
+
 - **Full-scale gain 2.4% high.** The first top-bench run at tt, with VREF at 0.77 V, gave codes that
   grew 2.4% faster than the input: the comparator's input pair and the samplers add capacitance to
   the top plates beyond the plan's 0.5C, so each coarse step is smaller than 128 LSB. Fix: the
