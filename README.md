@@ -37,28 +37,33 @@ run that made each figure is named beside it.
 | start-up, bias within 2% | <= 1000 ns | 51 | 88 | 42 | startup bench |
 | comparator offset difference sigma, 30 samples | <= 1.0 mV | 0.947 (all resolved) | | | comparator bench |
 | comparator CT delay | <= 1.5 ns (tt), <= 2.0 ns | 2.00 ns | 2.05 ns | 2.11 ns | comparator bench |
-| TDC stage delay | (0.80 ns at tt) | 0.806 ns | 1.177 ns | 0.614 ns | tdc bench |
-| coarse-step error | <= 7.8 mV | 2.94 | no conversion ends in its period | 2.10 | cdac bench |
+| TDC stage delay | (0.694 ns planned, locked) | 0.806 ns | 1.177 ns | 0.614 ns | tdc bench (line without its loop) |
+| coarse-step error | <= 7.8 mV | 0.000 | no conversion ends in its period | 2.31 | cdac bench |
 | underflow, TEST at -8 LSB | F = 0 | 0 | 0 | 0 | range bench |
-| overflow, TEST at +21 LSB | F = 24 | 24 | 22 (no trim) | 24 | range bench |
-| function, worst code error after correction | <= 1.5 LSB | 2.53 | 2.46 (16 conversions) | 3.38 | top bench |
-| function, conversions missed or out of 1..23 | 0 | 3 | 32 | 0 | top bench |
-| power, logic included | <= 0.8 mW (tt) | 0.615 | 0.419 | 0.822 | top bench |
+| overflow, TEST at +21 LSB | F = 24 | 24 | 22 | 24 | range bench |
+| trim at 1.2 V 27 C: TRIM, g | 0.985 .. 1.000 | 14, 0.9967 | 9, 0.9942 | 14, 0.9875 | range and top benches |
+| function, worst code error after correction | <= 1.5 LSB | 4.09 | (bench stopped) | 3.35 | top bench |
+| function, conversions missed or out of 1..23 | 0 | 0 | 16 of 32 missed | 0 | top bench |
+| F0, k to a fraction (TEST at 1.2 V 27 C) | | 3.49, 15.23 | | 3.73, 16.42 | top bench |
+| longest conversion, shortest tracking | | 43.4 ns, 6.2 ns | | 34.0 ns, 15.7 ns | top bench |
+| power, logic included | <= 0.8 mW (tt) | 0.671 | | 0.886 | top bench |
 | logic bench failures | 0 | 0 | | | logic bench (Icarus, RTL around the model) |
 | logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) |
 | routing violations | 0 | 0 | | | flow bench (stock ORFS flow) |
-| worst slack, slow and fast, 5% derate | >= 0 ns | 0.036 | | | flow bench |
+| worst slack, slow and fast, 5% derate | >= 0 ns | 0.039 | | | flow bench |
 
-The sampler, ramp, stability, startup, comparator and TDC figures come from `signoff sim
-signoff/thrumel.toml BENCH` runs at each corner without mismatch, and the offset sigma from 30
-mismatch samples at tt. The coarse-step, range, top, logic and flow figures come from the CI run
-(`.ci/run`, `signoff run signoff/thrumel.toml`) on a fresh clone of commit f1d3573, which ended
-SIGNOFF OPEN. The ramp, stability and startup figures are from the ramp's 6-bit trim revision
-(commit "Ramp: VRN cap 36 um a side...", runs build/sim/ramp_CORNER, stability_CORNER and
-startup_CORNER); the ramp bench's CPU time is 77 s at tt, 75 s at slow_cold and 84 s at fast_hot.
-The top bench trims at 1.2 V and 27 C with each corner's process (TRIM 8, 5 and 9)
-and converts with that trim frozen; at slow_cold a conversion takes about 55 ns, so every other
-one is skipped. The model's rows are not built.
+The sampler, ramp, stability, startup and comparator figures, and the coarse-step, range, top,
+logic and flow figures, come from the CI run (`.ci/run`, `signoff run signoff/thrumel.toml`) on a
+fresh clone of commit "Pending and failures: the top bench at tt on the new comparator and ramp...",
+with an empty HOME on 8 cores, which ended SIGNOFF OPEN; all are from the schematic. The offset
+sigma is over 30 mismatch samples at tt; the TDC figures are from the earlier tdc bench runs of the
+line without its loop. The top bench trims at 1.2 V and 27 C with each corner's process and
+converts with TRIM, F0 and k frozen. At slow_cold a conversion still overruns its period, because
+the stage delay is not locked, so every other conversion is lost; the top bench there stopped
+because no even conversion gave a code (its even-odd figure needs both), and the cdac bench found
+no PRE within the first conversion's period. At tt the errors bow with the coarse code (design
+failures, Whole converter). The ramp bench's CPU time is 77 s at tt, 75 s at slow_cold and 84 s at
+fast_hot (ramp's own runs). The model's rows are not built.
 
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 
@@ -76,15 +81,16 @@ The project's sign-off is `signoff`, a tested command installed on the machine; 
 needs it and does not copy or wrap it. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Each whole-circuit deck runs its one transient from `.control` (until then every top, cdac
-and range deck simulated twice), and the benches fail a log with any other number of
-transient analyses. The top bench's 34 conversions run as four decks at once; in the CI run of
-commit "Whole-circuit decks: linearize keeps the supply currents..." (a fresh clone with an
-empty HOME on 8 cores, schematic) its decks took 1,545 s at tt, 1,019 s at slow_cold and
-1,441 s at fast_hot, and the whole `.ci/run` took 31.2 minutes and 227 CPU minutes (user
-time), against the plan's 30 minutes and 200 CPU minutes; it was not timed on two cores. The
-codes and row figures were those of the earlier CI run (2.53 LSB at tt, 32 missing at
-slow_cold, F = 22 at +21 LSB at slow_cold).
+Each whole-circuit deck runs its one transient from `.control`, and the benches fail a log with
+any other number of transient analyses. The top bench runs four trim decks, a TEST deck at 1.2 V
+and 27 C and four sine decks of nine conversions at once. In the CI run above (fresh clone, empty
+HOME, 8 cores, schematic) its sine decks took 1,600 to 1,615 s at tt, 1,202 to 1,220 s at
+slow_cold and 1,589 to 1,627 s at fast_hot, and the whole bench 1,689 s at tt; the whole
+`.ci/run` took 35.2 minutes and 264 CPU minutes (user time), against the plan's 30 minutes and
+200 CPU minutes. It was not timed on two cores. Method trap with a relative tolerance of 1e-3
+took 137 CPU s against 221 s for gear at 5e-4 on a deck of three TEST conversions at tt with the
+same codes (a one-off run of the earlier top level); it is not adopted, since the codes are not yet
+compared at every corner.
 
 ## Blocks
 
