@@ -255,8 +255,14 @@ foreach n $order error $errors {
     dict set sums [expr {$n % 2}] [expr {[dict get $sums [expr {$n % 2}]] + $error}]
     dict incr counts [expr {$n % 2}]
 }
-if {[dict get $counts 0] == 0 || [dict get $counts 1] == 0} { fail "no even or no odd sine conversion gave a code" }
-set parity [expr {[dict get $sums 0] / [dict get $counts 0] - [dict get $sums 1] / [dict get $counts 1]}]
+# (when every other conversion is lost there is no such difference: said in the notes,
+# and the figure, which no row judges, is not printed)
+if {[dict get $counts 0] == 0 || [dict get $counts 1] == 0} {
+    set parity ""
+    note "even-odd difference: not measured, since no even or no odd sine conversion gave a code"
+} else {
+    set parity [expr {[dict get $sums 0] / [dict get $counts 0] - [dict get $sums 1] / [dict get $counts 1]}]
+}
 
 # CT delay minus START's lag behind RUN, at the corner against the TEST conversions
 if {$ct_start eq ""} { fail "no sine conversion gave a CT delay" }
@@ -291,4 +297,4 @@ puts [format "ct_minus_start_ns = %.3f" [expr {$ct_corner * 1e9}]]
 puts [format "ct_minus_start_drift_ns = %.3f" [expr {($ct_corner - $ct_test) * 1e9}]]
 puts [format "margin_low_lsb = %.2f" $low]
 puts [format "margin_high_lsb = %.2f" $high]
-puts [format "parity_lsb = %.3f" $parity]
+if {$parity ne ""} { puts [format "parity_lsb = %.3f" $parity] }

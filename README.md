@@ -59,9 +59,10 @@ with an empty HOME on 8 cores, which ended SIGNOFF OPEN; all are from the schema
 sigma is over 30 mismatch samples at tt; the TDC figures are from the earlier tdc bench runs of the
 line without its loop. The top bench trims at 1.2 V and 27 C with each corner's process and
 converts with TRIM, F0 and k frozen. At slow_cold a conversion still overruns its period, because
-the stage delay is not locked, so every other conversion is lost; the top bench there stopped
-because no even conversion gave a code (its even-odd figure needs both), and the cdac bench found
-no PRE within the first conversion's period. At tt the errors bow with the coarse code (design
+the stage delay is not locked, so every other conversion is lost; in that run the top bench
+stopped there because no even conversion gave a code for its even-odd figure (it now leaves that
+figure out, says so in its notes, and prints the rest), and the cdac bench found no PRE within the
+first conversion's period. At tt the errors bow with the coarse code (design
 failures, Whole converter). The ramp bench's CPU time is 77 s at tt, 75 s at slow_cold and 84 s at
 fast_hot (ramp's own runs). The model's rows are not built.
 
