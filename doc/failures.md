@@ -187,6 +187,13 @@ without its loop in "Top level back on the TDC without its loop". What it met:
 
 ## Whole converter
 
+- **Tap vectors in .control.** The top bench's first run with the delay line's taps saved ended
+  with 'bad v() syntax': in .control, v(xdut.xtdc.tap[0]) reads as an index. Fix: each bracketed
+  vector is copied under a plain name (let probeN = "node") before linearize and wrdata.
+- **Even-odd figure stopped the bench.** At slow_cold every other conversion is lost, so no even
+  conversion gave a code, and the top bench stopped on its even-odd difference, losing its other
+  figures (CI run). Fix: that figure, which no row judges, is left out with a note.
+
 - **Coarse-step bow with the two-stage comparator.** The top bench at tt on the two-stage
   comparator and the 6-bit ramp gave 4.09 LSB worst error (2.53 before) with no conversion missed
   and every residue inside the fine range. The errors follow the coarse code, not F0 or k (a fit
