@@ -295,6 +295,10 @@ puts [format "track_ns = %.2f" [expr {$track * 1e9}]]
 puts [format "done_at_start = %d" $done_at_start]
 puts [format "ct_minus_start_ns = %.3f" [expr {$ct_corner * 1e9}]]
 puts [format "ct_minus_start_drift_ns = %.3f" [expr {($ct_corner - $ct_test) * 1e9}]]
-puts [format "margin_low_lsb = %.2f" $low]
-puts [format "margin_high_lsb = %.2f" $high]
+if {$low < 1e9} {
+    puts [format "margin_low_lsb = %.2f" $low]
+    puts [format "margin_high_lsb = %.2f" $high]
+} else {
+    note "residue margins: not measured, since no sine conversion gave a fine position"
+}
 if {$parity ne ""} { puts [format "parity_lsb = %.3f" $parity] }
