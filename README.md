@@ -42,8 +42,8 @@ run that made each figure is named beside it.
 | underflow, TEST at -8 LSB | F = 0 | 0 | 0 | 0 | range bench |
 | overflow, TEST at +21 LSB | F = 24 | 24 | 22 | 24 | range bench |
 | trim at 1.2 V 27 C: TRIM, g | 0.985 .. 1.000 | 14, 0.9967 | 9, 0.9942 | 14, 0.9875 | range and top benches |
-| function, worst code error after correction | <= 1.5 LSB | 4.09 | (bench stopped) | 3.35 | top bench |
-| function, conversions missed or out of 1..23 | 0 | 0 | 16 of 32 missed | 0 | top bench |
+| function, worst code error after correction | <= 1.5 LSB | 4.09 | 1.66 (16 codes) | 3.35 | top bench |
+| function, conversions missed or out of 1..23 | 0 | 0 | 32 of 34 | 0 | top bench |
 | F0, k to a fraction (TEST at 1.2 V 27 C) | | 3.49, 15.23 | | 3.73, 16.42 | top bench |
 | longest conversion, shortest tracking | | 43.4 ns, 6.2 ns | | 34.0 ns, 15.7 ns | top bench |
 | power, logic included | <= 0.8 mW (tt) | 0.671 | | 0.886 | top bench |
@@ -60,9 +60,11 @@ sigma is over 30 mismatch samples at tt; the TDC figures are from the earlier td
 line without its loop. The top bench trims at 1.2 V and 27 C with each corner's process and
 converts with TRIM, F0 and k frozen. At slow_cold a conversion still overruns its period, because
 the stage delay is not locked, so every other conversion is lost; in that run the top bench
-stopped there because no even conversion gave a code for its even-odd figure (it now leaves that
-figure out, says so in its notes, and prints the rest), and the cdac bench found no PRE within the
-first conversion's period. At tt the errors bow with the coarse code (design
+stopped there because no even conversion gave a code for its even-odd figure; it now leaves that
+figure out and says so, and a second CI run on a fresh clone of commit "Failures: tap vectors in
+.control..." (SIGNOFF OPEN, 33.2 minutes, 250 CPU minutes) read 32 of the 34 conversions missed or
+out of range at slow_cold, the longest conversion 63.5 ns, and 1.66 LSB over the 16 codes it gave.
+The cdac bench found no PRE within the first conversion's period at slow_cold. At tt the errors bow with the coarse code (design
 failures, Whole converter). The ramp bench's CPU time is 77 s at tt, 75 s at slow_cold and 84 s at
 fast_hot (ramp's own runs). The model's rows are not built.
 
