@@ -31,8 +31,8 @@ build/logic/thrumel_ctrl.spice: rtl/thrumel_ctrl.sv scripts/synth.tcl scripts/ne
 	tclsh scripts/netlist_spice.tcl build/logic/thrumel_ctrl.json $(STDCELLS) thrumel_ctrl $@ "$(CTRL_PORTS)"
 
 # A short whole-converter run at the typical corner on the schematic, as the range
-# bench makes it: the DLL's lock runs, the trim search at 1.2 V and 27 C and three TEST
-# conversions (0, -8 and +21 LSB). Each deck says when it starts and finishes, and the
+# bench makes it: the trim search at 1.2 V and 27 C and three TEST conversions
+# (0, -8 and +21 LSB). Each deck says when it starts and finishes, and the
 # codes and figures follow. It exits 0 whatever the figures: `make test` judges them.
 conversion: netlists logic
 	@echo "conversion: range bench at tt (a few minutes on 8 cores)"

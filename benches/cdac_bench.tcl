@@ -9,7 +9,7 @@ set here [file join [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here converter.tcl]
 namespace import converter::fail
 
-lassign [converter::bench_setup cdac_bench] folder vdd preamble
+lassign [converter::bench_setup] folder vdd preamble
 
 set lsb [expr {1.0 / 512}]
 set step [expr {16 * $lsb}]

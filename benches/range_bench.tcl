@@ -7,7 +7,7 @@ set here [file join [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here converter.tcl]
 namespace import converter::fail
 
-lassign [converter::bench_setup range_bench] folder vdd preamble
+lassign [converter::bench_setup] folder vdd preamble
 set at_test [converter::at_test $preamble]
 
 if {[catch {

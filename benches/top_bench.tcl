@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Whole converter on transistors at one corner, as a tester would use it: the trim
 # search and two TEST conversions at 1.2 V and 27 C with this corner's process, then
-# 32 conversions of a 0.8 Vppd sine
-# at 1249/4096 fs at the corner's own supply and temperature, TRIM, F0 and k frozen.
+# 32 conversions of a 0.8 Vppd sine at 1249/4096 fs at the corner's own supply and
+# temperature, TRIM, F0 and k frozen.
 # Figures go to stdout as 'name = value'; everything else goes to the run folder.
 set here [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
 source [file join $here converter.tcl]
@@ -15,8 +15,7 @@ proc note {message} {
     close $handle
 }
 
-lassign [converter::bench_setup top_bench] folder vdd preamble
-if {![info exists env(SIGNOFF_TEMP)]} { fail "SIGNOFF_TEMP is not set" }
+lassign [converter::bench_setup] folder vdd preamble
 file delete [file join $folder notes.txt]
 
 # bench settings
@@ -217,8 +216,7 @@ set order {}
 set longest 0.0
 set track 1.0
 set done_at_start 0
-set low 1e9
-set high 1e9
+set positions {}
 set ct_start {}
 for {set n 0} {$n < 34} {incr n} {
     set result [dict get $results $n]
@@ -232,12 +230,7 @@ for {set n 0} {$n < 34} {incr n} {
     if {[dict exists $result ct_delay]} {
         lappend ct_start [expr {[dict get $result ct_delay] - [dict get $result start_lag]}]
     }
-    if {[dict exists $result position]} {
-        # margin of the line's position to both ends of the fine range, in LSB
-        set x [expr {[dict get $result position] - 0.5}]
-        set low [expr {min($low, $x * 16 / $k)}]
-        set high [expr {min($high, (23 - $x) * 16 / $k)}]
-    }
+    if {[dict exists $result position]} { lappend positions [dict get $result position] }
     if {![dict exists $result coarse]} continue
     lappend codes [codes::corrected [dict get $result coarse] [dict get $result fine] $f0 $k]
     lappend instants [dict get $result sampled]
@@ -295,9 +288,13 @@ puts [format "track_ns = %.2f" [expr {$track * 1e9}]]
 puts [format "done_at_start = %d" $done_at_start]
 puts [format "ct_minus_start_ns = %.3f" [expr {$ct_corner * 1e9}]]
 puts [format "ct_minus_start_drift_ns = %.3f" [expr {($ct_corner - $ct_test) * 1e9}]]
-if {$low < 1e9} {
-    puts [format "margin_low_lsb = %.2f" $low]
-    puts [format "margin_high_lsb = %.2f" $high]
+if {$positions ne ""} {
+    # margins of the line's position x = fine position - 1/2 to both ends of the fine
+    # range (x = 0 and x = 23), in LSB
+    set lowest [expr {[tcl::mathfunc::min {*}$positions] - 0.5}]
+    set highest [expr {[tcl::mathfunc::max {*}$positions] - 0.5}]
+    puts [format "margin_low_lsb = %.2f" [expr {$lowest * 16 / $k}]]
+    puts [format "margin_high_lsb = %.2f" [expr {(23 - $highest) * 16 / $k}]]
 } else {
     note "residue margins: not measured, since no sine conversion gave a fine position"
 }

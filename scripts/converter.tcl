@@ -21,18 +21,12 @@ proc converter::fail {message} {
 
 # Run folder, supply and deck preamble of a command bench; a missing variable or
 # netlist ends the bench with an error
-proc converter::bench_setup {bench} {
+proc converter::bench_setup {} {
     variable root
     foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)]} {
-            puts stderr "$bench: $name is not set"
-            exit 1
-        }
+        if {![info exists ::env($name)]} { fail "$name is not set" }
     }
-    if {[catch {set preamble [spice::preamble $root]} message]} {
-        puts stderr "$bench: $message"
-        exit 1
-    }
+    if {[catch {set preamble [spice::preamble $root]} message]} { fail $message }
     return [list $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD) $preamble]
 }
 
