@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists logic conversion test unit signoff logic-test flow clean
+.PHONY: all netlists logic conversion crossings test unit signoff logic-test flow clean
 
 all: netlists logic conversion
 
@@ -43,6 +43,16 @@ conversion: netlists logic
 	if [ -f $$log ]; then tail -n +1 -f --pid=$$pid $$log; fi; \
 	wait $$pid || echo "conversion: signoff sim ended with a missed row or an error (see build/conversion.txt)"; \
 	cat build/conversion.txt
+
+# Each block's shortest bench at the crossings of benches/crossings.toml, run by hand and
+# not by CI (CI runs the configurations in signoff/ only); the figures are recorded in README.
+CROSSINGS := ss_low_cold ff_low_hot ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := sampler comparator ramp stability startup tdc
+
+crossings: netlists
+	@set -e; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 2 --corner $$corner --out build/crossings/$$corner; \
+	done
 
 unit:
 	tclsh scripts/tests/all.tcl
