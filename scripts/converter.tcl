@@ -11,6 +11,11 @@ namespace eval converter {
     variable vcm 0.35
     variable period 50e-9
     variable first_edge 60e-9
+    # simulator settings of the whole-circuit decks: .options, the transient's step
+    # and its largest step ("" leaves ngspice's default, the step itself)
+    variable options "klu reltol=5e-4 rshunt=1e12"
+    variable step 0.1n
+    variable max_step ""
 }
 
 # Ends a command bench: the message on stderr under the bench's name, exit status 1
@@ -76,6 +81,9 @@ proc converter::steps {initial changes} {
 # holds more deck lines.
 proc converter::deck {trim levels tests sine save table extra} {
     variable vcm
+    variable options
+    variable step
+    variable max_step
     set count [llength $levels]
     if {$count == 0 || [llength $tests] != $count} { error "converter: [llength $levels] levels and [llength $tests] TEST flags" }
 
@@ -124,12 +132,13 @@ proc converter::deck {trim levels tests sine save table extra} {
     # KLU halves the run time of this netlist; a looser relative tolerance than the
     # block benches' halves it again and still resolves a tenth of an LSB
     # rshunt lets the slow corner's operating point converge (the TDC's bias)
-    lappend lines ".options klu reltol=5e-4 rshunt=1e12"
+    lappend lines ".options $options"
     # the one transient runs from .control: a .tran line as well would make 'ngspice -b'
     # simulate the whole deck a second time after the block; linearize evaluates the
     # deck's .measure lines again on its new plot, so it keeps the supply currents too
     # a node name with brackets reads as an index in .control, so such a vector is
-    # copied under a plain name before linearize and wrdata take it
+    # copied under a plain name before linearize and wrdata take it; 'rusage all' logs
+    # the run's timepoints, iterations and analysis time (CPU seconds)
     set copies {}
     set written {}
     foreach vector $save {
@@ -143,7 +152,7 @@ proc converter::deck {trim levels tests sine save table extra} {
     }
     set vectors "[join $save] i(vdda) i(vddd) i(vref)"
     lappend lines ".save $vectors" $extra
-    lappend lines ".control" "set wr_singlescale" "tran 0.1n $stop" {*}$copies \
+    lappend lines ".control" "set wr_singlescale" [string trim "tran $step $stop [expr {$max_step eq "" ? "" : "0 $max_step"}]"] "rusage all" {*}$copies \
         "linearize [join $written] i(vdda) i(vddd) i(vref)" "wrdata $table [join $written]" ".endc"
     return [join $lines \n]
 }
