@@ -90,10 +90,45 @@ and 27 C and four sine decks of nine conversions at once. In the CI run above (f
 HOME, 8 cores, schematic) its sine decks took 1,600 to 1,615 s at tt, 1,202 to 1,220 s at
 slow_cold and 1,589 to 1,627 s at fast_hot, and the whole bench 1,689 s at tt; the whole
 `.ci/run` took 35.2 minutes and 264 CPU minutes (user time), against the plan's 30 minutes and
-200 CPU minutes. It was not timed on two cores. Method trap with a relative tolerance of 1e-3
-took 137 CPU s against 221 s for gear at 5e-4 on a deck of three TEST conversions at tt with the
-same codes (a one-off run of the earlier top level); it is not adopted, since the codes are not yet
-compared at every corner.
+200 CPU minutes. It was not timed on two cores.
+
+Simulation cost of the whole-circuit decks, from the schematic. Every whole-circuit deck logs
+ngspice's `rusage all` (timepoints, rejected points, iterations, analysis time in CPU seconds),
+and `scripts/deck_cost.tcl` runs a short deck (60 ns of reset, a TEST conversion at 0, conversions
+at +0.2 V and -0.13 V, a TEST conversion at +16 LSB, the top bench's saved vectors) under given
+settings, in run folders `build/cost/CORNER` (one thread a run, two runs at once, 3 to 8 busy
+cores). Today's settings (gear from signoff, reltol 5e-4, KLU, rshunt 1e12, 0.1 ns step with its
+default largest step) took 292 CPU s at tt (4,641 points, 1,438 rejected, 26,731 iterations),
+232 s at slow_cold and 350 s at fast_hot, about 73 CPU s a conversion at tt; 92% of it is the
+devices' evaluation. Of the 2,040 MOS in a deck the logic's synthesised netlist holds 1,278
+(63%), the TDC 423, the ramp 156, the C-DACs 60, the comparator 43, the samplers 22 and the
+bench's pin cells 58. Quiet spans, the 60 ns of reset among them, run at the 0.1 ns largest step;
+the SAR decisions take about 28 points a ns, the ramp and TDC 14 to 21. Each deck runs one
+transient ('Initial Transient Solution' once in every log of the CI run); 6% of the points lie
+within 0.3 ns after a source edge; the TRIM pins are DC. The same points cost 63 ms each here and 138 ms in
+the CI run, where 15 decks shared 8 cores. Settings tried on the short deck (CPU s; codes and
+fine positions against today's; a setting that moved a code at tt was not run at the other
+corners):
+
+| settings (changes to today's) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| none: gear, reltol 5e-4, KLU (kept) | 292 | 232 | 350 |
+| reltol 1e-4 (signoff's block benches) | 570, same codes; -0.44 code at -0.13 V | | |
+| trap, reltol 1e-3 | 170, F 3 -> 5 at -0.13 V | | |
+| chgtol 1e-13 | 198, F 3 -> 4 at -0.13 V | | |
+| trap | 210, F 3 -> 4 at -0.13 V | | |
+| reltol 1e-3 | 224, F 3 -> 4 at -0.13 V | | |
+| largest step 1 ns | 286, same codes; -0.30 code at -0.13 V | | |
+| abstol 1e-10, vntol 1e-5 | 291, same codes; within 0.013 code | | |
+| largest step 0.2 ns | 311, same codes; within 0.057 code | | |
+| sparse in place of KLU | 381, same codes; within 0.010 code | | |
+
+No setting that saves time keeps the codes: the -0.13 V conversion reads the logic's PRE-to-RUN
+delay while its top plates still settle (design failures, Whole-circuit simulation cost), so
+today's settings stay. The range bench at tt gave the same figures as before (TRIM 14, g 0.9967,
+F 0 and 24) with the same 3,234 timepoints; its decks took 205 CPU s (range) and 19 to 25 s (trim)
+in `build/sim/range_tt_cost`, against 181 s and 20 to 21 s wall, one core each, in the run
+`build/sim/range_tt` before.
 
 ## Blocks
 

@@ -241,3 +241,16 @@ Second failure, in the first fresh-clone CI run of that fix: every top deck stop
 evaluates the deck's `.measure` lines again on its new plot, which held only the saved
 node voltages. Fix: linearize keeps the supply currents as well; a two-conversion deck
 at tt then printed i_vdda and i_vref from one analysis.
+
+## Whole-circuit simulation cost
+- **Cheaper solver settings moved codes.** On the short deck of `scripts/deck_cost.tcl` at tt
+  (reset and four conversions), trap at reltol 1e-3 (-42% CPU), chgtol 1e-13 (-32%), trap at
+  5e-4 (-28%) and gear at 1e-3 (-23%) each raised F of the -0.13 V conversion by one or two codes,
+  and a 1 ns largest step (-2%) moved its fine position by 0.3 code; looser abstol and vntol saved
+  nothing, and a 0.2 ns largest step or the sparse solver cost more. Cause: the top plates still
+  settle after the pre-step, about 3 mV/ns when RUN rises, so a conversion whose ramp crosses
+  early reads the PRE-to-RUN delay of the logic's delay cells; every setting that takes longer steps
+  on the cells' small internal charges moves RUN by 0.2 to 0.6 ns, and with it that code. Gear at
+  reltol 1e-4 moves the same fine position by 0.44 code from today's 5e-4, with the same codes. Fix:
+  none; the decks keep gear, reltol 5e-4 and KLU, and the run-time budget stays open (pending,
+  top_run_time).
