@@ -105,8 +105,8 @@ devices' evaluation. Of the 2,040 MOS in a deck the logic's synthesised netlist 
 bench's pin cells 58. Quiet spans, the 60 ns of reset among them, run at the 0.1 ns largest step;
 the SAR decisions take about 28 points a ns, the ramp and TDC 14 to 21. Each deck runs one
 transient ('Initial Transient Solution' once in every log of the CI run); 6% of the points lie
-within 0.3 ns after a source edge; the TRIM pins are DC. The same points cost 63 ms each here and 138 ms in
-the CI run, where 15 decks shared 8 cores. Settings tried on the short deck (CPU s; codes and
+within 0.3 ns after a source edge; the TRIM pins are DC. A point costs 63 CPU ms here and 138 ms
+in the CI run's sine decks, where the top bench's three corners ran 15 decks at once on 8 cores. Settings tried on the short deck (CPU s; codes and
 fine positions against today's; a setting that moved a code at tt was not run at the other
 corners):
 
@@ -127,8 +127,11 @@ No setting that saves time keeps the codes: the -0.13 V conversion reads the log
 delay while its top plates still settle (design failures, Whole-circuit simulation cost), so
 today's settings stay. The range bench at tt gave the same figures as before (TRIM 14, g 0.9967,
 F 0 and 24) with the same 3,234 timepoints; its decks took 205 CPU s (range) and 19 to 25 s (trim)
-in `build/sim/range_tt_cost`, against 181 s and 20 to 21 s wall, one core each, in the run
-`build/sim/range_tt` before.
+in `build/sim/range_tt_cost`, against 181 s and 20 to 21 s wall, one core each, in the main
+checkout's run `build/sim/range_tt` before. The cdac bench at tt gave the same figures (coarse-step error 0 mV,
+VREF droop 10.765 mV, bottom plates 0.047 mV) and the same tables; its decks took 412 s (msb) and
+419 s (b23) in `build/sim/cdac_tt_cost`, against 398 s wall each in its `build/sim/cdac_tt` before:
+about 83 CPU s a conversion, 68 s in the range deck, against 72 s (1.2 minutes) allowed.
 
 ## Blocks
 
