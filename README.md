@@ -122,10 +122,13 @@ corners):
 | abstol 1e-10, vntol 1e-5 | 291, same codes; within 0.013 code | | |
 | largest step 0.2 ns | 311, same codes; within 0.057 code | | |
 | sparse in place of KLU | 381, same codes; within 0.010 code | | |
+| maxord 3 | 283, the same steps | | |
+| itl4 15 / 30 | 288 / 284, the same steps (every rejection is a truncation-error one) | | |
+| gmin 1e-10 | 284, same codes; within 0.011 code | | |
 
-No setting that saves time keeps the codes: the -0.13 V conversion reads the logic's PRE-to-RUN
-delay while its top plates still settle (design failures, Whole-circuit simulation cost), so
-today's settings stay. The range bench at tt gave the same figures as before (TRIM 14, g 0.9967,
+No setting that saves time keeps the codes: the -0.13 V conversion's residue, near a coarse
+boundary, moves with the step control (design failures, Whole-circuit simulation cost), so
+today's settings stay. The same deck repeats its CPU time within about 3%. The range bench at tt gave the same figures as before (TRIM 14, g 0.9967,
 F 0 and 24) with the same 3,234 timepoints; its decks took 205 CPU s (range) and 19 to 25 s (trim)
 in `build/sim/range_tt_cost`, against 181 s and 20 to 21 s wall, one core each, in the main
 checkout's run `build/sim/range_tt` before. The cdac bench at tt gave the same figures (coarse-step error 0 mV,

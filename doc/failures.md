@@ -247,10 +247,14 @@ at tt then printed i_vdda and i_vref from one analysis.
   (reset and four conversions), trap at reltol 1e-3 (-42% CPU), chgtol 1e-13 (-32%), trap at
   5e-4 (-28%) and gear at 1e-3 (-23%) each raised F of the -0.13 V conversion by one or two codes,
   and a 1 ns largest step (-2%) moved its fine position by 0.3 code; looser abstol and vntol saved
-  nothing, and a 0.2 ns largest step or the sparse solver cost more. Cause: the top plates still
-  settle after the pre-step, about 3 mV/ns when RUN rises, so a conversion whose ramp crosses
-  early reads the PRE-to-RUN delay of the logic's delay cells; every setting that takes longer steps
-  on the cells' small internal charges moves RUN by 0.2 to 0.6 ns, and with it that code. Gear at
-  reltol 1e-4 moves the same fine position by 0.44 code from today's 5e-4, with the same codes. Fix:
-  none; the decks keep gear, reltol 5e-4 and KLU, and the run-time budget stays open (pending,
-  top_run_time).
+  nothing; a 0.2 ns largest step, the sparse solver, gmin 1e-10, maxord 3 and itl4 15 or 30 saved
+  nothing either (the last two left every step as it was: all 1,438 rejected points are
+  truncation-error rejections). Cause: the steps follow the truncation error of the small charges
+  (with chgtol 1e-13 nearly every step is the 0.1 ns largest one), and the -0.13 V conversion's
+  residue before the pre-step moves with them: 0.8 mV (0.4 LSB) between reltol 5e-4 and 1e-4 and
+  4.5 mV with trap at 1e-3, against at most 0.7 mV for the other three conversions. Its input lies
+  near a coarse boundary (C = 12, F = 3 for an ideal 189.4), most likely a close last decision
+  whose timing sets the charge left on the top plates; the logic's delay cells also move RUN by
+  0.2 to 0.6 ns. Gear at reltol 1e-4 moves that fine position by 0.44 code from today's 5e-4, with
+  the same codes, so today's codes are not converged to 0.05 code either. Fix: none; the decks
+  keep gear, reltol 5e-4 and KLU, and the run-time budget stays open (pending, top_run_time).
