@@ -113,7 +113,7 @@ corners):
 | settings (changes to today's) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | none: gear, reltol 5e-4, KLU (kept) | 292 | 232 | 350 |
-| reltol 1e-4 (signoff's block benches) | 570, same codes; -0.44 code at -0.13 V | | |
+| reltol 1e-4 (signoff's block benches) | 570, same codes; -0.44 code at -0.13 V | | 636, same codes; up to +0.13 code |
 | trap, reltol 1e-3 | 170, F 3 -> 5 at -0.13 V | | |
 | chgtol 1e-13 | 198, F 3 -> 4 at -0.13 V | | |
 | trap | 210, F 3 -> 4 at -0.13 V | | |
@@ -134,7 +134,11 @@ in `build/sim/range_tt_cost`, against 181 s and 20 to 21 s wall, one core each, 
 checkout's run `build/sim/range_tt` before. The cdac bench at tt gave the same figures (coarse-step error 0 mV,
 VREF droop 10.765 mV, bottom plates 0.047 mV) and the same tables; its decks took 412 s (msb) and
 419 s (b23) in `build/sim/cdac_tt_cost`, against 398 s wall each in its `build/sim/cdac_tt` before:
-about 83 CPU s a conversion, 68 s in the range deck, against 72 s (1.2 minutes) allowed.
+about 83 CPU s a conversion, 68 s in the range deck, against 72 s (1.2 minutes) allowed. The
+top bench's sine deck of conversions 2 to 9 from the second CI run, rerun at tt with `rusage all`
+beside one other run (`build/cost/top_tt`), took 793 CPU s for the same 10,672 points (3,992
+rejected) that cost 1,468 s in the CI run: 88 CPU s (1.5 minutes) for each of its nine
+conversions.
 
 ## Blocks
 
