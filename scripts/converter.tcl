@@ -129,8 +129,10 @@ proc converter::deck {trim levels tests sine save table extra} {
     foreach pin {c4 c3 c2 c1 c0 f4 f3 f2 f1 f0 drdy} {
         lappend lines "xload[incr index] load$index $pin vddd 0 sg13g2_inv_1"
     }
-    # KLU halves the run time of this netlist; a looser relative tolerance than the
-    # block benches' halves it again and still resolves a tenth of an LSB
+    # the sparse solver takes 30% more CPU time than KLU on this netlist; reltol 5e-4 takes
+    # half the time of the block benches' 1e-4 with the same codes, though the fine position
+    # of a conversion near a coarse boundary moves 0.44 code between them, and every cheaper
+    # setting tried moved a code (design failures, Whole-circuit simulation cost)
     # rshunt lets the slow corner's operating point converge (the TDC's bias)
     lappend lines ".options $options"
     # the one transient runs from .control: a .tran line as well would make 'ngspice -b'
