@@ -98,27 +98,27 @@ and `scripts/deck_cost.tcl` runs a short deck (60 ns of reset, a TEST conversion
 at +0.2 V and -0.13 V, a TEST conversion at +16 LSB, the top bench's saved vectors) under given
 settings, in run folders `build/cost/CORNER` (one thread a run, two runs at once, 3 to 8 busy
 cores). Today's settings (gear from signoff, reltol 5e-4, KLU, rshunt 1e12, 0.1 ns step with its
-default largest step) took 292 CPU s at tt (4,641 points, 1,438 rejected, 26,731 iterations),
-232 s at slow_cold and 350 s at fast_hot, about 73 CPU s a conversion at tt; 92% of it is the
-devices' evaluation. Of the 2,040 MOS in a deck the logic's synthesised netlist holds 1,278
-(63%), the TDC 423, the ramp 156, the C-DACs 60, the comparator 43, the samplers 22 and the
-bench's pin cells 58. Quiet spans, the 60 ns of reset among them, run at the 0.1 ns largest step;
-the SAR decisions take about 28 points a ns, the ramp and TDC 14 to 21. Each deck runs one
-transient ('Initial Transient Solution' once in every log of the CI run); 6% of the points lie
-within 0.3 ns after a source edge; the TRIM pins are DC. A point costs 63 CPU ms here and 138 ms
-in the CI run's sine decks, where the top bench's three corners ran 15 decks at once on 8 cores. Settings tried on the short deck (CPU s; codes and
-fine positions against today's; a setting that moved a code at tt was not run at the other
-corners):
+default largest step) took 292 CPU s at tt (4,641 points, 1,438 rejected, 26,731 iterations), 232
+s at slow_cold and 350 s at fast_hot, about 73 CPU s a conversion at tt; 92% of it is the devices'
+evaluation. Of the 2,040 MOS in a deck the logic's synthesised netlist holds 1,278 (63%), the TDC
+423, the ramp 156, the C-DACs 60, the comparator 43, the samplers 22 and the bench's pin cells 58.
+Quiet spans, the 60 ns of reset among them, run at the 0.1 ns largest step; the SAR decisions take
+about 28 points a ns, the ramp and TDC 14 to 21. Each deck runs one transient ('Initial Transient
+Solution' once in every log of the CI run); 6% of the points lie within 0.3 ns after a source
+edge; the TRIM pins are DC. A point costs 63 CPU ms here and 138 ms in the CI run's sine decks,
+where the top bench's three corners ran 15 decks at once on 8 cores. Settings tried on the short
+deck (CPU s; codes and fine positions against today's; a setting that moved a code at tt was not
+run at the other corners):
 
 | settings (changes to today's) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| none: gear, reltol 5e-4, KLU (kept) | 292 | 232 | 350 |
-| reltol 1e-4 (signoff's block benches) | 570, same codes; -0.44 code at -0.13 V | | 636, same codes; up to +0.13 code |
+| none: gear, reltol 5e-4, KLU (kept) | 292 | 232; the +0.2 V conversion overruns its period and the next is lost | 350 |
+| reltol 1e-4 (signoff's block benches) | 570, same codes; fine position 0.44 code lower at -0.13 V | | 636, same codes; up to +0.13 code |
 | trap, reltol 1e-3 | 170, F 3 -> 5 at -0.13 V | | |
 | chgtol 1e-13 | 198, F 3 -> 4 at -0.13 V | | |
 | trap | 210, F 3 -> 4 at -0.13 V | | |
 | reltol 1e-3 | 224, F 3 -> 4 at -0.13 V | | |
-| largest step 1 ns | 286, same codes; -0.30 code at -0.13 V | | |
+| largest step 1 ns | 286, same codes; fine position 0.30 code lower at -0.13 V | | |
 | abstol 1e-10, vntol 1e-5 | 291, same codes; within 0.013 code | | |
 | largest step 0.2 ns | 311, same codes; within 0.057 code | | |
 | sparse in place of KLU | 381, same codes; within 0.010 code | | |
@@ -127,18 +127,18 @@ corners):
 | gmin 1e-10 | 284, same codes; within 0.011 code | | |
 
 No setting that saves time keeps the codes: the -0.13 V conversion's residue, near a coarse
-boundary, moves with the step control (design failures, Whole-circuit simulation cost), so
-today's settings stay. The same deck repeats its CPU time within about 3%. The range bench at tt gave the same figures as before (TRIM 14, g 0.9967,
-F 0 and 24) with the same 3,234 timepoints; its decks took 205 CPU s (range) and 19 to 25 s (trim)
-in `build/sim/range_tt_cost`, against 181 s and 20 to 21 s wall, one core each, in the main
-checkout's run `build/sim/range_tt` before. The cdac bench at tt gave the same figures (coarse-step error 0 mV,
-VREF droop 10.765 mV, bottom plates 0.047 mV) and the same tables; its decks took 412 s (msb) and
-419 s (b23) in `build/sim/cdac_tt_cost`, against 398 s wall each in its `build/sim/cdac_tt` before:
-about 83 CPU s a conversion, 68 s in the range deck, against 72 s (1.2 minutes) allowed. The
-top bench's sine deck of conversions 2 to 9 from the second CI run, rerun at tt with `rusage all`
-beside one other run (`build/cost/top_tt`), took 793 CPU s for the same 10,672 points (3,992
-rejected) that cost 1,468 s in the CI run: 88 CPU s (1.5 minutes) for each of its nine
-conversions.
+boundary, moves with the step control (design failures, Whole-circuit simulation cost), so today's
+settings stay. The same deck repeats its CPU time within about 3%. The range bench at tt gave the
+same figures as before (TRIM 14, g 0.9967, F 0 and 24) with the same 3,234 timepoints; its decks
+took 205 CPU s (range) and 19 to 25 s (trim) in `build/sim/range_tt_cost`, against 181 s and 20 to
+21 s wall, one core each, in the main checkout's run `build/sim/range_tt` before. The cdac bench
+at tt gave the same figures (coarse-step error 0 mV, VREF droop 10.765 mV, bottom plates 0.047 mV)
+and the same tables; its decks took 412 s (msb) and 419 s (b23) in `build/sim/cdac_tt_cost`,
+against 398 s wall each in its `build/sim/cdac_tt` before: about 83 CPU s a conversion, 68 s in
+the range deck, against 72 s (1.2 minutes) allowed. The top bench's sine deck of conversions 2 to
+9 from the second CI run, rerun at tt with `rusage all` beside one other run
+(`build/cost/top_tt`), took 793 CPU s for the same 10,672 points (3,992 rejected) that cost 1,468
+s in the CI run: 88 CPU s (1.5 minutes) for each of its nine conversions.
 
 ## Blocks
 
