@@ -48,7 +48,8 @@ bcken ckon 0 v = vdd * (1 - acm) * ((1 - mode) * v(cken1) + mode * v(cken2))
 xckg ckg ckraw ckon vdl 0 sg13g2_and2_1
 xckb latch_clk ckg vdl 0 sg13g2_buf_2
 
-xdut inp inn latch_clk outp outn valid ct_out ib vdda vssa comparator
+* SAMPLE low: the input pair stays on its inputs, as through a whole conversion
+xdut inp inn latch_clk vssa outp outn valid ct_out ib vdda vssa comparator
 
 * loads: next-stage logic inputs, TDC stop wire
 xlp lp outp vdl 0 sg13g2_inv_1

@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -580 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=LATCH_CLK}
+C {ipin.sym} -400 -400 0 0 {name=p11 lab=SAMPLE}
 C {opin.sym} -400 -540 0 0 {name=p4 lab=OUTP}
 C {opin.sym} -400 -520 0 0 {name=p5 lab=OUTN}
 C {opin.sym} -400 -500 0 0 {name=p6 lab=VALID}
@@ -29,13 +30,13 @@ C {lab_pin.sym} 620 -570 0 1 {name=l7 lab=PTAIL}
 C {lab_pin.sym} 620 -600 0 1 {name=l8 lab=VDDA}
 T {15x unit, 150 uA} 660 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -440 0 0 {name=MP1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -440 0 0 {name=l9 lab=INP}
+C {lab_pin.sym} 580 -440 0 0 {name=l9 lab=GINP}
 C {lab_pin.sym} 620 -470 0 1 {name=l10 lab=PTAIL}
 C {lab_pin.sym} 620 -410 0 1 {name=l11 lab=A1N}
 C {lab_pin.sym} 620 -440 0 1 {name=l12 lab=PTAIL}
 T {wide, weak inversion: VSG low for tail headroom at 1.08 V} 660 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -440 0 0 {name=MP2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -440 0 0 {name=l13 lab=INN}
+C {lab_pin.sym} 980 -440 0 0 {name=l13 lab=GINN}
 C {lab_pin.sym} 1020 -470 0 1 {name=l14 lab=PTAIL}
 C {lab_pin.sym} 1020 -410 0 1 {name=l15 lab=A1P}
 C {lab_pin.sym} 1020 -440 0 1 {name=l16 lab=PTAIL}
@@ -301,3 +302,59 @@ C {lab_pin.sym} 4980 0 0 0 {name=l189 lab=C2OB}
 C {lab_pin.sym} 5020 -30 0 1 {name=l190 lab=CT_OUT}
 C {lab_pin.sym} 5020 30 0 1 {name=l191 lab=VSSA}
 C {lab_pin.sym} 5020 0 0 1 {name=l192 lab=VSSA}
+T {Input switches: the pair's gates leave the top plates while SAMPLE is high} 5560 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -600 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5580 -600 0 0 {name=l201 lab=SAMPLE}
+C {lab_pin.sym} 5620 -630 0 1 {name=l202 lab=VDDA}
+C {lab_pin.sym} 5620 -570 0 1 {name=l203 lab=SB}
+C {lab_pin.sym} 5620 -600 0 1 {name=l204 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -480 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 -480 0 0 {name=l205 lab=SAMPLE}
+C {lab_pin.sym} 5620 -510 0 1 {name=l206 lab=SB}
+C {lab_pin.sym} 5620 -450 0 1 {name=l207 lab=VSSA}
+C {lab_pin.sym} 5620 -480 0 1 {name=l208 lab=VSSA}
+T {SB: conversion} 5660 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -600 0 0 {name=MI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5780 -600 0 0 {name=l209 lab=SB}
+C {lab_pin.sym} 5820 -630 0 1 {name=l210 lab=VDDA}
+C {lab_pin.sym} 5820 -570 0 1 {name=l211 lab=SD}
+C {lab_pin.sym} 5820 -600 0 1 {name=l212 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -480 0 0 {name=MI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5780 -480 0 0 {name=l213 lab=SB}
+C {lab_pin.sym} 5820 -510 0 1 {name=l214 lab=SD}
+C {lab_pin.sym} 5820 -450 0 1 {name=l215 lab=VSSA}
+C {lab_pin.sym} 5820 -480 0 1 {name=l216 lab=VSSA}
+T {SD: SAMPLE one gate later, opens the hold switches first} 5860 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -600 0 0 {name=MI5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5980 -600 0 0 {name=l217 lab=SD}
+C {lab_pin.sym} 6020 -630 0 1 {name=l218 lab=VDDA}
+C {lab_pin.sym} 6020 -570 0 1 {name=l219 lab=CON}
+C {lab_pin.sym} 6020 -600 0 1 {name=l220 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -480 0 0 {name=MI6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5980 -480 0 0 {name=l221 lab=SD}
+C {lab_pin.sym} 6020 -510 0 1 {name=l222 lab=CON}
+C {lab_pin.sym} 6020 -450 0 1 {name=l223 lab=VSSA}
+C {lab_pin.sym} 6020 -480 0 1 {name=l224 lab=VSSA}
+T {CON: closes the input switches after the samplers and the hold switches are open} 6060 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -280 0 0 {name=MS1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 -280 0 0 {name=l225 lab=CON}
+C {lab_pin.sym} 5620 -310 0 1 {name=l226 lab=INP}
+C {lab_pin.sym} 5620 -250 0 1 {name=l227 lab=GINP}
+C {lab_pin.sym} 5620 -280 0 1 {name=l228 lab=VSSA}
+T {62 ohm at the ramp-phase CM: 6 ps with the pair gate; its channel charge is set by the end state alone} 5660 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -280 0 0 {name=MS2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5980 -280 0 0 {name=l229 lab=CON}
+C {lab_pin.sym} 6020 -310 0 1 {name=l230 lab=INN}
+C {lab_pin.sym} 6020 -250 0 1 {name=l231 lab=GINN}
+C {lab_pin.sym} 6020 -280 0 1 {name=l232 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -120 0 0 {name=MH1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 -120 0 0 {name=l233 lab=SD}
+C {lab_pin.sym} 5620 -150 0 1 {name=l234 lab=GINP}
+C {lab_pin.sym} 5620 -90 0 1 {name=l235 lab=A1N}
+C {lab_pin.sym} 5620 -120 0 1 {name=l236 lab=VSSA}
+T {gate to its own drain: the pair rests balanced near the sampling CM, and no input charge is sampled on it} 5660 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -120 0 0 {name=MH2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5980 -120 0 0 {name=l237 lab=SD}
+C {lab_pin.sym} 6020 -150 0 1 {name=l238 lab=GINN}
+C {lab_pin.sym} 6020 -90 0 1 {name=l239 lab=A1P}
+C {lab_pin.sym} 6020 -120 0 1 {name=l240 lab=VSSA}

@@ -11,8 +11,9 @@ xsn VINN TOPN SAMPLE VDDA VSSA sampler
 xdp TOPP DP[3] DP[2] DP[1] DP[0] VSSA RAMPP VREF VDDA VSSA cdac
 xdn TOPN DN[3] DN[2] DN[1] DN[0] FLIP RAMPN VREF VDDA VSSA cdac
 
-* comparator; OUTP is the decision the logic registers
-xcmp TOPP TOPN LATCH_CLK OUTP OUTN VALID CT_OUT IB_CMP VDDA VSSA comparator
+* comparator; OUTP is the decision the logic registers; SAMPLE parts its input pair from the
+* top plates while they track, so the pair's gate charge is not sampled with the input
+xcmp TOPP TOPN LATCH_CLK SAMPLE OUTP OUTN VALID CT_OUT IB_CMP VDDA VSSA comparator
 
 * ramp and bias
 xramp VREF PRE RUN TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA ramp
