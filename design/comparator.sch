@@ -291,12 +291,12 @@ C {lab_pin.sym} 4620 -30 0 1 {name=l182 lab=C2OB}
 C {lab_pin.sym} 4620 30 0 1 {name=l183 lab=VSSA}
 C {lab_pin.sym} 4620 0 0 1 {name=l184 lab=VSSA}
 T {two thirds of MC7 at two thirds of its current: trips at the C2D level} 4660 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -120 0 0 {name=MC10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -120 0 0 {name=MC10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4980 -120 0 0 {name=l185 lab=C2OB}
 C {lab_pin.sym} 5020 -150 0 1 {name=l186 lab=VDDA}
 C {lab_pin.sym} 5020 -90 0 1 {name=l187 lab=CT_OUT}
 C {lab_pin.sym} 5020 -120 0 1 {name=l188 lab=VDDA}
-T {small: light load on C2OB} 5060 -130 0 0 0.2 0.2 {}
+T {1.5 um: a faster CT_OUT edge pays back the input switches' RC in the CT delay} 5060 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5000 0 0 0 {name=MC11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 0 0 0 {name=l189 lab=C2OB}
 C {lab_pin.sym} 5020 -30 0 1 {name=l190 lab=CT_OUT}
@@ -325,24 +325,24 @@ C {lab_pin.sym} 5820 -510 0 1 {name=l214 lab=SD}
 C {lab_pin.sym} 5820 -450 0 1 {name=l215 lab=VSSA}
 C {lab_pin.sym} 5820 -480 0 1 {name=l216 lab=VSSA}
 T {SD: SAMPLE one gate later, opens the hold switches first} 5860 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -600 0 0 {name=MI5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -600 0 0 {name=MI5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5980 -600 0 0 {name=l217 lab=SD}
 C {lab_pin.sym} 6020 -630 0 1 {name=l218 lab=VDDA}
 C {lab_pin.sym} 6020 -570 0 1 {name=l219 lab=CON}
 C {lab_pin.sym} 6020 -600 0 1 {name=l220 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -480 0 0 {name=MI6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -480 0 0 {name=MI6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5980 -480 0 0 {name=l221 lab=SD}
 C {lab_pin.sym} 6020 -510 0 1 {name=l222 lab=CON}
 C {lab_pin.sym} 6020 -450 0 1 {name=l223 lab=VSSA}
 C {lab_pin.sym} 6020 -480 0 1 {name=l224 lab=VSSA}
 T {CON: closes the input switches after the samplers and the hold switches are open} 6060 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -280 0 0 {name=MS1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -280 0 0 {name=MS1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5580 -280 0 0 {name=l225 lab=CON}
 C {lab_pin.sym} 5620 -310 0 1 {name=l226 lab=INP}
 C {lab_pin.sym} 5620 -250 0 1 {name=l227 lab=GINP}
 C {lab_pin.sym} 5620 -280 0 1 {name=l228 lab=VSSA}
-T {62 ohm at the ramp-phase CM: 6 ps with the pair gate; its channel charge is set by the end state alone} 5660 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -280 0 0 {name=MS2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide: its RC with the pair's gate adds little to the CT delay; its channel charge is set by the end state alone} 5660 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -280 0 0 {name=MS2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5980 -280 0 0 {name=l229 lab=CON}
 C {lab_pin.sym} 6020 -310 0 1 {name=l230 lab=INN}
 C {lab_pin.sym} 6020 -250 0 1 {name=l231 lab=GINN}
@@ -358,3 +358,10 @@ C {lab_pin.sym} 5980 -120 0 0 {name=l237 lab=SD}
 C {lab_pin.sym} 6020 -150 0 1 {name=l238 lab=GINN}
 C {lab_pin.sym} 6020 -90 0 1 {name=l239 lab=A1P}
 C {lab_pin.sym} 6020 -120 0 1 {name=l240 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 6300 -280 0 0 {name=CFS1 model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6300 -310 0 1 {name=l301 lab=INP}
+C {lab_pin.sym} 6300 -250 0 1 {name=l302 lab=VSSA}
+T {48 fF, linear: keeps the sampled top-plate capacitance that full scale at VREF 0.789 V was set with} 6360 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6300 -120 0 0 {name=CFS2 model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6300 -150 0 1 {name=l303 lab=INN}
+C {lab_pin.sym} 6300 -90 0 1 {name=l304 lab=VSSA}
