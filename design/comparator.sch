@@ -361,7 +361,7 @@ C {lab_pin.sym} 6020 -120 0 1 {name=l240 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 6300 -280 0 0 {name=CFS1 model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6300 -310 0 1 {name=l301 lab=INP}
 C {lab_pin.sym} 6300 -250 0 1 {name=l302 lab=VSSA}
-T {48 fF, linear: keeps the sampled top-plate capacitance that full scale at VREF 0.789 V was set with} 6360 -290 0 0 0.2 0.2 {}
+T {about 42 fF, linear: keeps the sampled top-plate capacitance that full scale at VREF 0.789 V was set with} 6360 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6300 -120 0 0 {name=CFS2 model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6300 -150 0 1 {name=l303 lab=INN}
 C {lab_pin.sym} 6300 -90 0 1 {name=l304 lab=VSSA}

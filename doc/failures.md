@@ -132,6 +132,25 @@ a corner is named.
 - **Preamp gain 9.8 at fast_hot** against 14 (15.2 at tt, 19.3 at slow_cold): the PMOS pairs'
   gm/I falls with temperature, and the first stage's load drop cannot rise (above). Taus exceed
   0.2 ns by up to 0.04 ns at slow_cold. Open.
+- **Input pair's gate charge sampled with the input.** The two-stage preamp's 40/0.13 um PMOS
+  pair sat on the top plates while they tracked. Its gate charge depends nonlinearly on both inputs
+  (at a large difference one device is off and the shared tail follows the lower gate), and it was
+  sampled with the input, while at the end of a conversion both gates sit at the same level. The
+  residue after the coarse steps then left a straight line by up to 1.23 / 1.23 / 1.06 LSB at tt /
+  slow_cold / fast_hot, against 0.04 LSB with the comparator removed (residue bench: samplers,
+  C-DACs and comparator, 15 DC inputs on ideal SAR codes, residue read in charge by an ideal ramp;
+  build/sim/res_base_50fe3cf, schematic). The same gate capacitance made the sampled capacitance,
+  and with it full scale, move with the corner: coarse step 0.993 / 0.998 / 0.989 of nominal at
+  VREF 0.789 V. Fix: 20/0.13 um NMOS switches part the pair's gates from the top plates while
+  SAMPLE is high, each gate is held at its own drain meanwhile (the pair rests balanced near the
+  sampling common mode), and the switches close one gate after the hold switches open, once the
+  samplers have opened; the pair's and the switches' charge is then set by the end state of each
+  conversion alone. An about 42 fF MIM cap on each input keeps the sampled capacitance that full
+  scale at 0.789 V was set with. Residue nonlinearity 0.035 / 0.028 / 0.039 LSB, coarse step
+  1.000 / 1.000 / 1.000 (build/sim/res_fix3). The switches add their RC to the input: with the
+  CT_OUT driver's PMOS at 1.5 um the CT delay is 1.994 / 2.037 / 2.102 ns (was 2.002 / 2.046 /
+  2.107, build/sim/cmp_base_50fe3cf), preamp gain 15.2 / 19.3 / 9.8 as before, stage 1's tau
+  0.203 ns at tt (was 0.197) (build/sim/cmp_B).
 
 ## TDC
 
