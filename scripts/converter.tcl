@@ -208,6 +208,9 @@ proc converter::at_test {preamble} {
 # ---- trim search ----
 # The ramp and TDC of this corner, driven as in a TEST conversion at 0: the slope of
 # the differential top plate and the stage delay give g, the fine LSB per stage.
+# The comparator's SAMPLE is held high, so its input pair stays off the top plates and
+# the slope is read on the capacitance that sampled the input: the fine conversion
+# balances charge, so that slope, not the one with the pair's gates on, sets k = 16 / g.
 proc converter::trim_deck {code} {
     variable vcm
     return [string map [list @SUPPLIES@ [supplies] @TRIM@ [trim_sources $code] @VCM@ $vcm] {
@@ -233,7 +236,7 @@ xsp vinp_pin topp sample vdda 0 sampler
 xsn vinn_pin topn sample vdda 0 sampler
 xdp topp msb low low low low rampp vref vdda 0 cdac
 xdn topn msb low low low low rampn vref vdda 0 cdac
-xcmp topp topn low sample outp outn valid ct_out ib_cmp vdda 0 comparator
+xcmp topp topn low vdda outp outn valid ct_out ib_cmp vdda 0 comparator
 xramp vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda 0 ramp
 xtdc run low done clr q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
 .options klu rshunt=1e12
