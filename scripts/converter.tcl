@@ -210,7 +210,8 @@ proc converter::at_test {preamble} {
 # the differential top plate and the stage delay give g, the fine LSB per stage.
 # The comparator's SAMPLE is held high, so its input pair stays off the top plates and
 # the slope is read on the capacitance that sampled the input: the fine conversion
-# balances charge, so that slope, not the one with the pair's gates on, sets k = 16 / g.
+# balances charge at a zero difference, where the pair's gate and Miller capacitance
+# carry no differential charge.
 proc converter::trim_deck {code} {
     variable vcm
     return [string map [list @SUPPLIES@ [supplies] @TRIM@ [trim_sources $code] @VCM@ $vcm] {

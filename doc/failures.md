@@ -150,7 +150,8 @@ a corner is named.
   1.000 / 1.000 / 1.000 (build/sim/res_fix3). The switches add their RC to the input: with the
   CT_OUT driver's PMOS at 1.5 um the CT delay is 1.994 / 2.037 / 2.102 ns (was 2.002 / 2.046 /
   2.107, build/sim/cmp_base_50fe3cf), preamp gain 15.2 / 19.3 / 9.8 as before, stage 1's tau
-  0.203 ns at tt (was 0.197) (build/sim/cmp_B).
+  0.203 ns at tt (was 0.197) (build/sim/cmp_B); offset difference 0.949 mV sigma and 3.26 mV
+  3-sigma over 30 samples at tt (build/sim/cmp_mc_fix).
 
 ## TDC
 
