@@ -218,10 +218,24 @@ without its loop in "Top level back on the TDC without its loop". What it met:
   comparator and the 6-bit ramp gave 4.09 LSB worst error (2.53 before) with no conversion missed
   and every residue inside the fine range. The errors follow the coarse code, not F0 or k (a fit
   over k from 15.0 to 16.5 and F0 from 3.0 to 4.0 left 4.0 LSB or more): about +2 to +4 LSB at
-  C = 3 to 4, -2 LSB at C = 10 to 16 and within 1 LSB above C = 20. The likely cause is the wide
-  PMOS input pair (40/0.13 um a side), whose gate capacitance on the top plates changes with the
-  common mode that each coarse step lowers. Open. The TEST conversions also read k = 15.23 where
-  the trim search's g of 0.997 gives 16.05.
+  C = 3 to 4, -2 LSB at C = 10 to 16 and within 1 LSB above C = 20. Cause: the preamp's input
+  pair sampled its gate charge with the input (Comparator: "Input pair's gate charge sampled with
+  the input"), 1.23 LSB off a straight line in the residue bench. With the pair parted from the
+  top plates while they track, the top bench at tt gives 3.49 LSB, none missed (build/sim/top_fix,
+  schematic). What is left is a gain of about -0.9% (a straight line through the errors falls by
+  0.14 LSB a coarse code, while the residue bench reads the coarse step at 1.000, and so does a copy
+  of it with VREF through the bench's 50 ohm and 10 nH, build/sim/res_vnet_tt) and a bow of up to
+  1.7 LSB about that line, about +1 LSB at C = 3 to 6 and C = 25 to 28 and -1 LSB at C = 7 to 18:
+  the shape that the earlier errors had about the same kind of line, at half their 3.35 LSB. The
+  front end alone is linear to 0.04 LSB, so the rest comes from outside the samplers, C-DACs and
+  comparator (the ramp outputs' rest level after the P side's steps, 5 to 7 mV low, is a
+  candidate). Open.
+- **k below 16.** The TEST conversions read k = 15.23 where the trim search's g of 0.997 gives
+  16.05. The trim search read the ramp's slope on the top plates with the comparator's pair on
+  them, while the fine conversion balances charge on the capacitance that sampled the input; the
+  trim deck now holds the comparator's SAMPLE high. That moved TRIM from 14 to 11 (g 0.992) and k
+  to 15.33, so k times g stays 15.2 and the 5% gap does not come from the comparator's load
+  (build/sim/top_fix). Open.
 
 - **Full-scale gain 2.4% high.** The first top-bench run at tt, with VREF at 0.77 V, gave codes that
   grew 2.4% faster than the input: the comparator's input pair and the samplers add capacitance to
