@@ -228,8 +228,10 @@ without its loop in "Top level back on the TDC without its loop". What it met:
   1.7 LSB about that line, about +1 LSB at C = 3 to 6 and C = 25 to 28 and -1 LSB at C = 7 to 18:
   the shape that the earlier errors had about the same kind of line, at half their 3.35 LSB. The
   front end alone is linear to 0.04 LSB, so the rest comes from outside the samplers, C-DACs and
-  comparator (the ramp outputs' rest level after the P side's steps, 5 to 7 mV low, is a
-  candidate). Open.
+  comparator; nor is it the ramp outputs' rest level after the steps: a copy of the residue deck
+  with the ramp block at rest (TRIM 11) under the ideal pre-step and ramp reads the coarse step at
+  1.000 and the residue within 0.09 LSB of its line after the first conversion
+  (build/sim/res_ramp_tt). Open: the ramp's run, the CT delay against the residue, the TDC.
 - **k below 16.** The TEST conversions read k = 15.23 where the trim search's g of 0.997 gives
   16.05. The trim search read the ramp's slope on the top plates with the comparator's pair on
   them, while the fine conversion balances charge on the capacitance that sampled the input; the
