@@ -97,6 +97,9 @@ let xin = vector(nin)
 let sdac = vector(nin)
 let resa = vector(nin)
 let resb = vector(nin)
+* a crossing that is not found leaves its measure's old value, so each is cleared first and
+* counted as missed; with any missed the figures are not printed
+let missed = 0
 let n = 0
 while n < nin
   let tm = 31.5n + 40n * n
@@ -104,8 +107,16 @@ while n < nin
   let tb = 39.2n + 40n * n
   meas tran mx find v(tgt) at=$&tm > /dev/null
   meas tran mi find v(ideal) at=$&tm > /dev/null
+  let txa = 0
+  let txb = 0
   meas tran txa when da=0 fall=1 from=$&ta to=$&tb > /dev/null
   meas tran txb when db=0 fall=1 from=$&ta to=$&tb > /dev/null
+  if txa < ta
+    let missed = missed + 1
+  end
+  if txb < ta
+    let missed = missed + 1
+  end
   meas tran ma find ur at=$&txa > /dev/null
   meas tran mb find ur at=$&txb > /dev/null
   let xin[n] = mx
@@ -148,10 +159,14 @@ while n < nin
   echo "input $&px LSB: residue $&pa with the comparator, $&pb without; off the fit $&pea, $&peb LSB"
   let n = n + 1
 end
-echo "residue_nonlinearity_lsb = $&nla"
-echo "residue_nonlinearity_bare_lsb = $&nlb"
-echo "coarse_step_ratio = $&stepa"
-echo "coarse_step_ratio_bare = $&stepb"
+if missed > 0
+  echo "residue: $&missed ramp crossings not found, no figures"
+else
+  echo "residue_nonlinearity_lsb = $&nla"
+  echo "residue_nonlinearity_bare_lsb = $&nlb"
+  echo "coarse_step_ratio = $&stepa"
+  echo "coarse_step_ratio_bare = $&stepb"
+end
 .endc
 
 .end
