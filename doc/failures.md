@@ -132,6 +132,26 @@ a corner is named.
 - **Preamp gain 9.8 at fast_hot** against 14 (15.2 at tt, 19.3 at slow_cold): the PMOS pairs'
   gm/I falls with temperature, and the first stage's load drop cannot rise (above). Taus exceed
   0.2 ns by up to 0.04 ns at slow_cold. Open.
+- **Input pair's gate charge sampled with the input.** The two-stage preamp's 40/0.13 um PMOS
+  pair sat on the top plates while they tracked. Its gate charge depends nonlinearly on both inputs
+  (at a large difference one device is off and the shared tail follows the lower gate), and it was
+  sampled with the input, while at the end of a conversion both gates sit at the same level. The
+  residue after the coarse steps then left a straight line by up to 1.23 / 1.23 / 1.06 LSB at tt /
+  slow_cold / fast_hot, against 0.04 LSB with the comparator removed (residue bench: samplers,
+  C-DACs and comparator, 15 DC inputs on ideal SAR codes, residue read in charge by an ideal ramp;
+  build/sim/res_base_50fe3cf, schematic). The same gate capacitance made the sampled capacitance,
+  and with it full scale, move with the corner: coarse step 0.993 / 0.998 / 0.989 of nominal at
+  VREF 0.789 V. Fix: 20/0.13 um NMOS switches part the pair's gates from the top plates while
+  SAMPLE is high, each gate is held at its own drain meanwhile (the pair rests balanced near the
+  sampling common mode), and the switches close one gate after the hold switches open, once the
+  samplers have opened; the pair's and the switches' charge is then set by the end state of each
+  conversion alone. An about 42 fF MIM cap on each input keeps the sampled capacitance that full
+  scale at 0.789 V was set with. Residue nonlinearity 0.035 / 0.028 / 0.039 LSB, coarse step
+  1.000 / 1.000 / 1.000 (build/sim/res_fix3). The switches add their RC to the input: with the
+  CT_OUT driver's PMOS at 1.5 um the CT delay is 1.994 / 2.037 / 2.102 ns (was 2.002 / 2.046 /
+  2.107, build/sim/cmp_base_50fe3cf), preamp gain 15.2 / 19.3 / 9.8 as before, stage 1's tau
+  0.203 ns at tt (was 0.197) (build/sim/cmp_B); offset difference 0.949 mV sigma and 3.26 mV
+  3-sigma over 30 samples at tt (build/sim/cmp_mc_fix).
 
 ## TDC
 
@@ -198,10 +218,26 @@ without its loop in "Top level back on the TDC without its loop". What it met:
   comparator and the 6-bit ramp gave 4.09 LSB worst error (2.53 before) with no conversion missed
   and every residue inside the fine range. The errors follow the coarse code, not F0 or k (a fit
   over k from 15.0 to 16.5 and F0 from 3.0 to 4.0 left 4.0 LSB or more): about +2 to +4 LSB at
-  C = 3 to 4, -2 LSB at C = 10 to 16 and within 1 LSB above C = 20. The likely cause is the wide
-  PMOS input pair (40/0.13 um a side), whose gate capacitance on the top plates changes with the
-  common mode that each coarse step lowers. Open. The TEST conversions also read k = 15.23 where
-  the trim search's g of 0.997 gives 16.05.
+  C = 3 to 4, -2 LSB at C = 10 to 16 and within 1 LSB above C = 20. Cause: the preamp's input
+  pair sampled its gate charge with the input (Comparator: "Input pair's gate charge sampled with
+  the input"), 1.23 LSB off a straight line in the residue bench. With the pair parted from the
+  top plates while they track, the top bench at tt gives 3.49 LSB, none missed (build/sim/top_fix,
+  schematic). What is left is a gain of about -0.9% (a straight line through the errors falls by
+  0.14 LSB a coarse code, while the residue bench reads the coarse step at 1.000, and so does a copy
+  of it with VREF through the bench's 50 ohm and 10 nH, build/sim/res_vnet_tt) and a bow of up to
+  1.7 LSB about that line, about +1 LSB at C = 3 to 6 and C = 25 to 28 and -1 LSB at C = 7 to 18:
+  the shape that the earlier errors had about the same kind of line, at half their 3.35 LSB. The
+  front end alone is linear to 0.04 LSB, so the rest comes from outside the samplers, C-DACs and
+  comparator; nor is it the ramp outputs' rest level after the steps: a copy of the residue deck
+  with the ramp block at rest (TRIM 11) under the ideal pre-step and ramp reads the coarse step at
+  1.000 and the residue within 0.09 LSB of its line after the first conversion
+  (build/sim/res_ramp_tt). Open: the ramp's run, the CT delay against the residue, the TDC.
+- **k below 16.** The TEST conversions read k = 15.23 where the trim search's g of 0.997 gives
+  16.05. The trim search read the ramp's slope on the top plates with the comparator's pair on
+  them, while the fine conversion balances charge on the capacitance that sampled the input; the
+  trim deck now holds the comparator's SAMPLE high. That moved TRIM from 14 to 11 (g 0.992) and k
+  to 15.33, so k times g stays 15.2 and the 5% gap does not come from the comparator's load
+  (build/sim/top_fix). Open.
 
 - **Full-scale gain 2.4% high.** The first top-bench run at tt, with VREF at 0.77 V, gave codes that
   grew 2.4% faster than the input: the comparator's input pair and the samplers add capacitance to
