@@ -1,31 +1,50 @@
-tdc bench: stage delay, codes at known START-to-STOP intervals, clear time and supply current
+tdc bench: DLL lock point, locked stage delay at the corner and at 1.2 V 27 C, split between conversions, codes, clear time, supply current
 
 * supplies: cell rails, and a separate one for the bench logic so idd is the cell alone
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vlog vlog 0 {vdd}
 
-* the ss operating point does not converge without a DC path on every node
-.options rshunt=1e12
+* KLU: from the all-zero start plain Newton fails at slow_cold, and the default sparse
+* solver's gmin stepping then drives the rppd feeds past the r3_cmc model's vmax into NaN;
+* KLU's gmin stepping converges
+.options rshunt=1e12 klu
 
 * ramp block sink on IB_TDC (ideal in a block bench)
 iib IB_TDC 0 10u
 
-* controls through kit buffers, 100 ps edges, 50 ns periods
-* period 1: no STOP (overflow), START held past CLR so CLR alone clears the line
-* period 2: STOP 8.4 ns after START; period 3: STOP before START (underflow)
-* period 4: STOP 12.6 ns after START
-vclr clr_s 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 50n 0 50.1n {vdd} 65n {vdd} 65.1n 0
-+ 100n 0 100.1n {vdd} 115n {vdd} 115.1n 0 150n 0 150.1n {vdd} 165n {vdd} 165.1n 0)
-vstart start_s 0 pwl(0 0 20n 0 20.1n {vdd} 50.5n {vdd} 50.6n 0 70n 0 70.1n {vdd} 99n {vdd} 99.1n 0
-+ 120n 0 120.1n {vdd} 149n {vdd} 149.1n 0 170n 0 170.1n {vdd} 199n {vdd} 199.1n 0)
+* CLK at 20 MHz, rising at 2 ns + k x 50 ns; controls through kit buffers, 100 ps edges, 50 ns periods.
+* The divider starts with A = B = 0, so the replica launches on the first CLK edge (period 0) and
+* again in period 4; periods 1 to 3 are conversions without a launch.
+* period 0: no STOP (overflow), START held past CLR so CLR alone clears the line
+* period 1: STOP 8.4 ns after START; period 2: STOP before START (underflow)
+* period 3: STOP 12.6 ns after START
+vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 24.9n 50n)
+vclr clr_s 0 pulse(0 {vdd} 0 100p 100p 15n 50n)
+vstart start_s 0 pulse(0 {vdd} 20n 100p 100p 30.4n 50n)
 vstop stop_s 0 pwl(0 0 78.4n 0 78.5n {vdd} 99.5n {vdd} 99.6n 0 112n 0 112.1n {vdd} 149.5n {vdd} 149.6n 0
 + 182.6n 0 182.7n {vdd} 199.5n {vdd} 199.6n 0)
+xbk CLK clk_s vlog 0 sg13g2_buf_2
 xbc CLR clr_s vlog 0 sg13g2_buf_2
 xbs START start_s vlog 0 sg13g2_buf_2
 xbp STOP stop_s vlog 0 sg13g2_buf_2
 
-xdut START STOP DONE CLR Q23 Q22 Q21 Q20 Q19 Q18 Q17 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 IB_TDC vdda 0 vddd tdc
+xdut START STOP DONE CLR CLK Q23 Q22 Q21 Q20 Q19 Q18 Q17 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 IB_TDC vdda 0 vddd tdc
+
+* The loop node and both line bias nodes are held at VPC: through a whole lock-finding run
+* (HOLDALL high), or only for the first nanosecond of the closed-loop run (HOLD); the power-up
+* preset is over (PT at the rail). The lock from a cold start is the startup bench's.
+vpc pc 0 0.6
+vhold hold 0 pwl(0 1 1n 1 1.1n 0)
+vholdall holdall 0 1
+.model hsw sw vt=0.5 vh=0 ron=1 roff=1e15
+shc xdut.vc pc hold 0 hsw
+shm xdut.vbm pc hold 0 hsw
+shr xdut.vbr pc hold 0 hsw
+sac xdut.vc pc holdall 0 hsw
+sam xdut.vbm pc holdall 0 hsw
+sar xdut.vbr pc holdall 0 hsw
+.ic v(xdut.pt)={vdd}
 
 * next stage: one kit cell input on every output
 xq0 nq0 Q0 vlog 0 sg13g2_inv_1
@@ -55,6 +74,7 @@ xq23 nq23 Q23 vlog 0 sg13g2_inv_1
 xqd nqd DONE vlog 0 sg13g2_inv_1
 
 .save v(START) v(CLR) v(DONE) i(vdda) i(vddd) v(vddd)
+.save v(xdut.e) v(xdut.rf) v(xdut.vc) v(xdut.vbm) v(xdut.vbr)
 .save v(nq0) v(xdut.tap[0]) v(xdut.x[0])
 .save v(nq1) v(xdut.tap[1]) v(xdut.x[1])
 .save v(nq2) v(xdut.tap[2]) v(xdut.x[2])
@@ -82,70 +102,195 @@ xqd nqd DONE vlog 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 5p 200n
-linearize
-* 5 ps grid: index = t / 5 ps
-let vth = v(vddd)[100] / 2
-let step = 5e-12
+* Maximum step 50 ps in every run: with 1 ns the main line's Td came out 0.5% longer in the
+* period with the replica running than in the others, with its bias node held by an ideal
+* source, because the replica's edges set the time step there; at 50 ps the periods agree
+* within 0.004% at the same CPU time (the replica's edges set the step anyway).
 
-* stage delays, overflow period (taps rise once after START at 20 ns)
-let i1 = 20e-9 / step
-let i2 = 49e-9 / step
-let tcross = unitvec(24)
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
-  let vt = "xdut.tap[$k]"
-  let tcross[$k] = 20e-9 + mean(vt[i1,i2] lt vth) * (i2 - i1) * step
+* ---- lock point, at the corner (pass 0) and at 1.2 V 27 C (pass 1): the replica launched
+* once with the loop's nodes held at a trial VC; the phase error pe = (replica edge seen, RF)
+* - (reference edge seen, E) is zero at lock. Two trial points, then one secant step on the
+* replica's relative speed T / (T + pe), near linear in the starve current. The main line runs
+* in the same period (START at 20 ns); its Td at the lock point is the one at the last trial
+* scaled by T / (T + pe).
+foreach pass 0 1
+  if $pass eq 1
+    alter vdda dc=1.2
+    alter vddd dc=1.2
+    alter vlog dc=1.2
+    option temp=27
+  end
+  alter vholdall dc=1
+  if $pass eq 0
+    set vk0 = 0.6
+  else
+    set vk0 = "$vlock_corner"
+  end
+  set vcur = "$vk0"
+  set more = 1
+  foreach k 0 1 2 3
+    if $k eq 1
+      let vnew = $vk0 + 0.04 * (2 * ($pe0 gt 0) - 1)
+      set vcur = "$&vnew"
+    end
+    if $k ge 2
+      let s0 = 50e-9 / (50e-9 + $pe0)
+      let s1 = 50e-9 / (50e-9 + $pe1)
+      let vnew = $vk1 + (1 - s1) * ($vk1 - $vk0) / (s1 - s0)
+      set vcur = "$&vnew"
+      let morev = abs($pe1) gt 30e-12
+      set more = "$&morev"
+    end
+    if $more
+      alter vpc dc=$vcur
+      tran 5p 100n 0 50p
+      let vth = v(vddd)[0] / 2
+      meas tran te when v(xdut.e)=$&vth rise=1
+      meas tran tr when v(xdut.rf)=$&vth rise=1
+      meas tran ta when v(xdut.tap[0])=$&vth rise=1 td=19n
+      meas tran tb when v(xdut.tap[23])=$&vth rise=1 td=19n
+      let pe = tr - te
+      let tdk = (tb - ta) / 23
+      let pen = pe * 1e12
+      echo "tdc lock search, pass $pass: VC = $vcur V, phase error $&pen ps"
+      * the two latest trials carry the secant
+      if $k ge 1
+        set vk0 = "$vk1"
+        set pe0 = "$pe1"
+      end
+      set vk1 = "$vcur"
+      set pe1 = "$&pe"
+      set td1 = "$&tdk"
+      if $k eq 0
+        set pe0 = "$&pe"
+        set vk0 = "$vcur"
+      end
+      set more = 1
+    end
+  end
+  set vk2 = "$vk1"
+  set pe2 = "$pe1"
+  set td2 = "$td1"
+  let tdl = $td2 * 50e-9 / (50e-9 + $pe2) * 1e9
+  let pel = $pe2 * 1e12
+  if $pass eq 0
+    set vlock_corner = "$vk2"
+    set pe_corner = "$&pel"
+    set td_corner = "$&tdl"
+
+    * ---- closed loop at the corner from the lock point: released after 1 ns, the update
+    * at the CLK edge of 52 ns, four conversions (periods 0 to 3, the replica running in 0) ----
+    alter vholdall dc=0
+    alter vpc dc=$vlock_corner
+    tran 5p 200n 0 50p
+    let vth = v(vddd)[0] / 2
+    * Td of each conversion over taps 0 to 11, before any STOP of the code pattern
+    let tdp = unitvec(4)
+    foreach p 0 1 2 3
+      let tw = $p * 50e-9 + 19e-9
+      meas tran ta when v(xdut.tap[0])=$&vth rise=1 td=$&tw
+      meas tran tb when v(xdut.tap[11])=$&vth rise=1 td=$&tw
+      let tdp[$p] = (tb - ta) / 11
+    end
+    let td_loop_ns = mean(tdp) * 1e9
+    let td_even_ns = (tdp[0] + tdp[2]) / 2 * 1e9
+    let td_odd_ns = (tdp[1] + tdp[3]) / 2 * 1e9
+    let td_split_pct = 100 * (vecmax(tdp) - vecmin(tdp)) / mean(tdp)
+    let td_p0_ns = tdp[0] * 1e9
+    let td_p1_ns = tdp[1] * 1e9
+    let td_p2_ns = tdp[2] * 1e9
+    let td_p3_ns = tdp[3] * 1e9
+    meas tran te when v(xdut.e)=$&vth rise=1 td=40n
+    meas tran tr when v(xdut.rf)=$&vth rise=1 td=40n
+    let pe_loop_ps = (tr - te) * 1e12
+    let vc_end = v(xdut.vc)[length(time) - 1]
+    let vbm_end = v(xdut.vbm)[length(time) - 1]
+    let vbr_end = v(xdut.vbr)[length(time) - 1]
+
+    * codes, clear time and current on a 5 ps grid
+    linearize
+    let vth = v(vddd)[0] / 2
+    let step = 5e-12
+    let tcross = unitvec(24)
+    let i1 = 20e-9 / step
+    let i2 = 49e-9 / step
+    foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
+      let vt = "xdut.tap[$j]"
+      let tcross[$j] = 20e-9 + mean(vt[i1,i2] lt vth) * (i2 - i1) * step
+    end
+    let dly = tcross[1,23] - tcross[0,22]
+    let td_min_ns = vecmin(dly) * 1e9
+    let td_max_ns = vecmax(dly) * 1e9
+    let tstart = 20e-9 + mean(v(START)[i1,i2] lt vth) * (i2 - i1) * step
+    let tdone = 20e-9 + mean(v(DONE)[i1,i2] lt vth) * (i2 - i1) * step
+    let done_ns = (tdone - tstart) * 1e9
+    * codes: count of Q high just before each CLR
+    let f_over = 0
+    let f_mid = 0
+    let f_under = 0
+    let f_hi = 0
+    foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
+      let vq = "nq$j"
+      let f_over = f_over + (vq[49.8e-9 / step] lt vth)
+      let f_mid = f_mid + (vq[99.8e-9 / step] lt vth)
+      let f_under = f_under + (vq[149.8e-9 / step] lt vth)
+      let f_hi = f_hi + (vq[199.8e-9 / step] lt vth)
+    end
+    * clear: CLR at 50 ns with START still high; last of DONE, Q and stage nodes back
+    let j1 = 50e-9 / step
+    let j2 = 60e-9 / step
+    let tclr = 50e-9 + mean(v(CLR)[j1,j2] lt vth) * (j2 - j1) * step
+    let tlast = 50e-9 + mean(v(DONE)[j1,j2] gt vth) * (j2 - j1) * step
+    foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
+      let vq = "nq$j"
+      let vx = "xdut.x[$j]"
+      let tq = 50e-9 + mean(vq[j1,j2] lt vth) * (j2 - j1) * step
+      let tx = 50e-9 + mean(vx[j1,j2] lt vth) * (j2 - j1) * step
+      let tlast = tlast + (tq - tlast) * (tq gt tlast)
+      let tlast = tlast + (tx - tlast) * (tx gt tlast)
+    end
+    let clr_ns = (tlast - tclr) * 1e9
+    * supply current of the cell, VDDA and VDDD, over one whole launch cycle (periods 0 to 3)
+    let k1 = 2e-9 / step
+    let k2 = 199e-9 / step
+    let idd_ua = -mean(i(vdda)[k1,k2] + i(vddd)[k1,k2]) * 1e6
+    echo "td_p0_ns = $&td_p0_ns"
+    echo "td_p1_ns = $&td_p1_ns"
+    echo "td_p2_ns = $&td_p2_ns"
+    echo "td_p3_ns = $&td_p3_ns"
+    echo "td_loop_ns = $&td_loop_ns"
+    echo "td_even_ns = $&td_even_ns"
+    echo "td_odd_ns = $&td_odd_ns"
+    echo "td_split_pct = $&td_split_pct"
+    echo "pe_loop_ps = $&pe_loop_ps"
+    echo "vc_end_v = $&vc_end"
+    echo "vbm_end_v = $&vbm_end"
+    echo "vbr_end_v = $&vbr_end"
+    echo "td_min_ns = $&td_min_ns"
+    echo "td_max_ns = $&td_max_ns"
+    echo "done_ns = $&done_ns"
+    echo "f_under = $&f_under"
+    echo "f_mid = $&f_mid"
+    echo "f_hi = $&f_hi"
+    echo "f_over = $&f_over"
+    echo "clr_ns = $&clr_ns"
+    echo "idd_ua = $&idd_ua"
+  else
+    set vlock_test = "$vk2"
+    set pe_test = "$&pel"
+    set td_test = "$&tdl"
+  end
 end
-let dly = tcross[1,23] - tcross[0,22]
-let td_ns = (tcross[23] - tcross[0]) / 23 * 1e9
-let td_min_ns = vecmin(dly) * 1e9
-let td_max_ns = vecmax(dly) * 1e9
-let tstart = 20e-9 + mean(v(START)[i1,i2] lt vth) * (i2 - i1) * step
-let tdone = 20e-9 + mean(v(DONE)[i1,i2] lt vth) * (i2 - i1) * step
-let done_ns = (tdone - tstart) * 1e9
-
-* codes: count of Q high just before each CLR
-let f_over = 0
-let f_mid = 0
-let f_under = 0
-let f_hi = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
-  let vq = "nq$k"
-  let f_over = f_over + (vq[49.8e-9 / step] lt vth)
-  let f_mid = f_mid + (vq[99.8e-9 / step] lt vth)
-  let f_under = f_under + (vq[149.8e-9 / step] lt vth)
-  let f_hi = f_hi + (vq[199.8e-9 / step] lt vth)
-end
-
-* clear: CLR at 50 ns with START still high; last of DONE, Q and stage nodes back
-let j1 = 50e-9 / step
-let j2 = 60e-9 / step
-let tclr = 50e-9 + mean(v(CLR)[j1,j2] lt vth) * (j2 - j1) * step
-let tlast = 50e-9 + mean(v(DONE)[j1,j2] gt vth) * (j2 - j1) * step
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
-  let vq = "nq$k"
-  let vx = "xdut.x[$k]"
-  let tq = 50e-9 + mean(vq[j1,j2] lt vth) * (j2 - j1) * step
-  let tx = 50e-9 + mean(vx[j1,j2] lt vth) * (j2 - j1) * step
-  let tlast = tlast + (tq - tlast) * (tq gt tlast)
-  let tlast = tlast + (tx - tlast) * (tx gt tlast)
-end
-let clr_ns = (tlast - tclr) * 1e9
-
-* supply current of the cell, VDDA and VDDD, over the mid-code period
-let k1 = 50e-9 / step
-let k2 = 100e-9 / step
-let idd_ua = -mean(i(vdda)[k1,k2] + i(vddd)[k1,k2]) * 1e6
-
+let td_ns = $td_corner
+let td_test_ns = $td_test
+let td_drift_pct = 100 * (td_ns / td_test_ns - 1)
+echo "vlock_v = $vlock_corner"
+echo "vlock_test_v = $vlock_test"
+echo "pe_lock_ps = $pe_corner"
+echo "pe_lock_test_ps = $pe_test"
 echo "td_ns = $&td_ns"
-echo "td_min_ns = $&td_min_ns"
-echo "td_max_ns = $&td_max_ns"
-echo "done_ns = $&done_ns"
-echo "f_under = $&f_under"
-echo "f_mid = $&f_mid"
-echo "f_hi = $&f_hi"
-echo "f_over = $&f_over"
-echo "clr_ns = $&clr_ns"
-echo "idd_ua = $&idd_ua"
+echo "td_test_ns = $&td_test_ns"
+echo "td_drift_pct = $&td_drift_pct"
+rusage time
 .endc
 .end

@@ -8,86 +8,31 @@ C {ipin.sym} -1400 -900 0 0 {name=p1 lab=START}
 C {ipin.sym} -1400 -880 0 0 {name=p2 lab=STOP}
 C {opin.sym} -1400 -860 0 0 {name=p3 lab=DONE}
 C {ipin.sym} -1400 -840 0 0 {name=p4 lab=CLR}
+C {ipin.sym} -1400 -830 0 0 {name=p10 lab=CLK}
 C {opin.sym} -1400 -820 0 0 {name=p5 lab=Q[23:0]}
 C {iopin.sym} -1400 -800 0 0 {name=p6 lab=IB_TDC}
 C {iopin.sym} -1400 -780 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} -1400 -760 0 0 {name=p8 lab=VSSA}
 C {iopin.sym} -1400 -740 0 0 {name=p9 lab=VDDD}
-T {24-stage delay-line TDC, starved by VDDA/R so Td goes as R x C} -1400 -1000 0 0 0.3 0.3 {}
-T {starve current 0.5 VDDA / R} -1400 -620 0 0 0.25 0.25 {}
+T {24-stage delay-line TDC; a DLL on a 72-stage replica holds Td = T/72} -1400 -1000 0 0 0.3 0.3 {}
+T {mirrors from IB_TDC} -1400 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -500 0 0 {name=MPIB l=1u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 -500 0 0 {name=l1 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} -1340 -530 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -1340 -470 0 1 {name=l3 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} -1340 -500 0 1 {name=l4 sig_type=std_logic lab=VDDA}
 T {10 uA in, 1 uA a finger} -1315 -512 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -340 0 0 {name=MPT l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -340 0 0 {name=MPT l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 -340 0 0 {name=l5 sig_type=std_logic lab=IB_TDC}
 C {lab_pin.sym} -1340 -370 0 1 {name=l6 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -1340 -310 0 1 {name=l7 sig_type=std_logic lab=NT}
 C {lab_pin.sym} -1340 -340 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {1 uA tail feed} -1315 -352 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1360 -180 0 0 {name=MNT0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3 uA into the NMOS mirror} -1315 -352 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1360 -180 0 0 {name=MNT0 l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1380 -180 0 0 {name=l9 sig_type=std_logic lab=NT}
 C {lab_pin.sym} -1340 -210 0 1 {name=l10 sig_type=std_logic lab=NT}
 C {lab_pin.sym} -1340 -150 0 1 {name=l11 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -1340 -180 0 1 {name=l12 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1360 -40 0 0 {name=MNT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1380 -40 0 0 {name=l13 sig_type=std_logic lab=NT}
-C {lab_pin.sym} -1340 -70 0 1 {name=l14 sig_type=std_logic lab=TL}
-C {lab_pin.sym} -1340 -10 0 1 {name=l15 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -1340 -40 0 1 {name=l16 sig_type=std_logic lab=VSSA}
-T {OTA tail 1 uA} -1315 -52 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} -1080 -500 0 0 {name=RD1 w=0.5u l=29.4u model=rhigh body=VSSA spiceprefix=X b=9 m=1}
-C {lab_pin.sym} -1080 -530 0 1 {name=l17 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -1080 -470 0 1 {name=l18 sig_type=std_logic lab=VR}
-T {VR = VDDA/2, 0.7 uA
-ratio only, so rhigh} -1055 -512 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} -1080 -380 0 0 {name=RD2 w=0.5u l=29.4u model=rhigh body=VSSA spiceprefix=X b=9 m=1}
-C {lab_pin.sym} -1080 -410 0 1 {name=l19 sig_type=std_logic lab=VR}
-C {lab_pin.sym} -1080 -350 0 1 {name=l20 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -180 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -820 -180 0 0 {name=l21 sig_type=std_logic lab=VX}
-C {lab_pin.sym} -780 -210 0 1 {name=l22 sig_type=std_logic lab=A}
-C {lab_pin.sym} -780 -150 0 1 {name=l23 sig_type=std_logic lab=TL}
-C {lab_pin.sym} -780 -180 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -180 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -620 -180 0 0 {name=l25 sig_type=std_logic lab=VR}
-C {lab_pin.sym} -580 -210 0 1 {name=l26 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -580 -150 0 1 {name=l27 sig_type=std_logic lab=TL}
-C {lab_pin.sym} -580 -180 0 1 {name=l28 sig_type=std_logic lab=VSSA}
-T {OTA pair, weak inversion} -555 -192 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -340 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -820 -340 0 0 {name=l29 sig_type=std_logic lab=A}
-C {lab_pin.sym} -780 -370 0 1 {name=l30 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -780 -310 0 1 {name=l31 sig_type=std_logic lab=A}
-C {lab_pin.sym} -780 -340 0 1 {name=l32 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -340 0 0 {name=M4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -620 -340 0 0 {name=l33 sig_type=std_logic lab=A}
-C {lab_pin.sym} -580 -370 0 1 {name=l34 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -580 -310 0 1 {name=l35 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -580 -340 0 1 {name=l36 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/rppd.sym} -300 -500 0 0 {name=RR w=0.5u l=20u model=rppd body=VSSA spiceprefix=X b=22 m=1}
-C {lab_pin.sym} -300 -530 0 1 {name=l37 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -300 -470 0 1 {name=l38 sig_type=std_logic lab=VX}
-T {245 kohm, sets I = VDDA/2R
-tracks the ramp R} -275 -512 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -320 -300 0 0 {name=MN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -340 -300 0 0 {name=l39 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -300 -330 0 1 {name=l40 sig_type=std_logic lab=VX}
-C {lab_pin.sym} -300 -270 0 1 {name=l41 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -300 -300 0 1 {name=l42 sig_type=std_logic lab=VSSA}
-T {reference unit, Vds = VDDA/2
-like the stages mid-ramp} -275 -312 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -300 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} -100 -330 0 1 {name=l43 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -100 -270 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-T {dominant pole, holds VBN
-against stage kicks} -75 -312 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 50 -300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 50 -330 0 1 {name=l45 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 50 -270 0 1 {name=l46 sig_type=std_logic lab=VSSA}
-T {VBN wire} 75 -312 0 0 0.18 0.18 {}
 T {start gate and clear buffer} -200 -980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -900 0 0 {name=MPS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -900 0 0 {name=l47 sig_type=std_logic lab=START}
@@ -276,7 +221,7 @@ C {lab_pin.sym} -1040 570 0 1 {name=l183 sig_type=std_logic lab=S[23:0]}
 C {lab_pin.sym} -1040 540 0 1 {name=l184 sig_type=std_logic lab=VSSA}
 T {start switch} -1015 528 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1060 680 0 0 {name=MCS[23:0] l=2u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1080 680 0 0 {name=l185 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -1080 680 0 0 {name=l185 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} -1040 650 0 1 {name=l186 sig_type=std_logic lab=S[23:0]}
 C {lab_pin.sym} -1040 710 0 1 {name=l187 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -1040 680 0 1 {name=l188 sig_type=std_logic lab=VSSA}
@@ -355,3 +300,203 @@ C {lab_pin.sym} 420 720 0 0 {name=l237 sig_type=std_logic lab=Q[23:0]}
 C {lab_pin.sym} 460 690 0 1 {name=l238 sig_type=std_logic lab=LE[23:0]}
 C {lab_pin.sym} 460 750 0 1 {name=l239 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 460 720 0 1 {name=l240 sig_type=std_logic lab=VSSA}
+T {DLL loop: charge pump on VC; each line gets its own RC-filtered copy of VC} 1800 -1080 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1000 0 0 {name=MPUP l=1u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -1000 0 0 {name=n1 sig_type=std_logic lab=IB_TDC}
+C {lab_pin.sym} 1820 -1030 0 1 {name=n2 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 -970 0 1 {name=n3 sig_type=std_logic lab=PU1}
+C {lab_pin.sym} 1820 -1000 0 1 {name=n4 sig_type=std_logic lab=VDDA}
+T {UP source, 6 uA from IB_TDC: about 0.7 of the error corrected at once} 1845 -1012 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -880 0 0 {name=MSUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -880 0 0 {name=n5 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1820 -910 0 1 {name=n6 sig_type=std_logic lab=PU1}
+C {lab_pin.sym} 1820 -850 0 1 {name=n7 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1820 -880 0 1 {name=n8 sig_type=std_logic lab=VDDA}
+T {UP switch} 1845 -892 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -760 0 0 {name=MSDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -760 0 0 {name=n9 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1820 -790 0 1 {name=n10 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 1820 -730 0 1 {name=n11 sig_type=std_logic lab=PD1}
+C {lab_pin.sym} 1820 -760 0 1 {name=n12 sig_type=std_logic lab=VSSA}
+T {DN switch} 1845 -772 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -640 0 0 {name=MNDN l=2u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -640 0 0 {name=n13 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 1820 -670 0 1 {name=n14 sig_type=std_logic lab=PD1}
+C {lab_pin.sym} 1820 -610 0 1 {name=n15 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1820 -640 0 1 {name=n16 sig_type=std_logic lab=VSSA}
+T {DN sink, 6 uA: 2 x NT} 1845 -652 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -1000 0 0 {name=CL model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -1030 0 1 {name=n17 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 2100 -970 0 1 {name=n18 sig_type=std_logic lab=VSSA}
+T {loop node, 1 pF} 2125 -1012 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2100 -850 0 0 {name=RM w=0.5u l=10u model=rppd body=VSSA spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 2100 -880 0 1 {name=n19 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 2100 -820 0 1 {name=n20 sig_type=std_logic lab=VBM}
+T {main feed, 52 kohm} 2125 -862 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CM model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -730 0 1 {name=n21 sig_type=std_logic lab=VBM}
+C {lab_pin.sym} 2100 -670 0 1 {name=n22 sig_type=std_logic lab=VSSA}
+T {main bias node, 3 pF: about 170 ns with RM} 2125 -712 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 -580 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2100 -610 0 1 {name=n23 sig_type=std_logic lab=VBM}
+C {lab_pin.sym} 2100 -550 0 1 {name=n24 sig_type=std_logic lab=VSSA}
+T {VBM wire} 2125 -592 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2400 -850 0 0 {name=RRF w=0.5u l=20u model=rppd body=VSSA spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 2400 -880 0 1 {name=n25 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 2400 -820 0 1 {name=n26 sig_type=std_logic lab=VBR}
+T {replica feed, 21 kohm: 25 ns with CR, keeps replica kicks off VC} 2425 -862 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -700 0 0 {name=CR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -730 0 1 {name=n27 sig_type=std_logic lab=VBR}
+C {lab_pin.sym} 2400 -670 0 1 {name=n28 sig_type=std_logic lab=VSSA}
+T {replica bias node, 1 pF} 2425 -712 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 -580 0 0 {name=CW7 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2400 -610 0 1 {name=n29 sig_type=std_logic lab=VBR}
+C {lab_pin.sym} 2400 -550 0 1 {name=n30 sig_type=std_logic lab=VSSA}
+T {VBR wire} 2425 -592 0 0 0.18 0.18 {}
+T {power-up preset: VC pulled to a VDDA/R_d diode bias until PT charges} 1800 -380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MPPT l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -300 0 0 {name=n31 sig_type=std_logic lab=IB_TDC}
+C {lab_pin.sym} 1820 -330 0 1 {name=n32 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 -270 0 1 {name=n33 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1820 -300 0 1 {name=n34 sig_type=std_logic lab=VDDA}
+T {1 uA into CPT} 1845 -312 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -300 0 0 {name=CPT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -330 0 1 {name=n35 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 2100 -270 0 1 {name=n36 sig_type=std_logic lab=VSSA}
+T {0.6 pF: preset lasts about 0.35 us from IB_TDC} 2125 -312 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MPI1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -150 0 0 {name=n37 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1820 -180 0 1 {name=n38 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 -120 0 1 {name=n39 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1820 -150 0 1 {name=n40 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -50 0 0 {name=MNI1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -50 0 0 {name=n41 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1820 -80 0 1 {name=n42 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1820 -20 0 1 {name=n43 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1820 -50 0 1 {name=n44 sig_type=std_logic lab=VSSA}
+T {PRE high while PT is low} 1845 -62 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 0 {name=MPI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 -150 0 0 {name=n45 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2120 -180 0 1 {name=n46 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2120 -120 0 1 {name=n47 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 2120 -150 0 1 {name=n48 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -50 0 0 {name=MNI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 -50 0 0 {name=n49 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2120 -80 0 1 {name=n50 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 2120 -20 0 1 {name=n51 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2120 -50 0 1 {name=n52 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MPRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 100 0 0 {name=n53 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 1820 70 0 1 {name=n54 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 130 0 1 {name=n55 sig_type=std_logic lab=PR1}
+C {lab_pin.sym} 1820 100 0 1 {name=n56 sig_type=std_logic lab=VDDA}
+T {preset feed switch} 1845 88 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1800 220 0 0 {name=RD w=0.5u l=13.5u model=rppd body=VSSA spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 1800 190 0 1 {name=n57 sig_type=std_logic lab=PR1}
+C {lab_pin.sym} 1800 250 0 1 {name=n58 sig_type=std_logic lab=VC}
+T {R_d, 14 kohm: preset current (VDDA - VC)/R_d, VC near lock at tt} 1825 208 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MDP l=2u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 100 0 0 {name=n59 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 2120 70 0 1 {name=n60 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 2120 130 0 1 {name=n61 sig_type=std_logic lab=PR2}
+C {lab_pin.sym} 2120 100 0 1 {name=n62 sig_type=std_logic lab=VSSA}
+T {preset diode, one stage starve device} 2145 88 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=MDS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 220 0 0 {name=n63 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2120 190 0 1 {name=n64 sig_type=std_logic lab=PR2}
+C {lab_pin.sym} 2120 250 0 1 {name=n65 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2120 220 0 1 {name=n66 sig_type=std_logic lab=VSSA}
+T {diode switch} 2145 208 0 0 0.18 0.18 {}
+T {launch every 4th CLK (Johnson pair A B), detector reset while A is low} 2700 -1080 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -1000 0 0 {name=XJA VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 2710 -1020 0 0 {name=n67 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 2710 -1000 0 0 {name=n68 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 2710 -980 0 0 {name=n69 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 2890 -1020 0 1 {name=n70 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2890 -1000 0 1 {name=n71 sig_type=std_logic lab=AN}
+T {A: high 2 of 4 periods; held at 0 during the preset} 2740 -1060 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -850 0 0 {name=XJB VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 2710 -870 0 0 {name=n72 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 2710 -850 0 0 {name=n73 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2710 -830 0 0 {name=n74 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 2890 -870 0 1 {name=n75 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2890 -850 0 1 {name=n76 sig_type=std_logic lab=BN}
+T {B: A one period later} 2740 -910 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 3100 -1000 0 0 {name=XBR VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 3060 -1000 0 0 {name=n77 sig_type=std_logic lab=A}
+C {lab_pin.sym} 3140 -1000 0 1 {name=n78 sig_type=std_logic lab=RIN}
+T {launch into the replica} 3040 -1060 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 3100 -850 0 0 {name=XBE VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 3060 -850 0 0 {name=n79 sig_type=std_logic lab=B}
+C {lab_pin.sym} 3140 -850 0 1 {name=n80 sig_type=std_logic lab=BE}
+T {reference edge, same path as the launch} 3040 -910 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -700 0 0 {name=XDE VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 2710 -720 0 0 {name=n81 sig_type=std_logic lab=BE}
+C {lab_pin.sym} 2710 -700 0 0 {name=n82 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2710 -680 0 0 {name=n83 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2890 -720 0 1 {name=n84 sig_type=std_logic lab=E}
+C {lab_pin.sym} 2890 -700 0 1 {name=n85 sig_type=std_logic lab=EN}
+T {E: reference edge seen} 2740 -760 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -550 0 0 {name=XDR VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 2710 -570 0 0 {name=n86 sig_type=std_logic lab=RT[71]}
+C {lab_pin.sym} 2710 -550 0 0 {name=n87 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2710 -530 0 0 {name=n88 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2890 -570 0 1 {name=n89 sig_type=std_logic lab=RF}
+C {lab_pin.sym} 2890 -550 0 1 {name=n90 sig_type=std_logic lab=RFN}
+T {RF: replica edge seen} 2740 -610 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3100 -700 0 0 {name=XUP VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 3040 -720 0 0 {name=n91 sig_type=std_logic lab=E}
+C {lab_pin.sym} 3040 -680 0 0 {name=n92 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} 3160 -700 0 1 {name=n93 sig_type=std_logic lab=UPB}
+T {UP = E and not RF (also a missing edge)} 3040 -760 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 3100 -550 0 0 {name=XDN VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 3040 -570 0 0 {name=n94 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} 3040 -530 0 0 {name=n95 sig_type=std_logic lab=E}
+C {lab_pin.sym} 3160 -550 0 1 {name=n96 sig_type=std_logic lab=DN}
+T {DN = RF and not E} 3040 -610 0 0 0.18 0.18 {}
+T {replica line: 72 stages identical to the main stage, tap k loads: next stage, one gate, wire} 1800 420 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MRRS[71:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 500 0 0 {name=n97 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 470 0 1 {name=n98 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1820 530 0 1 {name=n99 sig_type=std_logic lab=RX[71:0]}
+C {lab_pin.sym} 1820 500 0 1 {name=n100 sig_type=std_logic lab=VDDA}
+T {clear device, held off} 1845 488 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MRPU[71:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 500 0 0 {name=n101 sig_type=std_logic lab=RT[70:0],RIN}
+C {lab_pin.sym} 2120 470 0 1 {name=n102 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2120 530 0 1 {name=n103 sig_type=std_logic lab=RX[71:0]}
+C {lab_pin.sym} 2120 500 0 1 {name=n104 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MRSW[71:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 640 0 0 {name=n105 sig_type=std_logic lab=RT[70:0],RIN}
+C {lab_pin.sym} 2120 610 0 1 {name=n106 sig_type=std_logic lab=RX[71:0]}
+C {lab_pin.sym} 2120 670 0 1 {name=n107 sig_type=std_logic lab=RS[71:0]}
+C {lab_pin.sym} 2120 640 0 1 {name=n108 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=MRCS[71:0] l=2u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 780 0 0 {name=n109 sig_type=std_logic lab=VBR}
+C {lab_pin.sym} 2120 750 0 1 {name=n110 sig_type=std_logic lab=RS[71:0]}
+C {lab_pin.sym} 2120 810 0 1 {name=n111 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2120 780 0 1 {name=n112 sig_type=std_logic lab=VSSA}
+T {starve from VBR} 2145 768 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=CRT[71:0] model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 670 0 1 {name=n113 sig_type=std_logic lab=RX[71:0]}
+C {lab_pin.sym} 1800 730 0 1 {name=n114 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MRIP[71:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 500 0 0 {name=n115 sig_type=std_logic lab=RX[71:0]}
+C {lab_pin.sym} 2420 470 0 1 {name=n116 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2420 530 0 1 {name=n117 sig_type=std_logic lab=RT[71:0]}
+C {lab_pin.sym} 2420 500 0 1 {name=n118 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 640 0 0 {name=MRIN[71:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 640 0 0 {name=n119 sig_type=std_logic lab=RX[71:0]}
+C {lab_pin.sym} 2420 610 0 1 {name=n120 sig_type=std_logic lab=RT[71:0]}
+C {lab_pin.sym} 2420 670 0 1 {name=n121 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2420 640 0 1 {name=n122 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 2700 500 0 0 {name=CW8[71:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2700 470 0 1 {name=n123 sig_type=std_logic lab=RT[71:0]}
+C {lab_pin.sym} 2700 530 0 1 {name=n124 sig_type=std_logic lab=VSSA}
+T {tap wires} 2725 488 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 680 0 0 {name=MRL[70:0] l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 680 0 0 {name=n125 sig_type=std_logic lab=RT[70:0]}
+C {lab_pin.sym} 2720 650 0 1 {name=n126 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2720 710 0 1 {name=n127 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 2720 680 0 1 {name=n128 sig_type=std_logic lab=VSSA}
+T {tap load: one gate of the latch input area} 2745 668 0 0 0.18 0.18 {}
