@@ -30,9 +30,12 @@ dict set decks b23 [list 0.0 [expr {$b2 - 0.5e-3}] [expr {$b2 - 5e-3}] [expr {$b
 
 set save {v(xdut.sample) v(xdut.pre) v(xdut.topp) v(xdut.topn) v(vref) v(xdut.latch_clk) v(xdut.xdp.b3) v(xdut.xdn.b3)}
 if {[catch {
+    # the DLL's lock point at this corner, where every deck starts its loop
+    set locks [converter::locks $folder [list [list lock_corner $preamble "at this corner"]]]
+    set ic [converter::lock_ic [dict get $locks lock_corner] xdut.xtdc]
     set channels {}
     dict for {name levels} $decks {
-        set deck [converter::deck $trim $levels [lrepeat [llength $levels] 0] "" $save [file join $folder $name.txt] ""]
+        set deck [converter::deck $trim $levels [lrepeat [llength $levels] 0] "" $save [file join $folder $name.txt] $ic]
         dict set channels $name [spice::start $folder $name "coarse steps with comparator and logic in the loop, $name" "$preamble\n$deck"]
     }
     set tables {}

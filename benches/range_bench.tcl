@@ -10,15 +10,21 @@ namespace import converter::fail
 lassign [converter::bench_setup] folder vdd preamble
 set at_test [converter::at_test $preamble]
 
+# the DLL's lock points at test and at this corner, then the trim search at test
 if {[catch {
-    lassign [converter::trim_search $folder $at_test {puts stderr}] trim gain
+    set locks [converter::locks $folder [list \
+        [list lock_test $at_test "at 1.2 V and 27 C"] \
+        [list lock_corner $preamble "at this corner's supply and temperature"]]]
+    puts stderr "DLL lock points: $locks"
+    lassign [converter::trim_search $folder $at_test [converter::lock_ic [dict get $locks lock_test] xtdc] {puts stderr}] trim gain
 } message]} { fail $message }
 
 set lsb [expr {1.0 / 512}]
 set levels [list 0.0 [expr {-8 * $lsb}] [expr {21 * $lsb}]]
 set save {v(drdy) v(f4) v(f3) v(f2) v(f1) v(f0)}
 if {[catch {
-    set deck [converter::deck $trim $levels {1 1 1} "" $save [file join $folder range.txt] ""]
+    set deck [converter::deck $trim $levels {1 1 1} "" $save [file join $folder range.txt] \
+        [converter::lock_ic [dict get $locks lock_corner] xdut.xtdc]]
     spice::run $folder range "TEST conversions beyond both ends of the fine range, TRIM = $trim" "$preamble\n$deck"
     set rows [converter::table [file join $folder range.txt] 7]
     set fine {}
@@ -33,3 +39,5 @@ puts "trim_code = $trim"
 puts [format "gain_g = %.4f" $gain]
 puts "f_under = [lindex $fine 0]"
 puts "f_over = [lindex $fine 1]"
+puts "vlock_test_v = [dict get $locks lock_test]"
+puts "vlock_v = [dict get $locks lock_corner]"

@@ -1,4 +1,4 @@
-ramp generator loop gains: the V-to-I loop broken at RF, the VRN flipped follower broken at RV
+ramp generator loop gains (the V-to-I loop broken at RF, the VRN flipped follower broken at RV) and the TDC delay-locked loop
 
 vdd vdda 0 {vdd}
 vss vssa 0 0
@@ -25,6 +25,23 @@ xdc dcmp dcmp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 vicmp dcmp ib_cmp 0
 xdt dtdc dtdc vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 vitdc dtdc ib_tdc 0
+* the TDC at rest on its own ideal 10 uA IB_TDC sink, CLK low
+iibt ib_tdc_t 0 10u
+xtdc lo lo tdone hi lo q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc_t vdda vssa vdda tdc
+* DLL: the loop node held at its lock point for DC by a 1 MH choke; the AC test current enters it,
+* and the replica's bias node answers: Z(f) = v(VBR) / i. The detector and pump are a sampled gain:
+* pump current x phase error once per launch (every 4th 50 ns period), a half-period delay of the
+* 200 ns update, and Kv = d(72 Td)/dV = 50 ns x gm/Id of a starve device at the lock bias (Td taken
+* as C V / I, which overstates the gain: the tdc bench's lock search reads 239 ns/V at tt, against
+* 50 ns x gm/Id)
+* the lock point of each corner, from the tdc bench's lock search (build/sim/tdc2_*)
+.param vtt=0.5775 vss=0.69 vff=0.51
+vpvc pvc 0 {vdd < 1.14 ? vss : (vdd > 1.26 ? vff : vtt)}
+vkg kvg 0 {vdd < 1.14 ? vss : (vdd > 1.26 ? vff : vtt)}
+lvc pvc xtdc.vc 1e6
+iinj 0 xtdc.vc dc 0 ac 0
+xkv kvd kvg vssa vssa sg13_lv_nmos w=1.2u l=2u ng=4 m=1
+vkv kvd 0 0.6
 * C-DAC injection load, lumped: 8C in series with 16.5C
 xlp rampp vssa cap_cmim w=14.8u l=14.8u
 xln rampn vssa cap_cmim w=14.8u l=14.8u
@@ -51,6 +68,14 @@ echo "op_i_cmp_ua = $&opicmp"
 echo "op_idd_ua = $&opidd"
 echo "op_fb_error_mv = $&opfb"
 echo "op_pg_v = $&oppg"
+let dll_ip = 0.6 * 10e-6
+let dll_gmid = @n.xkv.nsg13_lv_nmos[gm] / abs(@n.xkv.nsg13_lv_nmos[ids])
+let dll_kv = 50e-9 * dll_gmid
+let dll_g0 = dll_ip / 200e-9 * dll_kv
+let ipua = dll_ip * 1e6
+echo "dll_pump_ua = $&ipua"
+echo "dll_gm_over_id = $&dll_gmid"
+set g0s = "$&dll_g0"
 alter n.xdut.xrf.nr1 m=1e-12
 ac dec 100 1k 10g
 let loop = -v(xdut.x)/v(xdut.fb)
@@ -82,8 +107,26 @@ let ugf = vecmax(frequency*above)/1e6
 echo "vrn_loop_gain_db = $&a0"
 echo "vrn_ugf_mhz = $&ugf"
 echo "vrn_phase_margin_deg = $&pm2"
+set pmvrn = "$&pm2"
+* DLL loop
+alter @vinj2[acmag]=0
+alter @iinj[acmag]=1
+alter n.xdut.xrv.nr1 m=1
+ac dec 100 1k 100meg
+let ph = 2 * pi * real(frequency) * 100e-9
+let dll_g0 = $g0s
+let loop = dll_g0 * v(xtdc.vbr) * (cos(ph) - j(sin(ph)))
+let mag = abs(loop)
+let phdeg = cph(loop)*180/pi
+let above = mag ge 1
+let pmv = 180 + phdeg + 1e6*(1 - above)
+let pm3 = vecmin(pmv)
+let ugf = vecmax(real(frequency)*above)/1e3
+echo "dll_ugf_khz = $&ugf"
+echo "dll_phase_margin_deg = $&pm3"
 let pm1 = $pmbias
-let pm = min(pm1, pm2)
+let pm2 = $pmvrn
+let pm = min(min(pm1, pm2), pm3)
 echo "phase_margin_deg = $&pm"
 .endc
 .end

@@ -74,7 +74,7 @@ xq23 nq23 Q23 vlog 0 sg13g2_inv_1
 xqd nqd DONE vlog 0 sg13g2_inv_1
 
 .save v(START) v(CLR) v(DONE) i(vdda) i(vddd) v(vddd)
-.save v(xdut.e) v(xdut.rf) v(xdut.vc) v(xdut.vbm) v(xdut.vbr)
+.save v(xdut.e) v(xdut.rf) v(xdut.vc) v(xdut.vbm) v(xdut.vbr) v(xdut.rin) v(xdut.rt[3]) v(xdut.rt[15])
 .save v(nq0) v(xdut.tap[0]) v(xdut.x[0])
 .save v(nq1) v(xdut.tap[1]) v(xdut.x[1])
 .save v(nq2) v(xdut.tap[2]) v(xdut.x[2])
@@ -107,67 +107,83 @@ set num_threads=1
 * source, because the replica's edges set the time step there; at 50 ps the periods agree
 * within 0.004% at the same CPU time (the replica's edges set the step anyway).
 
-* ---- lock point, at the corner (pass 0) and at 1.2 V 27 C (pass 1): the replica launched
-* once with the loop's nodes held at a trial VC; the phase error pe = (replica edge seen, RF)
-* - (reference edge seen, E) is zero at lock. Two trial points, then one secant step on the
-* replica's relative speed T / (T + pe), near linear in the starve current. The main line runs
-* in the same period (START at 20 ns); its Td at the lock point is the one at the last trial
-* scaled by T / (T + pe).
+* ---- lock point, at the corner (pass 0) and at 1.2 V 27 C (pass 1). In a short run the
+* loop's nodes are held at a trial VC, CLR is released after 1 ns and START rises at 2 ns, so
+* the main line and the replica (launched on the first CLK edge) run at once. The replica's
+* phase error at the update, pe = (72-stage delay) - T, is extrapolated from its first 16 taps
+* (RIN to RT[3], then 68 stages at the mean delay of RT[3] to RT[15]): the launch and the
+* reference edge pass through the same flop and buffer types, so their offsets cancel, and the
+* closed-loop run below prints the phase error that is left. At the corner a trial at 0.6 V,
+* one 40 mV towards lock, then two secant steps on the replica's relative speed T / (T + pe),
+* near linear in the starve current; at test a trial at the corner's lock point, one 20 mV
+* towards lock and one secant step. The main line runs in the last trial only; its Td at lock
+* is that trial's, scaled by T / (T + pe).
+let vd = @vdda[dc]
 foreach pass 0 1
-  if $pass eq 1
+  if $pass eq 0
+    set vk0 = 0.6
+    set dv = 0.04
+    set last = 3
+  else
     alter vdda dc=1.2
     alter vddd dc=1.2
     alter vlog dc=1.2
     option temp=27
-  end
-  alter vholdall dc=1
-  if $pass eq 0
-    set vk0 = 0.6
-  else
+    let vd = 1.2
     set vk0 = "$vlock_corner"
+    set dv = 0.02
+    set last = 2
   end
+  alter @vclr[pulse] = [ 0 $&vd 0 100e-12 100e-12 1e-9 50e-9 ]
+  alter vholdall dc=1
   set vcur = "$vk0"
-  set more = 1
   foreach k 0 1 2 3
-    if $k eq 1
-      let vnew = $vk0 + 0.04 * (2 * ($pe0 gt 0) - 1)
-      set vcur = "$&vnew"
-    end
-    if $k ge 2
-      let s0 = 50e-9 / (50e-9 + $pe0)
-      let s1 = 50e-9 / (50e-9 + $pe1)
-      let vnew = $vk1 + (1 - s1) * ($vk1 - $vk0) / (s1 - s0)
-      set vcur = "$&vnew"
-      let morev = abs($pe1) gt 30e-12
-      set more = "$&morev"
-    end
-    if $more
+    if $k le $last
+      if $k eq 1
+        let vnew = $vk0 + $dv * (2 * ($pe0 gt 0) - 1)
+        set vcur = "$&vnew"
+      end
+      if $k ge 2
+        let s0 = 50e-9 / (50e-9 + $pe0)
+        let s1 = 50e-9 / (50e-9 + $pe1)
+        let vnew = $vk1 + (1 - s1) * ($vk1 - $vk0) / (s1 - s0)
+        set vcur = "$&vnew"
+      end
       alter vpc dc=$vcur
-      tran 5p 100n 0 50p
+      * the main line runs in the last trial only
+      if $k eq $last
+        alter @vstart[pulse] = [ 0 $&vd 2e-9 100e-12 100e-12 30.4e-9 50e-9 ]
+        tran 5p 30n 0 50p
+      else
+        alter @vstart[pulse] = [ 0 $&vd 40e-9 100e-12 100e-12 30.4e-9 50e-9 ]
+        tran 5p 22n 0 50p
+      end
       let vth = v(vddd)[0] / 2
-      meas tran te when v(xdut.e)=$&vth rise=1
-      meas tran tr when v(xdut.rf)=$&vth rise=1
-      meas tran ta when v(xdut.tap[0])=$&vth rise=1 td=19n
-      meas tran tb when v(xdut.tap[23])=$&vth rise=1 td=19n
-      let pe = tr - te
-      let tdk = (tb - ta) / 23
+      meas tran t0 when v(xdut.rin)=$&vth rise=1
+      meas tran t3 when v(xdut.rt[3])=$&vth rise=1
+      meas tran t15 when v(xdut.rt[15])=$&vth rise=1
+      let pe = (t3 - t0) + 68 * (t15 - t3) / 12 - 50e-9
       let pen = pe * 1e12
-      echo "tdc lock search, pass $pass: VC = $vcur V, phase error $&pen ps"
-      * the two latest trials carry the secant
+      echo "tdc lock search, pass $pass: VC = $vcur V, replica phase error $&pen ps"
+      if $k eq $last
+        meas tran ta when v(xdut.tap[0])=$&vth rise=1
+        meas tran tb when v(xdut.tap[23])=$&vth rise=1
+        let tdk = (tb - ta) / 23
+        set td1 = "$&tdk"
+      end
       if $k ge 1
         set vk0 = "$vk1"
         set pe0 = "$pe1"
       end
       set vk1 = "$vcur"
       set pe1 = "$&pe"
-      set td1 = "$&tdk"
       if $k eq 0
         set pe0 = "$&pe"
-        set vk0 = "$vcur"
       end
-      set more = 1
+      destroy
     end
   end
+  rusage time
   set vk2 = "$vk1"
   set pe2 = "$pe1"
   set td2 = "$td1"
@@ -180,6 +196,8 @@ foreach pass 0 1
 
     * ---- closed loop at the corner from the lock point: released after 1 ns, the update
     * at the CLK edge of 52 ns, four conversions (periods 0 to 3, the replica running in 0) ----
+    alter @vclr[pulse] = [ 0 $&vd 0 100e-12 100e-12 15e-9 50e-9 ]
+    alter @vstart[pulse] = [ 0 $&vd 20e-9 100e-12 100e-12 30.4e-9 50e-9 ]
     alter vholdall dc=0
     alter vpc dc=$vlock_corner
     tran 5p 200n 0 50p
@@ -207,6 +225,18 @@ foreach pass 0 1
     let vbm_end = v(xdut.vbm)[length(time) - 1]
     let vbr_end = v(xdut.vbr)[length(time) - 1]
 
+    echo "td_p0_ns = $&td_p0_ns"
+    echo "td_p1_ns = $&td_p1_ns"
+    echo "td_p2_ns = $&td_p2_ns"
+    echo "td_p3_ns = $&td_p3_ns"
+    echo "td_loop_ns = $&td_loop_ns"
+    echo "td_even_ns = $&td_even_ns"
+    echo "td_odd_ns = $&td_odd_ns"
+    echo "td_split_pct = $&td_split_pct"
+    echo "pe_loop_ps = $&pe_loop_ps"
+    echo "vc_end_v = $&vc_end"
+    echo "vbm_end_v = $&vbm_end"
+    echo "vbr_end_v = $&vbr_end"
     * codes, clear time and current on a 5 ps grid
     linearize
     let vth = v(vddd)[0] / 2
@@ -254,18 +284,6 @@ foreach pass 0 1
     let k1 = 2e-9 / step
     let k2 = 199e-9 / step
     let idd_ua = -mean(i(vdda)[k1,k2] + i(vddd)[k1,k2]) * 1e6
-    echo "td_p0_ns = $&td_p0_ns"
-    echo "td_p1_ns = $&td_p1_ns"
-    echo "td_p2_ns = $&td_p2_ns"
-    echo "td_p3_ns = $&td_p3_ns"
-    echo "td_loop_ns = $&td_loop_ns"
-    echo "td_even_ns = $&td_even_ns"
-    echo "td_odd_ns = $&td_odd_ns"
-    echo "td_split_pct = $&td_split_pct"
-    echo "pe_loop_ps = $&pe_loop_ps"
-    echo "vc_end_v = $&vc_end"
-    echo "vbm_end_v = $&vbm_end"
-    echo "vbr_end_v = $&vbr_end"
     echo "td_min_ns = $&td_min_ns"
     echo "td_max_ns = $&td_max_ns"
     echo "done_ns = $&done_ns"

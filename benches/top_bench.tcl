@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Whole converter on transistors at one corner, as a tester would use it: the trim
-# search and two TEST conversions at 1.2 V and 27 C with this corner's process, then
+# Whole converter on transistors at one corner, as a tester would use it: the DLL's
+# lock points found by replica-only runs, the trim search and two TEST conversions at 1.2 V and 27 C with this corner's process, then
 # 32 conversions of a 0.8 Vppd sine at 1249/4096 fs at the corner's own supply and
 # temperature, TRIM, F0 and k frozen.
 # Figures go to stdout as 'name = value'; everything else goes to the run folder.
@@ -26,9 +26,20 @@ set test_step [expr {16 * $lsb}]
 set at_test [converter::at_test $preamble]
 set started [clock seconds]
 
+# ---- the DLL's lock points at test and at this corner (the lock from a cold start is
+# the startup bench's); every deck starts the loop there ----
+if {[catch {
+    set locks [converter::locks $folder [list \
+        [list lock_test $at_test "at 1.2 V and 27 C"] \
+        [list lock_corner $preamble "at this corner's supply and temperature"]]]
+} message]} { fail $message }
+note "DLL lock points (VC): $locks"
+set ic_test [converter::lock_ic [dict get $locks lock_test] xdut.xtdc]
+set ic_corner [converter::lock_ic [dict get $locks lock_corner] xdut.xtdc]
+
 # ---- trim search at 1.2 V and 27 C ----
 if {[catch {
-    lassign [converter::trim_search $folder $at_test note] trim gain
+    lassign [converter::trim_search $folder $at_test [converter::lock_ic [dict get $locks lock_test] xtdc] note] trim gain
 } message]} { fail $message }
 
 # ---- TEST conversions at 1.2 V and 27 C, and the sine at the corner ----
@@ -43,7 +54,7 @@ set columns [expr {[llength $save] + 1}]
 # the tester's two TEST levels, 0 and one coarse step, after a reset period
 set runs {}
 if {[catch {
-    set deck [converter::deck $trim [list 0 $test_step] {1 1} "" $save [file join $folder test.txt] ""]
+    set deck [converter::deck $trim [list 0 $test_step] {1 1} "" $save [file join $folder test.txt] $ic_test]
     lappend runs [list test [spice::start $folder test "TEST conversions at 1.2 V and 27 C, TRIM = $trim" "$at_test\n$deck"] {0 1} 0 0]
 } message]} { fail $message }
 
@@ -68,7 +79,8 @@ foreach chunk {{2 9} {10 17} {18 25} {26 33}} {
     set extra [join [list \
         ".measure tran i_vdda avg i(vdda) from=$from to=$to" \
         ".measure tran i_vddd avg i(vddd) from=$from to=$to" \
-        ".measure tran i_vref avg i(vref) from=$from to=$to"] \n]
+        ".measure tran i_vref avg i(vref) from=$from to=$to" \
+        $ic_corner] \n]
     set name top_$first
     if {[catch {
         set deck [converter::deck $trim $levels [lrepeat $count 0] [list $amplitude $frequency 0 $phase] \

@@ -11,6 +11,9 @@ namespace eval converter {
     variable vcm 0.35
     variable period 50e-9
     variable first_edge 60e-9
+    # the TDC's delay-locked loop: its loop node VC and the main and replica lines' bias
+    # nodes VBM and VBR, which sit at one voltage in lock
+    variable dll_nodes {VC VBM VBR}
 }
 
 # Ends a command bench: the message on stderr under the bench's name, exit status 1
@@ -208,9 +211,10 @@ proc converter::at_test {preamble} {
 # ---- trim search ----
 # The ramp and TDC of this corner, driven as in a TEST conversion at 0: the slope of
 # the differential top plate and the stage delay give g, the fine LSB per stage.
-proc converter::trim_deck {code} {
+# IC holds the .ic lines that start the TDC's loop (instance xtdc) at its lock point.
+proc converter::trim_deck {code ic} {
     variable vcm
-    return [string map [list @SUPPLIES@ [supplies] @TRIM@ [trim_sources $code] @VCM@ $vcm] {
+    return [string map [list @SUPPLIES@ [supplies] @TRIM@ [trim_sources $code] @VCM@ $vcm @IC@ $ic] {
 @SUPPLIES@
 vinp inp 0 @VCM@
 vinn inn 0 @VCM@
@@ -222,6 +226,8 @@ vmsb msb_s 0 pwl(0 0 21n 0 21.1n {vdd})
 vpre pre_s 0 pwl(0 0 23n 0 23.1n {vdd})
 vrun run_s 0 pwl(0 0 26n 0 26.1n {vdd})
 vlow low_s 0 0
+vclk clk_s 0 pulse(0 {vdd} 9.95n 100p 100p 24.9n 50n)
+xb0 clk clk_s vddd 0 sg13g2_buf_2
 xb1 sample sample_s vddd 0 sg13g2_buf_2
 xb2 clr clr_s vddd 0 sg13g2_buf_1
 xb3 msb msb_s vddd 0 sg13g2_buf_1
@@ -235,7 +241,8 @@ xdp topp msb low low low low rampp vref vdda 0 cdac
 xdn topn msb low low low low rampn vref vdda 0 cdac
 xcmp topp topn low outp outn valid ct_out ib_cmp vdda 0 comparator
 xramp vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda 0 ramp
-xtdc run low done clr q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
+xtdc run low done clr clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
+@IC@
 .options klu rshunt=1e12
 .save v(topp) v(topn) v(run) v(xtdc.tap[0]) v(xtdc.tap[23])
 .measure tran t_run when v(run)={vdd/2} rise=1
@@ -252,11 +259,11 @@ tran 0.05n 60n
 }
 
 # g of the given trim codes, each a deck run at once; returns a dict code -> g
-proc converter::trim_gains {folder at_test codes note} {
+proc converter::trim_gains {folder at_test codes ic note} {
     set lsb [expr {1.0 / 512}]
     set channels {}
     foreach code $codes {
-        dict set channels $code [spice::start $folder trim_$code "trim search at 1.2 V and 27 C, TRIM = $code" "$at_test\n[trim_deck $code]"]
+        dict set channels $code [spice::start $folder trim_$code "trim search at 1.2 V and 27 C, TRIM = $code" "$at_test\n[trim_deck $code $ic]"]
     }
     set gains {}
     foreach code $codes {
@@ -277,9 +284,9 @@ proc converter::trim_gains {folder at_test codes note} {
 # the code that a straight line between them puts nearest 0.9925 (the middle of
 # 0.985 to 1.000), then that code and its neighbour towards the target simulated;
 # the simulated code nearest the target wins. Returns {code g}.
-proc converter::trim_search {folder at_test note} {
+proc converter::trim_search {folder at_test ic note} {
     set target 0.9925
-    set ends [trim_gains $folder $at_test {0 63} $note]
+    set ends [trim_gains $folder $at_test {0 63} $ic $note]
     set g0 [dict get $ends 0]
     set g63 [dict get $ends 63]
     if {$g63 <= $g0} { error "converter: g does not rise with TRIM (g0 $g0, g63 $g63)" }
@@ -292,11 +299,114 @@ proc converter::trim_search {folder at_test note} {
         if {![dict exists $ends $candidate]} { lappend more $candidate }
     }
     set gains $ends
-    if {$more ne ""} { set gains [dict merge $ends [trim_gains $folder $at_test $more $note]] }
+    if {$more ne ""} { set gains [dict merge $ends [trim_gains $folder $at_test $more $ic $note]] }
     set best ""
     dict for {candidate g} $gains {
         if {$best eq "" || abs($g - $target) < abs([lindex $best 1] - $target)} { set best [list $candidate $g] }
     }
     {*}$note [format "trim search: TRIM = %d, g = %.4f" {*}$best]
     return $best
+}
+
+# ---- the TDC's delay-locked loop ----
+# Lock point of the loop at the conditions of a deck, found as the tdc bench finds it: the
+# TDC alone (its loop does not depend on the ramp's current, only its pump does), the loop's
+# nodes held at a trial VC and the replica launched on the first CLK edge; the phase error at
+# the update, pe = (72-stage delay) - T, is extrapolated from the replica's first 16 taps (RIN
+# to RT[3], then 68 stages at the mean delay of RT[3] to RT[15]), so a trial simulates 30 ns.
+# A trial at 0.6 V, one 40 mV towards lock, then two secant steps on the replica's relative
+# speed T / (T + pe); the last must be within 200 ps (0.4% of the replica's 50 ns, far
+# inside the loop's capture), or the bench fails. The main line is idle.
+proc converter::lock_deck {} {
+    return [string map [list @SUPPLIES@ [supplies]] {
+@SUPPLIES@
+iib ib_tdc 0 10u
+vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 24.9n 50n)
+vlow low_s 0 0
+vhigh high_s 0 {vdd}
+xbclk clk clk_s vddd 0 sg13g2_buf_2
+xblow low low_s vddd 0 sg13g2_buf_1
+xbhigh high high_s vddd 0 sg13g2_buf_1
+xtdc low low done high clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
+vfc xtdc.vc 0 0.6
+vfm xtdc.vbm 0 0.6
+vfr xtdc.vbr 0 0.6
+.options klu rshunt=1e12
+.save v(xtdc.rin) v(xtdc.rt[3]) v(xtdc.rt[15]) v(vddd)
+.control
+set vk0 = 0.6
+set vcur = 0.6
+foreach k 0 1 2 3
+  if $k eq 1
+    let vnew = $vk0 + 0.04 * (2 * ($pe0 gt 0) - 1)
+    set vcur = "$&vnew"
+  end
+  if $k ge 2
+    let s0 = 50e-9 / (50e-9 + $pe0)
+    let s1 = 50e-9 / (50e-9 + $pe1)
+    let vnew = $vk1 + (1 - s1) * ($vk1 - $vk0) / (s1 - s0)
+    set vcur = "$&vnew"
+  end
+  alter vfc dc=$vcur
+  alter vfm dc=$vcur
+  alter vfr dc=$vcur
+  tran 5p 30n 0 50p
+  let vth = v(vddd)[0] / 2
+  meas tran t0 when v(xtdc.rin)=$&vth rise=1
+  meas tran t3 when v(xtdc.rt[3])=$&vth rise=1
+  meas tran t15 when v(xtdc.rt[15])=$&vth rise=1
+  let pe = (t3 - t0) + 68 * (t15 - t3) / 12 - 50e-9
+  let pen = pe * 1e12
+  echo "lock search: VC = $vcur V, phase error $&pen ps"
+  if $k ge 1
+    set vk0 = "$vk1"
+    set pe0 = "$pe1"
+  end
+  set vk1 = "$vcur"
+  set pe1 = "$&pe"
+  if $k eq 0
+    set pe0 = "$&pe"
+  end
+  destroy
+end
+let pel = $pe1 * 1e12
+echo "vlock = $vk1"
+echo "pe_lock_ps = $&pel"
+rusage time
+.endc
+}]
+}
+
+# Lock runs, all at once: RUNS lists {name conditions title}, CONDITIONS the deck's
+# preamble (corner or test conditions). Returns a dict name -> VC at lock (V); a run
+# that ends with |pe| over 200 ps fails.
+proc converter::locks {folder runs} {
+    set channels {}
+    foreach run $runs {
+        lassign $run name conditions title
+        dict set channels $name [spice::start $folder $name "lock point of the TDC's loop, $title" "$conditions\n[lock_deck]"]
+    }
+    set result {}
+    foreach run $runs {
+        set name [lindex $run 0]
+        set log [spice::finish $folder $name [dict get $channels $name] 4]
+        set values [spice::values $log {vlock pe_lock_ps}]
+        if {abs([dict get $values pe_lock_ps]) > 200} {
+            error "converter: $name found no lock point (phase error [dict get $values pe_lock_ps] ps at VC = [dict get $values vlock] V)"
+        }
+        dict set result $name [dict get $values vlock]
+    }
+    return $result
+}
+
+# .ic lines that start the loop's nodes of the TDC instance PATH at VC = VLOCK; the
+# power-up preset is over (its timer at the rail)
+proc converter::lock_ic {vlock path} {
+    variable dll_nodes
+    set lines {}
+    foreach node $dll_nodes {
+        lappend lines ".ic v($path.$node)=$vlock"
+    }
+    lappend lines ".ic v($path.PT)={vdd}"
+    return [join $lines \n]
 }

@@ -17,8 +17,9 @@ xcmp TOPP TOPN LATCH_CLK OUTP OUTN VALID CT_OUT IB_CMP VDDA VSSA comparator
 * ramp and bias
 xramp VREF PRE RUN TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA ramp
 
-* TDC, started behind RUN and stopped by the comparator's continuous-time output
-xtdc START CT_OUT DONE TDC_CLR Q[23] Q[22] Q[21] Q[20] Q[19] Q[18] Q[17] Q[16] Q[15] Q[14] Q[13] Q[12]
+* TDC, started behind RUN and stopped by the comparator's continuous-time output;
+* its delay-locked loop holds the stage delay to a 72nd of the CLK period
+xtdc START CT_OUT DONE TDC_CLR CLK Q[23] Q[22] Q[21] Q[20] Q[19] Q[18] Q[17] Q[16] Q[15] Q[14] Q[13] Q[12]
 + Q[11] Q[10] Q[9] Q[8] Q[7] Q[6] Q[5] Q[4] Q[3] Q[2] Q[1] Q[0] IB_TDC VDDA VSSA VDDD tdc
 
 * control logic on kit cells
