@@ -213,7 +213,13 @@ foreach pass 0 1
     let td_loop_ns = mean(tdp) * 1e9
     let td_even_ns = (tdp[0] + tdp[2]) / 2 * 1e9
     let td_odd_ns = (tdp[1] + tdp[3]) / 2 * 1e9
-    let td_split_pct = 100 * (vecmax(tdp) - vecmin(tdp)) / mean(tdp)
+    * split: even against odd conversions, and the replica's period against the mean of the
+    * other three, the larger; the spread of all four also holds the loop's own settling from
+    * the lock search's residual error (pe_loop_ps), a trend across the periods
+    let sp_eo = abs(td_even_ns - td_odd_ns) * 1e-9
+    let sp_launch = abs(tdp[0] - (tdp[1] + tdp[2] + tdp[3]) / 3)
+    let td_split_pct = 100 * max(sp_eo, sp_launch) / mean(tdp)
+    let td_spread_pct = 100 * (vecmax(tdp) - vecmin(tdp)) / mean(tdp)
     let td_p0_ns = tdp[0] * 1e9
     let td_p1_ns = tdp[1] * 1e9
     let td_p2_ns = tdp[2] * 1e9
@@ -233,6 +239,7 @@ foreach pass 0 1
     echo "td_even_ns = $&td_even_ns"
     echo "td_odd_ns = $&td_odd_ns"
     echo "td_split_pct = $&td_split_pct"
+    echo "td_spread_pct = $&td_spread_pct"
     echo "pe_loop_ps = $&pe_loop_ps"
     echo "vc_end_v = $&vc_end"
     echo "vbm_end_v = $&vbm_end"

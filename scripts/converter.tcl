@@ -313,7 +313,7 @@ proc converter::trim_search {folder at_test ic note} {
 # TDC alone (its loop does not depend on the ramp's current, only its pump does), the loop's
 # nodes held at a trial VC and the replica launched on the first CLK edge; the phase error at
 # the update, pe = (72-stage delay) - T, is extrapolated from the replica's first 16 taps (RIN
-# to RT[3], then 68 stages at the mean delay of RT[3] to RT[15]), so a trial simulates 30 ns.
+# to RT[3], then 68 stages at the mean delay of RT[3] to RT[15]), so a trial simulates 22 ns.
 # A trial at 0.6 V, one 40 mV towards lock, then two secant steps on the replica's relative
 # speed T / (T + pe); the last must be within 200 ps (0.4% of the replica's 50 ns, far
 # inside the loop's capture), or the bench fails. The main line is idle.
@@ -350,7 +350,7 @@ foreach k 0 1 2 3
   alter vfc dc=$vcur
   alter vfm dc=$vcur
   alter vfr dc=$vcur
-  tran 5p 30n 0 50p
+  tran 5p 22n 0 50p
   let vth = v(vddd)[0] / 2
   meas tran t0 when v(xtdc.rin)=$&vth rise=1
   meas tran t3 when v(xtdc.rt[3])=$&vth rise=1
@@ -399,14 +399,18 @@ proc converter::locks {folder runs} {
     return $result
 }
 
-# .ic lines that start the loop's nodes of the TDC instance PATH at VC = VLOCK; the
-# power-up preset is over (its timer at the rail)
+# Deck lines that start the loop's nodes of the TDC instance PATH at VC = VLOCK: each held
+# through a switch to a source at VLOCK for the operating point and the first nanosecond,
+# then released (with .ic lines instead, the operating point of a trim deck at ss failed
+# where its neighbours converged); the power-up preset is over at the operating point,
+# whose timer node sits at the rail
 proc converter::lock_ic {vlock path} {
     variable dll_nodes
-    set lines {}
+    set lines [list "vdll_lock dll_lock 0 $vlock" \
+        "vdll_hold dll_hold 0 pwl(0 1 1n 1 1.1n 0)" \
+        ".model dll_hold_sw sw vt=0.5 vh=0 ron=1 roff=1e15"]
     foreach node $dll_nodes {
-        lappend lines ".ic v($path.$node)=$vlock"
+        lappend lines "sdll_[string tolower $node] $path.[string tolower $node] dll_lock dll_hold 0 dll_hold_sw"
     }
-    lappend lines ".ic v($path.PT)={vdd}"
     return [join $lines \n]
 }
