@@ -52,7 +52,9 @@ foreach start 0 1
   if $start eq 1
     alter @vrh[pwl] = [ 0 1 1n 1 1.1n 0 ]
   end
-  tran 1n 2.6u 0 50p uic
+  * 1 ns maximum step: the lock is judged per 200 ns update and against 2% of Td (a 50 ps step
+  * cost more than 18 CPU minutes a run)
+  tran 1n 2.6u 0 1n uic
   linearize
   let icmp = i(vicmp)
   let itdc = i(vitdc)

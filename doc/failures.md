@@ -185,6 +185,34 @@ without its loop in "Top level back on the TDC without its loop". What it met:
   a corner, against the 200 CPU minutes of the whole CI. Open: the loop stays out of the
   converter until its lock costs less and it locks at slow_cold.
 
+The loop was then finished on its own branch (schematic runs in build/sim, named below):
+
+- **Even and odd conversions (cause).** The first cut's 0.32% / 0.37% was the simulator, not the
+  circuit. With the main line's bias node held by an ideal source, a 1 ns maximum step still gave
+  the period with the replica running a 0.5% longer Td than the others: the replica's edges set
+  the time step there, and the main line's edges alone were taken coarsely elsewhere. At a 50 ps
+  maximum step the five periods agreed within 0.004% with the node held, at the same CPU time
+  (165 / 169 s for 260 ns), since the replica's edges set the step anyway. Fix: 50 ps in every
+  DLL run; the split is then measured in the closed loop (figures below).
+- **Operating point at slow_cold (cause).** From the all-zero start plain Newton fails on this
+  cell; the default sparse solver's gmin stepping then drives the rppd feeds (R_d and both line
+  feeds) past the r3_cmc model's vmax, and the op ends in NaN on every node. KLU's dynamic gmin
+  stepping converges. Fix: KLU in the tdc bench, as in the converter's decks.
+- **No replica edge at slow_cold (cause).** The first cut held its loop at a lock point written
+  into the bench, 0.655 V for slow_cold, a guess 44 mV under the real 0.699 V: the replica took
+  57 ns against 50 and the bench's window for its edge closed first. Fix: the bench finds the lock
+  point itself, as below.
+- **Lock cost.** A replica-only lock run of 1 us cost 437 CPU s. Fix: the lock point is found with
+  the loop's nodes held at a trial VC in runs of 22 to 30 ns: the phase error at the update is
+  extrapolated from the replica's first 16 taps (RIN to RT[3], then 68 stages at the mean delay of
+  RT[3] to RT[15]), a trial at 0.6 V, one 40 mV towards lock, then two secant steps on T / (T + pe).
+  The extrapolation read 4986 / 25665 ps where the whole line read 5036 / 25589 ps (tt / slow_cold,
+  VC = 0.6 V). Such a lock point costs about 60 s (range bench at slow_cold: 61 and 63 s a run).
+- **Trim deck's operating point with .ic.** With the loop's nodes started by .ic lines, one trim
+  deck of four at ss (TRIM 52) ended in 'Transient op failed' while its neighbours converged. Fix:
+  the nodes are held at the lock point through switches for the operating point and the first
+  nanosecond, as in the tdc bench; that deck then converged.
+
 ## Whole converter
 
 - **Tap vectors in .control.** The top bench's first run with the delay line's taps saved ended
