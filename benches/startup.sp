@@ -85,7 +85,7 @@ foreach start 0 1
   * updates: rising edges of the detector's reference flop E; a replica edge missing until
   * the detector's reset reads as far
   let ev = v(xtdc.e) gt 0.6
-  let nup = sum(ev[1,length(ev)-1] gt ev[0,length(ev)-2])
+  let nup = mean(ev[1,length(ev)-1] gt ev[0,length(ev)-2]) * (length(ev) - 1)
   let k = 1
   let pe_last = 0
   while k le nup

@@ -150,10 +150,11 @@ foreach pass 0 1
         set vcur = "$&vnew"
       end
       alter vpc dc=$vcur
-      * the main line runs in the last trial only
+      * the main line runs in the last trial only, which also runs the whole replica to the
+      * detector: its phase error is the flops' (E, RF), not extrapolated
       if $k eq $last
         alter @vstart[pulse] = [ 0 $&vd 2e-9 100e-12 100e-12 30.4e-9 50e-9 ]
-        tran 5p 30n 0 50p
+        tran 5p 60n 0 50p
       else
         alter @vstart[pulse] = [ 0 $&vd 40e-9 100e-12 100e-12 30.4e-9 50e-9 ]
         tran 5p 22n 0 50p
@@ -164,12 +165,22 @@ foreach pass 0 1
       meas tran t15 when v(xdut.rt[15])=$&vth rise=1
       let pe = (t3 - t0) + 68 * (t15 - t3) / 12 - 50e-9
       let pen = pe * 1e12
-      echo "tdc lock search, pass $pass: VC = $vcur V, replica phase error $&pen ps"
+      echo "tdc lock search, pass $pass: VC = $vcur V, replica phase error $&pen ps (extrapolated)"
       if $k eq $last
         meas tran ta when v(xdut.tap[0])=$&vth rise=1
         meas tran tb when v(xdut.tap[23])=$&vth rise=1
+        meas tran te when v(xdut.e)=$&vth rise=1
+        meas tran tr when v(xdut.rf)=$&vth rise=1
         let tdk = (tb - ta) / 23
         set td1 = "$&tdk"
+        * the whole line's phase error, and VC moved by it along the last secant slope
+        let pefull = tr - te
+        let slope = ($pe1 - $pe0) / ($vk1 - $vk0)
+        let vfix = $vcur - pefull / slope
+        let pen = pefull * 1e12
+        echo "tdc lock search, pass $pass: VC = $vcur V, replica phase error $&pen ps (whole line)"
+        set pe_full = "$&pefull"
+        set v_fixed = "$&vfix"
       end
       if $k ge 1
         set vk0 = "$vk1"
@@ -184,8 +195,8 @@ foreach pass 0 1
     end
   end
   rusage time
-  set vk2 = "$vk1"
-  set pe2 = "$pe1"
+  set vk2 = "$v_fixed"
+  set pe2 = "$pe_full"
   set td2 = "$td1"
   let tdl = $td2 * 50e-9 / (50e-9 + $pe2) * 1e9
   let pel = $pe2 * 1e12
