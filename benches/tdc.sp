@@ -31,9 +31,11 @@ xbp STOP stop_s vlog 0 sg13g2_buf_2
 
 xdut START STOP DONE CLR CLK Q23 Q22 Q21 Q20 Q19 Q18 Q17 Q16 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 IB_TDC vdda 0 vddd tdc
 
-* The loop node and both line bias nodes are held at VPC: through a whole lock-finding run
-* (HOLDALL high), or only for the first nanosecond of the closed-loop run (HOLD); the power-up
-* preset is over (PT at the rail). The lock from a cold start is the startup bench's.
+* The loop node and the main line's bias node are held at VPC through a whole lock-finding run
+* (HOLDALL high), the replica's bias node left on its feed from VC, so that the replica's own
+* kick on it counts as in the loop (with it held too, the closed loop's first update read 0.5 ns
+* off at fast_hot); all three are held for the first nanosecond of the closed-loop run (HOLD).
+* The power-up preset is over (PT at the rail). The lock from a cold start is the startup bench's.
 vpc pc 0 0.6
 vhold hold 0 pwl(0 1 1n 1 1.1n 0)
 vholdall holdall 0 1
@@ -43,7 +45,6 @@ shm xdut.vbm pc hold 0 hsw
 shr xdut.vbr pc hold 0 hsw
 sac xdut.vc pc holdall 0 hsw
 sam xdut.vbm pc holdall 0 hsw
-sar xdut.vbr pc holdall 0 hsw
 .ic v(xdut.pt)={vdd}
 
 * next stage: one kit cell input on every output
@@ -224,13 +225,19 @@ foreach pass 0 1
     let td_loop_ns = mean(tdp) * 1e9
     let td_even_ns = (tdp[0] + tdp[2]) / 2 * 1e9
     let td_odd_ns = (tdp[1] + tdp[3]) / 2 * 1e9
-    * split: even against odd conversions, and the replica's period against the mean of the
-    * other three, the larger; the spread of all four also holds the loop's own settling from
-    * the lock search's residual error (pe_loop_ps), a trend across the periods
-    let sp_eo = abs(td_even_ns - td_odd_ns) * 1e-9
-    let sp_launch = abs(tdp[0] - (tdp[1] + tdp[2] + tdp[3]) / 3)
-    let td_split_pct = 100 * max(sp_eo, sp_launch) / mean(tdp)
-    let td_spread_pct = 100 * (vecmax(tdp) - vecmin(tdp)) / mean(tdp)
+    * split: the four conversions less their straight-line trend (the bias nodes settling from
+    * the held start, at most a few tenths of a percent over 200 ns; no pattern that repeats
+    * with the launch cycle), then even against odd conversions and the replica's period against
+    * the other three, the larger; td_spread_pct is the raw spread, trend included
+    let ip = vector(4) - 1.5
+    let tdm = mean(tdp)
+    let slope = mean(ip * (tdp - tdm)) * 4 / 5
+    let res = tdp - tdm - slope * ip
+    let sp_eo = abs((res[0] + res[2]) / 2 - (res[1] + res[3]) / 2)
+    let sp_launch = abs(res[0] - (res[1] + res[2] + res[3]) / 3)
+    let td_split_pct = 100 * max(sp_eo, sp_launch) / tdm
+    let td_spread_pct = 100 * (vecmax(tdp) - vecmin(tdp)) / tdm
+    let td_trend_pct = 100 * slope / tdm
     let td_p0_ns = tdp[0] * 1e9
     let td_p1_ns = tdp[1] * 1e9
     let td_p2_ns = tdp[2] * 1e9
@@ -251,6 +258,7 @@ foreach pass 0 1
     echo "td_odd_ns = $&td_odd_ns"
     echo "td_split_pct = $&td_split_pct"
     echo "td_spread_pct = $&td_spread_pct"
+    echo "td_trend_pct_per_period = $&td_trend_pct"
     echo "pe_loop_ps = $&pe_loop_ps"
     echo "vc_end_v = $&vc_end"
     echo "vbm_end_v = $&vbm_end"

@@ -310,8 +310,9 @@ proc converter::trim_search {folder at_test ic note} {
 
 # ---- the TDC's delay-locked loop ----
 # Lock point of the loop at the conditions of a deck, found as the tdc bench finds it: the
-# TDC alone (its loop does not depend on the ramp's current, only its pump does), the loop's
-# nodes held at a trial VC and the replica launched on the first CLK edge; the phase error at
+# TDC alone (its loop does not depend on the ramp's current, only its pump does), the loop
+# node held at a trial VC (the lines' bias nodes on their feeds from it, so that the replica's
+# kick on its own node counts) and the replica launched on the first CLK edge; the phase error at
 # the update, pe = (72-stage delay) - T, is extrapolated from the replica's first 16 taps (RIN
 # to RT[3], then 68 stages at the mean delay of RT[3] to RT[15]), so a trial simulates 22 ns.
 # A trial at 0.6 V, one 40 mV towards lock, then two secant steps on the replica's relative
@@ -332,8 +333,6 @@ xblow low low_s vddd 0 sg13g2_buf_1
 xbhigh high high_s vddd 0 sg13g2_buf_1
 xtdc low low done high clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
 vfc xtdc.vc 0 0.6
-vfm xtdc.vbm 0 0.6
-vfr xtdc.vbr 0 0.6
 .options klu rshunt=1e12
 .save v(xtdc.rin) v(xtdc.rt[3]) v(xtdc.rt[15]) v(xtdc.e) v(xtdc.rf) v(vddd)
 .control
@@ -351,8 +350,6 @@ foreach k 0 1 2 3
     set vcur = "$&vnew"
   end
   alter vfc dc=$vcur
-  alter vfm dc=$vcur
-  alter vfr dc=$vcur
   if $k eq 3
     tran 5p 60n 0 50p
   else

@@ -185,7 +185,7 @@ without its loop in "Top level back on the TDC without its loop". What it met:
   a corner, against the 200 CPU minutes of the whole CI. Open: the loop stays out of the
   converter until its lock costs less and it locks at slow_cold.
 
-The loop was then finished on its own branch (schematic runs in build/sim, named below):
+The loop was then taken further (figures from the schematic, signoff sim runs of the benches named):
 
 - **Even and odd conversions (cause).** The first cut's 0.32% / 0.37% was the simulator, not the
   circuit. With the main line's bias node held by an ideal source, a 1 ns maximum step still gave
@@ -212,6 +212,34 @@ The loop was then finished on its own branch (schematic runs in build/sim, named
   deck of four at ss (TRIM 52) ended in 'Transient op failed' while its neighbours converged. Fix:
   the nodes are held at the lock point through switches for the operating point and the first
   nanosecond, as in the tdc bench; that deck then converged.
+- **Lock search against the closed loop.** With the replica's bias node held by the search as
+  well, the closed loop's first update read -126 / +74 / -446 ps (tt / slow_cold / fast_hot) where
+  the search had left under 240 ps, and the four conversions after it drifted by up to 0.6% as the
+  loop pulled VC away: the replica's switching kicks its own bias node through the gates of its 72
+  starve devices and runs about 1% fast at fast_hot. Fix: the search holds only VC (and the main
+  line's node), the replica's node stays on its feed; the last trial runs the whole replica to the
+  detector's flops and VC moves by that phase error along the last secant slope.
+- **Preset far from lock at the corners.** The power-up preset, (VDDA - VC)/R_d into a starve
+  device as a diode, sets VC to 0.569 / 0.566 / 0.591 V at tt / slow_cold / fast_hot (operating
+  point with the preset timer held low) against lock points of 0.577 / 0.699 / 0.510 V: the
+  headroom VDDA - VC shrinks where the threshold rises and R_d is at its high corner, so at
+  slow_cold the replica starts near twice T and at fast_hot about 30% fast, against the 15% that
+  the plan allows. From 0 at slow_cold (start-up bench) the loop node had only reached 0.649 V
+  1.6 us after the supply ramp. Open: a preset current that does not follow the stage's threshold
+  (VDDA/R through an amplifier, as the line's former bias loop), or a faster acquisition while the
+  error is large.
+- **Conversion time at slow_cold with the loop.** A run of the range bench's deck in normal mode
+  (inputs 0, 15.9 and 47.9 LSB) at slow_cold, loop started at its lock point: the first
+  conversion took 52.5 ns from SAMPLE falling to SAMPLE rising, of which 29.7 ns to PRE (SAR),
+  2.0 ns PRE to RUN, 2.5 ns RUN to START, 17.0 ns START to DONE (the line, Td 0.697 ns) and 1.4 ns
+  to the end; the next CLK edge came before the end, so the next conversion was lost. The line
+  now takes its planned 16.7 ns; the SAR phase is 12 ns over its plan. Open (SAR timing).
+- **Overflow code at slow_cold with the loop.** The range bench at slow_cold, with the loop in the
+  converter, reads F = 23 for +21 LSB (was 22 with Td 15% long). The crossing lies at tap 22.0
+  there and already at tap 22.8 at 1.2 V and 27 C on the ss process where the trim is found (Td
+  0.689 to 0.697 ns in those decks): F0 there is about 1.7 codes against the planned 4, so the
+  shortfall is the fine range's offset (START against the CT path, RUN to START 2.12 ns at test and
+  2.53 ns at slow_cold), not the line. Open.
 
 ## Whole converter
 
