@@ -193,7 +193,13 @@ The loop was then taken further (figures from the schematic, signoff sim runs of
   the time step there, and the main line's edges alone were taken coarsely elsewhere. At a 50 ps
   maximum step the five periods agreed within 0.004% with the node held, at the same CPU time
   (165 / 169 s for 260 ns), since the replica's edges set the step anyway. Fix: 50 ps in every
-  DLL run; the split is then measured in the closed loop (figures below).
+  DLL run. The tdc bench now runs the closed loop from its lock point for four conversions and
+  takes the split after their straight-line trend (the bias nodes settling from the held start,
+  up to 0.15% a period at fast_hot, with no pattern of the launch cycle): 0.068 / 0.054 / 0.012%
+  at tt / slow_cold / fast_hot, the stage delay's drift from 1.2 V 27 C +0.003 / -0.17 / +0.13%
+  (signoff sim of the tdc bench at each corner). The bench costs 349 / 388 / 451 CPU s a corner
+  against its 300 s aim; a lock search costs 110 to 160 s of it, the closed loop with one replica
+  launch and four conversions about 100 s.
 - **Operating point at slow_cold (cause).** From the all-zero start plain Newton fails on this
   cell; the default sparse solver's gmin stepping then drives the rppd feeds (R_d and both line
   feeds) past the r3_cmc model's vmax, and the op ends in NaN on every node. KLU's dynamic gmin
@@ -207,7 +213,16 @@ The loop was then taken further (figures from the schematic, signoff sim runs of
   extrapolated from the replica's first 16 taps (RIN to RT[3], then 68 stages at the mean delay of
   RT[3] to RT[15]), a trial at 0.6 V, one 40 mV towards lock, then two secant steps on T / (T + pe).
   The extrapolation read 4986 / 25665 ps where the whole line read 5036 / 25589 ps (tt / slow_cold,
-  VC = 0.6 V). Such a lock point costs about 60 s (range bench at slow_cold: 61 and 63 s a run).
+  VC = 0.6 V). With the last trial run to the detector (next item) a lock point costs 90 to 93 CPU s
+  (range bench at tt), over the 60 s aimed at.
+- **Range rows with the loop.** The range bench, its decks starting the loop at the lock points,
+  reads F = 0 / 24 at tt (TRIM 28, g = 0.9936; 685 CPU s in all: lock runs 90 and 93 s, trim
+  decks 48 to 62 s, the range deck 274 s) and F = 0 / 23 at slow_cold (TRIM 52, g = 0.9925; 610 CPU
+  s, its lock runs 58 and 60 s before the last trial ran the whole line); see the overflow item.
+- **Stability bench at slow_cold with the loop.** With the TDC in the deck for the DLL's margin, the
+  operating point failed at slow_cold on the default solver, as in the tdc bench. Fix: KLU in the
+  stability bench. The DLL's margin reads 87.5 / 87.8 deg (tt / fast_hot), the bench's smallest
+  49.6 / 64.6 deg (the ramp's VRN follower at tt, its bias loop at fast_hot).
 - **Trim deck's operating point with .ic.** With the loop's nodes started by .ic lines, one trim
   deck of four at ss (TRIM 52) ended in 'Transient op failed' while its neighbours converged. Fix:
   the nodes are held at the lock point through switches for the operating point and the first
