@@ -221,8 +221,10 @@ The loop was then taken further (figures from the schematic, signoff sim runs of
   s, its lock runs 58 and 60 s before the last trial ran the whole line); see the overflow item.
 - **Stability bench at slow_cold with the loop.** With the TDC in the deck for the DLL's margin, the
   operating point failed at slow_cold on the default solver, as in the tdc bench. Fix: KLU in the
-  stability bench. The DLL's margin reads 87.5 / 87.8 deg (tt / fast_hot), the bench's smallest
-  49.6 / 64.6 deg (the ramp's VRN follower at tt, its bias loop at fast_hot).
+  stability bench (tt and fast_hot read the same as on the default solver). The DLL's margin,
+  from its sampled-gain model (pump current x phase error once per 200 ns update, a half-update
+  delay, Kv = 50 ns x gm/Id of a starve device at the lock bias), reads 87.5 / 88.4 / 87.8 deg at
+  tt / slow_cold / fast_hot; the bench's smallest margin stays the ramp's, 49.6 / 51.3 / 64.6 deg.
 - **Trim deck's operating point with .ic.** With the loop's nodes started by .ic lines, one trim
   deck of four at ss (TRIM 52) ended in 'Transient op failed' while its neighbours converged. Fix:
   the nodes are held at the lock point through switches for the operating point and the first
