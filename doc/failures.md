@@ -205,6 +205,79 @@ without its loop in "Top level back on the TDC without its loop". What it met:
   a corner, against the 200 CPU minutes of the whole CI. Open: the loop stays out of the
   converter until its lock costs less and it locks at slow_cold.
 
+The loop was then taken further (figures from the schematic, signoff sim runs of the benches named):
+
+- **Even and odd conversions (cause).** The first cut's 0.32% / 0.37% was the simulator, not the
+  circuit. With the main line's bias node held by an ideal source, a 1 ns maximum step still gave
+  the period with the replica running a 0.5% longer Td than the others: the replica's edges set
+  the time step there, and the main line's edges alone were taken coarsely elsewhere. At a 50 ps
+  maximum step the five periods agreed within 0.004% with the node held, at the same CPU time
+  (165 / 169 s for 260 ns), since the replica's edges set the step anyway. Fix: 50 ps in every
+  DLL run. The tdc bench now runs the closed loop from its lock point for four conversions and
+  takes the split after their straight-line trend (the bias nodes settling from the held start,
+  up to 0.15% a period at fast_hot, with no pattern of the launch cycle): 0.068 / 0.054 / 0.012%
+  at tt / slow_cold / fast_hot, the stage delay's drift from 1.2 V 27 C +0.003 / -0.17 / +0.13%
+  (signoff sim of the tdc bench at each corner). The bench costs 349 / 388 / 451 CPU s a corner
+  against its 300 s aim; a lock search costs 110 to 160 s of it, the closed loop with one replica
+  launch and four conversions about 100 s.
+- **Operating point at slow_cold (cause).** From the all-zero start plain Newton fails on this
+  cell; the default sparse solver's gmin stepping then drives the rppd feeds (R_d and both line
+  feeds) past the r3_cmc model's vmax, and the op ends in NaN on every node. KLU's dynamic gmin
+  stepping converges. Fix: KLU in the tdc bench, as in the converter's decks.
+- **No replica edge at slow_cold (cause).** The first cut held its loop at a lock point written
+  into the bench, 0.655 V for slow_cold, a guess 44 mV under the real 0.699 V: the replica took
+  57 ns against 50 and the bench's window for its edge closed first. Fix: the bench finds the lock
+  point itself, as below.
+- **Lock cost.** A replica-only lock run of 1 us cost 437 CPU s. Fix: the lock point is found with
+  the loop's nodes held at a trial VC in runs of 22 to 30 ns: the phase error at the update is
+  extrapolated from the replica's first 16 taps (RIN to RT[3], then 68 stages at the mean delay of
+  RT[3] to RT[15]), a trial at 0.6 V, one 40 mV towards lock, then two secant steps on T / (T + pe).
+  The extrapolation read 4986 / 25665 ps where the whole line read 5036 / 25589 ps (tt / slow_cold,
+  VC = 0.6 V). With the last trial run to the detector (next item) a lock point costs 90 to 93 CPU s
+  (range bench at tt), over the 60 s aimed at.
+- **Range rows with the loop.** The range bench, its decks starting the loop at the lock points,
+  reads F = 0 / 24 at tt (TRIM 28, g = 0.9936; 685 CPU s in all: lock runs 90 and 93 s, trim
+  decks 48 to 62 s, the range deck 274 s) and F = 0 / 23 at slow_cold (TRIM 52, g = 0.9925; 610 CPU
+  s, its lock runs 58 and 60 s before the last trial ran the whole line); see the overflow item.
+- **Stability bench at slow_cold with the loop.** With the TDC in the deck for the DLL's margin, the
+  operating point failed at slow_cold on the default solver, as in the tdc bench. Fix: KLU in the
+  stability bench (tt and fast_hot read the same as on the default solver). The DLL's margin,
+  from its sampled-gain model (pump current x phase error once per 200 ns update, a half-update
+  delay, Kv = 50 ns x gm/Id of a starve device at the lock bias), reads 87.5 / 88.4 / 87.8 deg at
+  tt / slow_cold / fast_hot; the bench's smallest margin stays the ramp's, 49.6 / 51.3 / 64.6 deg.
+- **Trim deck's operating point with .ic.** With the loop's nodes started by .ic lines, one trim
+  deck of four at ss (TRIM 52) ended in 'Transient op failed' while its neighbours converged. Fix:
+  the nodes are held at the lock point through switches for the operating point and the first
+  nanosecond, as in the tdc bench; that deck then converged.
+- **Lock search against the closed loop.** With the replica's bias node held by the search as
+  well, the closed loop's first update read -126 / +74 / -446 ps (tt / slow_cold / fast_hot) where
+  the search had left under 240 ps, and the four conversions after it drifted by up to 0.6% as the
+  loop pulled VC away: the replica's switching kicks its own bias node through the gates of its 72
+  starve devices and runs about 1% fast at fast_hot. Fix: the search holds only VC (and the main
+  line's node), the replica's node stays on its feed; the last trial runs the whole replica to the
+  detector's flops and VC moves by that phase error along the last secant slope.
+- **Preset far from lock at the corners.** The power-up preset, (VDDA - VC)/R_d into a starve
+  device as a diode, sets VC to 0.569 / 0.566 / 0.591 V at tt / slow_cold / fast_hot (operating
+  point with the preset timer held low) against lock points of 0.577 / 0.699 / 0.510 V: the
+  headroom VDDA - VC shrinks where the threshold rises and R_d is at its high corner, so at
+  slow_cold the replica starts near twice T and at fast_hot about 30% fast, against the 15% that
+  the plan allows. From 0 at slow_cold (start-up bench) the loop node had only reached 0.649 V
+  1.6 us after the supply ramp. Open: a preset current that does not follow the stage's threshold
+  (VDDA/R through an amplifier, as the line's former bias loop), or a faster acquisition while the
+  error is large.
+- **Conversion time at slow_cold with the loop.** A run of the range bench's deck in normal mode
+  (inputs 0, 15.9 and 47.9 LSB) at slow_cold, loop started at its lock point: the first
+  conversion took 52.5 ns from SAMPLE falling to SAMPLE rising, of which 29.7 ns to PRE (SAR),
+  2.0 ns PRE to RUN, 2.5 ns RUN to START, 17.0 ns START to DONE (the line, Td 0.697 ns) and 1.4 ns
+  to the end; the next CLK edge came before the end, so the next conversion was lost. The line
+  now takes its planned 16.7 ns; the SAR phase is 12 ns over its plan. Open (SAR timing).
+- **Overflow code at slow_cold with the loop.** The range bench at slow_cold, with the loop in the
+  converter, reads F = 23 for +21 LSB (was 22 with Td 15% long). The crossing lies at tap 22.0
+  there and already at tap 22.8 at 1.2 V and 27 C on the ss process where the trim is found (Td
+  0.689 to 0.697 ns in those decks): F0 there is about 1.7 codes against the planned 4, so the
+  shortfall is the fine range's offset (START against the CT path, RUN to START 2.12 ns at test and
+  2.53 ns at slow_cold), not the line. Open.
+
 ## Whole converter
 
 - **Tap vectors in .control.** The top bench's first run with the delay line's taps saved ended
