@@ -320,13 +320,13 @@ C {sg13g2_pr/cap_cmim.sym} 7700 -600 0 0 {name=CRN[7:0] model=cap_cmim w=7.0e-6 
 C {lab_pin.sym} 7700 -630 0 1 {name=l245 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 7700 -570 0 1 {name=l246 sig_type=std_logic lab=VSSA}
 T {ramp cap 8 x 74f} 7660 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7700 -400 0 0 {name=MQ9 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 -400 0 0 {name=MQ9 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7680 -400 0 0 {name=l247 sig_type=std_logic lab=ACT}
 C {lab_pin.sym} 7720 -370 0 1 {name=l248 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 7720 -430 0 1 {name=l249 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 7720 -400 0 1 {name=l250 sig_type=std_logic lab=VRN}
-T {reset to VRN, own n-well} 7660 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7700 -200 0 0 {name=MQ10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset to VRN, own n-well, 16u: CN follows VRN within 0.5 ns} 7660 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 -200 0 0 {name=MQ10 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7680 -200 0 0 {name=l251 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 7720 -170 0 1 {name=l252 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 7720 -230 0 1 {name=l253 sig_type=std_logic lab=CN}
@@ -389,13 +389,13 @@ C {lab_pin.sym} 7960 370 0 1 {name=l291 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 7960 430 0 1 {name=l292 sig_type=std_logic lab=VSSA}
 T {N reset level} 8680 -720 0 0 0.4 0.4 {}
 T {VRN: flipped follower, a stiff reset level for CN near 0.65 V, so the N ramp source keeps its compliance at 1.08 V. CN comes back from above at each reset: MV2 sinks that charge with loop gain.} 0 -940 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -600 0 0 {name=MV1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8680 -600 0 0 {name=MV1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8660 -600 0 0 {name=l293 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 8700 -570 0 1 {name=l294 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 8700 -630 0 1 {name=l295 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8700 -600 0 1 {name=l296 sig_type=std_logic lab=VRN}
-T {VSG sets VRN, 4u: N stack compliance} 8640 -675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -400 0 0 {name=MV2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VSG sets VRN, 16u at 20u: N stack compliance} 8640 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8680 -400 0 0 {name=MV2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8660 -400 0 0 {name=l297 sig_type=std_logic lab=VAG}
 C {lab_pin.sym} 8700 -430 0 1 {name=l298 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8700 -370 0 1 {name=l299 sig_type=std_logic lab=VSSA}
@@ -405,31 +405,31 @@ C {sg13g2_pr/rppd.sym} 8680 -200 0 0 {name=RV w=0.5u l=1u model=rppd body=VSSA s
 C {lab_pin.sym} 8680 -230 0 1 {name=l301 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 8680 -170 0 1 {name=l302 sig_type=std_logic lab=VAG}
 T {loop-gain break point} 8640 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8680 0 0 0 {name=MV3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8680 0 0 0 {name=MV3 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8660 0 0 0 {name=l303 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 8700 -30 0 1 {name=l304 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 8700 30 0 1 {name=l305 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 8700 0 0 1 {name=l306 sig_type=std_logic lab=VSSA}
-T {5u} 8640 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8680 200 0 0 {name=MV4 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20u: pulls VA down fast after a dump} 8640 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8680 200 0 0 {name=MV4 l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8660 200 0 0 {name=l307 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 8700 230 0 1 {name=l308 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8700 170 0 1 {name=l309 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 8700 200 0 1 {name=l310 sig_type=std_logic lab=VDDA}
-T {10u} 8640 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 8680 400 0 0 {name=CVR model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {40u: sources VRN back after an undershoot} 8640 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 8680 400 0 0 {name=CVR model=cap_cmim w=64u l=64u m=1 spiceprefix=X}
 C {lab_pin.sym} 8680 370 0 1 {name=l311 sig_type=std_logic lab=VRN}
 C {lab_pin.sym} 8680 430 0 1 {name=l312 sig_type=std_logic lab=VSSA}
-T {dominant pole, 1.3 pF: 50 degrees with MV1 at 4u} 8640 325 0 0 0.2 0.2 {}
+T {dominant pole, 4.1 pF: the reset dump moves VRN half as far; 49.7 degrees at tt} 8640 325 0 0 0.2 0.2 {}
 T {phase logic} 9920 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -600 0 0 {name=ML1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9900 -600 0 0 {name=l313 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 9940 -570 0 1 {name=l314 sig_type=std_logic lab=NO1}
 C {lab_pin.sym} 9940 -630 0 1 {name=l315 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 9940 -600 0 1 {name=l316 sig_type=std_logic lab=VDDA}
-T {NOR: rest when both low} 9880 -675 0 0 0.2 0.2 {}
+T {rest from PRE's fall: the caps reset with the end of the conversion, 1.4 ns before RUN falls (ML2 held on)} 9880 -675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9920 -400 0 0 {name=ML2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9900 -400 0 0 {name=l317 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 9900 -400 0 0 {name=l317 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 9940 -370 0 1 {name=l318 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 9940 -430 0 1 {name=l319 sig_type=std_logic lab=NO1}
 C {lab_pin.sym} 9940 -400 0 1 {name=l320 sig_type=std_logic lab=VDDA}
@@ -438,11 +438,6 @@ C {lab_pin.sym} 9900 -200 0 0 {name=l321 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 9940 -230 0 1 {name=l322 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 9940 -170 0 1 {name=l323 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 9940 -200 0 1 {name=l324 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9920 0 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9900 0 0 0 {name=l325 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 9940 -30 0 1 {name=l326 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 9940 30 0 1 {name=l327 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 9940 0 0 1 {name=l328 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9920 200 0 0 {name=ML5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9900 200 0 0 {name=l329 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 9940 230 0 1 {name=l330 sig_type=std_logic lab=ACT}
