@@ -201,7 +201,40 @@ without its loop in "Top level back on the TDC without its loop". What it met:
   C = 3 to 4, -2 LSB at C = 10 to 16 and within 1 LSB above C = 20. The likely cause is the wide
   PMOS input pair (40/0.13 um a side), whose gate capacitance on the top plates changes with the
   common mode that each coarse step lowers. Open. The TEST conversions also read k = 15.23 where
-  the trim search's g of 0.997 gives 16.05.
+  the trim search's g of 0.997 gives 16.05 (memory through the N ramp's reset level, below).
+
+- **Memory from one conversion into the next, through the N ramp's reset level.** A TEST
+  conversion at +16 LSB read 22.93 on the short deck of `scripts/deck_cost.tcl` and 18.72 in
+  the top bench's TEST deck. `scripts/deck_history.tcl` runs the same TEST conversion after
+  different conversions (schematic, TRIM 14, run folders `build/hist/CORNER`). At tt it read
+  18.72 after a TEST at 0 (24.0 ns of tracking) and 22.55, 22.69 and 22.52 after -0.13, +0.4
+  and -0.4 V (6.7 to 6.8 ns of tracking) (runs h1, h2). RAMPP, CP and VREF were back within
+  0.4 mV at SAMPLE's fall every time; the N side was not. At the end of a conversion the
+  C-DAC's reset lifts the top plates and RAMPN with them by about 300 mV, which the 40 uA
+  follower sink takes about 6 ns to bring down, and CN, about 95 mV above VRN when RUN ends,
+  dumps its charge into VRN: VRN rose 26 mV and fell 20 mV below its level over the next
+  10 ns, sourced back only by MV4's 10 uA. After 6.8 ns of tracking, RAMPN was 17 mV and CN
+  13 mV above where they were after 24 ns, and both fell back before PRE. The differential top
+  plate then moved 11.5 mV from SAMPLE's fall to RUN, against 4.8 mV after the long tracking
+  (3.5 LSB, 3.8 codes). The ramp bench's rest_error_mv (-10.8 at tt) shows the same slow rest.
+  The top bench's F0 follows the reset and F1 a TEST conversion, so k read 15.23.
+  Fix, in part: the caps' rest starts at PRE's fall, 1.4 ns earlier, not at RUN's. The VRN
+  follower runs at four times the current (MV4 40 uA, MV1 and MV3 20 uA, MV2 16 um) on
+  4.1 pF (CVR 64 um; phase margin 49.7 / 51.0 / 58.4 degrees at tt / slow_cold / fast_hot).
+  The CN reset switch is twice as wide. At tt the same TEST conversion then read 19.78 after
+  a TEST at 0 and 20.91 after -0.13 V (run h1_D, the same netlist), so 1.1 code is left; at
+  fast_hot the difference went from 0.47 code (20.79 against 20.33, run h1) to 0.34 (21.01
+  against 20.67, h1_final). The ramp bench at tt reads rest_error_mv -3.86, INL 0.013 mV,
+  and slope 2.782 mV/ns (2.807 before, from the wider CN switch); the trim search still gives
+  TRIM 14, g 0.9883. The ramp draws 30 uA more. What is left: after short tracking, VRN still
+  falls about 6 mV between SAMPLE's fall and PRE at tt, because the loop recovers slowly from
+  the dump, and RAMPN's follower is 2 to 3 mV short of its rest. Tried and not kept: an 80 uA
+  follower sink switched on during rest, mirrored from NB, pumped NB 15 mV up over four
+  conversions (IB_TDC and IB_CMP moved with it). RUN ending with PRE in the logic gave the
+  same 1.1 code as the ramp's own change. Open: holding CN from SAMPLE's fall to PRE, so that
+  VRN's settling no longer counts (the ramp would need SAMPLE), or a VRN source that
+  settles the dump within 5 ns; IB_CMP also differs by 5 mV at SAMPLE's fall after short
+  tracking (comparator).
 
 - **Full-scale gain 2.4% high.** The first top-bench run at tt, with VREF at 0.77 V, gave codes that
   grew 2.4% faster than the input: the comparator's input pair and the samplers add capacitance to
