@@ -216,17 +216,21 @@ without its loop in "Top level back on the TDC without its loop". What it met:
   10 ns, sourced back only by MV4's 10 uA. After 6.8 ns of tracking, RAMPN was 17 mV and CN
   13 mV above where they were after 24 ns, and both fell back before PRE. The differential top
   plate then moved 11.5 mV from SAMPLE's fall to RUN, against 4.8 mV after the long tracking
-  (3.5 LSB, 3.8 codes). The ramp bench's rest_error_mv (-10.8 at tt) shows the same slow rest.
+  (3.5 LSB, 3.8 codes). The ramp bench's rest_error_mv (-10.8 at tt, build/sim/ramp_tt_before) shows the same slow
+  rest.
   The top bench's F0 follows the reset and F1 a TEST conversion, so k read 15.23.
   Fix, in part: the caps' rest starts at PRE's fall, 1.4 ns earlier, not at RUN's. The VRN
   follower runs at four times the current (MV4 40 uA, MV1 and MV3 20 uA, MV2 16 um) on
   4.1 pF (CVR 64 um; phase margin 49.7 / 51.0 / 58.4 degrees at tt / slow_cold / fast_hot).
-  The CN reset switch is twice as wide. At tt the same TEST conversion then read 19.78 after
-  a TEST at 0 and 20.91 after -0.13 V (run h1_D, the same netlist), so 1.1 code is left; at
+  The CN reset switch is twice as wide. At tt the same TEST conversion then read 19.77 after
+  a TEST at 0, 21.14 after +0.4 V and 20.81 after -0.4 V (run h3_final), and 20.91 after
+  -0.13 V (h1_D, the same circuit): up to 1.4 codes are left, where there were 4.0, but the
+  part that depends on the previous input grew from 0.17 to 0.32 code. At
   fast_hot the difference went from 0.47 code (20.79 against 20.33, run h1) to 0.34 (21.01
-  against 20.67, h1_final). The ramp bench at tt reads rest_error_mv -3.86, INL 0.013 mV,
+  against 20.67, h1_final). The ramp bench at tt (build/sim/ramp_tt_fix) reads rest_error_mv -3.86, INL 0.013 mV,
   and slope 2.782 mV/ns (2.807 before, from the wider CN switch); the trim search still gives
-  TRIM 14, g 0.9883. The ramp draws 30 uA more. What is left: after short tracking, VRN still
+  TRIM 14, g 0.9883, and the range bench F = 0 and 24 (build/sim/range_tt_fix). The ramp
+  draws 187 uA, 30 uA more (stability bench's operating point). What is left: after short tracking, VRN still
   falls about 6 mV between SAMPLE's fall and PRE at tt, because the loop recovers slowly from
   the dump, and RAMPN's follower is 2 to 3 mV short of its rest. Tried and not kept: an 80 uA
   follower sink switched on during rest, mirrored from NB, pumped NB 15 mV up over four
