@@ -172,19 +172,30 @@ s in the CI run: 88 CPU s (1.5 minutes) for each of its nine conversions.
 |---|---|---|
 | sampler | design/sampler.sch | VIN TOP SAMPLE VDDA VSSA |
 | cdac | design/cdac.sch | TOP D[3:0] FLIP RAMP VREF VDDA VSSA |
-| comparator | design/comparator.sch | INP INN LATCH_CLK OUTP OUTN VALID CT_OUT IB VDDA VSSA |
+| comparator | design/comparator.sch | INP INN LATCH_CLK SAMPLE OUTP OUTN VALID CT_OUT IB VDDA VSSA |
 | ramp | design/ramp.sch | VREF PRE RUN TRIM[5:0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA |
-| tdc | design/tdc.sch | START STOP DONE CLR Q[23:0] IB_TDC VDDA VSSA VDDD |
+| tdc | design/tdc.sch | START STOP DONE CLR CLK Q[23:0] IB_TDC VDDA VSSA VDDD |
 | thrumel_ctrl | rtl/thrumel_ctrl.sv | CLK RST_N TEST VALID CMP DONE Q[23:0] -> SAMPLE LATCH_CLK DP[3:0] DN[3:0] FLIP PRE RUN START TDC_CLR DOUT_C[4:0] DOUT_F[4:0] DRDY |
 | thrumel | spice/thrumel.spice | VDDA VSSA VDDD VSSD VREF VINP VINN CLK RST_N TEST TRIM[5:0] DOUT_C[4:0] DOUT_F[4:0] DRDY |
 
-Four ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
+Five ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
 goes straight to the TDC's STOP and the logic never needs it. The logic has a START output, which
-is RUN delayed by five kit delay cells (about 1.8 ns at tt) and stands in for the comparator's
-continuous-time delay (2.0 ns at tt) on the TDC's start. The P side's FLIP pin is tied low in the
-top level, because only the N side's flip cap ever switches. The TDC has no CLK port yet: its
-delay-locked loop was built and benched as a first cut (see the design failures, TDC) but is not
-in the converter, because its lock runs cost 437 CPU s each and its slow_cold bench found no lock.
+is RUN delayed by a chain of kit delay cells and stands in for the comparator's continuous-time
+delay (2.0 ns at tt) on the TDC's start. The P side's FLIP pin is tied low in the top level,
+because only the N side's flip cap ever switches. The comparator takes SAMPLE: while the top
+plates track, two NMOS switches part its input pair from them and each gate rests at its own
+drain, so the pair's gate charge, which depends on both inputs, is not sampled with the input
+(design failures, Comparator); a 42 fF MIM cap on each input keeps the sampled capacitance that
+full scale was set with at VREF 0.789 V.
+
+The TDC holds its stage delay to the clock with a delay-locked loop: a 72-stage replica of the
+main line's stages, launched by a CLK rising edge every fourth period and compared with the next
+rising edge by a detector that is reset at each launch and counts a missing replica edge as UP,
+drives a charge pump on the loop node VC; the main line and the replica take their starving bias
+from their own MIM-decoupled nodes (VBM, VBR) fed from VC through kit resistors, and each replica
+tap is loaded by one kit device. The whole-circuit benches find the lock point at test conditions
+and at the corner by short replica-only runs and hold the loop's nodes there for the operating
+point and the first nanosecond (design failures, TDC).
 
 The comparator is one preamplifier of two resistively loaded stages (a PMOS pair of 40/0.13 um at
 150 uA into 4.27 kohm, then a PMOS pair of 12/0.13 um at 60 uA into 10 kohm), each stage's outputs
