@@ -70,20 +70,30 @@ module thrumel_ctrl (
 
   // self-timed decision loop
   // VALID is delayed once before it clocks the decision so that CMP, which rises
-  // one gate ahead of VALID, has settled. The delay that ends the latch phase and
-  // holds reset covers the C-DAC's settling and the preamp's recovery; the
-  // comparator equalises its preamp while VALID is high. The MSB and 4C steps
-  // (before decisions 2 and 3) move the top plates by 250 and 125 mV, so those two
-  // get the long settling chain (two more long cells, about 0.7 ns more on each edge
-  // at tt); the smaller steps the short one.
+  // one gate ahead of VALID, has settled; the C-DAC moves on that clock. The
+  // comparator equalises its preamp while VALID is high, so the C-DAC settles with
+  // the preamp shorted, and only the edge that ends the latch phase (LATCH_CLK
+  // falls, the latch resets, VALID falls) waits for it: the settling chain rises
+  // behind the decision's clock and falls with it. After VALID falls the preamp
+  // recovers for the VALID delay's fall alone (one long cell, about 0.5 ns at tt
+  // with the gates and LATCH_CLK's driver, about the 0.6 ns that the comparator
+  // bench's 1.8 ns latch clock leaves it). The MSB and 4C steps (before decisions
+  // 2 and 3) move the top plates by 250 and 125 mV and get one more long cell of
+  // equalised settling (the design review's V1 asks 1.3 ns from the C-DAC's move
+  // to the next latch); the smaller steps get one cell.
+  logic settle_one;
+  logic settle_two;
   logic settle_short;
   logic settle_long;
   thrumel_delay #(.STAGES(1)) delay_valid (.A(VALID), .X(valid_clock));
-  thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(settle_short));
-  thrumel_delay #(.STAGES(2)) delay_settle_more (.A(settle_short), .X(settle_long));
+  thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(settle_one));
+  assign settle_short = valid_clock & settle_one;
+  thrumel_delay #(.STAGES(1)) delay_settle_more (.A(settle_short), .X(settle_two));
+  assign settle_long = settle_short & settle_two;
 
   wire [3:0] decided = cap_p | cap_n;
-  // after decision 1 or 2: the select changes only while both chains are low
+  // after decision 1 or 2: the select changes on the decision's clock, while both
+  // chains are low (each fell with the previous decision's recovery)
   wire big_step = decided[3] & ~decided[1];
   assign valid_late = big_step ? settle_long : settle_short;
   assign step_is[0] = ~decided[3];
@@ -93,7 +103,8 @@ module thrumel_ctrl (
   assign step_is[4] = decided[0] & ~last_done;
 
   assign sar_enable = armed & ~TEST & ~last_done;
-  assign LATCH_CLK  = sar_enable & ~valid_late;
+  // the comparator's clock inverter through a kit buffer, as its bench drives it
+  thrumel_driver latch_driver (.A(sar_enable & ~valid_late), .X(LATCH_CLK));
 
   // monotonic switching: the higher side's cap goes down
   always_ff @(posedge valid_clock or negedge clear_n)
@@ -122,7 +133,10 @@ module thrumel_ctrl (
 
   // ramp start
   assign fine_go = armed & (TEST | last_done);
-  thrumel_delay #(.STAGES(4)) delay_pre (.A(fine_go), .X(pre_late));
+  // PRE waits for the flip's step and the latch's reset kick on the top plates
+  // (within about 0.6 LSB after two long cells at slow_cold; the residue is read
+  // when PRE rises), then the ramp's pre-step settles before RUN
+  thrumel_delay #(.STAGES(2)) delay_pre (.A(fine_go), .X(pre_late));
   assign PRE = pre_late & conv;
   thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
 
@@ -159,6 +173,20 @@ module thrumel_ctrl (
     return code;
   endfunction
 
+endmodule
+
+// Output driver: a kit buffer kept by name, so that synthesis does not fold the
+// pin's last gate into a weak complex cell
+module thrumel_driver (
+  input  logic A,
+  output logic X
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_buf_2 driver_cell (.A(A), .X(X));
+`else
+  // typical delay of the buffer at tt, 1.2 V, into the comparator's clock inverter
+  assign #0.06 X = A;
+`endif
 endmodule
 
 // Delay made of kit delay cells, KIND 1, 2 or 3 for sg13g2_dlygate4sd1/2/3_1. The
