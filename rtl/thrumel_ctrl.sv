@@ -132,7 +132,11 @@ module thrumel_ctrl (
   assign FLIP = flip_n & armed;
 
   // ramp start
-  assign fine_go = armed & (TEST | last_done);
+  // In TEST the 8C of both sides step down as the conversion starts, a common-mode
+  // step that a normal conversion makes some 15 ns before PRE; the TEST conversion,
+  // whose F0 and k calibrate the normal ones, starts its ramp after the TDC's clear
+  // (four more cells), so that step has settled too.
+  assign fine_go = armed & (TEST ? clear_done : last_done);
   // PRE waits for the flip's step and the latch's reset kick on the top plates
   // (within about 0.6 LSB after two long cells at slow_cold; the residue is read
   // when PRE rises), then the ramp's pre-step settles before RUN
