@@ -27,6 +27,41 @@ a corner is named.
   margins (0.1 ns) and a clock-tree cluster size of 12 changed nothing; starting the settling
   chains at VALID through their own cells made it -0.117 ns. Fix: placement density 0.65 in place
   of 0.60 (+0.030 ns); 0.55 gave -0.018 ns.
+- **Conversion longer than its period at slow_cold, the SAR's share.** A deck of normal
+  conversions on the schematic and the synthesised logic (`scripts/deck_timing.tcl`,
+  build/sim/timing_base_slow_cold) took 52.1 ns at slow_cold: 29.3 ns from SAMPLE's fall to PRE
+  (1.7 ns to the first latch; decisions 1 and 2 6.7 to 7.3 ns, 3 and 4 4.7 ns, each with 0.8 to
+  1.4 ns of latching and 0.4 ns of reset; 3.3 ns from the last VALID to PRE), PRE to RUN 2.0, RUN
+  to START 2.5, START to DONE 17.0, DONE to the end 1.4. Causes: the settling chain was
+  symmetric, so the recovery after VALID fell waited as long as the C-DAC's settling (2.0 and
+  3.0 ns); LATCH_CLK came out of a nor4_1, whose four series PMOS took about 0.9 ns to raise the
+  comparator's clock inverter; PRE waited four cells. Fix: the settling chain rises behind the
+  decision's clock and falls with it, so after VALID falls the preamp recovers for one long cell
+  and the gates (0.82 to 0.86 ns at tt, more than the 1.8 ns latch clock of the comparator bench
+  leaves it); one extra cell, not two, after the MSB and 4C steps (C-DAC move to the next latch
+  1.85 to 1.90 ns at tt, 2.70 ns at slow_cold, against V1's 1.3 ns); LATCH_CLK through a kept
+  sg13g2_buf_2, as the comparator bench drives it; PRE two cells after the last decision. The
+  same deck then took 45.0 ns at slow_cold (SAR 22.2 ns), 35.95 ns at tt and 31.9 ns at
+  fast_hot (build/sim/timing_a_*), so no conversion is lost, with 1,268 MOS in place of 1,278.
+  Open: the plan's 41 ns at slow_cold. What is left there: five latchings of 0.64 to 1.1 ns,
+  1.2 ns from VALID to the C-DAC's move (the delay cell that clocks twelve registers in the
+  unbuffered netlist, then the flop and its gate), 1.24 ns of recovery, the ramp's pre-step
+  (tau about 0.55 ns, 7.2 of about 7.4 mV after four cells), RUN to START and the locked line.
+- **Sampled input moved by the conversion before it.** In the first 45 ns deck at slow_cold the
+  -0.13 V conversion, which tracked 5.4 ns after a full conversion, saw -105.2 mV on the top
+  plates at its first latch where the same input after 48 ns of tracking saw -122.1 mV, and read
+  C = 12 for 11 (build/sim/timing_a_slow_cold against timing_base_slow_cold). Cause: the
+  sampler's memory of the previous conversion; the longer conversion had hidden it, since every
+  other conversion was lost. Open (sampler).
+- **TEST conversion's F with PRE two cells after the 8C step.** With PRE two cells after the
+  start in TEST (four before), the range bench's +21 LSB TEST conversion at slow_cold read F = 22
+  where it read 23 (build/sim/range_sc_after against range_sc_before, TRIM 48 both). Cause: in
+  TEST both 8C step down as the conversion starts, a common-mode step that a normal conversion
+  makes some 15 ns before PRE, and its settling reached the fine conversion. Fix: a TEST
+  conversion starts its ramp after the TDC's clear, six cells after the start.
+- **Flow slack with the asymmetric settling.** The stock flow left -0.017 ns (setup of CMP into
+  cap_p[2], behind the valid clock's tree) at placement density 0.65; 0.70 gave -0.040 ns, a
+  clock-tree cluster size of 4 -0.017 ns.
 
 ## Ramp
 
