@@ -60,8 +60,10 @@ a corner is named.
   makes some 15 ns before PRE, and its settling reached the fine conversion. Fix: a TEST
   conversion starts its ramp after the TDC's clear, six cells after the start.
 - **Flow slack with the asymmetric settling.** The stock flow left -0.017 ns (setup of CMP into
-  cap_p[2], behind the valid clock's tree) at placement density 0.65; 0.70 gave -0.040 ns, a
-  clock-tree cluster size of 4 -0.017 ns.
+  cap_p[2] through a nor2b and an a21o, behind the valid clock's three-buffer tree) at placement
+  density 0.65; 0.70 gave -0.040 ns and a clock-tree cluster size of 4 -0.017 ns; with the TEST
+  ramp start after the clear, -0.022 ns. Capture written as Q | step & CMP, so that CMP would pass
+  one gate, gave -0.005 ns of setup and -0.018 ns of hold on cap_n[3] and was not kept. Open.
 
 ## Ramp
 
