@@ -58,7 +58,9 @@ a corner is named.
   where it read 23 (build/sim/range_sc_after against range_sc_before, TRIM 48 both). Cause: in
   TEST both 8C step down as the conversion starts, a common-mode step that a normal conversion
   makes some 15 ns before PRE, and its settling reached the fine conversion. Fix: a TEST
-  conversion starts its ramp after the TDC's clear, six cells after the start.
+  conversion starts its ramp after the TDC's clear, six cells after the start. With it the range
+  bench reads f_under 0 and f_over 24 at tt and fast_hot (build/sim/range_tt_after,
+  range_fh_after, schematic); slow_cold is not rerun with it yet (open).
 - **Flow slack with the asymmetric settling.** The stock flow left -0.017 ns (setup of CMP into
   cap_p[2] through a nor2b and an a21o, behind the valid clock's three-buffer tree) at placement
   density 0.65; 0.70 gave -0.040 ns and a clock-tree cluster size of 4 -0.017 ns; with the TEST
