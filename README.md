@@ -91,10 +91,25 @@ signoff/thrumel.toml beside them.
 | comparator CT delay | <= 2.0 ns | 2.04 | 2.16 | 2.05 | 2.21 |
 | preamp gain (plan: >= 14) | | 17.0 | 10.2 | 14.7 | 9.3 |
 
-Every block worked at every crossing. The CT delay misses its row at both fast crossings, as it
-does at the corners (signoff/pending, ct_delay), and the preamp's gain falls below the plan's 14
-with fast transistors and heat, as at fast_hot. The stability, startup and tdc benches, which now
-hold the TDC's delay-locked loop, are not yet run at the crossings.
+The stability, startup and tdc benches, which hold the TDC's delay-locked loop and the ramp's
+faster VRN follower, ran at the crossings on the commit "Merge branch 'hist'":
+
+| figure | row | ss_low_cold | ff_low_hot | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|
+| stability, smallest phase margin (the ramp's VRN loop) | >= 45 deg | 47.8 | 61.1 | **44.5** | 60.1 |
+| DLL phase margin | | 87.6 | 92.6 | 86.8 | 89.4 |
+| start-up, bias within 2% | <= 1000 ns | 1417 | 1555 | 1553 | 1369 |
+| TDC stage delay at test / drift to the crossing | -1 .. 1 % | 0.6956 ns / -0.18 | 0.6977 ns / -0.10 | 0.6955 ns / -0.16 | 0.6978 ns / +0.04 |
+| TDC split of conversions | <= 0.2 % | **0.213** | 0.014 | 0.066 | 0.023 |
+
+Every block worked at every crossing. Three figures miss there, and are listed in signoff/pending:
+the CT delay at both fast crossings, as at the corners (ct_delay); the ramp's VRN loop at ss with
+fast passives, 44.5 degrees against 45 (crossing_vrn_margin); and the TDC's split at ss_low_cold,
+0.213% against 0.2% (crossing_tdc_split). The start-up time misses its row at every crossing, as at
+the corners, because the loop's cold-start lock takes 1,350 to 1,420 ns (thrumel:spec:startup,
+tdc_dll). The preamp's gain falls below the plan's 14 with fast transistors and heat, as at
+fast_hot. CPU time: sampler and ramp together 119 to 125 s a crossing, the comparator 59 to 64 s,
+and stability, startup and tdc together 1,660 to 1,870 s a crossing.
 
 ## Building and testing
 
