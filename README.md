@@ -238,17 +238,19 @@ follower cannot pull its output back up; an NMOS follower does so with a large c
 A CLK rising edge ends tracking. The logic waits about 0.7 ns for the switches to open while it
 clears the SAR registers, clears the TDC for about 2 ns, and runs five self-timed decisions. In
 each, the comparator's latch fires, VALID (delayed by one kit delay cell) registers OUTP and
-switches the higher side's cap down, and a second delay covers the C-DAC's settling and the
-preamp's recovery before the latch fires again; after the MSB and 4C steps (before decisions 2
-and 3) that delay is three cells long instead of one. After the fifth
+switches the higher side's cap down while the preamp is equalised, and a settling delay holds the
+latch phase until the C-DAC has settled (one cell, two after the MSB and 4C steps before decisions 2
+and 3); the delay acts only on that edge, so after VALID falls the preamp gets one cell of recovery
+before the latch fires again. After the fifth
 decision the N side's flip cap goes down when INP < INN, which leaves a residue of 0 to 16 LSB.
-PRE then applies the ramp's pre-step of +4 LSB, RUN starts the ramps, and START launches the delay
-line about 1.8 ns later. The comparator's CT_OUT stops the line when the ramp crosses; DONE, the
+PRE follows the last decision by two cells and applies the ramp's pre-step of +4 LSB, RUN starts
+the ramps four cells later, and START launches the delay line five cells (about 1.8 ns at tt) after
+RUN. The comparator's CT_OUT stops the line when the ramp crosses; DONE, the
 last tap, forces the capture when it never does. The coarse code (DOUT_C) and the thermometer code
 (DOUT_F, 0 to 24) are then held, DRDY rises, and the converter tracks until the next edge.
 
-With TEST high, the decisions and the flip are skipped and both 8C caps switch at once, so the
-fine stage converts the input itself at the usual ramp-phase common mode. A TEST conversion at 0
+With TEST high, the decisions and the flip are skipped and both 8C caps switch at once, and the
+ramp starts after the TDC's clear, when that common-mode step has settled, so the fine stage converts the input itself at the usual ramp-phase common mode. A TEST conversion at 0
 and one at 31.25 mV give F0 and k = F1 - F0 fine codes per coarse step, each to a fraction of a
 code: the top bench reads where CT_OUT rose between its two neighbouring taps, the information
 that a tester's 8 input steps over one code give. The output is
