@@ -152,25 +152,29 @@ cut. The last column says what covers each case now, and what does not.
      - blocks DNL, SNDR, function at the corners
      - a DLL on a 72-stage replica holds Td to the clock; a 6-bit ramp trim in 1% steps
      - ramp bench: slope drift to each corner (row ramp_slope_drift) and the trim search over
-       R x C (rows ramp_trim_g, ramp_trim_g_max); the DLL is not in the converter yet (its first
-       cut is recorded in the design failures), so the TDC's drift stays open (listed)
+       R x C (rows ramp_trim_g, ramp_trim_g_max); tdc bench rows tdc_td_drift (locked Td at the
+       corner against 1.2 V and 27 C: +0.003 / -0.17 / +0.13% at tt / slow_cold / fast_hot) and
+       tdc_td_split, with the DLL in the TDC and in the converter's decks
    * - R15
      - Converting took about 55 ns at slow_cold, so every other conversion was lost.
      - blocks function at slow_cold
      - Td locked at 0.694 ns; START and PRE chains cut
-     - the top bench prints ``conversion_ns`` and ``track_ns`` at each corner; without the DLL
-       the slow_cold conversion still overruns (listed)
+     - the top bench prints ``conversion_ns`` and ``track_ns`` at each corner; with the DLL and
+       the re-timed logic a deck of ``scripts/deck_timing.tcl`` read 45.0 ns at slow_cold, within
+       the period but over the plan's 41 ns (listed)
    * - R16
      - Offset difference sigma about 1.6 mV over 30 samples; one sample's latch trip not found.
      - blocks the offset rows
      - one preamplifier of two stages before the latch and the CT stage
      - comparator bench, 30 samples at tt with trip points to 0.05 mV under the SAR clocking:
-       0.947 mV sigma, every sample resolved, on the schematic; the drawn comparator is not built
+       0.949 mV sigma, every sample resolved, on the schematic, with the input pair parted from
+       the top plates while they track (residue bench, row residue_linearity); the drawn comparator
+       is not built
    * - R17
      - CT delay 3.6 ns against 1.5 ns; START lags RUN by ten cells that drift otherwise.
      - risks function at the corners
      - one CT stage after the shared preamp; the START chain matched to it
-     - comparator bench rows ct_delay_tt and ct_delay (2.00 ns at tt, not met, listed); the
+     - comparator bench rows ct_delay_tt and ct_delay (1.99 ns at tt, not met, listed); the
        START chain is five long delay cells; the top bench prints ``ct_minus_start_ns`` and its
        drift from the TEST conversions at 1.2 V and 27 C
    * - R18
@@ -189,8 +193,8 @@ cut. The last column says what covers each case now, and what does not.
    * - V1
      - After the MSB step an input 3 mV past the B2 threshold is decided wrongly.
      - blocks coarse-step error, function
-     - both preamp stages equalised while VALID is high; decisions 2 and 3 get a longer settling
-       chain
+     - both preamp stages equalised while VALID is high; decisions 2 and 3 get one more settling
+       cell, and the settling delays only the edge that ends the latch phase
      - cdac bench: inputs 0.5 and 5 mV past the B2 and B3 thresholds at every corner
    * - V2
      - A static trip-point replica still leaves +15.7% of Td drift.
@@ -219,19 +223,23 @@ cut. The last column says what covers each case now, and what does not.
      - From a discharged loop node a three-state detector never locks.
      - blocks startup and every function row
      - detector reset at each launch, a missing edge as UP, preset at power-up
-     - built in the DLL's first cut; its cold-start lock was not run, and the loop is not in the
-       converter (listed)
+     - the startup bench starts the loop from 0 and from the rail; the preset lands 8 to 134 mV
+       from lock and the cold-start lock takes 1,350 to 1,420 ns at the crossings, against 800 ns
+       (row startup, listed)
    * - W2
      - With one bias node, even and odd conversions differ by 0.84% in Td.
      - risks the g budget, model agreement
      - each line's own MIM-decoupled bias node fed through a kit resistor
-     - the DLL's first cut read 0.32% (tt) and 0.37% (fast_hot), not met; the top bench prints
-       the mean code difference of even and odd conversions (``parity_lsb``)
+     - tdc bench row tdc_td_split (0.068 / 0.054 / 0.012% at tt / slow_cold / fast_hot, after the
+       four conversions' straight-line trend; 0.213% at the crossing ss_low_cold, listed); the top
+       bench prints the mean code difference of even and odd conversions (``parity_lsb``)
    * - W3
      - The replica adds 26 CPU s a launch.
      - risks CI
      - taps loaded by one kit device; launch ratio chosen with measured CPU
-     - a lock run of 1 us took 437 CPU s at tt (design failures); not solved (listed)
+     - about 40 CPU s a launch in the TDC alone; the benches find the lock point by short
+       replica-only runs (about 90 CPU s each) and hold the loop there for the operating point;
+       the CI budget is not met (listed)
    * - W4
      - 5 bits of 1.5% cannot hold g within the window at the R x C ends.
      - risks DNL, model agreement
