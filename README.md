@@ -68,6 +68,18 @@ The cdac bench found no PRE within the first conversion's period at slow_cold. A
 failures, Whole converter). The ramp bench's CPU time is 77 s at tt, 75 s at slow_cold and 84 s at
 fast_hot (ramp's own runs). The model's rows are not built.
 
+Since that run the comparator's input pair is parted from the top plates while they track, the
+ramp's N-side rest is faster, the TDC's delay-locked loop is in the converter and the control
+logic is re-timed; the table above has not been refreshed by a CI run of those changes. Figures
+measured on them by `signoff sim` of single benches (schematic) are: offset difference sigma
+0.949 mV over 30 samples at tt; CT delay 1.99 / 2.04 / 2.10 ns; locked stage delay 0.6963 /
+0.6943 / 0.6985 ns with a drift of at most 0.17% and a split of at most 0.068% (tdc bench); residue
+nonlinearity 0.035 LSB at tt (residue bench); range F = 0 and 24 at tt and fast_hot; and, before the
+ramp and logic changes, function_tt 1.555 LSB with one conversion (fine code 0) out of 34 missed,
+F0 3.586, k 15.615, TRIM 25 (top bench at tt on the commit "Merge branch 'dll'"). A deck of
+`scripts/deck_timing.tcl` reads the longest conversion at 45.0 / 36.0 / 31.9 ns at slow_cold / tt /
+fast_hot with the re-timed logic.
+
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 
 ## Crossings
