@@ -38,7 +38,7 @@ conversion: netlists logic
 	@echo "conversion: range bench at tt (a few minutes on 8 cores)"
 	@rm -rf build/conversion build/conversion.txt
 	@log=build/conversion/spec/range/tt/command.log; \
-	signoff sim signoff/thrumel.toml range --corner tt --out build/conversion > build/conversion.txt 2>&1 & pid=$$!; \
+	signoff sim benches/conversion.toml range --corner tt --out build/conversion > build/conversion.txt 2>&1 & pid=$$!; \
 	while kill -0 $$pid 2>/dev/null && [ ! -f $$log ]; do sleep 1; done; \
 	if [ -f $$log ]; then tail -n +1 -f --pid=$$pid $$log; fi; \
 	wait $$pid || echo "conversion: signoff sim ended with a missed row or an error (see build/conversion.txt)"; \

@@ -12,9 +12,7 @@ set at_test [converter::at_test $preamble]
 
 # the DLL's lock points at test and at this corner, then the trim search at test
 if {[catch {
-    set locks [converter::locks $folder [list \
-        [list lock_test $at_test "at 1.2 V and 27 C"] \
-        [list lock_corner $preamble "at this corner's supply and temperature"]]]
+    set locks [converter::test_locks $folder $at_test $preamble $vdd]
     puts stderr "DLL lock points: $locks"
     lassign [converter::trim_search $folder $at_test [converter::lock_ic [dict get $locks lock_test] xtdc] {puts stderr}] trim gain
 } message]} { fail $message }

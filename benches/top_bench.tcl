@@ -2,7 +2,8 @@
 # Whole converter on transistors at one corner, as a tester would use it: the DLL's
 # lock points found by replica-only runs, the trim search and two TEST conversions at 1.2 V and 27 C with this corner's process, then
 # 32 conversions of a 0.8 Vppd sine at 1249/4096 fs at the corner's own supply and
-# temperature, TRIM, F0 and k frozen.
+# temperature, TRIM, F0 and k frozen, and TEST conversions beyond both ends of the fine
+# range there (8 LSB below zero must give F = 0, 21 LSB above it F = 24).
 # Figures go to stdout as 'name = value'; everything else goes to the run folder.
 set here [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
 source [file join $here converter.tcl]
@@ -28,11 +29,7 @@ set started [clock seconds]
 
 # ---- the DLL's lock points at test and at this corner (the lock from a cold start is
 # the startup bench's); every deck starts the loop there ----
-if {[catch {
-    set locks [converter::locks $folder [list \
-        [list lock_test $at_test "at 1.2 V and 27 C"] \
-        [list lock_corner $preamble "at this corner's supply and temperature"]]]
-} message]} { fail $message }
+if {[catch {set locks [converter::test_locks $folder $at_test $preamble $vdd]} message]} { fail $message }
 note "DLL lock points (VC): $locks"
 set ic_test [converter::lock_ic [dict get $locks lock_test] xdut.xtdc]
 set ic_corner [converter::lock_ic [dict get $locks lock_corner] xdut.xtdc]
@@ -90,6 +87,15 @@ foreach chunk {{2 9} {10 17} {18 25} {26 33}} {
     lappend runs [list $name $channel $map $shift [expr {$to - $from}]]
 }
 
+# TEST conversions beyond both ends of the fine range at the corner's own supply and
+# temperature, after a TEST conversion at 0
+if {[catch {
+    set deck [converter::deck $trim [list 0.0 [expr {-8 * $lsb}] [expr {21 * $lsb}]] {1 1 1} "" $save \
+        [file join $folder range.txt] $ic_corner]
+    lappend runs [list range [spice::start $folder range "TEST conversions beyond both ends of the fine range, TRIM = $trim" "$preamble\n$deck"] \
+        {-1 under over} 0 0]
+} message]} { fail $message }
+
 # ---- each conversion's timing and codes ----
 proc column {vector} { return [converter::column $::save $vector] }
 set c_sample [column v(xdut.sample)]
@@ -119,7 +125,8 @@ proc conversion {rows diff j} {
         # the previous conversion ran into this period, so this one never started
         return [dict create missing "SAMPLE did not fall within 5 ns of its clock edge"]
     }
-    set result [dict create sampled $sampled]
+    # the differential top plate at SAMPLE's fall: the value the conversion holds
+    set result [dict create sampled $sampled held [converter::value_at $diff 1 $sampled]]
     set ended [converter::crossing $rows $c_sample $half rise $sampled [expr {$next + 20e-9}]]
     if {$ended ne ""} {
         dict set result converting [expr {$ended - $sampled}]
@@ -159,6 +166,7 @@ proc conversion {rows diff j} {
     }
     dict set result coarse $coarse
     dict set result fine $fine
+    dict set result ready $ready
     if {!$ready} {
         dict set result missing "DRDY low at the end of its period"
     } elseif {$fine < 1 || $fine > 23} {
@@ -180,19 +188,21 @@ foreach run $runs {
     set diff [differential $rows]
     for {set j 0} {$j < [llength $map]} {incr j} {
         set n [lindex $map $j]
-        if {$n < 0} continue
+        if {$n eq "-1"} continue
         set result [conversion $rows $diff $j]
         if {[dict exists $result sampled]} { dict set result sampled [expr {[dict get $result sampled] + $shift}] }
         dict set results $n $result
-        if {[dict exists $result missing]} {
-            note "conversion $n: missing, [dict get $result missing]"
-        } else {
-            note [format "conversion %2d: sampled at %.3f ns, C = %2d, F = %2d, position %s" $n \
-                [expr {[dict get $result sampled] * 1e9}] [dict get $result coarse] [dict get $result fine] \
+        set line "conversion $n:"
+        if {[dict exists $result coarse]} {
+            append line [format " sampled at %.3f ns, top plates %+.2f mV, C = %2d, F = %2d, position %s" \
+                [expr {[dict get $result sampled] * 1e9}] [expr {[dict get $result held] * 1e3}] \
+                [dict get $result coarse] [dict get $result fine] \
                 [expr {[dict exists $result position] ? [format %.3f [dict get $result position]] : "none"}]]
         }
+        if {[dict exists $result missing]} { append line ", missing: [dict get $result missing]" }
+        note $line
     }
-    if {$name ne "test"} {
+    if {$name ni {test range}} {
         if {[catch {set values [spice::values $log {i_vdda i_vddd i_vref}]} message]} { fail $message }
         set parts [dict create \
             vdda [expr {-$vdd * [dict get $values i_vdda]}] \
@@ -230,6 +240,7 @@ set track 1.0
 set done_at_start 0
 set positions {}
 set ct_start {}
+set held {}
 for {set n 0} {$n < 34} {incr n} {
     set result [dict get $results $n]
     if {[dict exists $result missing]} { incr missing }
@@ -246,12 +257,34 @@ for {set n 0} {$n < 34} {incr n} {
     if {![dict exists $result coarse]} continue
     lappend codes [codes::corrected [dict get $result coarse] [dict get $result fine] $f0 $k]
     lappend instants [dict get $result sampled]
+    lappend held [dict get $result held]
     lappend order $n
 }
 if {[llength $codes] < 16} { fail "only [llength $codes] sine conversions gave a code" }
 lassign [codes::fit_sine $codes $instants $amplitude $frequency $sine_start] delay mean worst errors
 note "codes: $codes"
 note "errors after offset removal: [lmap e $errors {format %.2f $e}]"
+
+# each code against the ideal code of the value its top plates held at SAMPLE's fall,
+# which the sine fit above cannot tell from the sampling itself; the mean is removed
+lassign [codes::spread $codes [lmap value $held {codes::ideal $value}]] held_mean held_worst held_errors
+foreach n $order code $codes value $held error $held_errors {
+    set result [dict get $results $n]
+    note [format "conversion %2d: C = %2d, F = %2d, D = %3d, top plates %+8.2f mV (ideal code %6.2f), D - ideal %+6.2f LSB" \
+        $n [dict get $result coarse] [dict get $result fine] $code [expr {$value * 1e3}] [codes::ideal $value] $error]
+}
+
+# three-parameter sine fits of the held values and of the codes; harmonics from a fit
+# with both of them
+if {[catch {
+    set held_fit [codes::sine_fit $held $instants $frequency]
+    set code_fit [codes::sine_fit $codes $instants $frequency]
+} message]} { fail $message }
+note [format "held values: amplitude %.3f mV, rms residual %.3f LSB, H2 %.3f LSB, H3 %.3f LSB" \
+    [expr {[dict get $held_fit amplitude] * 1e3}] [expr {[dict get $held_fit rms] / $lsb}] \
+    [expr {[dict get $held_fit h2] / $lsb}] [expr {[dict get $held_fit h3] / $lsb}]]
+note [format "codes: amplitude %.2f LSB, rms residual %.3f LSB, H2 %.3f LSB, H3 %.3f LSB" \
+    [dict get $code_fit amplitude] [dict get $code_fit rms] [dict get $code_fit h2] [dict get $code_fit h3]]
 
 # mean code of even conversions minus odd ones
 set sums {0 0.0 1 0.0}
@@ -283,6 +316,14 @@ set ct_test [expr {[tcl::mathop::+ {*}$test_ct] / [llength $test_ct]}]
 set power [expr {$power_sum / $power_time * 1e3}]
 note "bench: [expr {[clock seconds] - $started}] s"
 
+# the fine code of both TEST conversions beyond the fine range
+set range_codes {}
+foreach n {under over} {
+    set result [dict get $results $n]
+    if {![dict exists $result ready] || ![dict get $result ready]} { fail "the TEST conversion beyond the fine range ($n) did not finish" }
+    lappend range_codes [dict get $result fine]
+}
+
 puts [format "trim_code = %d" $trim]
 puts [format "gain_g = %.4f" $gain]
 puts [format "f0 = %.3f" $f0]
@@ -290,6 +331,15 @@ puts [format "k = %.3f" $k]
 puts [format "aperture_ns = %.3f" [expr {$delay * 1e9}]]
 puts [format "offset_lsb = %.2f" $mean]
 puts [format "error_lsb = %.3f" $worst]
+puts [format "held_error_lsb = %.3f" $held_worst]
+puts [format "held_gain_pct = %.3f" [expr {([dict get $held_fit amplitude] / $amplitude - 1) * 100}]]
+puts [format "held_rms_lsb = %.3f" [expr {[dict get $held_fit rms] / $lsb}]]
+puts [format "held_h2_lsb = %.3f" [expr {[dict get $held_fit h2] / $lsb}]]
+puts [format "held_h3_lsb = %.3f" [expr {[dict get $held_fit h3] / $lsb}]]
+puts [format "codes_rms_lsb = %.3f" [dict get $code_fit rms]]
+puts [format "codes_sinad_db = %.2f" [expr {20 * log10([dict get $code_fit amplitude] / sqrt(2) / [dict get $code_fit rms])}]]
+puts [format "codes_h2_lsb = %.3f" [dict get $code_fit h2]]
+puts [format "codes_h3_lsb = %.3f" [dict get $code_fit h3]]
 puts [format "missing = %d" $missing]
 puts [format "power_mw = %.4f" $power]
 dict for {supply part} $shares {
@@ -311,3 +361,7 @@ if {$positions ne ""} {
     note "residue margins: not measured, since no sine conversion gave a fine position"
 }
 if {$parity ne ""} { puts [format "parity_lsb = %.3f" $parity] }
+puts "f_under = [lindex $range_codes 0]"
+puts "f_over = [lindex $range_codes 1]"
+puts "vlock_test_v = [dict get $locks lock_test]"
+puts "vlock_v = [dict get $locks lock_corner]"

@@ -20,20 +20,25 @@ does yet.
      - A fine gain g of 1.08 gives fewer than 512 codes; codes merge or vanish at coarse
        boundaries and a one-code model difference exceeds 1 LSB.
      - blocks DNL and model agreement
-     - 4-bit ramp-current trim found by a trim search at each corner; g held in 0.985 to 1.000;
-       D = 16 C + round(16 (F - F0) / k)
-     - the top bench's trim search prints ``trim_code`` and ``gain_g``; the model's DNL at
-       g = 0.985, 1.000 and 1.02 is not yet covered (model rows not built)
+     - a 6-bit ramp-current trim in 1% steps (R14, W4), found at 1.2 V and 27 C with each
+       corner's process; g held in 0.985 to 1.000; D = 16 C + round(16 (F - F0) / k)
+     - the top bench's trim search prints ``trim_code`` and ``gain_g``; ramp bench rows
+       ramp_trim_g and ramp_trim_g_max over R x C; the model's DNL at g = 0.985, 1.000 and 1.02
+       is not yet covered (model rows not built)
    * - R2
      - Delay cells switching at VDD/2 while the ramp follows VREF make g follow VDD/VREF.
      - risks DNL and function
-     - the TDC's starving current is VDDA/R, so the stage delay goes as R x C
-     - not yet covered: the drift of g from a tt trim to each corner is not printed yet
+     - the TDC's stage delay is locked to the clock by a delay-locked loop (R14), so g follows
+       the ramp's slope alone
+     - tdc bench row tdc_td_drift (locked Td from 1.2 V and 27 C to each corner's supply and
+       temperature) and ramp bench row ramp_slope_drift (the ramp's slope likewise): together
+       the drift of g from the trim at test; the top bench converts at every corner with TRIM,
+       F0 and k frozen (row function_error)
    * - R3
      - A PMOS follower on the falling ramp with 0.3 V swing stacks beyond 1.08 V at slow_cold.
      - blocks ramp INL at slow_cold
-     - 8C injection cap (about 0.1 V swing a side); NMOS follower on the falling P ramp, PMOS
-       follower on the rising N ramp
+     - 8C injection cap (about 0.1 V swing a side); an NMOS follower on each ramp output, because
+       the SAR steps pull both outputs down and only an NMOS follower pulls them back up fast
      - ramp bench at every corner: ``headroom_*_mv`` of each cascode and follower at both ramp
        ends, and ``inl_mv``
    * - R4
@@ -47,14 +52,17 @@ does yet.
        would fold the code up by about 20 LSB.
      - risks SNDR, DNL and function
      - STOP is armed as a level at START; DONE forces STOP only while CT_OUT is low
-     - logic bench groups ``underflow`` and ``overflow``; transistor-level TEST conversions at -8 and
-       +21 LSB are not yet covered
+     - logic bench groups ``underflow`` and ``overflow``; the top bench's TEST conversions at -8
+       and +21 LSB at each corner's own supply and temperature with the trim found at test (rows
+       underflow_code and overflow_code)
    * - R6
      - A slow preamp leaves 39% of a 31.25 mV step 1 ns later, so late decisions err beyond the
        over-range.
      - blocks function, model agreement and coarse-step error
      - preamp tau at most 0.3 ns; self-timed SAR step with a settling delay after VALID
-     - cdac bench with comparator and logic in the loop: not yet built
+     - cdac bench with comparator and logic in the loop: inputs 1 mV past the MSB threshold after
+       a 16-LSB step, and 0.5 and 5 mV past the B2 and B3 thresholds, at every corner (row
+       coarse_step_error)
    * - R7
      - A top netlist of about 3,400 devices takes 25 to 45 minutes a corner.
      - risks every top row and CI
@@ -64,14 +72,15 @@ does yet.
      - VREF of 0.58 V left the switches to VREF and the V-to-I opamp with little overdrive.
      - risks function and start-up at slow_cold
      - VREF about 0.77 V, PMOS switch to VREF, NMOS-input V-to-I opamp
-     - start-up and stability benches at every corner; the cdac bench's settling print is not yet
-       built
+     - start-up and stability benches at every corner; the cdac bench prints
+       ``bottom_settle_mv``, the bottom plates' distance from VREF at the end of tracking
    * - R9
      - Weak VREF-side PMOS drivers let the MSB step disturb the other bottom plates (-18.7 LSB at
        slow_cold).
      - blocks function and coarse-step error at slow_cold
      - VREF-side PMOS of 3 um a unit, bulk at VREF, driven through two VDDA inverters
-     - cdac bench with real drivers: not yet built
+     - cdac bench with the real drivers, comparator and logic at every corner (row
+       coarse_step_error)
    * - R10
      - The stage delay also follows the MOS corner, so tracking time shrinks at slow_cold.
      - risks function at slow_cold
@@ -86,7 +95,7 @@ does yet.
      - The first step's charge drawn through 50 ohm droops VREF by 0.7 LSB at the next decision.
      - risks coarse-step error
      - on-chip MIM decoupling (4 x 1.35 pF a side); every bench feeds VREF through 50 ohm and 10 nH
-     - cdac bench print of VREF droop: not yet built
+     - the cdac bench prints ``vref_droop_mv``, VREF's largest sag during the decisions
    * - R13
      - The bootstrapped gate reaches VIN + VDD, beyond 1.5 V across an unprotected discharge
        device.
@@ -211,8 +220,9 @@ cut. The last column says what covers each case now, and what does not.
      - risks CI
      - one TEST conversion a point with its fraction from CT_OUT between taps; TRIM from ramp runs
        in the bench
-     - the top and range benches run the trim search (codes 0 and 63, then the two codes nearest
-       g = 0.9925) and the top bench two TEST conversions with fractions
+     - the top bench runs the trim search (codes 0 and 63, then the two codes nearest
+       g = 0.9925) and two TEST conversions with fractions, and locks and trims once a corner
+       for all its decks
    * - V5
      - The over-range budget with CT noise comes to 3.44 of 3.82 LSB before V1 and V2.
      - risks function, offset rows

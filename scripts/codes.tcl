@@ -111,3 +111,78 @@ proc codes::fine_position {stop taps} {
     set after [lindex $taps $passed]
     return [expr {$passed - 1 + ($stop - $before) / ($after - $before) + 0.5}]
 }
+
+# Least-squares solution of A x = b by the normal equations; ROWS holds the rows of A
+proc codes::least_squares {rows values} {
+    set size [llength [lindex $rows 0]]
+    if {[llength $rows] != [llength $values] || [llength $rows] < $size} {
+        error "codes: [llength $rows] equations for $size unknowns and [llength $values] values"
+    }
+    # normal matrix with the right-hand side as its last column
+    set matrix {}
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j <= $size} {incr j} {
+            set sum 0.0
+            foreach row $rows value $values {
+                set other [expr {$j < $size ? [lindex $row $j] : $value}]
+                set sum [expr {$sum + [lindex $row $i] * $other}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    # Gauss-Jordan elimination with partial pivoting
+    for {set i 0} {$i < $size} {incr i} {
+        set pivot $i
+        for {set r [expr {$i + 1}]} {$r < $size} {incr r} {
+            if {abs([lindex $matrix $r $i]) > abs([lindex $matrix $pivot $i])} { set pivot $r }
+        }
+        if {abs([lindex $matrix $pivot $i]) < 1e-300} { error "codes: the fit is singular" }
+        set swap [lindex $matrix $i]
+        lset matrix $i [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        set head [lindex $matrix $i]
+        set scale [lindex $head $i]
+        set head [lmap x $head {expr {$x / $scale}}]
+        lset matrix $i $head
+        for {set r 0} {$r < $size} {incr r} {
+            if {$r == $i} continue
+            set factor [lindex $matrix $r $i]
+            lset matrix $r [lmap x [lindex $matrix $r] y $head {expr {$x - $factor * $y}}]
+        }
+    }
+    return [lmap line $matrix {lindex $line end}]
+}
+
+# Sine fit at a known frequency (IEEE Std 1241, three parameters) of VALUES taken at
+# INSTANTS (s): a dict of the fundamental's amplitude, its phase (rad, of a sine), the
+# offset and the rms residual, all in the values' unit, and the amplitudes of the second
+# and third harmonics from a fit of the fundamental and both harmonics together
+proc codes::sine_fit {values instants frequency} {
+    check_number $frequency "frequency"
+    if {[llength $values] != [llength $instants]} {
+        error "codes: [llength $values] values at [llength $instants] instants"
+    }
+    if {[llength $values] < 8} { error "codes: [llength $values] values are too few for a sine fit" }
+    set pi [expr {acos(-1)}]
+    set three {}
+    set seven {}
+    foreach value $values instant $instants {
+        check_number $value "value"
+        check_number $instant "instant"
+        set w [expr {2 * $pi * $frequency * $instant}]
+        lappend three [list [expr {sin($w)}] [expr {cos($w)}] 1.0]
+        lappend seven [list [expr {sin($w)}] [expr {cos($w)}] [expr {sin(2 * $w)}] [expr {cos(2 * $w)}] \
+            [expr {sin(3 * $w)}] [expr {cos(3 * $w)}] 1.0]
+    }
+    lassign [least_squares $three $values] s c offset
+    set sum 0.0
+    foreach value $values row $three {
+        set residual [expr {$value - $s * [lindex $row 0] - $c * [lindex $row 1] - $offset}]
+        set sum [expr {$sum + $residual * $residual}]
+    }
+    lassign [least_squares $seven $values] - - s2 c2 s3 c3
+    return [dict create amplitude [expr {hypot($s, $c)}] phase [expr {atan2($c, $s)}] offset $offset \
+        rms [expr {sqrt($sum / [llength $values])}] h2 [expr {hypot($s2, $c2)}] h3 [expr {hypot($s3, $c3)}]]
+}

@@ -85,8 +85,6 @@ proc converter::steps {initial changes} {
 proc converter::deck {trim levels tests sine save table extra} {
     variable vcm
     variable options
-    variable step
-    variable max_step
     set count [llength $levels]
     if {$count == 0 || [llength $tests] != $count} { error "converter: [llength $levels] levels and [llength $tests] TEST flags" }
 
@@ -137,7 +135,15 @@ proc converter::deck {trim levels tests sine save table extra} {
     # of a conversion near a coarse boundary moves 0.44 code between them, and every cheaper
     # setting tried moved a code (design failures, Whole-circuit simulation cost)
     # rshunt lets the slow corner's operating point converge (the TDC's bias)
-    lappend lines ".options $options"
+    lappend lines ".options $options" [transient $save $table $stop $extra]
+    return [join $lines \n]
+}
+
+# The .save line, EXTRA deck lines and the .control block of a whole-circuit deck: one
+# transient to STOP, then the saved vectors and the supply currents written to TABLE
+proc converter::transient {save table stop extra} {
+    variable step
+    variable max_step
     # the one transient runs from .control: a .tran line as well would make 'ngspice -b'
     # simulate the whole deck a second time after the block; linearize evaluates the
     # deck's .measure lines again on its new plot, so it keeps the supply currents too
@@ -155,8 +161,7 @@ proc converter::deck {trim levels tests sine save table extra} {
             lappend written $vector
         }
     }
-    set vectors "[join $save] i(vdda) i(vddd) i(vref)"
-    lappend lines ".save $vectors" $extra
+    set lines [list ".save [join $save] i(vdda) i(vddd) i(vref)" $extra]
     lappend lines ".control" "set wr_singlescale" [string trim "tran $step $stop [expr {$max_step eq "" ? "" : "0 $max_step"}]"] "rusage all" {*}$copies \
         "linearize [join $written] i(vdda) i(vddd) i(vref)" "wrdata $table [join $written]" ".endc"
     return [join $lines \n]
@@ -182,6 +187,23 @@ proc converter::table {path columns} {
 proc converter::row_at {rows time} {
     foreach row $rows {
         if {[lindex $row 0] >= $time} { return $row }
+    }
+    error "converter: no sample at $time"
+}
+
+# Value of column COLUMN at TIME, interpolated between the rows around it
+proc converter::value_at {rows column time} {
+    set previous ""
+    foreach row $rows {
+        if {[lindex $row 0] >= $time} {
+            if {$previous eq ""} { return [lindex $row $column] }
+            set t0 [lindex $previous 0]
+            set t1 [lindex $row 0]
+            set v0 [lindex $previous $column]
+            if {$t1 == $t0} { return $v0 }
+            return [expr {$v0 + ([lindex $row $column] - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set previous $row
     }
     error "converter: no sample at $time"
 }
@@ -217,6 +239,20 @@ proc converter::column {save vector} {
 # Deck lines that hold conditions at test: 1.2 V and 27 C with the corner's process
 proc converter::at_test {preamble} {
     return "$preamble\n.temp 27\n.param vdd=1.2"
+}
+
+# Whether the corner's own supply and temperature are those at test, read from the
+# corner's header (its last .temp line) and SIGNOFF_VDD
+proc converter::corner_is_test {vdd} {
+    set handle [open $::env(SIGNOFF_HEADER)]
+    set text [read $handle]
+    close $handle
+    set temperature ""
+    foreach line [split $text \n] {
+        regexp -nocase {^\s*\.temp\s+([-+0-9.eE]+)} $line -> temperature
+    }
+    if {![string is double -strict $temperature]} { error "converter: no .temp line in $::env(SIGNOFF_HEADER)" }
+    return [expr {abs($vdd - 1.2) < 1e-9 && abs($temperature - 27) < 1e-9}]
 }
 
 # ---- trim search ----
@@ -426,6 +462,18 @@ proc converter::locks {folder runs} {
         }
         dict set result $name [dict get $values vlock]
     }
+    return $result
+}
+
+# Lock points at test (lock_test) and at the corner's own supply and temperature
+# (lock_corner); a corner at 1.2 V and 27 C is the test condition itself and takes the
+# test lock point without a second run
+proc converter::test_locks {folder at_test preamble vdd} {
+    set same [corner_is_test $vdd]
+    set runs [list [list lock_test $at_test "at 1.2 V and 27 C"]]
+    if {!$same} { lappend runs [list lock_corner $preamble "at this corner's supply and temperature"] }
+    set result [locks $folder $runs]
+    if {$same} { dict set result lock_corner [dict get $result lock_test] }
     return $result
 }
 

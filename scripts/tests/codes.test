@@ -147,3 +147,40 @@ test position-overflow {STOP after the last tap fails} -body {
 test position-garbled {a garbled instant fails} -body {
     codes::fine_position 3e-9 {1e-9 x 5e-9}
 } -returnCodes error -match glob -result {*not a number*}
+
+# a sine sampled as the top bench samples it: 32 instants 50 ns apart at 1249/4096 of 20 MHz
+proc sampled {amplitude phase offset h2 h3} {
+    set frequency [expr {1249.0 / 4096 * 20e6}]
+    set values {}
+    set instants {}
+    for {set n 0} {$n < 32} {incr n} {
+        set t [expr {160e-9 + 50e-9 * $n + 0.7e-9}]
+        set w [expr {2 * acos(-1) * $frequency * $t}]
+        lappend values [expr {$offset + $amplitude * sin($w + $phase) + $h2 * sin(2 * $w + 0.4) + $h3 * cos(3 * $w)}]
+        lappend instants $t
+    }
+    return [list $values $instants $frequency]
+}
+
+test sine-fit-known {amplitude, phase and offset of a clean sine} -body {
+    set fit [codes::sine_fit {*}[sampled 0.4 0.3 0.01 0 0]]
+    list [format %.6f [dict get $fit amplitude]] [format %.6f [dict get $fit phase]] \
+        [format %.6f [dict get $fit offset]] [expr {[dict get $fit rms] < 1e-9}]
+} -result {0.400000 0.300000 0.010000 1}
+test sine-fit-harmonics {unequal second and third harmonics are told apart, in both orders} -body {
+    set a [codes::sine_fit {*}[sampled 0.4 0.3 0 0.002 0.0005]]
+    set b [codes::sine_fit {*}[sampled 0.4 0.3 0 0.0005 0.002]]
+    list [format %.5f [dict get $a h2]] [format %.5f [dict get $a h3]] \
+        [format %.5f [dict get $b h2]] [format %.5f [dict get $b h3]]
+} -result {0.00200 0.00050 0.00050 0.00200}
+test sine-fit-residual {a second harmonic left out of the three-parameter fit shows in its rms residual} -body {
+    set fit [codes::sine_fit {*}[sampled 0.4 0.3 0 0.002 0]]
+    expr {[dict get $fit rms] > 0.001 && [dict get $fit rms] < 0.002}
+} -result 1
+test sine-fit-garbled {a garbled value fails} -body {
+    lassign [sampled 0.4 0.3 0 0 0] values instants frequency
+    codes::sine_fit [lreplace $values 3 3 x] $instants $frequency
+} -returnCodes error -match glob -result {*not a number*}
+test sine-fit-short {too few values fail} -body {
+    codes::sine_fit {0.1 0.2 0.3} {0 1e-9 2e-9} 6e6
+} -returnCodes error -match glob -result {*too few*}
