@@ -184,3 +184,16 @@ test sine-fit-garbled {a garbled value fails} -body {
 test sine-fit-short {too few values fail} -body {
     codes::sine_fit {0.1 0.2 0.3} {0 1e-9 2e-9} 6e6
 } -returnCodes error -match glob -result {*too few*}
+
+test least-squares-line {a line through noisy-free points gives its intercept and slope} -body {
+    lmap x [codes::least_squares {{1 0} {1 2} {1 5} {1 9}} {3.0 4.0 5.5 7.5}] {format %.4f $x}
+} -result {3.0000 0.5000}
+test least-squares-swapped {the columns swapped give the coefficients swapped} -body {
+    lmap x [codes::least_squares {{0 1} {2 1} {5 1} {9 1}} {3.0 4.0 5.5 7.5}] {format %.4f $x}
+} -result {0.5000 3.0000}
+test least-squares-short {fewer equations than unknowns fail} -body {
+    codes::least_squares {{1 0}} {3.0}
+} -returnCodes error -match glob -result {*equations*}
+test least-squares-singular {two equal columns fail} -body {
+    codes::least_squares {{1 1} {2 2} {3 3}} {1 2 3}
+} -returnCodes error -match glob -result {*singular*}
