@@ -107,6 +107,21 @@ module thrumel_ctrl (
   thrumel_driver latch_driver (.A(sar_enable & ~valid_late), .X(LATCH_CLK));
 
   // monotonic switching: the higher side's cap goes down
+  // Each decision register is set once a conversion and cleared at its start, so
+  // its input is Q | step & CMP, one kit gate (CMP on it directly, the N side
+  // behind one inverter): CMP's setup to the valid clock passes no fan-out buffer
+  // and no two-level mux. CMP drives five gates and the inverter five.
+  logic       cmp_n;
+  logic [3:0] next_p;
+  logic [3:0] next_n;
+  logic       next_flip;
+  thrumel_inverter cmp_inverter (.A(CMP), .Y(cmp_n));
+  for (genvar k = 0; k < 4; k++) begin : capture
+    thrumel_capture capture_p (.STEP(step_is[3-k]), .D(CMP), .Q(cap_p[k]), .X(next_p[k]));
+    thrumel_capture capture_n (.STEP(step_is[3-k]), .D(cmp_n), .Q(cap_n[k]), .X(next_n[k]));
+  end
+  thrumel_capture capture_flip (.STEP(step_is[4]), .D(cmp_n), .Q(flip_n), .X(next_flip));
+
   always_ff @(posedge valid_clock or negedge clear_n)
     if (!clear_n) begin
       cap_p     <= 4'b0000;
@@ -114,15 +129,10 @@ module thrumel_ctrl (
       flip_n    <= 1'b0;
       last_done <= 1'b0;
     end else begin
-      for (int k = 0; k < 4; k++)
-        if (step_is[k]) begin
-          cap_p[3-k] <= CMP;
-          cap_n[3-k] <= ~CMP;
-        end
-      if (step_is[4]) begin
-        flip_n    <= ~CMP;
-        last_done <= 1'b1;
-      end
+      cap_p     <= next_p;
+      cap_n     <= next_n;
+      flip_n    <= next_flip;
+      last_done <= last_done | step_is[4];
     end
 
   // TEST: both 8C down together, so the ramp phase sees its usual common mode
@@ -177,6 +187,33 @@ module thrumel_ctrl (
     return code;
   endfunction
 
+endmodule
+
+// Decision capture, X = Q | STEP & D: one kit gate kept by name, so that synthesis
+// does not fold it into a mux behind a buffer on CMP
+module thrumel_capture (
+  input  logic STEP,
+  input  logic D,
+  input  logic Q,
+  output logic X
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_a21o_1 capture_cell (.A1(STEP), .A2(D), .B1(Q), .X(X));
+`else
+  assign X = Q | STEP & D;
+`endif
+endmodule
+
+// CMP's complement for the N side's captures, one kit inverter kept by name
+module thrumel_inverter (
+  input  logic A,
+  output logic Y
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_inv_1 inverter_cell (.A(A), .Y(Y));
+`else
+  assign Y = ~A;
+`endif
 endmodule
 
 // Output driver: a kit buffer kept by name, so that synthesis does not fold the

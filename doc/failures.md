@@ -65,7 +65,15 @@ a corner is named.
   cap_p[2] through a nor2b and an a21o, behind the valid clock's three-buffer tree) at placement
   density 0.65; 0.70 gave -0.040 ns and a clock-tree cluster size of 4 -0.017 ns; with the TEST
   ramp start after the clear, -0.022 ns. Capture written as Q | step & CMP, so that CMP would pass
-  one gate, gave -0.005 ns of setup and -0.018 ns of hold on cap_n[3] and was not kept. Open.
+  one gate, gave -0.005 ns of setup and -0.018 ns of hold on cap_n[3] and was not kept. Cause:
+  synthesis folded each capture into a two-level mux (nor2b, a21o) behind a buffer on CMP,
+  which fanned out to nine gates, one over the kit's fan-out limit of eight, so the flow's
+  repair put a buf_8 on it (0.137 ns at the slow corner). Fix: each decision register's input
+  is one kept a21o, Q | step & CMP (set once a conversion, cleared at its start), and the N
+  side's captures and the flip take CMP through one kept inverter, so CMP drives five gates and
+  no buffer. The flow then reads 0.041 ns (hold of TEST into DN[3] at the fast corner; the
+  slow corner's worst setup 0.064 ns, cap_p[3] into DP[3]), build/flow of `signoff sim
+  signoff/thrumel.toml flow --out build/sim/flow`; 1,262 MOS.
 
 ## Ramp
 
