@@ -3,7 +3,9 @@
 // cells, then starts the ramp (PRE, then RUN) and waits for the TDC's DONE, when the
 // coarse code and the encoded thermometer are registered and the converter returns
 // to tracking. With TEST high the decisions and the flip are skipped and the 8C of
-// both sides switch at once, so the fine stage converts the input alone.
+// both sides switch at once, so the fine stage converts the input alone. TEST is
+// read at the CLK edge that starts a conversion, RST_N low ends a conversion at once,
+// and a DONE from a conversion that RST_N ended raises no DRDY.
 `timescale 1ns / 1ps
 
 module thrumel_ctrl (
@@ -57,6 +59,13 @@ module thrumel_ctrl (
 
   assign SAMPLE = ~conv;
 
+  // this conversion's mode: TEST at the CLK edge that starts it (a change during a
+  // conversion takes effect at the next one)
+  logic test_conv;
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N)     test_conv <= 1'b0;
+    else if (!conv) test_conv <= TEST;
+
   // start of conversion
   // The first decision waits for the sampling switch to open, and the SAR registers
   // are cleared meanwhile. The TDC, whose result was held through tracking as the
@@ -102,7 +111,7 @@ module thrumel_ctrl (
   assign step_is[3] = decided[1] & ~decided[0];
   assign step_is[4] = decided[0] & ~last_done;
 
-  assign sar_enable = armed & ~TEST & ~last_done;
+  assign sar_enable = armed & ~test_conv & ~last_done;
   // the comparator's clock inverter through a kit buffer, as its bench drives it
   thrumel_driver latch_driver (.A(sar_enable & ~valid_late), .X(LATCH_CLK));
 
@@ -136,7 +145,7 @@ module thrumel_ctrl (
     end
 
   // TEST: both 8C down together, so the ramp phase sees its usual common mode
-  wire test_switch = TEST & armed;
+  wire test_switch = test_conv & armed;
   assign DP   = {(cap_p[3] & armed) | test_switch, cap_p[2:0] & {3{armed}}};
   assign DN   = {(cap_n[3] & armed) | test_switch, cap_n[2:0] & {3{armed}}};
   assign FLIP = flip_n & armed;
@@ -146,7 +155,7 @@ module thrumel_ctrl (
   // step that a normal conversion makes some 15 ns before PRE; the TEST conversion,
   // whose F0 and k calibrate the normal ones, starts its ramp after the TDC's clear
   // (four more cells), so that step has settled too.
-  assign fine_go = armed & (TEST ? clear_done : last_done);
+  assign fine_go = armed & (test_conv ? clear_done : last_done);
   // PRE waits for the flip's step and the latch's reset kick on the top plates
   // (within about 0.6 LSB after two long cells at slow_cold; the residue is read
   // when PRE rises), then the ramp's pre-step settles before RUN
@@ -161,8 +170,12 @@ module thrumel_ctrl (
 
   // results
   // The TDC's capture can fire on DONE itself (overflow), so the end waits for its
-  // latches to resolve. Coarse and fine codes stay valid through tracking.
-  thrumel_delay #(.STAGES(1)) delay_capture (.A(DONE), .X(done_capture));
+  // latches to resolve. Coarse and fine codes stay valid through tracking. DONE counts
+  // only while START and PRE are on (PRE falls with the conversion flag): the line's
+  // edge runs on after RST_N has ended a conversion, and DONE stays high through
+  // tracking until the next clear.
+  wire done_seen = DONE & START & PRE;
+  thrumel_delay #(.STAGES(1)) delay_capture (.A(done_seen), .X(done_capture));
   thrumel_delay #(.STAGES(1)) delay_end (.A(done_capture), .X(done_late));
 
   always_ff @(posedge done_capture or negedge RST_N)

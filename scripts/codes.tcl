@@ -23,17 +23,19 @@ proc codes::word {voltages vdd} {
     return $word
 }
 
-# One-point gain correction: D = 16 C + round(16 (F - floor(F0)) / k) - round(16 frac(F0) / k)
+# One-point gain correction: D = 16 C + round(16 (F - floor(F0)) / k) - round(16 frac(F0) / k),
+# clamped to 0..511 (model/thrumel_codes.sv holds the same for the logic bench and the model).
 # Only the whole part of F0 is scaled with F. Its fraction, scaled too, would let the
 # rounding merge two whole fine codes inside a segment; taken off as a whole number
 # of codes instead, the surplus code falls at the coarse boundary among the partial
-# codes.
+# codes. Beyond full scale the sum runs past 0 or 511 and is held there, never folded.
 proc codes::corrected {coarse fine fine_zero fine_per_step} {
     foreach value [list $coarse $fine $fine_zero $fine_per_step] { check_number $value "code" }
     if {$fine_per_step <= 0} { error "codes: fine codes per coarse step must be positive, not $fine_per_step" }
     set whole [expr {floor($fine_zero)}]
-    return [expr {16 * $coarse + round(16.0 * ($fine - $whole) / $fine_per_step)
-                  - round(16.0 * ($fine_zero - $whole) / $fine_per_step)}]
+    set code [expr {16 * $coarse + round(16.0 * ($fine - $whole) / $fine_per_step)
+                    - round(16.0 * ($fine_zero - $whole) / $fine_per_step)}]
+    return [expr {min(511, max(0, $code))}]
 }
 
 # Ideal code of a differential input: Vd / LSB + 256, LSB = 1 V / 512

@@ -24,6 +24,18 @@ test corrected-gain {k of 17.6 scales the fine part by 16/17.6} -body {
 test corrected-sign {F below F0 lowers the code} -body {
     codes::corrected 3 2 4 16
 } -result 46
+test corrected-clamp-top {C 31 with F 24 (overflow) holds at 511, not folded} -body {
+    codes::corrected 31 24 4.125 16
+} -result 511
+test corrected-clamp-bottom {C 0 with F 0 (underflow) holds at 0, not folded} -body {
+    codes::corrected 0 0 4.125 16
+} -result 0
+test corrected-ends-kept {the last codes inside the range are not clamped} -body {
+    list [codes::corrected 31 19 4 16] [codes::corrected 0 4 4 16] [codes::corrected 0 3 4 16]
+} -result {511 0 0}
+test corrected-half-away {halves round away from zero, as the logic bench's copy does} -body {
+    list [codes::corrected 10 5 4 32] [codes::corrected 10 3 4 32]
+} -result {161 159}
 test corrected-bad-k {a zero step fails} -body {
     codes::corrected 3 2 4 0
 } -returnCodes error -match glob -result {*positive*}

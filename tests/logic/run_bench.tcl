@@ -7,7 +7,7 @@ set run build/logic/bench
 file mkdir $run
 
 set sources [concat \
-  [lmap block {sampler cdac comparator ramp tdc model} {file join model thrumel_$block.sv}] \
+  [lmap block {codes sampler cdac comparator ramp tdc model} {file join model thrumel_$block.sv}] \
   rtl/thrumel_ctrl.sv tests/logic/thrumel_tb.sv]
 
 if {[catch {exec iverilog -g2012 -o $run/thrumel_tb.vvp {*}$sources 2>@ stderr} message]} {

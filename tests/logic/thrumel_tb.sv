@@ -3,6 +3,8 @@
 
 module thrumel_tb;
 
+  import thrumel_codes::*;
+
   localparam real    LSB     = 1.0 / 512.0;
   localparam real    VCM     = 0.35;
   localparam real    VREF    = 0.25 * 24.5 / 8.0;
@@ -24,7 +26,9 @@ module thrumel_tb;
     .TRIM(trim), .DOUT_C(dout_c), .DOUT_F(dout_f), .DRDY(drdy)
   );
 
-  always #(PERIOD / 2.0) clk = ~clk;
+  // CLK_RUN low holds CLK low, for a period with no rising edge
+  logic clk_run = 1'b1;
+  always #(PERIOD / 2.0) clk = clk_run ? ~clk : 1'b0;
 
   // checks
   integer failures = 0;
@@ -42,6 +46,7 @@ module thrumel_tb;
   // conversion
   real    f0, f1, k;
   integer conversions = 0;
+  integer drdy_rises  = 0;
   integer decisions;
   real    t_clk;
 
@@ -59,11 +64,9 @@ module thrumel_tb;
     conversions++;
   endtask
 
-  // only the whole part of F0 scales with k, so no two whole fine codes merge; its
-  // fraction comes off as a whole number of codes
+  // the datasheet's correction (model/thrumel_codes.sv) with this bench's F0 and k
   function automatic integer corrected(input integer c, input integer f);
-    return 16 * c + $rtoi($floor(16.0 * (f - $floor(f0)) / k + 0.5))
-                  - $rtoi($floor(16.0 * (f0 - $floor(f0)) / k + 0.5));
+    return thrumel_codes::corrected(c, f, f0, k);
   endfunction
 
   function automatic integer ideal(input real x);
@@ -88,8 +91,42 @@ module thrumel_tb;
     check(f >= 1 && f <= 23, $sformatf("x %0.2f LSB: fine code %0d at a range end", x, f));
   endtask
 
+  // A conversion that RST_N ends early: RST_N falls 3 ns after CLK (SAR) or 2 ns
+  // after START (TDC running) and stays low for WIDTH. The converter must track at
+  // once with the C-DAC, latch and ramp at rest, and raise no DRDY before the next CLK.
+  task automatic convert_reset(input real x, input bit in_fine, input real width);
+    integer rises;
+    vinp = VCM + x * LSB / 2.0;
+    vinn = VCM - x * LSB / 2.0;
+    @(posedge clk);
+    t_clk = $realtime;
+    decisions = 0;
+    if (in_fine) begin
+      @(posedge dut.start);
+      #2.0;
+    end else #3.0;
+    rst_n = 1'b0;
+    #0.5;
+    check(dut.sample === 1'b1, "not tracking 0.5 ns after RST_N fell");
+    check(dut.latch_clk === 1'b0 && dut.pre === 1'b0 && dut.tdc_clr === 1'b0,
+          $sformatf("LATCH_CLK %b PRE %b TDC_CLR %b 0.5 ns after RST_N fell",
+                    dut.latch_clk, dut.pre, dut.tdc_clr));
+    check(dut.dp === 4'b0 && dut.dn === 4'b0 && dut.flip === 1'b0,
+          $sformatf("DP %b DN %b FLIP %b 0.5 ns after RST_N fell", dut.dp, dut.dn, dut.flip));
+    check(drdy === 1'b0, "DRDY high 0.5 ns after RST_N fell");
+    #(width - 0.5);
+    rst_n = 1'b1;
+    rises = drdy_rises;
+    while ($realtime < t_clk + PERIOD - 0.1) #0.1;
+    check(drdy_rises == rises && drdy === 1'b0,
+          $sformatf("DRDY rose after RST_N (%0.1f ns) ended the conversion", width));
+    check(dut.run === 1'b0 && dut.start === 1'b0, "ramp or TDC running at the next CLK");
+  endtask
+
   // monitors: DRDY and the held results
   always @(posedge dut.valid) decisions++;
+
+  always @(posedge drdy) drdy_rises++;
 
   always @(posedge clk) if (rst_n) begin
     #0.5;
@@ -109,12 +146,12 @@ module thrumel_tb;
   always @(posedge drdy) begin
     check(dut.done === 1'b1, "DRDY without DONE");
     check(dut.sample === 1'b1, "DRDY before tracking");
-    check($realtime - t_clk < 46.0, $sformatf("conversion took %0.2f ns", $realtime - t_clk));
+    check($realtime - t_edge < 46.0, $sformatf("conversion took %0.2f ns", $realtime - t_edge));
   end
 
   // stimulus
-  integer c, f, d, fsum;
-  real    x, xt;
+  integer c, f, d, fsum, rises, c_held, f_held;
+  real    x, xt, t_gap;
 
   initial begin
     void'(dut.load_params("model/thrumel_typical.params"));
@@ -243,6 +280,101 @@ module thrumel_tb;
     #0.2;
     check(drdy === 1'b0, "DRDY still high 0.2 ns after CLK");
     #2.0;
+
+    // beyond full scale (+-0.6 V): the ends of the code, never a folded code, and the
+    // next conversion in range is right
+    group = "beyond";
+    convert(0.6 / LSB, c, f);
+    d = corrected(c, f);
+    check(c == 31, $sformatf("+0.6 V: coarse code %0d", c));
+    check(f == 24, $sformatf("+0.6 V: fine code %0d", f));
+    check(d == 511, $sformatf("+0.6 V: corrected code %0d", d));
+    check(decisions == 5, $sformatf("+0.6 V: %0d decisions", decisions));
+    convert_and_check(-100.3, 1);
+    convert(-0.6 / LSB, c, f);
+    d = corrected(c, f);
+    check(c == 0, $sformatf("-0.6 V: coarse code %0d", c));
+    check(f == 0, $sformatf("-0.6 V: fine code %0d", f));
+    check(d == 0, $sformatf("-0.6 V: corrected code %0d", d));
+    check(decisions == 5, $sformatf("-0.6 V: %0d decisions", decisions));
+    convert_and_check(100.3, 1);
+
+    // RST_N low in the middle of a conversion ends it; the first conversion after the
+    // release is right
+    group = "reset_sar";
+    convert_reset(60.2, 1'b0, 5.0);
+    convert_and_check(-70.3, 1);
+    check(decisions == 5, $sformatf("after reset: %0d decisions", decisions));
+    group = "reset_fine";
+    convert_reset(60.2, 1'b1, 5.0);
+    convert_and_check(-70.3, 1);
+    check(decisions == 5, $sformatf("after reset: %0d decisions", decisions));
+    group = "reset_short";
+    convert_reset(60.2, 1'b1, 1.0);
+    convert_and_check(-70.3, 1);
+    check(decisions == 5, $sformatf("after reset: %0d decisions", decisions));
+
+    // TEST changed in the middle of a conversion takes effect at the next one
+    group = "test_raised_sar";
+    fork
+      convert_and_check(-123.4, 1);
+      begin @(posedge clk); #3.0; test = 1'b1; end
+    join
+    check(decisions == 5, $sformatf("TEST raised in the SAR: %0d decisions", decisions));
+    convert(0.0, c, f);
+    check(c == 0 && decisions == 0 && f - f0 < 1.5 && f0 - f < 1.5,
+          $sformatf("next conversion: C %0d F %0d, %0d decisions, not a TEST one", c, f, decisions));
+    group = "test_lowered_sar";
+    fork
+      convert(0.0, c, f);
+      begin @(posedge clk); #3.0; test = 1'b0; end
+    join
+    check(c == 0 && decisions == 0 && f - f0 < 1.5 && f0 - f < 1.5,
+          $sformatf("TEST lowered in the SAR: C %0d F %0d, %0d decisions", c, f, decisions));
+    convert_and_check(87.6, 1);
+    check(decisions == 5, $sformatf("next conversion: %0d decisions", decisions));
+    group = "test_raised_fine";
+    fork
+      convert_and_check(-123.4, 1);
+      begin @(posedge clk); @(posedge dut.start); #2.0; test = 1'b1; end
+    join
+    check(decisions == 5, $sformatf("TEST raised in the fine phase: %0d decisions", decisions));
+    convert(0.0, c, f);
+    check(c == 0 && decisions == 0 && f - f0 < 1.5 && f0 - f < 1.5,
+          $sformatf("next conversion: C %0d F %0d, %0d decisions, not a TEST one", c, f, decisions));
+    group = "test_lowered_fine";
+    fork
+      convert(0.0, c, f);
+      begin @(posedge clk); @(posedge dut.start); #2.0; test = 1'b0; end
+    join
+    check(c == 0 && decisions == 0 && f - f0 < 1.5 && f0 - f < 1.5,
+          $sformatf("TEST lowered in the fine phase: C %0d F %0d, %0d decisions", c, f, decisions));
+    convert_and_check(87.6, 1);
+    check(decisions == 5, $sformatf("next conversion: %0d decisions", decisions));
+
+    // a period with no CLK rising edge loses that conversion and no more: the last
+    // result is held with DRDY, and the conversions after the gap are right
+    group = "missing_clk";
+    convert_and_check(37.3, 1);
+    c_held = dout_c;
+    f_held = dout_f;
+    rises = drdy_rises;
+    t_gap = t_clk;
+    clk_run = 1'b0;
+    #(t_gap + 1.6 * PERIOD - $realtime);
+    clk_run = 1'b1;
+    #(t_gap + 2.0 * PERIOD - 0.2 - $realtime);
+    check(clk === 1'b0, "CLK rose in the gap");
+    check(dut.sample === 1'b1 && dut.latch_clk === 1'b0 && dut.pre === 1'b0,
+          "not tracking in the period with no CLK edge");
+    check(drdy === 1'b1 && drdy_rises == rises && dout_c == c_held && dout_f == f_held,
+          $sformatf("result not held through the gap: DRDY %b C %0d F %0d", drdy, dout_c, dout_f));
+    convert_and_check(-45.8, 1);
+    check(decisions == 5, $sformatf("after the gap: %0d decisions", decisions));
+    check(t_clk - t_gap > 1.9 * PERIOD && t_clk - t_gap < 2.1 * PERIOD,
+          $sformatf("first edge after the gap %0.1f ns after the last", t_clk - t_gap));
+    convert_and_check(140.1, 1);
+    check(decisions == 5, $sformatf("second after the gap: %0d decisions", decisions));
 
     $fdisplay(STDERR, "%0d conversions, %0d checks", conversions, checks);
     $display("failures = %0d", failures);

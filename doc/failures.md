@@ -74,6 +74,25 @@ a corner is named.
   no buffer. The flow then reads 0.041 ns (hold of TEST into DN[3] at the fast corner; the
   slow corner's worst setup 0.064 ns, cap_p[3] into DP[3]), build/flow of `signoff sim
   signoff/thrumel.toml flow --out build/sim/flow`; 1,262 MOS.
+- **Bad inputs in the logic bench.** Cases added around the model: +-0.6 V (C = 31 with F = 24,
+  C = 0 with F = 0, corrected 511 and 0, the next conversion right), RST_N low for 5 ns in the
+  SAR, for 5 ns and for 1 ns while the TDC runs, TEST raised and lowered in the SAR and in the
+  fine phase, and a period with no CLK edge. On the logic as it was they gave 8 failures. TEST
+  acted at once: raised in the SAR it stopped the decisions after two and forced both 8C down
+  (C 0 F 0 for -123.4 LSB), lowered in a TEST conversion it started five decisions; raised
+  while the TDC ran it moved both 8C under the ramp (C 8, code 128 for 132). Fix: TEST is read
+  into a register at the CLK edge that starts a conversion (held while one runs), which
+  drives the SAR enable, the 8C switching and the ramp start. A conversion ended by RST_N
+  while the TDC ran raised DRDY when the line's edge reached DONE after the release (C = 0
+  from the cleared registers). Fix: DONE counts only with START and PRE, and PRE falls with
+  the conversion flag. Beyond full scale the codes were right; the correction now clamps to
+  0..511 in model/thrumel_codes.sv (used by the bench) and in codes::corrected alike. The
+  logic bench then reads failures = 0 (438 conversions). A ninth failure, "conversion took
+  81.73 ns", was the bench's: its DRDY monitor timed from the CLK edge of the last conversion
+  it had waited on, not the last CLK edge. With the new register and gate, CMP's and conv's
+  fan-out (nine loads on conv stopped the flow at global placement, RSZ-3006, where one load
+  is a kept delay cell), the logic is 1,326 MOS and the flow reads 0.035 ns (setup of
+  cap_n[3] into DN[3], slow corner).
 
 ## Ramp
 
