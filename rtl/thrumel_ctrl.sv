@@ -33,9 +33,7 @@ module thrumel_ctrl (
   logic       conv;
   logic       conv_go;
   logic       done_capture;
-  logic       done_late;
   logic       valid_clock;
-  logic       valid_late;
   logic       armed;
   logic [3:0] cap_p;
   logic [3:0] cap_n;
@@ -48,9 +46,10 @@ module thrumel_ctrl (
   logic       pre_late;
 
   // conversion flag
-  // Set by the clock and cleared by a short pulse once DONE has been seen, so a
+  // Set by the clock and cleared by a pulse of one long cell from DONE's rise, so a
   // DONE that stays high through tracking never holds the next conversion off.
-  wire done_pulse   = done_capture & ~done_late;
+  logic done_seen;
+  wire done_pulse   = done_seen & ~done_capture;
   wire conv_reset_n = RST_N & ~done_pulse;
 
   always_ff @(posedge CLK or negedge conv_reset_n)
@@ -61,10 +60,17 @@ module thrumel_ctrl (
 
   // this conversion's mode: TEST at the CLK edge that starts it (a change during a
   // conversion takes effect at the next one)
+  // conversions, and 'fresh' that it started after the last release of RST_N
   logic test_conv;
+  logic fresh;
   always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N)     test_conv <= 1'b0;
-    else if (!conv) test_conv <= TEST;
+    if (!RST_N) begin
+      test_conv <= 1'b0;
+      fresh     <= 1'b0;
+    end else if (!conv) begin
+      test_conv <= TEST;
+      fresh     <= 1'b1;
+    end
 
   // start of conversion
   // The first decision waits for the sampling switch to open, and the SAR registers
@@ -93,18 +99,17 @@ module thrumel_ctrl (
   logic settle_one;
   logic settle_two;
   logic settle_short;
-  logic settle_long;
+  logic settle_done;
   thrumel_delay #(.STAGES(1)) delay_valid (.A(VALID), .X(valid_clock));
   thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(settle_one));
   assign settle_short = valid_clock & settle_one;
   thrumel_delay #(.STAGES(1)) delay_settle_more (.A(settle_short), .X(settle_two));
-  assign settle_long = settle_short & settle_two;
 
   wire [3:0] decided = cap_p | cap_n;
   // after decision 1 or 2: the select changes on the decision's clock, while both
   // chains are low (each fell with the previous decision's recovery)
   wire big_step = decided[3] & ~decided[1];
-  assign valid_late = big_step ? settle_long : settle_short;
+  assign settle_done = settle_one & (settle_two | ~big_step);
   assign step_is[0] = ~decided[3];
   assign step_is[1] = decided[3] & ~decided[2];
   assign step_is[2] = decided[2] & ~decided[1];
@@ -112,8 +117,10 @@ module thrumel_ctrl (
   assign step_is[4] = decided[0] & ~last_done;
 
   assign sar_enable = armed & ~test_conv & ~last_done;
-  // the comparator's clock inverter through a kit buffer, as its bench drives it
-  thrumel_driver latch_driver (.A(sar_enable & ~valid_late), .X(LATCH_CLK));
+  // LATCH_CLK = sar_enable & ~(valid_clock & settle_done) in one kept a21oi_2, so that
+  // VALID's delayed fall starts the next latch through one gate
+  thrumel_latch_gate latch_gate (.A1(valid_clock), .A2(settle_done), .B1(~sar_enable),
+                                 .Y(LATCH_CLK));
 
   // monotonic switching: the higher side's cap goes down
   // Each decision register is set once a conversion and cleared at its start, so
@@ -153,13 +160,15 @@ module thrumel_ctrl (
   // ramp start
   // In TEST the 8C of both sides step down as the conversion starts, a common-mode
   // step that a normal conversion makes some 15 ns before PRE; the TEST conversion,
-  // whose F0 and k calibrate the normal ones, starts its ramp after the TDC's clear
-  // (four more cells), so that step has settled too.
-  assign fine_go = armed & (test_conv ? clear_done : last_done);
-  // PRE waits for the flip's step and the latch's reset kick on the top plates
-  // (within about 0.6 LSB after two long cells at slow_cold; the residue is read
-  // when PRE rises), then the ramp's pre-step settles before RUN
-  thrumel_delay #(.STAGES(2)) delay_pre (.A(fine_go), .X(pre_late));
+  // whose F0 and k calibrate the normal ones, starts its ramp two cells after the
+  // TDC's clear, so that step has settled too.
+  // PRE follows the last decision by one long cell: the flip's 1C step and the
+  // latch's reset kick settle on the top plates together with the ramp's pre-step,
+  // for the five cells to RUN.
+  logic clear_late;
+  thrumel_delay #(.STAGES(1)) delay_clear_more (.A(clear_done), .X(clear_late));
+  assign fine_go = armed & (test_conv ? clear_late : last_done);
+  thrumel_delay #(.STAGES(1)) delay_pre (.A(fine_go), .X(pre_late));
   assign PRE = pre_late & conv;
   thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
 
@@ -169,14 +178,16 @@ module thrumel_ctrl (
   assign START = run_late & RUN;
 
   // results
-  // The TDC's capture can fire on DONE itself (overflow), so the end waits for its
-  // latches to resolve. Coarse and fine codes stay valid through tracking. DONE counts
-  // only while START and PRE are on (PRE falls with the conversion flag): the line's
-  // edge runs on after RST_N has ended a conversion, and DONE stays high through
-  // tracking until the next clear.
-  wire done_seen = DONE & START & PRE;
+  // The conversion ends on DONE. The TDC's stop latch holds its capture until the
+  // next clear, whatever START does, and START stays high for the RUN chain's four
+  // cells after the conversion flag falls, so an overflow capture on DONE itself
+  // has resolved long before the line is disarmed. DRDY rises one long cell after
+  // DONE, when the encoder has settled. DONE counts only with START (low when a
+  // conversion starts, while DONE from the last one is still high) and in a
+  // conversion started after RST_N's release (the line's edge runs on after RST_N
+  // has ended a conversion). Coarse and fine codes stay valid through tracking.
+  assign done_seen = DONE & START & fresh;
   thrumel_delay #(.STAGES(1)) delay_capture (.A(done_seen), .X(done_capture));
-  thrumel_delay #(.STAGES(1)) delay_end (.A(done_capture), .X(done_late));
 
   always_ff @(posedge done_capture or negedge RST_N)
     if (!RST_N) have_data <= 1'b0;
@@ -229,17 +240,19 @@ module thrumel_inverter (
 `endif
 endmodule
 
-// Output driver: a kit buffer kept by name, so that synthesis does not fold the
-// pin's last gate into a weak complex cell
-module thrumel_driver (
-  input  logic A,
-  output logic X
+// LATCH_CLK's gate, Y = ~(A1 & A2 | B1): a kit a21oi_2 kept by name (two series PMOS
+// of twice the width raise the comparator's clock inverter; a nor4_1's four took 0.9 ns)
+module thrumel_latch_gate (
+  input  logic A1,
+  input  logic A2,
+  input  logic B1,
+  output logic Y
 );
 `ifdef SYNTHESIS
-  (* keep *) sg13g2_buf_2 driver_cell (.A(A), .X(X));
+  (* keep *) sg13g2_a21oi_2 latch_cell (.A1(A1), .A2(A2), .B1(B1), .Y(Y));
 `else
-  // typical delay of the buffer at tt, 1.2 V, into the comparator's clock inverter
-  assign #0.06 X = A;
+  // typical delay of the gate at tt, 1.2 V, into the comparator's clock inverter
+  assign #0.05 Y = ~(A1 & A2 | B1);
 `endif
 endmodule
 
