@@ -56,27 +56,30 @@ module thrumel_ctrl (
     if (!conv_reset_n) conv <= 1'b0;
     else               conv <= 1'b1;
 
-  assign SAMPLE = ~conv;
+  // the samplers and the comparator's input switches as the sampler bench drives them
+  thrumel_sample_driver sample_driver (.A(conv), .Y(SAMPLE));
 
-  // this conversion's mode: TEST at the CLK edge that starts it (a change during a
-  // conversion takes effect at the next one)
-  // conversions, and 'fresh' that it started after the last release of RST_N
+  // this conversion's mode, TEST at the CLK edge that starts it (a change during a
+  // conversion takes effect at the next one), and 'fresh': it started after the
+  // last release of RST_N
   logic test_conv;
   logic fresh;
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
       test_conv <= 1'b0;
       fresh     <= 1'b0;
-    end else if (!conv) begin
+    end else if (!conv_go) begin   // tracking: the conversion flag's delayed copy
       test_conv <= TEST;
       fresh     <= 1'b1;
     end
 
   // start of conversion
-  // The first decision waits for the sampling switch to open, and the SAR registers
-  // are cleared meanwhile. The TDC, whose result was held through tracking as the
-  // output, gets a longer clear that ends well before its START.
-  thrumel_delay #(.STAGES(2)) delay_go (.A(conv), .X(conv_go));
+  // The first decision waits one long cell for the sampling switch to open and the
+  // comparator's pair to settle on the top plates (about the recovery it gets after
+  // each decision), and the SAR registers are cleared meanwhile. The TDC, whose
+  // result was held through tracking as the output, gets a longer clear that ends
+  // well before its START.
+  thrumel_delay #(.STAGES(1)) delay_go (.A(conv), .X(conv_go));
   logic clear_done;
   thrumel_delay #(.STAGES(4)) delay_clear (.A(conv_go), .X(clear_done));
   assign armed   = conv & conv_go;
@@ -90,12 +93,12 @@ module thrumel_ctrl (
   // the preamp shorted, and only the edge that ends the latch phase (LATCH_CLK
   // falls, the latch resets, VALID falls) waits for it: the settling chain rises
   // behind the decision's clock and falls with it. After VALID falls the preamp
-  // recovers for the VALID delay's fall alone (one long cell, about 0.5 ns at tt
-  // with the gates and LATCH_CLK's driver, about the 0.6 ns that the comparator
+  // recovers for the VALID delay's fall and LATCH_CLK's gate alone (0.62 to 0.65 ns
+  // at tt, 0.91 to 0.93 ns at slow_cold, about the 0.6 ns that the comparator
   // bench's 1.8 ns latch clock leaves it). The MSB and 4C steps (before decisions
-  // 2 and 3) move the top plates by 250 and 125 mV and get one more long cell of
+  // 2 and 3) move the top plates by 250 and 125 mV and get one more middle cell of
   // equalised settling (the design review's V1 asks 1.3 ns from the C-DAC's move
-  // to the next latch); the smaller steps get one cell.
+  // to the next latch); the smaller steps get one long cell.
   logic settle_one;
   logic settle_two;
   logic settle_short;
@@ -103,7 +106,7 @@ module thrumel_ctrl (
   thrumel_delay #(.STAGES(1)) delay_valid (.A(VALID), .X(valid_clock));
   thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(settle_one));
   assign settle_short = valid_clock & settle_one;
-  thrumel_delay #(.STAGES(1)) delay_settle_more (.A(settle_short), .X(settle_two));
+  thrumel_delay #(.STAGES(1), .KIND(2)) delay_settle_more (.A(settle_short), .X(settle_two));
 
   wire [3:0] decided = cap_p | cap_n;
   // after decision 1 or 2: the select changes on the decision's clock, while both
@@ -138,17 +141,23 @@ module thrumel_ctrl (
   end
   thrumel_capture capture_flip (.STEP(step_is[4]), .D(cmp_n), .Q(flip_n), .X(next_flip));
 
+  // the MSB registers on kept flops of double drive: each also drives its pin's gate,
+  // the step select and the output code, and a placement buffer there cost the
+  // C-DAC's drive its margin to the valid clock
+  thrumel_decision_reg reg_p3 (.D(next_p[3]), .CLK(valid_clock), .RESET_B(clear_n), .Q(cap_p[3]));
+  thrumel_decision_reg reg_n3 (.D(next_n[3]), .CLK(valid_clock), .RESET_B(clear_n), .Q(cap_n[3]));
+
   always_ff @(posedge valid_clock or negedge clear_n)
     if (!clear_n) begin
-      cap_p     <= 4'b0000;
-      cap_n     <= 4'b0000;
-      flip_n    <= 1'b0;
-      last_done <= 1'b0;
+      cap_p[2:0] <= 3'b000;
+      cap_n[2:0] <= 3'b000;
+      flip_n     <= 1'b0;
+      last_done  <= 1'b0;
     end else begin
-      cap_p     <= next_p;
-      cap_n     <= next_n;
-      flip_n    <= next_flip;
-      last_done <= last_done | step_is[4];
+      cap_p[2:0] <= next_p[2:0];
+      cap_n[2:0] <= next_n[2:0];
+      flip_n     <= next_flip;
+      last_done  <= last_done | step_is[4];
     end
 
   // TEST: both 8C down together, so the ramp phase sees its usual common mode
@@ -253,6 +262,35 @@ module thrumel_latch_gate (
 `else
   // typical delay of the gate at tt, 1.2 V, into the comparator's clock inverter
   assign #0.05 Y = ~(A1 & A2 | B1);
+`endif
+endmodule
+
+// SAMPLE's driver, Y = ~A: a kit inv_2 kept by name, the output stage of the
+// sg13g2_buf_2 that drives SAMPLE in the sampler bench
+module thrumel_sample_driver (
+  input  logic A,
+  output logic Y
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_inv_2 driver_cell (.A(A), .Y(Y));
+`else
+  assign Y = ~A;
+`endif
+endmodule
+
+// Decision register with asynchronous clear: a kit dfrbpq_2 kept by name
+module thrumel_decision_reg (
+  input  logic D,
+  input  logic CLK,
+  input  logic RESET_B,
+  output logic Q
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_dfrbpq_2 reg_cell (.D(D), .CLK(CLK), .RESET_B(RESET_B), .Q(Q));
+`else
+  always_ff @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else          Q <= D;
 `endif
 endmodule
 
