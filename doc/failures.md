@@ -93,6 +93,62 @@ a corner is named.
   fan-out (nine loads on conv stopped the flow at global placement, RSZ-3006, where one load
   is a kept delay cell), the logic is 1,326 MOS and the flow reads 0.035 ns (setup of
   cap_n[3] into DN[3], slow corner).
+- **Conversion 3.5 ns over its 40.5 ns at slow_cold, the logic's part.** Decks of
+  `scripts/deck_timing.tcl` (inputs +0.2, -0.13, +0.39, -0.39 V and a TEST conversion at 0;
+  environment, TRIM 49 and lock point 0.6994 V from build/sim/range_sc, TRIM 26 and 0.5758 V at
+  tt from build/sim/range_tt; run folders build/timing/NAME) read 43.88 to 44.05 ns at
+  slow_cold and 35.32 to 35.35 ns at tt on the logic with the capture and bad-input fixes
+  (before_sc, before_tt). Per step at slow_cold / tt (ns):
+
+  | step | before | final |
+  |---|---|---|
+  | SAMPLE fall to the first LATCH_CLK | 1.43-1.44 / 1.01 | 1.01-1.11 / 0.70-0.72 |
+  | latch to VALID | 0.62-0.84 / 0.38-0.49 | 0.65-0.92 / 0.41-0.51 |
+  | VALID rise to the C-DAC's move | 1.18-1.25 / 0.79-0.84 | 1.19-1.28 / 0.80-0.87 |
+  | VALID rise to LATCH_CLK fall, decisions 1-2 / 3-4 / 5 | 2.25 / 1.63 / 1.42; 1.59 / 1.15 / 0.95 | 2.01 / 1.64 / 1.36; 1.39 / 1.15 / 0.91 |
+  | LATCH_CLK fall to VALID fall | 0.38-0.40 / 0.22-0.27 | 0.39-0.44 / 0.22-0.27 |
+  | VALID fall to the next LATCH_CLK (the preamp's recovery) | 1.09-1.13 / 0.73-0.78 | 0.91-0.93 / 0.62-0.65 |
+  | C-DAC move to the next latch, decisions 2-3 (V1: 1.3) | 2.52-2.59 / 1.74-1.79 | 2.10-2.17 / 1.43-1.49 |
+  | C-DAC move to the next latch, decisions 4-5 | 1.89-1.98 / 1.31-1.36 | 1.71-1.76 / 1.18-1.22 |
+  | SAR, SAMPLE fall to PRE | 20.89-21.02 / 14.14-14.16 | 19.16-19.38 / 12.84-12.86 |
+  | last VALID rise to PRE | 2.37-2.39 / 1.64-1.66 | 1.91-1.93 / 1.30-1.31 |
+  | PRE to RUN, RUN to START, START to DONE | 1.95, 2.54, 16.95 / 1.45, 1.86, 16.85 | the same |
+  | DONE to SAMPLE rise | 1.55-1.57 / 1.02-1.03 | 0.96-1.00 / 0.60-0.62 |
+  | longest conversion | 44.05 / 35.35 | 41.84 / 33.65 |
+
+  Codes (C, F) before / final: at tt 22 11, 11 17, 28 11, 3 12, TEST 4 both; at slow_cold
+  22 10, 12 8, 28 7, 4 17, TEST 9 before and 22 10, 11 18, 28 11, 3 17, TEST 5 after, where
+  the conversions after short tracking (X1, X2) move toward their ideal codes (189.4 and
+  455.7 for -0.13 and +0.39 V) with 2.2 ns more of it. Attempts: (1) LATCH_CLK from one kept
+  a21oi_2 (Y = ~(valid clock & settled | ~enable), so VALID's delayed fall starts the next
+  latch through one gate, where an and2, an a21oi and a buf_2 were), PRE one cell after the
+  last decision (a TEST conversion keeps its two after the clear), the end on DONE itself
+  (the TDC's stop latch holds its capture whatever START does, and START stays up the RUN
+  chain's four cells after the conversion flag falls): 42.70 / 34.30 ns (after1_sc,
+  after1_tt); (2) the MSB and 4C steps' extra settling on a middle cell: 42.44 / 33.96 ns
+  (after2_*); (3) the first decision one long cell after the start, SAMPLE from a kept inv_2
+  as the sampler bench drives it (inv_1 before): 41.87 ns at slow_cold (after3_sc); with the
+  MSB registers on kept dfrbpq_2 (flow slack) 41.84 / 33.65 ns (final_sc, final_tt). The
+  a21oi_2 raises the comparator's clock with half the buf_2's pull-up: the latch takes 0.03
+  ns longer. The cdac bench on attempt 3's netlist reads coarse_step_error 0.624 mV at
+  slow_cold (build/sim/cdac_sc; 0 in the last CI run), from the -32.25 mV conversion's
+  residue of 16.32 LSB when PRE rises, which now comes a long cell earlier. Not met: 1.3 ns
+  over at slow_cold. What is left is the cells' corner: a long cell takes 0.62 ns at
+  slow_cold against 0.36 at tt, so the settling before decisions 2 and 3 is 2.1 ns there
+  against the 1.3 ns asked, and the recovery 0.92 ns against 0.6; the SAR's 12 kept cells
+  and its gates make 19.2 ns at slow_cold against 12.9 at tt. RUN to START (five cells,
+  matched to the CT delay) and PRE to RUN (the ramp's pre-step) were not cut. Open: delays
+  that keep their tt value at every corner (cells starved from the TDC's locked bias, or
+  taps of a locked line), or a shorter START chain with the CT delay.
+- **DP[3]'s margin to the valid clock lost to a placement buffer.** With the first decision
+  one cell after the start and SAMPLE's inv_2, the flow read -0.036 ns (setup of cap_p[3]
+  into DP[3] at the slow corner, through a buf_2 that placement put on the register's
+  output); a clock-tree cluster size of 16 gave the same -0.036 ns. Fix: cap_p[3] and
+  cap_n[3] on kept dfrbpq_2, which drive their gates, the step select and DOUT_C without it:
+  0.055 ns (setup of cap_n[3] into DN[3]). Earlier the same change of netlist, nine loads on
+  the conversion flag, had stopped the flow at global placement (RSZ-3006, a kept delay cell
+  among the loads); TEST and the RST_N flag are read while tracking from the flag's delayed
+  copy, so the flag drives eight.
 
 ## Ramp
 
