@@ -169,13 +169,14 @@ module thrumel_ctrl (
   // ramp start
   // In TEST the 8C of both sides step down as the conversion starts, a common-mode
   // step that a normal conversion makes some 15 ns before PRE; the TEST conversion,
-  // whose F0 and k calibrate the normal ones, starts its ramp two cells after the
-  // TDC's clear, so that step has settled too.
+  // whose F0 and k calibrate the normal ones, starts its ramp three cells after the
+  // TDC's clear (PRE eight cells after the start, as before the first decision
+  // moved up a cell), so that step has settled too.
   // PRE follows the last decision by one long cell: the flip's 1C step and the
   // latch's reset kick settle on the top plates together with the ramp's pre-step,
   // for the five cells to RUN.
   logic clear_late;
-  thrumel_delay #(.STAGES(1)) delay_clear_more (.A(clear_done), .X(clear_late));
+  thrumel_delay #(.STAGES(2)) delay_clear_more (.A(clear_done), .X(clear_late));
   assign fine_go = armed & (test_conv ? clear_late : last_done);
   thrumel_delay #(.STAGES(1)) delay_pre (.A(fine_go), .X(pre_late));
   assign PRE = pre_late & conv;

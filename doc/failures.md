@@ -122,7 +122,7 @@ a corner is named.
   455.7 for -0.13 and +0.39 V) with 2.2 ns more of it. Attempts: (1) LATCH_CLK from one kept
   a21oi_2 (Y = ~(valid clock & settled | ~enable), so VALID's delayed fall starts the next
   latch through one gate, where an and2, an a21oi and a buf_2 were), PRE one cell after the
-  last decision (a TEST conversion keeps its two after the clear), the end on DONE itself
+  last decision (a TEST conversion keeps its PRE eight cells after the start), the end on DONE itself
   (the TDC's stop latch holds its capture whatever START does, and START stays up the RUN
   chain's four cells after the conversion flag falls): 42.70 / 34.30 ns (after1_sc,
   after1_tt); (2) the MSB and 4C steps' extra settling on a middle cell: 42.44 / 33.96 ns
@@ -135,8 +135,8 @@ a corner is named.
   residue of 16.32 LSB when PRE rises, which now comes a long cell earlier. Not met: 1.3 ns
   over at slow_cold. What is left is the cells' corner: a long cell takes 0.62 ns at
   slow_cold against 0.36 at tt, so the settling before decisions 2 and 3 is 2.1 ns there
-  against the 1.3 ns asked, and the recovery 0.92 ns against 0.6; the SAR's 12 kept cells
-  and its gates make 19.2 ns at slow_cold against 12.9 at tt. RUN to START (five cells,
+  against the 1.3 ns asked, and the recovery 0.92 ns against 0.6; the SAR's delay cells
+  and gates make 19.2 ns at slow_cold against 12.9 at tt. RUN to START (five cells,
   matched to the CT delay) and PRE to RUN (the ramp's pre-step) were not cut. Open: delays
   that keep their tt value at every corner (cells starved from the TDC's locked bias, or
   taps of a locked line), or a shorter START chain with the CT delay.
@@ -145,7 +145,8 @@ a corner is named.
   into DP[3] at the slow corner, through a buf_2 that placement put on the register's
   output); a clock-tree cluster size of 16 gave the same -0.036 ns. Fix: cap_p[3] and
   cap_n[3] on kept dfrbpq_2, which drive their gates, the step select and DOUT_C without it:
-  0.055 ns (setup of cap_n[3] into DN[3]). Earlier the same change of netlist, nine loads on
+  0.055 ns (setup of cap_n[3] into DN[3]); with the TEST conversion's PRE back at eight
+  cells from the start, 0.086 ns (build/flow, `signoff sim signoff/thrumel.toml flow`). Earlier the same change of netlist, nine loads on
   the conversion flag, had stopped the flow at global placement (RSZ-3006, a kept delay cell
   among the loads); TEST and the RST_N flag are read while tracking from the flag's delayed
   copy, so the flag drives eight.
