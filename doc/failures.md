@@ -132,7 +132,10 @@ a corner is named.
   a21oi_2 raises the comparator's clock with half the buf_2's pull-up: the latch takes 0.03
   ns longer. The cdac bench on attempt 3's netlist reads coarse_step_error 0.624 mV at
   slow_cold (build/sim/cdac_sc; 0 in the last CI run), from the -32.25 mV conversion's
-  residue of 16.32 LSB when PRE rises, which now comes a long cell earlier. Not met: 1.3 ns
+  residue of 16.32 LSB when PRE rises, which now comes a long cell earlier; at tt, on the
+  final netlist, 0.019 mV (build/sim/cdac_tt; the -32.25 mV conversion at 16.01 LSB). The
+  range bench at slow_cold on the final logic reads f_under 0 and f_over 24 (TRIM 49,
+  build/sim/range_sc_final), as before (build/sim/range_sc). Not met: 1.3 ns
   over at slow_cold. What is left is the cells' corner: a long cell takes 0.62 ns at
   slow_cold against 0.36 at tt, so the settling before decisions 2 and 3 is 2.1 ns there
   against the 1.3 ns asked, and the recovery 0.92 ns against 0.6; the SAR's delay cells
