@@ -3,7 +3,9 @@
 // cells, then starts the ramp (PRE, then RUN) and waits for the TDC's DONE, when the
 // coarse code and the encoded thermometer are registered and the converter returns
 // to tracking. With TEST high the decisions and the flip are skipped and the 8C of
-// both sides switch at once, so the fine stage converts the input alone.
+// both sides switch at once, so the fine stage converts the input alone. TEST is
+// read at the CLK edge that starts a conversion, RST_N low ends a conversion at once,
+// and a DONE from a conversion that RST_N ended raises no DRDY.
 `timescale 1ns / 1ps
 
 module thrumel_ctrl (
@@ -31,9 +33,7 @@ module thrumel_ctrl (
   logic       conv;
   logic       conv_go;
   logic       done_capture;
-  logic       done_late;
   logic       valid_clock;
-  logic       valid_late;
   logic       armed;
   logic [3:0] cap_p;
   logic [3:0] cap_n;
@@ -46,22 +46,40 @@ module thrumel_ctrl (
   logic       pre_late;
 
   // conversion flag
-  // Set by the clock and cleared by a short pulse once DONE has been seen, so a
+  // Set by the clock and cleared by a pulse of one long cell from DONE's rise, so a
   // DONE that stays high through tracking never holds the next conversion off.
-  wire done_pulse   = done_capture & ~done_late;
+  logic done_seen;
+  wire done_pulse   = done_seen & ~done_capture;
   wire conv_reset_n = RST_N & ~done_pulse;
 
   always_ff @(posedge CLK or negedge conv_reset_n)
     if (!conv_reset_n) conv <= 1'b0;
     else               conv <= 1'b1;
 
-  assign SAMPLE = ~conv;
+  // the samplers and the comparator's input switches as the sampler bench drives them
+  thrumel_sample_driver sample_driver (.A(conv), .Y(SAMPLE));
+
+  // this conversion's mode, TEST at the CLK edge that starts it (a change during a
+  // conversion takes effect at the next one), and 'fresh': it started after the
+  // last release of RST_N
+  logic test_conv;
+  logic fresh;
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N) begin
+      test_conv <= 1'b0;
+      fresh     <= 1'b0;
+    end else if (!conv_go) begin   // tracking: the conversion flag's delayed copy
+      test_conv <= TEST;
+      fresh     <= 1'b1;
+    end
 
   // start of conversion
-  // The first decision waits for the sampling switch to open, and the SAR registers
-  // are cleared meanwhile. The TDC, whose result was held through tracking as the
-  // output, gets a longer clear that ends well before its START.
-  thrumel_delay #(.STAGES(2)) delay_go (.A(conv), .X(conv_go));
+  // The first decision waits one long cell for the sampling switch to open and the
+  // comparator's pair to settle on the top plates (about the recovery it gets after
+  // each decision), and the SAR registers are cleared meanwhile. The TDC, whose
+  // result was held through tracking as the output, gets a longer clear that ends
+  // well before its START.
+  thrumel_delay #(.STAGES(1)) delay_go (.A(conv), .X(conv_go));
   logic clear_done;
   thrumel_delay #(.STAGES(4)) delay_clear (.A(conv_go), .X(clear_done));
   assign armed   = conv & conv_go;
@@ -75,58 +93,75 @@ module thrumel_ctrl (
   // the preamp shorted, and only the edge that ends the latch phase (LATCH_CLK
   // falls, the latch resets, VALID falls) waits for it: the settling chain rises
   // behind the decision's clock and falls with it. After VALID falls the preamp
-  // recovers for the VALID delay's fall alone (one long cell, about 0.5 ns at tt
-  // with the gates and LATCH_CLK's driver, about the 0.6 ns that the comparator
+  // recovers for the VALID delay's fall and LATCH_CLK's gate alone (0.62 to 0.65 ns
+  // at tt, 0.91 to 0.93 ns at slow_cold, about the 0.6 ns that the comparator
   // bench's 1.8 ns latch clock leaves it). The MSB and 4C steps (before decisions
-  // 2 and 3) move the top plates by 250 and 125 mV and get one more long cell of
+  // 2 and 3) move the top plates by 250 and 125 mV and get one more middle cell of
   // equalised settling (the design review's V1 asks 1.3 ns from the C-DAC's move
-  // to the next latch); the smaller steps get one cell.
+  // to the next latch); the smaller steps get one long cell.
   logic settle_one;
   logic settle_two;
   logic settle_short;
-  logic settle_long;
+  logic settle_done;
   thrumel_delay #(.STAGES(1)) delay_valid (.A(VALID), .X(valid_clock));
   thrumel_delay #(.STAGES(1)) delay_settle (.A(valid_clock), .X(settle_one));
   assign settle_short = valid_clock & settle_one;
-  thrumel_delay #(.STAGES(1)) delay_settle_more (.A(settle_short), .X(settle_two));
-  assign settle_long = settle_short & settle_two;
+  thrumel_delay #(.STAGES(1), .KIND(2)) delay_settle_more (.A(settle_short), .X(settle_two));
 
   wire [3:0] decided = cap_p | cap_n;
   // after decision 1 or 2: the select changes on the decision's clock, while both
   // chains are low (each fell with the previous decision's recovery)
   wire big_step = decided[3] & ~decided[1];
-  assign valid_late = big_step ? settle_long : settle_short;
+  assign settle_done = settle_one & (settle_two | ~big_step);
   assign step_is[0] = ~decided[3];
   assign step_is[1] = decided[3] & ~decided[2];
   assign step_is[2] = decided[2] & ~decided[1];
   assign step_is[3] = decided[1] & ~decided[0];
   assign step_is[4] = decided[0] & ~last_done;
 
-  assign sar_enable = armed & ~TEST & ~last_done;
-  // the comparator's clock inverter through a kit buffer, as its bench drives it
-  thrumel_driver latch_driver (.A(sar_enable & ~valid_late), .X(LATCH_CLK));
+  assign sar_enable = armed & ~test_conv & ~last_done;
+  // LATCH_CLK = sar_enable & ~(valid_clock & settle_done) in one kept a21oi_2, so that
+  // VALID's delayed fall starts the next latch through one gate
+  thrumel_latch_gate latch_gate (.A1(valid_clock), .A2(settle_done), .B1(~sar_enable),
+                                 .Y(LATCH_CLK));
 
   // monotonic switching: the higher side's cap goes down
+  // Each decision register is set once a conversion and cleared at its start, so
+  // its input is Q | step & CMP, one kit gate (CMP on it directly, the N side
+  // behind one inverter): CMP's setup to the valid clock passes no fan-out buffer
+  // and no two-level mux. CMP drives five gates and the inverter five.
+  logic       cmp_n;
+  logic [3:0] next_p;
+  logic [3:0] next_n;
+  logic       next_flip;
+  thrumel_inverter cmp_inverter (.A(CMP), .Y(cmp_n));
+  for (genvar k = 0; k < 4; k++) begin : capture
+    thrumel_capture capture_p (.STEP(step_is[3-k]), .D(CMP), .Q(cap_p[k]), .X(next_p[k]));
+    thrumel_capture capture_n (.STEP(step_is[3-k]), .D(cmp_n), .Q(cap_n[k]), .X(next_n[k]));
+  end
+  thrumel_capture capture_flip (.STEP(step_is[4]), .D(cmp_n), .Q(flip_n), .X(next_flip));
+
+  // the MSB registers on kept flops of double drive: each also drives its pin's gate,
+  // the step select and the output code, and a placement buffer there cost the
+  // C-DAC's drive its margin to the valid clock
+  thrumel_decision_reg reg_p3 (.D(next_p[3]), .CLK(valid_clock), .RESET_B(clear_n), .Q(cap_p[3]));
+  thrumel_decision_reg reg_n3 (.D(next_n[3]), .CLK(valid_clock), .RESET_B(clear_n), .Q(cap_n[3]));
+
   always_ff @(posedge valid_clock or negedge clear_n)
     if (!clear_n) begin
-      cap_p     <= 4'b0000;
-      cap_n     <= 4'b0000;
-      flip_n    <= 1'b0;
-      last_done <= 1'b0;
+      cap_p[2:0] <= 3'b000;
+      cap_n[2:0] <= 3'b000;
+      flip_n     <= 1'b0;
+      last_done  <= 1'b0;
     end else begin
-      for (int k = 0; k < 4; k++)
-        if (step_is[k]) begin
-          cap_p[3-k] <= CMP;
-          cap_n[3-k] <= ~CMP;
-        end
-      if (step_is[4]) begin
-        flip_n    <= ~CMP;
-        last_done <= 1'b1;
-      end
+      cap_p[2:0] <= next_p[2:0];
+      cap_n[2:0] <= next_n[2:0];
+      flip_n     <= next_flip;
+      last_done  <= last_done | step_is[4];
     end
 
   // TEST: both 8C down together, so the ramp phase sees its usual common mode
-  wire test_switch = TEST & armed;
+  wire test_switch = test_conv & armed;
   assign DP   = {(cap_p[3] & armed) | test_switch, cap_p[2:0] & {3{armed}}};
   assign DN   = {(cap_n[3] & armed) | test_switch, cap_n[2:0] & {3{armed}}};
   assign FLIP = flip_n & armed;
@@ -134,13 +169,16 @@ module thrumel_ctrl (
   // ramp start
   // In TEST the 8C of both sides step down as the conversion starts, a common-mode
   // step that a normal conversion makes some 15 ns before PRE; the TEST conversion,
-  // whose F0 and k calibrate the normal ones, starts its ramp after the TDC's clear
-  // (four more cells), so that step has settled too.
-  assign fine_go = armed & (TEST ? clear_done : last_done);
-  // PRE waits for the flip's step and the latch's reset kick on the top plates
-  // (within about 0.6 LSB after two long cells at slow_cold; the residue is read
-  // when PRE rises), then the ramp's pre-step settles before RUN
-  thrumel_delay #(.STAGES(2)) delay_pre (.A(fine_go), .X(pre_late));
+  // whose F0 and k calibrate the normal ones, starts its ramp three cells after the
+  // TDC's clear (PRE eight cells after the start, as before the first decision
+  // moved up a cell), so that step has settled too.
+  // PRE follows the last decision by one long cell: the flip's 1C step and the
+  // latch's reset kick settle on the top plates together with the ramp's pre-step,
+  // for the five cells to RUN.
+  logic clear_late;
+  thrumel_delay #(.STAGES(2)) delay_clear_more (.A(clear_done), .X(clear_late));
+  assign fine_go = armed & (test_conv ? clear_late : last_done);
+  thrumel_delay #(.STAGES(1)) delay_pre (.A(fine_go), .X(pre_late));
   assign PRE = pre_late & conv;
   thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
 
@@ -150,10 +188,16 @@ module thrumel_ctrl (
   assign START = run_late & RUN;
 
   // results
-  // The TDC's capture can fire on DONE itself (overflow), so the end waits for its
-  // latches to resolve. Coarse and fine codes stay valid through tracking.
-  thrumel_delay #(.STAGES(1)) delay_capture (.A(DONE), .X(done_capture));
-  thrumel_delay #(.STAGES(1)) delay_end (.A(done_capture), .X(done_late));
+  // The conversion ends on DONE. The TDC's stop latch holds its capture until the
+  // next clear, whatever START does, and START stays high for the RUN chain's four
+  // cells after the conversion flag falls, so an overflow capture on DONE itself
+  // has resolved long before the line is disarmed. DRDY rises one long cell after
+  // DONE, when the encoder has settled. DONE counts only with START (low when a
+  // conversion starts, while DONE from the last one is still high) and in a
+  // conversion started after RST_N's release (the line's edge runs on after RST_N
+  // has ended a conversion). Coarse and fine codes stay valid through tracking.
+  assign done_seen = DONE & START & fresh;
+  thrumel_delay #(.STAGES(1)) delay_capture (.A(done_seen), .X(done_capture));
 
   always_ff @(posedge done_capture or negedge RST_N)
     if (!RST_N) have_data <= 1'b0;
@@ -179,17 +223,75 @@ module thrumel_ctrl (
 
 endmodule
 
-// Output driver: a kit buffer kept by name, so that synthesis does not fold the
-// pin's last gate into a weak complex cell
-module thrumel_driver (
-  input  logic A,
+// Decision capture, X = Q | STEP & D: one kit gate kept by name, so that synthesis
+// does not fold it into a mux behind a buffer on CMP
+module thrumel_capture (
+  input  logic STEP,
+  input  logic D,
+  input  logic Q,
   output logic X
 );
 `ifdef SYNTHESIS
-  (* keep *) sg13g2_buf_2 driver_cell (.A(A), .X(X));
+  (* keep *) sg13g2_a21o_1 capture_cell (.A1(STEP), .A2(D), .B1(Q), .X(X));
 `else
-  // typical delay of the buffer at tt, 1.2 V, into the comparator's clock inverter
-  assign #0.06 X = A;
+  assign X = Q | STEP & D;
+`endif
+endmodule
+
+// CMP's complement for the N side's captures, one kit inverter kept by name
+module thrumel_inverter (
+  input  logic A,
+  output logic Y
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_inv_1 inverter_cell (.A(A), .Y(Y));
+`else
+  assign Y = ~A;
+`endif
+endmodule
+
+// LATCH_CLK's gate, Y = ~(A1 & A2 | B1): a kit a21oi_2 kept by name (two series PMOS
+// of twice the width raise the comparator's clock inverter; a nor4_1's four took 0.9 ns)
+module thrumel_latch_gate (
+  input  logic A1,
+  input  logic A2,
+  input  logic B1,
+  output logic Y
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_a21oi_2 latch_cell (.A1(A1), .A2(A2), .B1(B1), .Y(Y));
+`else
+  // typical delay of the gate at tt, 1.2 V, into the comparator's clock inverter
+  assign #0.05 Y = ~(A1 & A2 | B1);
+`endif
+endmodule
+
+// SAMPLE's driver, Y = ~A: a kit inv_2 kept by name, the output stage of the
+// sg13g2_buf_2 that drives SAMPLE in the sampler bench
+module thrumel_sample_driver (
+  input  logic A,
+  output logic Y
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_inv_2 driver_cell (.A(A), .Y(Y));
+`else
+  assign Y = ~A;
+`endif
+endmodule
+
+// Decision register with asynchronous clear: a kit dfrbpq_2 kept by name
+module thrumel_decision_reg (
+  input  logic D,
+  input  logic CLK,
+  input  logic RESET_B,
+  output logic Q
+);
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_dfrbpq_2 reg_cell (.D(D), .CLK(CLK), .RESET_B(RESET_B), .Q(Q));
+`else
+  always_ff @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else          Q <= D;
 `endif
 endmodule
 

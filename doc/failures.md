@@ -65,7 +65,94 @@ a corner is named.
   cap_p[2] through a nor2b and an a21o, behind the valid clock's three-buffer tree) at placement
   density 0.65; 0.70 gave -0.040 ns and a clock-tree cluster size of 4 -0.017 ns; with the TEST
   ramp start after the clear, -0.022 ns. Capture written as Q | step & CMP, so that CMP would pass
-  one gate, gave -0.005 ns of setup and -0.018 ns of hold on cap_n[3] and was not kept. Open.
+  one gate, gave -0.005 ns of setup and -0.018 ns of hold on cap_n[3] and was not kept. Cause:
+  synthesis folded each capture into a two-level mux (nor2b, a21o) behind a buffer on CMP,
+  which fanned out to nine gates, one over the kit's fan-out limit of eight, so the flow's
+  repair put a buf_8 on it (0.137 ns at the slow corner). Fix: each decision register's input
+  is one kept a21o, Q | step & CMP (set once a conversion, cleared at its start), and the N
+  side's captures and the flip take CMP through one kept inverter, so CMP drives five gates and
+  no buffer. The flow then reads 0.041 ns (hold of TEST into DN[3] at the fast corner; the
+  slow corner's worst setup 0.064 ns, cap_p[3] into DP[3]), build/flow of `signoff sim
+  signoff/thrumel.toml flow --out build/sim/flow`; 1,262 MOS.
+- **Bad inputs in the logic bench.** Cases added around the model: +-0.6 V (C = 31 with F = 24,
+  C = 0 with F = 0, corrected 511 and 0, the next conversion right), RST_N low for 5 ns in the
+  SAR, for 5 ns and for 1 ns while the TDC runs, TEST raised and lowered in the SAR and in the
+  fine phase, and a period with no CLK edge. On the logic as it was they gave 8 failures. TEST
+  acted at once: raised in the SAR it stopped the decisions after two and forced both 8C down
+  (C 0 F 0 for -123.4 LSB), lowered in a TEST conversion it started five decisions; raised
+  while the TDC ran it moved both 8C under the ramp (C 8, code 128 for 132). Fix: TEST is read
+  into a register at the CLK edge that starts a conversion (held while one runs), which
+  drives the SAR enable, the 8C switching and the ramp start. A conversion ended by RST_N
+  while the TDC ran raised DRDY when the line's edge reached DONE after the release (C = 0
+  from the cleared registers). Fix: DONE counts only with START and PRE, and PRE falls with
+  the conversion flag. Beyond full scale the codes were right; the correction now clamps to
+  0..511 in model/thrumel_codes.sv (used by the bench) and in codes::corrected alike. The
+  logic bench then reads failures = 0 (438 conversions). A ninth failure, "conversion took
+  81.73 ns", was the bench's: its DRDY monitor timed from the CLK edge of the last conversion
+  it had waited on, not the last CLK edge. With the new register and gate, CMP's and conv's
+  fan-out (nine loads on conv stopped the flow at global placement, RSZ-3006, where one load
+  is a kept delay cell), the logic is 1,326 MOS and the flow reads 0.035 ns (setup of
+  cap_n[3] into DN[3], slow corner).
+- **Conversion 3.5 ns over its 40.5 ns at slow_cold, the logic's part.** Decks of
+  `scripts/deck_timing.tcl` (inputs +0.2, -0.13, +0.39, -0.39 V and a TEST conversion at 0;
+  environment, TRIM 49 and lock point 0.6994 V from build/sim/range_sc, TRIM 26 and 0.5758 V at
+  tt from build/sim/range_tt; run folders build/timing/NAME) read 43.88 to 44.05 ns at
+  slow_cold and 35.32 to 35.35 ns at tt on the logic with the capture and bad-input fixes
+  (before_sc, before_tt). Per step at slow_cold / tt (ns):
+
+  | step | before | final |
+  |---|---|---|
+  | SAMPLE fall to the first LATCH_CLK | 1.43-1.44 / 1.01 | 1.01-1.11 / 0.70-0.72 |
+  | latch to VALID | 0.62-0.84 / 0.38-0.49 | 0.65-0.92 / 0.41-0.51 |
+  | VALID rise to the C-DAC's move | 1.18-1.25 / 0.79-0.84 | 1.19-1.28 / 0.80-0.87 |
+  | VALID rise to LATCH_CLK fall, decisions 1-2 / 3-4 / 5 | 2.25 / 1.63 / 1.42; 1.59 / 1.15 / 0.95 | 2.01 / 1.64 / 1.36; 1.39 / 1.15 / 0.91 |
+  | LATCH_CLK fall to VALID fall | 0.38-0.40 / 0.22-0.27 | 0.39-0.44 / 0.22-0.27 |
+  | VALID fall to the next LATCH_CLK (the preamp's recovery) | 1.09-1.13 / 0.73-0.78 | 0.91-0.93 / 0.62-0.65 |
+  | C-DAC move to the next latch, decisions 2-3 (V1: 1.3) | 2.52-2.59 / 1.74-1.79 | 2.10-2.17 / 1.43-1.49 |
+  | C-DAC move to the next latch, decisions 4-5 | 1.89-1.98 / 1.31-1.36 | 1.71-1.76 / 1.18-1.22 |
+  | SAR, SAMPLE fall to PRE | 20.89-21.02 / 14.14-14.16 | 19.16-19.38 / 12.84-12.86 |
+  | last VALID rise to PRE | 2.37-2.39 / 1.64-1.66 | 1.91-1.93 / 1.30-1.31 |
+  | PRE to RUN, RUN to START, START to DONE | 1.95, 2.54, 16.95 / 1.45, 1.86, 16.85 | the same |
+  | DONE to SAMPLE rise | 1.55-1.57 / 1.02-1.03 | 0.96-1.00 / 0.60-0.62 |
+  | longest conversion | 44.05 / 35.35 | 41.84 / 33.65 |
+
+  Codes (C, F) before / final: at tt 22 11, 11 17, 28 11, 3 12, TEST 4 both; at slow_cold
+  22 10, 12 8, 28 7, 4 17, TEST 9 before and 22 10, 11 18, 28 11, 3 17, TEST 5 after, where
+  the conversions after short tracking (X1, X2) move toward their ideal codes (189.4 and
+  455.7 for -0.13 and +0.39 V) with 2.2 ns more of it. Attempts: (1) LATCH_CLK from one kept
+  a21oi_2 (Y = ~(valid clock & settled | ~enable), so VALID's delayed fall starts the next
+  latch through one gate, where an and2, an a21oi and a buf_2 were), PRE one cell after the
+  last decision (a TEST conversion keeps its PRE eight cells after the start), the end on DONE itself
+  (the TDC's stop latch holds its capture whatever START does, and START stays up the RUN
+  chain's four cells after the conversion flag falls): 42.70 / 34.30 ns (after1_sc,
+  after1_tt); (2) the MSB and 4C steps' extra settling on a middle cell: 42.44 / 33.96 ns
+  (after2_*); (3) the first decision one long cell after the start, SAMPLE from a kept inv_2
+  as the sampler bench drives it (inv_1 before): 41.87 ns at slow_cold (after3_sc); with the
+  MSB registers on kept dfrbpq_2 (flow slack) 41.84 / 33.65 ns (final_sc, final_tt). The
+  a21oi_2 raises the comparator's clock with half the buf_2's pull-up: the latch takes 0.03
+  ns longer. The cdac bench on attempt 3's netlist reads coarse_step_error 0.624 mV at
+  slow_cold (build/sim/cdac_sc; 0 in the last CI run), from the -32.25 mV conversion's
+  residue of 16.32 LSB when PRE rises, which now comes a long cell earlier; at tt, on the
+  final netlist, 0.019 mV (build/sim/cdac_tt; the -32.25 mV conversion at 16.01 LSB). The
+  range bench at slow_cold on the final logic reads f_under 0 and f_over 24 (TRIM 49,
+  build/sim/range_sc_final), as before (build/sim/range_sc). Not met: 1.3 ns
+  over at slow_cold. What is left is the cells' corner: a long cell takes 0.62 ns at
+  slow_cold against 0.36 at tt, so the settling before decisions 2 and 3 is 2.1 ns there
+  against the 1.3 ns asked, and the recovery 0.92 ns against 0.6; the SAR's delay cells
+  and gates make 19.2 ns at slow_cold against 12.9 at tt. RUN to START (five cells,
+  matched to the CT delay) and PRE to RUN (the ramp's pre-step) were not cut. Open: delays
+  that keep their tt value at every corner (cells starved from the TDC's locked bias, or
+  taps of a locked line), or a shorter START chain with the CT delay.
+- **DP[3]'s margin to the valid clock lost to a placement buffer.** With the first decision
+  one cell after the start and SAMPLE's inv_2, the flow read -0.036 ns (setup of cap_p[3]
+  into DP[3] at the slow corner, through a buf_2 that placement put on the register's
+  output); a clock-tree cluster size of 16 gave the same -0.036 ns. Fix: cap_p[3] and
+  cap_n[3] on kept dfrbpq_2, which drive their gates, the step select and DOUT_C without it:
+  0.055 ns (setup of cap_n[3] into DN[3]); with the TEST conversion's PRE back at eight
+  cells from the start, 0.086 ns (build/flow, `signoff sim signoff/thrumel.toml flow`). Earlier the same change of netlist, nine loads on
+  the conversion flag, had stopped the flow at global placement (RSZ-3006, a kept delay cell
+  among the loads); TEST and the RST_N flag are read while tracking from the flag's delayed
+  copy, so the flag drives eight.
 
 ## Ramp
 
