@@ -499,6 +499,14 @@ The loop was then taken further (figures from the schematic, signoff sim runs of
   bare file name wrote there, and two benches could overwrite each other's table. Fix: full paths.
 - `v(a,b)` cannot be used in a `find` measure or in a control-block `meas`; differences are made with
   `let` first or measured one node at a time.
+- **The front-end bench stopped on an overflow.** Its first run at slow_cold, on the ramp with
+  40 uA follower sinks (run `build/sim/fe_sc`, schematic), read the residue before PRE 57.9 mV
+  (29.7 LSB) for C = 1 after the same input with 5.3 ns of tracking, against 5.7 mV (ideal 3.75
+  LSB, 7.3 mV) for that input after the 60 ns of the reset; C = 2 after C = 30 read 66.5 mV, and
+  C = 30 after C = 1 -4.3 mV against 17.1 mV. The ramp never crossed for the low codes, and the
+  bench stopped on the first conversion without a CT_OUT rise, so it printed no figure. Fix: an
+  underflow or overflow is counted (`out_of_range`) and its position taken at the range's end,
+  the least that it can be off; the line is fitted through the conversions inside the range.
 
 ## Whole-circuit decks simulated twice
 Cause: the command benches' decks held a `.tran` line and a `.control` block with `run`,
