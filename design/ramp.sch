@@ -173,7 +173,7 @@ C {lab_pin.sym} 5240 30 0 1 {name=l139 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 5240 0 0 1 {name=l140 sig_type=std_logic lab=VSSA}
 T {falling ramp, P side} 6200 -720 0 0 0.4 0.4 {}
 T {MR11-MR14 and MQ15-MQ18 steer a copy of the ramp current into the follower outputs during RUN. It carries the C-DAC charging current, so the follower current and VGS stay put and the ramp starts without a follower lag.} 0 -860 0 0 0.25 0.25 {}
-T {Both outputs are NMOS followers: the SAR steps only pull the top plates, and through the 8C injection caps RAMPP and RAMPN, downward, and an NMOS follower answers that with its full pull-up. 40u each, all the time, so VGS does not step at PRE.} 0 -900 0 0 0.25 0.25 {}
+T {Both outputs are NMOS followers, which answer a downward kick (the SAR steps, through the 8C injection caps) with their full pull-up. Each follower's sink is the shunt of a flipped follower: a one-finger copy of the follower (MH1, MH5) runs at a fixed 2.9u and, level-shifted, drives the sink's gate, so a rise of the output (the top plates' jump when tracking starts) is pulled down as hard as a fall is pulled up, and the rest level is the copy's VGS. The follower's current is that copy's density, all the time, so VGS does not step at PRE or at SAMPLE.} 0 -900 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -600 0 0 {name=MR1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6180 -600 0 0 {name=l149 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 6220 -630 0 1 {name=l150 sig_type=std_logic lab=PS1}
@@ -235,12 +235,12 @@ C {lab_pin.sym} 6480 -230 0 1 {name=l186 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 6480 -170 0 1 {name=l187 sig_type=std_logic lab=RAMPP}
 C {lab_pin.sym} 6480 -200 0 1 {name=l188 sig_type=std_logic lab=VSSA}
 T {follower, short L for low Cgs} 6420 -275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6460 0 0 0 {name=MR10 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6440 0 0 0 {name=l189 sig_type=std_logic lab=NB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6460 0 0 0 {name=MR10 l=0.25u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6440 0 0 0 {name=l189 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 6480 -30 0 1 {name=l190 sig_type=std_logic lab=RAMPP}
 C {lab_pin.sym} 6480 30 0 1 {name=l191 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 6480 0 0 1 {name=l192 sig_type=std_logic lab=VSSA}
-T {follower sink 40u, plus MR11 in RUN} 6420 -75 0 0 0.2 0.2 {}
+T {follower sink, set by MH1: sinks hard when RAMPP rises} 6420 -75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6460 200 0 0 {name=MR11 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6440 200 0 0 {name=l193 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 6480 170 0 1 {name=l194 sig_type=std_logic lab=PF1}
@@ -353,12 +353,12 @@ C {lab_pin.sym} 7720 570 0 1 {name=l266 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 7720 630 0 1 {name=l267 sig_type=std_logic lab=RAMPN}
 C {lab_pin.sym} 7720 600 0 1 {name=l268 sig_type=std_logic lab=VSSA}
 T {follower, as MR9} 7660 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7700 800 0 0 {name=MQ14 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7680 800 0 0 {name=l269 sig_type=std_logic lab=NB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 800 0 0 {name=MQ14 l=0.25u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7680 800 0 0 {name=l269 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 7720 770 0 1 {name=l270 sig_type=std_logic lab=RAMPN}
 C {lab_pin.sym} 7720 830 0 1 {name=l271 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 7720 800 0 1 {name=l272 sig_type=std_logic lab=VSSA}
-T {follower sink 40u, less MQ15 in RUN} 7660 725 0 0 0.2 0.2 {}
+T {follower sink, set by MH5, as MR10} 7660 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7960 -600 0 0 {name=MQ15 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7940 -600 0 0 {name=l273 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 7980 -570 0 1 {name=l274 sig_type=std_logic lab=NF1}
@@ -549,3 +549,116 @@ C {lab_pin.sym} 5240 430 0 1 {name=l406 sig_type=std_logic lab=TRIMB[5:0]}
 C {lab_pin.sym} 5240 370 0 1 {name=l407 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 5240 400 0 1 {name=l408 sig_type=std_logic lab=VDDA}
 T {ramp reference 6.5u at code 22} 5180 -275 0 0 0.2 0.2 {}
+T {follower sinks} 11160 -720 0 0 0.4 0.4 {}
+T {sense: one follower finger, drain level with the follower's} 11120 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11160 -600 0 0 {name=MH1 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11140 -600 0 0 {name=l409 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 11180 -630 0 1 {name=l410 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 11180 -570 0 1 {name=l411 sig_type=std_logic lab=RAMPP}
+C {lab_pin.sym} 11180 -600 0 1 {name=l412 sig_type=std_logic lab=VSSA}
+T {2.9u from PG} 11120 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11160 -400 0 0 {name=MH2 l=2u w=5.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11140 -400 0 0 {name=l413 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 11180 -370 0 1 {name=l414 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 11180 -430 0 1 {name=l415 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11180 -400 0 1 {name=l416 sig_type=std_logic lab=VDDA}
+T {level shift: the sense drain sits one VGS above the sink's gate} 11120 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11160 -200 0 0 {name=MH3 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11140 -200 0 0 {name=l417 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 11180 -230 0 1 {name=l418 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11180 -170 0 1 {name=l419 sig_type=std_logic lab=GPS}
+C {lab_pin.sym} 11180 -200 0 1 {name=l420 sig_type=std_logic lab=VSSA}
+T {shift bias 10u} 11120 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11160 0 0 0 {name=MH4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11140 0 0 0 {name=l421 sig_type=std_logic lab=NBF}
+C {lab_pin.sym} 11180 -30 0 1 {name=l422 sig_type=std_logic lab=GPS}
+C {lab_pin.sym} 11180 30 0 1 {name=l423 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 11180 0 0 1 {name=l424 sig_type=std_logic lab=VSSA}
+T {lead: couples a kick straight to the sense drain} 11120 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 11160 200 0 0 {name=CFP model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 11160 170 0 1 {name=l425 sig_type=std_logic lab=RAMPP}
+C {lab_pin.sym} 11160 230 0 1 {name=l426 sig_type=std_logic lab=XP}
+T {sense: one follower finger, drain level with the follower's} 11380 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11420 -600 0 0 {name=MH5 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11400 -600 0 0 {name=l427 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 11440 -630 0 1 {name=l428 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 11440 -570 0 1 {name=l429 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 11440 -600 0 1 {name=l430 sig_type=std_logic lab=VSSA}
+T {2.9u from PG} 11380 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11420 -400 0 0 {name=MH6 l=2u w=5.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11400 -400 0 0 {name=l431 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 11440 -370 0 1 {name=l432 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 11440 -430 0 1 {name=l433 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11440 -400 0 1 {name=l434 sig_type=std_logic lab=VDDA}
+T {level shift: the sense drain sits one VGS above the sink's gate} 11380 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11420 -200 0 0 {name=MH7 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11400 -200 0 0 {name=l435 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 11440 -230 0 1 {name=l436 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 11440 -170 0 1 {name=l437 sig_type=std_logic lab=GNS}
+C {lab_pin.sym} 11440 -200 0 1 {name=l438 sig_type=std_logic lab=VSSA}
+T {shift bias 10u} 11380 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11420 0 0 0 {name=MH8 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11400 0 0 0 {name=l439 sig_type=std_logic lab=NBF}
+C {lab_pin.sym} 11440 -30 0 1 {name=l440 sig_type=std_logic lab=GNS}
+C {lab_pin.sym} 11440 30 0 1 {name=l441 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 11440 0 0 1 {name=l442 sig_type=std_logic lab=VSSA}
+T {lead: couples a kick straight to the sense drain} 11380 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 11420 200 0 0 {name=CFN model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 11420 170 0 1 {name=l443 sig_type=std_logic lab=RAMPN}
+C {lab_pin.sym} 11420 230 0 1 {name=l444 sig_type=std_logic lab=XN}
+T {NB to the shift sinks through 50k, 1 pF: the G nodes' swing stays off NB} 11640 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 11680 -600 0 0 {name=RNF w=0.5u l=100u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11680 -630 0 1 {name=l445 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 11680 -570 0 1 {name=l446 sig_type=std_logic lab=NBF}
+C {sg13g2_pr/cap_cmim.sym} 11680 -400 0 0 {name=CNF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 11680 -430 0 1 {name=l447 sig_type=std_logic lab=NBF}
+C {lab_pin.sym} 11680 -370 0 1 {name=l448 sig_type=std_logic lab=VSSA}
+T {N reset balance} 12400 -720 0 0 0.4 0.4 {}
+T {CD: a copy of the N ramp cap discharged in RUN by a copy of the P ramp current, then reset to VRN with CN: it takes back from VRN the charge that CN's reset dumps on it, so VRN does not step at the end of each conversion (it stood 4 to 5 mV high when SAMPLE fell at slow_cold)} 0 -980 0 0 0.25 0.25 {}
+T {ramp current copy, as MR1} 12360 -675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12400 -600 0 0 {name=MD1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12380 -600 0 0 {name=l449 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 12420 -630 0 1 {name=l450 sig_type=std_logic lab=DS1}
+C {lab_pin.sym} 12420 -570 0 1 {name=l451 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 12420 -600 0 1 {name=l452 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12400 -400 0 0 {name=MD2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12380 -400 0 0 {name=l453 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 12420 -430 0 1 {name=l454 sig_type=std_logic lab=DSD}
+C {lab_pin.sym} 12420 -370 0 1 {name=l455 sig_type=std_logic lab=DS1}
+C {lab_pin.sym} 12420 -400 0 1 {name=l456 sig_type=std_logic lab=VSSA}
+T {steer out of CD in RUN} 12360 -275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12400 -200 0 0 {name=MD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12380 -200 0 0 {name=l457 sig_type=std_logic lab=RUND}
+C {lab_pin.sym} 12420 -230 0 1 {name=l458 sig_type=std_logic lab=CD}
+C {lab_pin.sym} 12420 -170 0 1 {name=l459 sig_type=std_logic lab=DSD}
+C {lab_pin.sym} 12420 -200 0 1 {name=l460 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12400 0 0 0 {name=MD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12380 0 0 0 {name=l461 sig_type=std_logic lab=RUNB}
+C {lab_pin.sym} 12420 -30 0 1 {name=l462 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 12420 30 0 1 {name=l463 sig_type=std_logic lab=DSD}
+C {lab_pin.sym} 12420 0 0 1 {name=l464 sig_type=std_logic lab=VSSA}
+T {8 x 74f, as CRN} 12360 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 12400 200 0 0 {name=CRD[7:0] model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 12400 170 0 1 {name=l465 sig_type=std_logic lab=CD}
+C {lab_pin.sym} 12400 230 0 1 {name=l466 sig_type=std_logic lab=VSSA}
+T {reset to VRN with CN, as MQ9 and MQ10} 12360 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12400 400 0 0 {name=MD5 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 12380 400 0 0 {name=l467 sig_type=std_logic lab=ACT}
+C {lab_pin.sym} 12420 430 0 1 {name=l468 sig_type=std_logic lab=CD}
+C {lab_pin.sym} 12420 370 0 1 {name=l469 sig_type=std_logic lab=VRN}
+C {lab_pin.sym} 12420 400 0 1 {name=l470 sig_type=std_logic lab=VRN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12400 600 0 0 {name=MD6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 12380 600 0 0 {name=l471 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 12420 630 0 1 {name=l472 sig_type=std_logic lab=CD}
+C {lab_pin.sym} 12420 570 0 1 {name=l473 sig_type=std_logic lab=CD}
+C {lab_pin.sym} 12420 600 0 1 {name=l474 sig_type=std_logic lab=VRN}
+C {sg13g2_pr/cap_cpara.sym} 12400 800 0 0 {name=CWCD model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 12400 770 0 1 {name=l475 sig_type=std_logic lab=CD}
+C {lab_pin.sym} 12400 830 0 1 {name=l476 sig_type=std_logic lab=VSSA}
+T {loop-gain break point} 11900 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 11940 -400 0 0 {name=RGP w=0.5u l=1u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11940 -430 0 1 {name=l477 sig_type=std_logic lab=GPS}
+C {lab_pin.sym} 11940 -370 0 1 {name=l478 sig_type=std_logic lab=GP}
+C {sg13g2_pr/rppd.sym} 11940 -200 0 0 {name=RGN w=0.5u l=1u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11940 -230 0 1 {name=l479 sig_type=std_logic lab=GNS}
+C {lab_pin.sym} 11940 -170 0 1 {name=l480 sig_type=std_logic lab=GN}

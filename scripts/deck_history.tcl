@@ -10,8 +10,9 @@
 #
 # LEVELS are the differential inputs (V), TESTS the TEST pin of each conversion, both
 # Tcl lists; run in a run folder set up as for a command bench (SIGNOFF_DIR,
-# SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_NETLIST). With HISTORY_REREAD=1 in the
-# environment the run's table is read again and nothing is run.
+# SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_NETLIST). With HISTORY_VLOCK set to a lock point
+# (V) the TDC's loop starts there, as in the top and range benches; with HISTORY_REREAD=1
+# in the environment the run's table is read again and nothing is run.
 set here [file dirname [file normalize [info script]]]
 source [file join $here converter.tcl]
 namespace import converter::fail
@@ -29,8 +30,10 @@ set nodes {v(xdut.rampp) v(xdut.rampn) v(xdut.xramp.cp) v(xdut.xramp.cn) v(xdut.
 set save [concat {v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0)
     v(xdut.done) v(xdut.run) v(xdut.start) v(xdut.ct_out) v(xdut.topp) v(xdut.topn) v(xdut.pre)} $taps $nodes]
 set table [file join $folder $name.txt]
+set extra ""
+if {[info exists ::env(HISTORY_VLOCK)]} { set extra [converter::lock_ic $::env(HISTORY_VLOCK) xdut.xtdc] }
 if {[catch {
-    set deck [converter::deck $trim $levels $tests "" $save $table ""]
+    set deck [converter::deck $trim $levels $tests "" $save $table $extra]
     set path [file join $folder $name.sp]
     set log [file join $folder $name.log]
     if {[info exists ::env(HISTORY_REREAD)] && $::env(HISTORY_REREAD)} {
