@@ -21,6 +21,9 @@ vpre pres 0 pwl(0 0 {tpre} 0 {tpre+tedge} {vdd} {tend} {vdd} {tend+tedge} 0)
 vrun runs 0 pwl(0 0 {trun} 0 {trun+tedge} {vdd} {tend} {vdd} {tend+tedge} 0)
 xbpre pre pres vdda vssa sg13g2_buf_2
 xbrun run runs vdda vssa sg13g2_buf_2
+* SAMPLE low: the SAR kicks and the ramp are converting phases
+vsam sams 0 0
+xbsam sample sams vdda vssa sg13g2_buf_2
 * one code source, so that a DC sweep walks all 64 codes; bit k of the code drives TRIM[k]
 vcode code 0 {tcode}
 bt5 t5s 0 v={vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
@@ -36,7 +39,7 @@ xbt2 trim2 t2s vdda vssa sg13g2_buf_2
 xbt1 trim1 t1s vdda vssa sg13g2_buf_2
 xbt0 trim0 t0s vdda vssa sg13g2_buf_2
 
-xdut vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
+xdut vref pre run sample trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
 
 * R x C of this corner against tt at 27 C: a copy of R0 on 0.789 V, one 7x7 ramp-cap unit on AC
 xrt rt vssa vssa rppd w=0.5u l=151u

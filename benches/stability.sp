@@ -1,4 +1,4 @@
-ramp generator loop gains (the V-to-I loop broken at RF, the VRN flipped follower broken at RV) and the TDC delay-locked loop
+ramp generator loop gains (the V-to-I loop broken at RF, the VRN flipped follower broken at RV, the followers' sink loops broken at RGP and RGN) and the TDC delay-locked loop
 
 vdd vdda 0 {vdd}
 vss vssa 0 0
@@ -7,11 +7,12 @@ rref vrefs vref1 50
 lref vref1 vref 10n
 xcref vref vssa cap_cmim w=81.6u l=81.6u
 
-* converter at rest: PRE and RUN low, trim at the nominal code 22
+* converter at rest: PRE and RUN low, SAMPLE high (tracking), trim at the nominal code 22
 vlo lo 0 0
 vhi hi 0 {vdd}
 xbpre pre lo vdda vssa sg13g2_buf_2
 xbrun run lo vdda vssa sg13g2_buf_2
+xbsam sample hi vdda vssa sg13g2_buf_2
 xbt5 trim5 lo vdda vssa sg13g2_buf_2
 xbt4 trim4 hi vdda vssa sg13g2_buf_2
 xbt3 trim3 lo vdda vssa sg13g2_buf_2
@@ -19,7 +20,7 @@ xbt2 trim2 hi vdda vssa sg13g2_buf_2
 xbt1 trim1 hi vdda vssa sg13g2_buf_2
 xbt0 trim0 lo vdda vssa sg13g2_buf_2
 
-xdut vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
+xdut vref pre run sample trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
 
 xdc dcmp dcmp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 vicmp dcmp ib_cmp 0
@@ -59,6 +60,13 @@ vinj inj 0 dc 0 ac 1
 lbrk2 xdut.va xdut.vag 1k
 cbrk2 xdut.vag inj2 1u
 vinj2 inj2 0 dc 0 ac 0
+* RGP and RGN likewise: each follower's sink loop (sense finger, level shift, sink)
+lbrk3 xdut.gps xdut.gp 1k
+cbrk3 xdut.gp inj3 1u
+vinj3 inj3 0 dc 0 ac 0
+lbrk4 xdut.gns xdut.gn 1k
+cbrk4 xdut.gn inj4 1u
+vinj4 inj4 0 dc 0 ac 0
 
 .control
 * DC operating point from the solver alone, no supply ramp: the bias must land in its one state
@@ -111,10 +119,45 @@ echo "vrn_loop_gain_db = $&a0"
 echo "vrn_ugf_mhz = $&ugf"
 echo "vrn_phase_margin_deg = $&pm2"
 set pmvrn = "$&pm2"
-* DLL loop
-alter @vinj2[acmag]=0
-alter @iinj[acmag]=1
+* follower sink loops, P then N
 alter n.xdut.xrv.nr1 m=1
+alter @vinj2[acmag]=0
+alter n.xdut.xrgp.nr1 m=1e-12
+alter @vinj3[acmag]=1
+ac dec 100 1k 10g
+let loop = -v(xdut.gps)/v(xdut.gp)
+let mag = abs(loop)
+let phdeg = cph(loop)*180/pi
+let a0 = db(mag[0])
+let above = mag ge 1
+let pmv = 180 + phdeg + 1000*(1 - above)
+let pm4 = vecmin(pmv)
+let ugf = vecmax(frequency*above)/1e6
+echo "sinkp_loop_gain_db = $&a0"
+echo "sinkp_ugf_mhz = $&ugf"
+echo "sinkp_phase_margin_deg = $&pm4"
+set pmsinkp = "$&pm4"
+alter n.xdut.xrgp.nr1 m=1
+alter @vinj3[acmag]=0
+alter n.xdut.xrgn.nr1 m=1e-12
+alter @vinj4[acmag]=1
+ac dec 100 1k 10g
+let loop = -v(xdut.gns)/v(xdut.gn)
+let mag = abs(loop)
+let phdeg = cph(loop)*180/pi
+let a0 = db(mag[0])
+let above = mag ge 1
+let pmv = 180 + phdeg + 1000*(1 - above)
+let pm5 = vecmin(pmv)
+let ugf = vecmax(frequency*above)/1e6
+echo "sinkn_loop_gain_db = $&a0"
+echo "sinkn_ugf_mhz = $&ugf"
+echo "sinkn_phase_margin_deg = $&pm5"
+set pmsinkn = "$&pm5"
+alter n.xdut.xrgn.nr1 m=1
+alter @vinj4[acmag]=0
+* DLL loop
+alter @iinj[acmag]=1
 ac dec 100 1k 100meg
 let ph = 2 * pi * real(frequency) * 100e-9
 let dll_g0 = $g0s
@@ -129,7 +172,9 @@ echo "dll_ugf_khz = $&ugf"
 echo "dll_phase_margin_deg = $&pm3"
 let pm1 = $pmbias
 let pm2 = $pmvrn
-let pm = min(min(pm1, pm2), pm3)
+let pm4 = $pmsinkp
+let pm5 = $pmsinkn
+let pm = min(min(min(pm1, pm2), pm3), min(pm4, pm5))
 echo "phase_margin_deg = $&pm"
 .endc
 .end

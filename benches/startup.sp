@@ -10,10 +10,11 @@ rref vrefs vref1 50
 lref vref1 vref 10n
 xcref vref vssa cap_cmim w=81.6u l=81.6u
 
-* converter at rest, trim at the nominal code 22; the buffers ride on the same supply
+* converter at rest (SAMPLE high, tracking), trim at the nominal code 22; the buffers ride on the same supply
 vlo lo 0 0
 xbpre pre lo vdda vssa sg13g2_buf_2
 xbrun run lo vdda vssa sg13g2_buf_2
+xbsam sample vdda vdda vssa sg13g2_buf_2
 xbt5 trim5 lo vdda vssa sg13g2_buf_2
 xbt4 trim4 vdda vdda vssa sg13g2_buf_2
 xbt3 trim3 lo vdda vssa sg13g2_buf_2
@@ -21,7 +22,7 @@ xbt2 trim2 vdda vdda vssa sg13g2_buf_2
 xbt1 trim1 vdda vdda vssa sg13g2_buf_2
 xbt0 trim0 lo vdda vssa sg13g2_buf_2
 
-xdut vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
+xdut vref pre run sample trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
 
 xdc dcmp dcmp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 vicmp dcmp ib_cmp 0

@@ -255,7 +255,7 @@ xsn vinn_pin topn sample vdda 0 sampler
 xdp topp msb low low low low rampp vref vdda 0 cdac
 xdn topn msb low low low low rampn vref vdda 0 cdac
 xcmp topp topn low vdda outp outn valid ct_out ib_cmp vdda 0 comparator
-xramp vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda 0 ramp
+xramp vref pre run sample trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda 0 ramp
 xtdc run low done clr clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc vdda 0 vddd tdc
 @IC@
 .options klu rshunt=1e12

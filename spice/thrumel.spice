@@ -15,8 +15,8 @@ xdn TOPN DN[3] DN[2] DN[1] DN[0] FLIP RAMPN VREF VDDA VSSA cdac
 * top plates while they track, so the pair's gate charge is not sampled with the input
 xcmp TOPP TOPN LATCH_CLK SAMPLE OUTP OUTN VALID CT_OUT IB_CMP VDDA VSSA comparator
 
-* ramp and bias
-xramp VREF PRE RUN TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA ramp
+* ramp and bias; SAMPLE turns on its outputs' helper sinks while the top plates track
+xramp VREF PRE RUN SAMPLE TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA ramp
 
 * TDC, started behind RUN and stopped by the comparator's continuous-time output;
 * its delay-locked loop holds the stage delay to a 72nd of the CLK period
