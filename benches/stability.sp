@@ -60,13 +60,17 @@ vinj inj 0 dc 0 ac 1
 lbrk2 xdut.va xdut.vag 1k
 cbrk2 xdut.vag inj2 1u
 vinj2 inj2 0 dc 0 ac 0
-* RGP and RGN likewise: each follower's sink loop (sense finger, level shift, sink)
-lbrk3 xdut.gps xdut.gp 1k
-cbrk3 xdut.gp inj3 1u
-vinj3 inj3 0 dc 0 ac 0
-lbrk4 xdut.gns xdut.gn 1k
-cbrk4 xdut.gn inj4 1u
-vinj4 inj4 0 dc 0 ac 0
+* RGP and RGN likewise: each output's helper-sink loop (sense finger, level shift, helper); at
+* rest the helper idles below unit loop gain, so each loop is read with a DC current pushed into
+* its output that the helper must sink (20, 100 and 300 uA, within what it sinks while recovering from a kick)
+ikp vdda rampp dc 0
+ikn vdda rampn dc 0
+lbrkp xdut.gps xdut.gp 1k
+cbrkp xdut.gp injp 1u
+vinjp injp 0 dc 0 ac 0
+lbrkn xdut.gns xdut.gn 1k
+cbrkn xdut.gn injn 1u
+vinjn injn 0 dc 0 ac 0
 
 .control
 * DC operating point from the solver alone, no supply ramp: the bias must land in its one state
@@ -119,43 +123,55 @@ echo "vrn_loop_gain_db = $&a0"
 echo "vrn_ugf_mhz = $&ugf"
 echo "vrn_phase_margin_deg = $&pm2"
 set pmvrn = "$&pm2"
-* follower sink loops, P then N
+* helper-sink loops, P then N, each at three sunk currents; the smallest margin of each
 alter n.xdut.xrv.nr1 m=1
 alter @vinj2[acmag]=0
+set pmsinkp = 1000
+set pmsinkn = 1000
 alter n.xdut.xrgp.nr1 m=1e-12
-alter @vinj3[acmag]=1
-ac dec 100 1k 10g
-let loop = -v(xdut.gps)/v(xdut.gp)
-let mag = abs(loop)
-let phdeg = cph(loop)*180/pi
-let a0 = db(mag[0])
-let above = mag ge 1
-let pmv = 180 + phdeg + 1000*(1 - above)
-let pm4 = vecmin(pmv)
-let ugf = vecmax(frequency*above)/1e6
-echo "sinkp_loop_gain_db = $&a0"
-echo "sinkp_ugf_mhz = $&ugf"
-echo "sinkp_phase_margin_deg = $&pm4"
-set pmsinkp = "$&pm4"
+alter @vinjp[acmag]=1
+foreach iload 20u 100u 300u
+  alter @ikp[dc]=$iload
+  ac dec 100 1k 10g
+  let loop = -v(xdut.gps)/v(xdut.gp)
+  let mag = abs(loop)
+  let phdeg = cph(loop)*180/pi
+  let a0 = db(mag[0])
+  let above = mag ge 1
+  let pmv = 180 + phdeg + 1000*(1 - above)
+  let pmk = vecmin(pmv)
+  let ugf = vecmax(frequency*above)/1e6
+  echo "sinkp at $iload: loop gain $&a0 dB, UGF $&ugf MHz, phase margin $&pmk deg"
+  let pmw = min($pmsinkp, pmk)
+  set pmsinkp = "$&pmw"
+end
+alter @ikp[dc]=0
+alter @vinjp[acmag]=0
 alter n.xdut.xrgp.nr1 m=1
-alter @vinj3[acmag]=0
 alter n.xdut.xrgn.nr1 m=1e-12
-alter @vinj4[acmag]=1
-ac dec 100 1k 10g
-let loop = -v(xdut.gns)/v(xdut.gn)
-let mag = abs(loop)
-let phdeg = cph(loop)*180/pi
-let a0 = db(mag[0])
-let above = mag ge 1
-let pmv = 180 + phdeg + 1000*(1 - above)
-let pm5 = vecmin(pmv)
-let ugf = vecmax(frequency*above)/1e6
-echo "sinkn_loop_gain_db = $&a0"
-echo "sinkn_ugf_mhz = $&ugf"
-echo "sinkn_phase_margin_deg = $&pm5"
-set pmsinkn = "$&pm5"
+alter @vinjn[acmag]=1
+foreach iload 20u 100u 300u
+  alter @ikn[dc]=$iload
+  ac dec 100 1k 10g
+  let loop = -v(xdut.gns)/v(xdut.gn)
+  let mag = abs(loop)
+  let phdeg = cph(loop)*180/pi
+  let a0 = db(mag[0])
+  let above = mag ge 1
+  let pmv = 180 + phdeg + 1000*(1 - above)
+  let pmk = vecmin(pmv)
+  let ugf = vecmax(frequency*above)/1e6
+  echo "sinkn at $iload: loop gain $&a0 dB, UGF $&ugf MHz, phase margin $&pmk deg"
+  let pmw = min($pmsinkn, pmk)
+  set pmsinkn = "$&pmw"
+end
+alter @ikn[dc]=0
+alter @vinjn[acmag]=0
 alter n.xdut.xrgn.nr1 m=1
-alter @vinj4[acmag]=0
+let pm4 = $pmsinkp
+let pm5 = $pmsinkn
+echo "sinkp_phase_margin_deg = $&pm4"
+echo "sinkn_phase_margin_deg = $&pm5"
 * DLL loop
 alter @iinj[acmag]=1
 ac dec 100 1k 100meg
