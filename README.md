@@ -200,12 +200,12 @@ s in the CI run: 88 CPU s (1.5 minutes) for each of its nine conversions.
 | sampler | design/sampler.sch | VIN TOP SAMPLE VDDA VSSA |
 | cdac | design/cdac.sch | TOP D[3:0] FLIP RAMP VREF VDDA VSSA |
 | comparator | design/comparator.sch | INP INN LATCH_CLK SAMPLE OUTP OUTN VALID CT_OUT IB VDDA VSSA |
-| ramp | design/ramp.sch | VREF PRE RUN TRIM[5:0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA |
+| ramp | design/ramp.sch | VREF PRE RUN SAMPLE TRIM[5:0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA |
 | tdc | design/tdc.sch | START STOP DONE CLR CLK Q[23:0] IB_TDC VDDA VSSA VDDD |
 | thrumel_ctrl | rtl/thrumel_ctrl.sv | CLK RST_N TEST VALID CMP DONE Q[23:0] -> SAMPLE LATCH_CLK DP[3:0] DN[3:0] FLIP PRE RUN START TDC_CLR DOUT_C[4:0] DOUT_F[4:0] DRDY |
 | thrumel | spice/thrumel.spice | VDDA VSSA VDDD VSSD VREF VINP VINN CLK RST_N TEST TRIM[5:0] DOUT_C[4:0] DOUT_F[4:0] DRDY |
 
-Five ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
+Six ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
 goes straight to the TDC's STOP and the logic never needs it. The logic has a START output, which
 is RUN delayed by a chain of kit delay cells and stands in for the comparator's continuous-time
 delay (2.0 ns at tt) on the TDC's start. The P side's FLIP pin is tied low in the top level,
@@ -213,7 +213,11 @@ because only the N side's flip cap ever switches. The comparator takes SAMPLE: w
 plates track, two NMOS switches part its input pair from them and each gate rests at its own
 drain, so the pair's gate charge, which depends on both inputs, is not sampled with the input
 (design failures, Comparator); a 42 fF MIM cap on each input keeps the sampled capacitance that
-full scale was set with at VREF 0.789 V.
+full scale was set with at VREF 0.789 V. The ramp takes SAMPLE too: while the top plates track,
+a helper sink on each output, driven from a one-finger copy of its follower, pulls down a rise as
+hard as the follower pulls up a fall, so both outputs are back at rest when the sample is taken
+(design failures, Ramp); outside tracking the outputs are the followers over their 40 uA sinks, as
+before.
 
 The TDC holds its stage delay to the clock with a delay-locked loop: a 72-stage replica of the
 main line's stages, launched by a CLK rising edge every fourth period and compared with the next

@@ -119,6 +119,45 @@ a corner is named.
   asked for R x C up to +45%. Fix: the bench measures a copy of R0 and one ramp-cap unit at the
   corner and refers each corner's curve to tt's R x C before the sweep (g(code) (1 + xc) / (1 + x)).
 
+- **Outputs dragged up while tracking (design review X1, X2).** At slow_cold, with 6.3 ns of
+  tracking, RAMPN stood 78 to 93 mV above its rest of 229.5 mV when SAMPLE fell after a -0.39 V
+  input, and RAMPP 13.5 mV above its rest after +0.39 V; the differential top-plate move from
+  SAMPLE's fall to PRE differed by 4.0 mV between -0.39 V after -0.39 V and after +0.39 V
+  (build/sim/hist_base_sc). Causes, read in a front-end deck of one emulated conversion (samplers,
+  C-DACs, comparator and ramp on transistors, build/scratch/b_sc_mm): when tracking starts the
+  C-DAC bits return while the top plates are not yet held, which kicks RAMPN up by about 450 mV,
+  and an NMOS follower answers a rise only with its 40 uA sink; the N ramp cap's reset at PRE's
+  fall dumps its ramp charge on VRN (CN and VRN 4 to 5 mV high at SAMPLE's fall); and RAMPN's swing
+  through MQ14's Cgd kicked NB by 8 mV, which moved VRN through MV3. Attempts:
+  1. Follower copies switched in while tracking, at the follower's current density so the rest
+     does not move (two more follower units and sinks a side, 80 uA): RAMPN still 7 mV high at
+     SAMPLE's fall (build/scratch/k2fd_sc_mm), and +45 uA on average at tt; four units, which the
+     slew needs, cost +90 uA against the 40 uA left in the power row. Not kept.
+  2. A helper sink driven from a one-finger copy of the follower whose drain sat just above the
+     output: at that VDS the copy carried half its share (DIBL at L = 0.25 um), so the helper ran
+     at rest, 10 uA at slow_cold and 34 uA at fast_hot, and moved the rest level by 3 to 11 mV
+     (build/scratch/op_*.sp, n1_sc_mm). Not kept.
+  3. A flipped follower as each output's only sink, always on, its sense finger's drain raised by
+     a level shift to the follower's VDS: the front end settled to within 2 to 15 mV, but the ramp
+     bench's SAR-kick residue rose from 6.6 to 50 mV and the slope drift to 1.76% at slow_cold
+     (ramp bench at slow_cold on commit fa2f411), because the sense drain, pulled down by a
+     downward kick, recharges through 2.9 uA only. Not kept.
+  Fix: the 40 uA sinks stay, now on NB through a 50k, 1 pF filter (NBF); each output gets a helper
+  sink (16/0.25 um) that SAMPLE enables only while tracking, driven through a level shift by a
+  one-finger copy of the follower fed 3.3 uA, with 8x8 um from the output to the copy's drain; and
+  a copy of the N ramp cap (CD), discharged in RUN by a copy of the ramp current and reset to VRN
+  with CN, takes back the charge that CN's reset dumps on VRN. The ramp bench meets its four rows
+  at tt, slow_cold and fast_hot with the SAR phase and the ramp unchanged (build/sim/ramp_tt,
+  ramp_sc, ramp_fast_hot; kick residue 7.3 / 0.8 mV at slow_cold against 6.6 / 0.65 before), and
+  each helper loop shows at least 102 degrees (build/sim/stab_*). Whole circuit at slow_cold
+  (build/sim/hist_new_sc, TRIM 49, DLL at 0.6994 V, 6.3 ns of tracking): RAMPN at SAMPLE's fall
+  -0.5 to -1.5 mV from rest except -4.5 mV for -0.39 V after +0.39 V, RAMPP -0.4 to -3.1 mV except
+  -6.2 mV for +0.39 V after -0.39 V; the top-plate move differs by 1.36 mV (-0.39 V) and 1.38 mV
+  (+0.39 V) with the input before, against 4.0 mV before. Open: the helper overshoots below rest
+  when the other side's kick came first; the copy's feed is a sharp trade (3.0 uA left RAMPN 15 mV
+  high, 3.3 uA leaves it 2.5 mV low in the front-end deck, build/scratch/g0_*, g1_*), so the
+  threshold wants a current comparison against the follower's own current rather than a copy's.
+
 ## Comparator
 
 - **Cascode at ff 85 C.** A plain resistor load left the preamp's cascode in triode and the gain fell
