@@ -80,6 +80,14 @@ F0 3.586, k 15.615, TRIM 25 (top bench at tt on the commit "Merge branch 'dll'")
 `scripts/deck_timing.tcl` reads the longest conversion at 45.0 / 36.0 / 31.9 ns at slow_cold / tt /
 fast_hot with the re-timed logic.
 
+Since then the ramp's outputs also have helper sinks that SAMPLE enables while the top plates
+track, and a copy of the N ramp cap that balances CN's reset on VRN (design failures, Ramp). On
+that schematic `signoff sim` read: ramp INL 0.011 / 0.017 / 0.029 mV, slope drift 0 / 0.76 /
+-0.13%, trim g 0.9937 .. 0.9951 / 0.9880 .. 0.9971 / 0.9877 .. 0.9957 (tt / slow_cold / fast_hot,
+build/sim/ramp_tt, ramp_sc, ramp_fast_hot); smallest phase margin 48.7 / 50.1 / 57.1 degrees, the
+VRN loop's, with the helper loops at 102 degrees or more (build/sim/stab_*); start-up at slow_cold
+1503 ns, set by the bench's currents with the TDC's loop (build/sim/startup_sc).
+
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 
 ## Crossings

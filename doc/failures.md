@@ -149,14 +149,29 @@ a corner is named.
   with CN, takes back the charge that CN's reset dumps on VRN. The ramp bench meets its four rows
   at tt, slow_cold and fast_hot with the SAR phase and the ramp unchanged (build/sim/ramp_tt,
   ramp_sc, ramp_fast_hot; kick residue 7.3 / 0.8 mV at slow_cold against 6.6 / 0.65 before), and
-  each helper loop shows at least 102 degrees (build/sim/stab_*). Whole circuit at slow_cold
-  (build/sim/hist_new_sc, TRIM 49, DLL at 0.6994 V, 6.3 ns of tracking): RAMPN at SAMPLE's fall
-  -0.5 to -1.5 mV from rest except -4.5 mV for -0.39 V after +0.39 V, RAMPP -0.4 to -3.1 mV except
-  -6.2 mV for +0.39 V after -0.39 V; the top-plate move differs by 1.36 mV (-0.39 V) and 1.38 mV
-  (+0.39 V) with the input before, against 4.0 mV before. Open: the helper overshoots below rest
-  when the other side's kick came first; the copy's feed is a sharp trade (3.0 uA left RAMPN 15 mV
-  high, 3.3 uA leaves it 2.5 mV low in the front-end deck, build/scratch/g0_*, g1_*), so the
-  threshold wants a current comparison against the follower's own current rather than a copy's.
+  each helper loop shows at least 102 degrees (build/sim/stab_slow_cold, stab_tt, stab_fast_hot).
+  Whole circuit, -0.39 V after -0.39 V, +0.39 V after -0.39 V, +0.39 V after +0.39 V and -0.39 V
+  after +0.39 V, outputs at SAMPLE's fall against the first conversion after the 60 ns reset:
+  - slow_cold (build/sim/hist_new_sc, TRIM 49, DLL 0.6994 V, 6.3 ns of tracking): RAMPN -0.5,
+    -0.6, -1.5, -4.5 mV, RAMPP -0.9, -6.2, -3.1, -0.4 mV; the top-plate move from SAMPLE's fall
+    to PRE differs by 1.36 mV (-0.39 V) and 1.38 mV (+0.39 V) with the input before (4.0 mV before
+    the fix, build/sim/hist_base_sc).
+  - tt (build/sim/hist_new_tt, TRIM 25, DLL 0.5775 V, 14.9 ns): RAMPN and RAMPP within 0.8 mV in
+    every case; the moves differ by 0.16 and 0.24 mV.
+  - fast_hot (build/sim/hist_new_fast_hot, TRIM 14, DLL 0.51 V, 18.6 ns): within 0.7 mV except
+    +0.39 V after -0.39 V, where both sides are kicked: RAMPP -9.0 mV, RAMPN -8.2 mV and the
+    sampled top plates 1.9 mV off; the -0.39 V moves differ by 0.06 mV, the +0.39 V moves by 1.93.
+  TRIM and the DLL points at tt and fast_hot are earlier benches' (top, tdc), not searched again.
+  Open: the copy's feed is a sharp trade (3.0 uA left RAMPN 15 mV high, 3.3 uA leaves it 2.5 mV
+  low in the front-end deck, build/scratch/g0_*, g1_*), and at tt and fast_hot the copy, at a lower
+  VDS than the follower, falls below its feed at rest, so the helper runs while tracking (P 14 and
+  N 10 uA at tt, 49 and 27 uA at fast_hot, operating points in build/scratch/opf.sp): the rest
+  while tracking then sits below the rest while converting and both outputs step up when SAMPLE
+  falls (RAMPP +12.4 and RAMPN +10.1 mV at tt, +35 and +22 mV at fast_hot, the same in every
+  conversion), and the helper overshoots below rest after a large kick. The threshold wants a
+  current comparison against the follower's own current rather than a copy's. Ramp supply current
+  at tt, operating point: 166.6 uA before, 194.8 uA converting and 216.4 uA tracking now, about
+  +34 uA on average with 28% tracking.
 
 ## Comparator
 
