@@ -172,6 +172,11 @@ a corner is named.
   current comparison against the follower's own current rather than a copy's. Ramp supply current
   at tt, operating point: 166.6 uA before, 194.8 uA converting and 216.4 uA tracking now, about
   +34 uA on average with 28% tracking.
+  Start-up at slow_cold misses its row as before, set by the bench's currents with the TDC's loop:
+  1503 ns after the supply ramp (build/sim/startup_sc), against 1453 ns on the commit before
+  (startup bench from the loop node at 0, run from an export of that commit in
+  /tmp/ramp_base/build/sim/startup_sc_base). At the crossing ss_passives_bcs the VRN loop reads
+  45.03 degrees (44.5 before) and the helper loops 103 (build/sim/stab_ss_passives_bcs).
 
 ## Comparator
 
