@@ -80,6 +80,14 @@ F0 3.586, k 15.615, TRIM 25 (top bench at tt on the commit "Merge branch 'dll'")
 `scripts/deck_timing.tcl` reads the longest conversion at 45.0 / 36.0 / 31.9 ns at slow_cold / tt /
 fast_hot with the re-timed logic.
 
+Since then the ramp's outputs also have helper sinks that SAMPLE enables while the top plates
+track, and a copy of the N ramp cap that balances CN's reset on VRN (design failures, Ramp). On
+that schematic `signoff sim` read: ramp INL 0.011 / 0.017 / 0.029 mV, slope drift 0 / 0.76 /
+-0.13%, trim g 0.9937 .. 0.9951 / 0.9880 .. 0.9971 / 0.9877 .. 0.9957 (tt / slow_cold / fast_hot,
+build/sim/ramp_tt, ramp_sc, ramp_fast_hot); smallest phase margin 48.7 / 50.1 / 57.1 degrees, the
+VRN loop's, with the helper loops at 102 degrees or more (build/sim/stab_*); start-up at slow_cold
+1503 ns, set by the bench's currents with the TDC's loop (build/sim/startup_sc).
+
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 
 ## Crossings
@@ -200,12 +208,12 @@ s in the CI run: 88 CPU s (1.5 minutes) for each of its nine conversions.
 | sampler | design/sampler.sch | VIN TOP SAMPLE VDDA VSSA |
 | cdac | design/cdac.sch | TOP D[3:0] FLIP RAMP VREF VDDA VSSA |
 | comparator | design/comparator.sch | INP INN LATCH_CLK SAMPLE OUTP OUTN VALID CT_OUT IB VDDA VSSA |
-| ramp | design/ramp.sch | VREF PRE RUN TRIM[5:0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA |
+| ramp | design/ramp.sch | VREF PRE RUN SAMPLE TRIM[5:0] RAMPP RAMPN IB_CMP IB_TDC VDDA VSSA |
 | tdc | design/tdc.sch | START STOP DONE CLR CLK Q[23:0] IB_TDC VDDA VSSA VDDD |
 | thrumel_ctrl | rtl/thrumel_ctrl.sv | CLK RST_N TEST VALID CMP DONE Q[23:0] -> SAMPLE LATCH_CLK DP[3:0] DN[3:0] FLIP PRE RUN START TDC_CLR DOUT_C[4:0] DOUT_F[4:0] DRDY |
 | thrumel | spice/thrumel.spice | VDDA VSSA VDDD VSSD VREF VINP VINN CLK RST_N TEST TRIM[5:0] DOUT_C[4:0] DOUT_F[4:0] DRDY |
 
-Five ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
+Six ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
 goes straight to the TDC's STOP and the logic never needs it. The logic has a START output, which
 is RUN delayed by a chain of kit delay cells and stands in for the comparator's continuous-time
 delay (2.0 ns at tt) on the TDC's start. The P side's FLIP pin is tied low in the top level,
@@ -213,7 +221,11 @@ because only the N side's flip cap ever switches. The comparator takes SAMPLE: w
 plates track, two NMOS switches part its input pair from them and each gate rests at its own
 drain, so the pair's gate charge, which depends on both inputs, is not sampled with the input
 (design failures, Comparator); a 42 fF MIM cap on each input keeps the sampled capacitance that
-full scale was set with at VREF 0.789 V.
+full scale was set with at VREF 0.789 V. The ramp takes SAMPLE too: while the top plates track,
+a helper sink on each output, driven from a one-finger copy of its follower, pulls down a rise as
+hard as the follower pulls up a fall, so both outputs are back at rest when the sample is taken
+(design failures, Ramp); outside tracking the outputs are the followers over their 40 uA sinks, as
+before.
 
 The TDC holds its stage delay to the clock with a delay-locked loop: a 72-stage replica of the
 main line's stages, launched by a CLK rising edge every fourth period and compared with the next
