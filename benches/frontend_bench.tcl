@@ -2,8 +2,8 @@
 # Fine phase of the front end on transistors: samplers, C-DACs, comparator, ramp and TDC
 # with its loop at the corner's lock point, driven by ideal SAR codes and the conversion's
 # timing from bench sources instead of the control logic. DC inputs at coarse codes 1 to
-# 30, each after one at the other end of the range, are held for 5 ns of tracking, the
-# shortest the converter leaves; each fine position, read between the taps where CT_OUT
+# 30, each after one at the other end of the range, are held for 7.5 ns of tracking, less
+# than the converter leaves at slow_cold; each fine position, read between the taps where CT_OUT
 # rose, is held to a straight line in the ideal residue, and the worst distance from it
 # is printed in LSB.
 set here [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
@@ -17,8 +17,8 @@ set lsb [expr {1.0 / 512}]
 set trim 22
 
 # instants within a conversion, from its clock edge (ns): as the converter spaces
-# them at slow_cold, with 45 ns converting and 5 ns of tracking
-set timing {clear 1.0 clear_end 3.0 flip 18.0 pre 20.0 run 22.0 start 24.0 end 45.0 run_end 46.5}
+# them at slow_cold, with 42.5 ns converting and 7.5 ns of tracking
+set timing {clear 1.0 clear_end 3.0 flip 18.0 pre 20.0 run 22.0 start 24.0 end 42.5 run_end 44.0}
 set steps {4.0 8.0 12.0 15.0}
 
 # coarse codes 1 to 30 alternating between both ends of the range; the ideal residues
@@ -90,7 +90,7 @@ proc frontend_deck {inputs table save extra} {
         "xdp topp d3 d2 d1 d0 low rampp vref vdda 0 cdac" \
         "xdn topn dn3 dn2 dn1 dn0 flip rampn vref vdda 0 cdac" \
         "xcmp topp topn low sample outp outn valid ct_out ib_cmp vdda 0 comparator" \
-        "xramp vref pre run trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda 0 ramp" \
+        "xramp vref pre run sample trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda 0 ramp" \
         "xtdc start ct_out done clr clk [join [lmap k [lsort -integer -decreasing [lseq 24]] {string cat q $k}]] ib_tdc vdda 0 vddd tdc"
     lappend lines "* the TDC's outputs each into a kit cell input, as into the logic"
     foreach k [concat [lseq 24] done] {
