@@ -259,19 +259,25 @@ follower cannot pull its output back up; an NMOS follower does so with a large c
 
 ## Conversion
 
-A CLK rising edge ends tracking. The logic waits about 0.7 ns for the switches to open while it
-clears the SAR registers, clears the TDC for about 2 ns, and runs five self-timed decisions. In
-each, the comparator's latch fires, VALID (delayed by one kit delay cell) registers OUTP and
-switches the higher side's cap down while the preamp is equalised, and a settling delay holds the
-latch phase until the C-DAC has settled (one cell, two after the MSB and 4C steps before decisions 2
-and 3); the delay acts only on that edge, so after VALID falls the preamp gets one cell of recovery
-before the latch fires again. After the fifth
-decision the N side's flip cap goes down when INP < INN, which leaves a residue of 0 to 16 LSB.
-PRE follows the last decision by two cells and applies the ramp's pre-step of +4 LSB, RUN starts
-the ramps four cells later, and START launches the delay line five cells (about 1.8 ns at tt) after
-RUN. The comparator's CT_OUT stops the line when the ramp crosses; DONE, the
-last tap, forces the capture when it never does. The coarse code (DOUT_C) and the thermometer code
-(DOUT_F, 0 to 24) are then held, DRDY rises, and the converter tracks until the next edge.
+A CLK rising edge ends tracking. SAMPLE, from a kept kit inverter, opens the switches; the logic
+clears the SAR registers meanwhile, clears the TDC for about 2 ns, and runs five self-timed
+decisions, the first one delay cell after the start. In each, the comparator's latch fires,
+VALID (delayed by one kit delay cell) clocks OUTP into its register through one kept gate and
+switches the higher side's cap down while the preamp is equalised, and a settling delay holds
+the latch phase until the C-DAC has settled (one long cell, one long and one middle cell after
+the MSB and 4C steps before decisions 2 and 3). The delay acts only on that edge, so after VALID
+falls the preamp gets one cell of recovery before the latch fires again, through the one kept
+gate that drives LATCH_CLK. After the fifth decision the N side's flip cap goes down when
+INP < INN, which leaves a residue of 0 to 16 LSB. PRE follows the last decision by one cell and
+applies the ramp's pre-step of +4 LSB, RUN starts the ramps four cells later, and START launches
+the delay line five cells (about 1.8 ns at tt) after RUN. The comparator's CT_OUT stops the line
+when the ramp crosses; DONE, the last tap, forces the capture when it never does. The
+conversion ends on DONE, the coarse code (DOUT_C) and the thermometer code (DOUT_F, 0 to 24)
+are held, DRDY rises one cell later, and the converter tracks until the next edge. While it
+tracks, the ramp's helper sinks pull down either output that the input's swing drags up through
+the 8 ramp units, so both are at rest when SAMPLE falls. TEST and RST_N's release are read at the
+edge that starts a conversion: a change in mid-conversion takes effect at the next one, and a
+conversion cut by RST_N gives no DRDY.
 
 With TEST high, the decisions and the flip are skipped and both 8C caps switch at once, and the
 ramp starts after the TDC's clear, when that common-mode step has settled, so the fine stage converts the input itself at the usual ramp-phase common mode. A TEST conversion at 0
