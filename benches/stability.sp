@@ -43,6 +43,11 @@ vpvc pvc 0 {vdd < 1.14 ? vss : (vdd > 1.26 ? vff : vtt)}
 vkg kvg 0 {vdd < 1.14 ? vss : (vdd > 1.26 ? vff : vtt)}
 lvc pvc xtdc.vc 1e6
 iinj 0 xtdc.vc dc 0 ac 0
+* acquisition mode for the second DLL run: the timer node FT held low keeps ACQ high (launch
+* every 2nd period, pump doubled, RM bypassed)
+vftc ftc 0 0
+.model ftsw sw vt=0.5 vh=0 ron=1 roff=1e15
+sft xtdc.ft vssa ftc 0 ftsw
 xkv kvd kvg vssa vssa sg13_lv_nmos w=1.2u l=2u ng=4 m=1
 vkv kvd 0 0.6
 * C-DAC injection load, lumped: 8C in series with 16.5C
@@ -111,7 +116,7 @@ echo "vrn_loop_gain_db = $&a0"
 echo "vrn_ugf_mhz = $&ugf"
 echo "vrn_phase_margin_deg = $&pm2"
 set pmvrn = "$&pm2"
-* DLL loop
+* DLL loop, tracking: the pump once per launch (every 4th period)
 alter @vinj2[acmag]=0
 alter @iinj[acmag]=1
 alter n.xdut.xrv.nr1 m=1
@@ -127,6 +132,27 @@ let pm3 = vecmin(pmv)
 let ugf = vecmax(real(frequency)*above)/1e3
 echo "dll_ugf_khz = $&ugf"
 echo "dll_phase_margin_deg = $&pm3"
+set pmdll = "$&pm3"
+* DLL in acquisition: four times the pump current once per 100 ns, a half-update delay of 50 ns
+alter vftc dc=1
+op
+let acqv = v(xtdc.acq)
+let vbmv = v(xtdc.vbm) - v(xtdc.vc)
+echo "dll_acq_level_v = $&acqv"
+echo "dll_acq_vbm_minus_vc_v = $&vbmv"
+ac dec 100 1k 100meg
+let ph = 2 * pi * real(frequency) * 50e-9
+let dll_g0 = $g0s * 8
+let loop = dll_g0 * v(xtdc.vbr) * (cos(ph) - j(sin(ph)))
+let mag = abs(loop)
+let phdeg = cph(loop)*180/pi
+let above = mag ge 1
+let pmv = 180 + phdeg + 1e6*(1 - above)
+let pm4 = vecmin(pmv)
+let ugf = vecmax(real(frequency)*above)/1e3
+echo "dll_acq_ugf_khz = $&ugf"
+echo "dll_acq_phase_margin_deg = $&pm4"
+let pm3 = min($pmdll, pm4)
 let pm1 = $pmbias
 let pm2 = $pmvrn
 let pm = min(min(pm1, pm2), pm3)

@@ -360,10 +360,10 @@ C {lab_pin.sym} 1820 -330 0 1 {name=n32 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1820 -270 0 1 {name=n33 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1820 -300 0 1 {name=n34 sig_type=std_logic lab=VDDA}
 T {1 uA into CPT} 1845 -312 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -300 0 0 {name=CPT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -300 0 0 {name=CPT model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -330 0 1 {name=n35 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 2100 -270 0 1 {name=n36 sig_type=std_logic lab=VSSA}
-T {0.6 pF: preset lasts about 0.35 us from IB_TDC} 2125 -312 0 0 0.18 0.18 {}
+T {0.8 pF: preset lasts about 0.45 us from IB_TDC, past the end of a 1 us supply ramp} 2125 -312 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MPI1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -150 0 0 {name=n37 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1820 -180 0 1 {name=n38 sig_type=std_logic lab=VDDA}
@@ -407,14 +407,14 @@ C {lab_pin.sym} 2120 190 0 1 {name=n64 sig_type=std_logic lab=PR2}
 C {lab_pin.sym} 2120 250 0 1 {name=n65 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2120 220 0 1 {name=n66 sig_type=std_logic lab=VSSA}
 T {diode switch} 2145 208 0 0 0.18 0.18 {}
-T {launch every 4th CLK (Johnson pair A B), detector reset while A is low} 2700 -1080 0 0 0.25 0.25 {}
+T {launch every 4th CLK (Johnson pair A B), detector reset while A is low; every 2nd while ACQ} 2700 -1080 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -1000 0 0 {name=XJA VDD=VDDD VSS=VSSA prefix=sg13g2_ }
 C {lab_pin.sym} 2710 -1020 0 0 {name=n67 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 2710 -1000 0 0 {name=n68 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 2710 -1000 0 0 {name=n68 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2710 -980 0 0 {name=n69 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 2890 -1020 0 1 {name=n70 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2890 -1000 0 1 {name=n71 sig_type=std_logic lab=AN}
-T {A: high 2 of 4 periods; held at 0 during the preset} 2740 -1060 0 0 0.18 0.18 {}
+T {A: high 2 of 4 periods (1 of 2 while ACQ); held at 0 during the preset} 2740 -1060 0 0 0.18 0.18 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -850 0 0 {name=XJB VDD=VDDD VSS=VSSA prefix=sg13g2_ }
 C {lab_pin.sym} 2710 -870 0 0 {name=n72 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2710 -850 0 0 {name=n73 sig_type=std_logic lab=A}
@@ -433,14 +433,14 @@ T {reference edge, same path as the launch} 3040 -910 0 0 0.18 0.18 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -700 0 0 {name=XDE VDD=VDDD VSS=VSSA prefix=sg13g2_ }
 C {lab_pin.sym} 2710 -720 0 0 {name=n81 sig_type=std_logic lab=BE}
 C {lab_pin.sym} 2710 -700 0 0 {name=n82 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 2710 -680 0 0 {name=n83 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2710 -680 0 0 {name=n83 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 2890 -720 0 1 {name=n84 sig_type=std_logic lab=E}
 C {lab_pin.sym} 2890 -700 0 1 {name=n85 sig_type=std_logic lab=EN}
 T {E: reference edge seen} 2740 -760 0 0 0.18 0.18 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2800 -550 0 0 {name=XDR VDD=VDDD VSS=VSSA prefix=sg13g2_ }
 C {lab_pin.sym} 2710 -570 0 0 {name=n86 sig_type=std_logic lab=RT[71]}
 C {lab_pin.sym} 2710 -550 0 0 {name=n87 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 2710 -530 0 0 {name=n88 sig_type=std_logic lab=A}
+C {lab_pin.sym} 2710 -530 0 0 {name=n88 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 2890 -570 0 1 {name=n89 sig_type=std_logic lab=RF}
 C {lab_pin.sym} 2890 -550 0 1 {name=n90 sig_type=std_logic lab=RFN}
 T {RF: replica edge seen} 2740 -610 0 0 0.18 0.18 {}
@@ -500,3 +500,113 @@ C {lab_pin.sym} 2720 650 0 1 {name=n126 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2720 710 0 1 {name=n127 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2720 680 0 1 {name=n128 sig_type=std_logic lab=VSSA}
 T {tap load: one gate of the latch input area} 2745 668 0 0 0.18 0.18 {}
+T {mode mux: A toggles while ACQ} 3400 -1080 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_mux2_1.sym} 3500 -1000 0 0 {name=XMA VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 3460 -1020 0 0 {name=n201 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 3460 -980 0 0 {name=n202 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 3460 -940 0 0 {name=n203 sig_type=std_logic lab=ACQ}
+C {lab_pin.sym} 3540 -1000 0 1 {name=n204 sig_type=std_logic lab=DA}
+T {detector reset: A low, and while ACQ also CLK low (the half period before each launch)} 3400 -880 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_a21o_1.sym} 3500 -800 0 0 {name=XRS VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 3420 -840 0 0 {name=n205 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 3420 -800 0 0 {name=n206 sig_type=std_logic lab=ACQ}
+C {lab_pin.sym} 3420 -760 0 0 {name=n207 sig_type=std_logic lab=A}
+C {lab_pin.sym} 3580 -800 0 1 {name=n208 sig_type=std_logic lab=RSTB}
+T {acquisition (ACQ, from the preset until FT charges): launch every 2nd CLK, pump x4, VBM on VC} 3400 -680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -600 0 0 {name=MPUF l=1u w=18u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 -600 0 0 {name=n209 sig_type=std_logic lab=IB_TDC}
+C {lab_pin.sym} 3420 -630 0 1 {name=n210 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 3420 -570 0 1 {name=n211 sig_type=std_logic lab=PU2}
+C {lab_pin.sym} 3420 -600 0 1 {name=n212 sig_type=std_logic lab=VDDA}
+T {UP source added while ACQ, 18 uA: pump x4, about 0.8 of the error corrected at once} 3445 -612 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -480 0 0 {name=MSAU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 -480 0 0 {name=n213 sig_type=std_logic lab=ACQB}
+C {lab_pin.sym} 3420 -510 0 1 {name=n214 sig_type=std_logic lab=PU2}
+C {lab_pin.sym} 3420 -450 0 1 {name=n215 sig_type=std_logic lab=PU3}
+C {lab_pin.sym} 3420 -480 0 1 {name=n216 sig_type=std_logic lab=VDDA}
+T {ACQ switch} 3445 -492 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -360 0 0 {name=MSUF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 -360 0 0 {name=n217 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 3420 -390 0 1 {name=n218 sig_type=std_logic lab=PU3}
+C {lab_pin.sym} 3420 -330 0 1 {name=n219 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 3420 -360 0 1 {name=n220 sig_type=std_logic lab=VDDA}
+T {UP switch} 3445 -372 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -240 0 0 {name=MSDF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 -240 0 0 {name=n221 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 3420 -270 0 1 {name=n222 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 3420 -210 0 1 {name=n223 sig_type=std_logic lab=PD3}
+C {lab_pin.sym} 3420 -240 0 1 {name=n224 sig_type=std_logic lab=VSSA}
+T {DN switch} 3445 -252 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -120 0 0 {name=MSAD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 -120 0 0 {name=n225 sig_type=std_logic lab=ACQ}
+C {lab_pin.sym} 3420 -150 0 1 {name=n226 sig_type=std_logic lab=PD3}
+C {lab_pin.sym} 3420 -90 0 1 {name=n227 sig_type=std_logic lab=PD2}
+C {lab_pin.sym} 3420 -120 0 1 {name=n228 sig_type=std_logic lab=VSSA}
+T {ACQ switch} 3445 -132 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=MNDF l=2u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 0 0 0 {name=n229 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 3420 -30 0 1 {name=n230 sig_type=std_logic lab=PD2}
+C {lab_pin.sym} 3420 30 0 1 {name=n231 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 3420 0 0 1 {name=n232 sig_type=std_logic lab=VSSA}
+T {DN sink added while ACQ, 18 uA: 6 x NT} 3445 -12 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -600 0 0 {name=MBN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 -600 0 0 {name=n233 sig_type=std_logic lab=ACQ}
+C {lab_pin.sym} 3720 -630 0 1 {name=n234 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 3720 -570 0 1 {name=n235 sig_type=std_logic lab=VBM}
+C {lab_pin.sym} 3720 -600 0 1 {name=n236 sig_type=std_logic lab=VSSA}
+T {RM bypass while ACQ} 3745 -612 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -480 0 0 {name=MBP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 -480 0 0 {name=n237 sig_type=std_logic lab=ACQB}
+C {lab_pin.sym} 3720 -510 0 1 {name=n238 sig_type=std_logic lab=VBM}
+C {lab_pin.sym} 3720 -450 0 1 {name=n239 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 3720 -480 0 1 {name=n240 sig_type=std_logic lab=VDDA}
+T {(transmission gate: VC mid-rail at 1.08 V)} 3745 -492 0 0 0.18 0.18 {}
+T {acquisition timer: FT held at 0 by PRE, then 1 uA into CFT} 3700 -380 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -300 0 0 {name=MPFT l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 -300 0 0 {name=n241 sig_type=std_logic lab=IB_TDC}
+C {lab_pin.sym} 3720 -330 0 1 {name=n242 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 3720 -270 0 1 {name=n243 sig_type=std_logic lab=FT}
+C {lab_pin.sym} 3720 -300 0 1 {name=n244 sig_type=std_logic lab=VDDA}
+T {1 uA into CFT} 3745 -312 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -180 0 0 {name=MNFR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 -180 0 0 {name=n245 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 3720 -210 0 1 {name=n246 sig_type=std_logic lab=FT}
+C {lab_pin.sym} 3720 -150 0 1 {name=n247 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 3720 -180 0 1 {name=n248 sig_type=std_logic lab=VSSA}
+T {FT reset during the preset} 3745 -192 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 -300 0 0 {name=CFT model=cap_cmim w=30.5u l=30.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -330 0 1 {name=n249 sig_type=std_logic lab=FT}
+C {lab_pin.sym} 4000 -270 0 1 {name=n250 sig_type=std_logic lab=VSSA}
+T {1.4 pF: ACQ lasts 0.5 to 0.8 us after the preset (fast_hot to slow_cold)} 4025 -312 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -60 0 0 {name=MPF1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 -60 0 0 {name=n251 sig_type=std_logic lab=FT}
+C {lab_pin.sym} 3720 -90 0 1 {name=n252 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 3720 -30 0 1 {name=n253 sig_type=std_logic lab=AQ1}
+C {lab_pin.sym} 3720 -60 0 1 {name=n254 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 40 0 0 {name=MNF1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 40 0 0 {name=n255 sig_type=std_logic lab=FT}
+C {lab_pin.sym} 3720 10 0 1 {name=n256 sig_type=std_logic lab=AQ1}
+C {lab_pin.sym} 3720 70 0 1 {name=n257 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 3720 40 0 1 {name=n258 sig_type=std_logic lab=VSSA}
+T {AQ1 high while FT low} 3745 28 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 160 0 0 {name=MPF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3680 160 0 0 {name=n259 sig_type=std_logic lab=AQ1}
+C {lab_pin.sym} 3720 130 0 1 {name=n260 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 3720 190 0 1 {name=n261 sig_type=std_logic lab=ACQB}
+C {lab_pin.sym} 3720 160 0 1 {name=n262 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 260 0 0 {name=MNF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 260 0 0 {name=n263 sig_type=std_logic lab=AQ1}
+C {lab_pin.sym} 3720 230 0 1 {name=n264 sig_type=std_logic lab=ACQB}
+C {lab_pin.sym} 3720 290 0 1 {name=n265 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 3720 260 0 1 {name=n266 sig_type=std_logic lab=VSSA}
+T {three stages: a sharp edge from the slow ramp} 3745 248 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 160 0 0 {name=MPF3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3980 160 0 0 {name=n267 sig_type=std_logic lab=ACQB}
+C {lab_pin.sym} 4020 130 0 1 {name=n268 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4020 190 0 1 {name=n269 sig_type=std_logic lab=ACQ}
+C {lab_pin.sym} 4020 160 0 1 {name=n270 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 260 0 0 {name=MNF3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3980 260 0 0 {name=n271 sig_type=std_logic lab=ACQB}
+C {lab_pin.sym} 4020 230 0 1 {name=n272 sig_type=std_logic lab=ACQ}
+C {lab_pin.sym} 4020 290 0 1 {name=n273 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 4020 260 0 1 {name=n274 sig_type=std_logic lab=VSSA}
