@@ -26,8 +26,10 @@ vicmp dcmp ib_cmp 0
 xdt dtdc dtdc vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 vitdc dtdc ib_tdc 0
 * KLU: with the TDC's loop in the deck the default solver's operating point fails at slow_cold
-* (the rppd feeds past the r3_cmc model's vmax in gmin stepping, as in the tdc bench)
-.options klu
+* (the rppd feeds past the r3_cmc model's vmax in gmin stepping, as in the tdc bench); with the
+* acquisition switches in the cell it failed there with KLU as well, and rshunt (1e12, as in the
+* tdc bench and the converter decks) lets it converge
+.options klu rshunt=1e12
 * the TDC at rest on its own ideal 10 uA IB_TDC sink, CLK low
 iibt ib_tdc_t 0 10u
 xtdc lo lo tdone hi lo q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ib_tdc_t vdda vssa vdda tdc

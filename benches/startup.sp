@@ -142,8 +142,10 @@ foreach start 0 1
   let last_ramp = last
   * TDC: the main line's starve bias within 4 mV of its final value (about 2% of Td at 4.85 /V),
   * and the replica's phase error below 1 ns (2% of the 50 ns it locks to) at every update after
+  * VBM is judged against the loop node's mean over the last 100 ns (the lock point: no DC
+  * current flows in RM), not against its own, which may still be moving
   let vbm = v(xtdc.vbm)
-  let final = mean(vbm*wend)/mean(wend)
+  let final = mean(v(xtdc.vc)*wend)/mean(wend)
   let tvbm = vecmax(time*(abs(vbm - final) gt 4e-3))
   let tlast_pe = $tlast_pe_s
   let pe_last = $pe_last_s
@@ -158,8 +160,8 @@ foreach start 0 1
   let ready = ready + (tstop*1e9 - ready) * unlocked
   let rel = (trel - tramp)*1e9
   let acqend = (tacq - tramp)*1e9
-  let vcend = mean(v(xtdc.vc)*wend)/mean(wend)
-  let vbmend = final
+  let vcend = final
+  let vbmend = mean(vbm*wend)/mean(wend)
   if $start eq 0
     set lock0 = "$&lock"
     set ready0 = "$&ready"

@@ -329,14 +329,14 @@ C {sg13g2_pr/cap_cmim.sym} 2100 -1000 0 0 {name=CL model=cap_cmim w=26u l=26u m=
 C {lab_pin.sym} 2100 -1030 0 1 {name=n17 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2100 -970 0 1 {name=n18 sig_type=std_logic lab=VSSA}
 T {loop node, 1 pF} 2125 -1012 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2100 -850 0 0 {name=RM w=0.5u l=10u model=rppd body=VSSA spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -850 0 0 {name=RM w=0.5u l=16u model=rppd body=VSSA spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 2100 -880 0 1 {name=n19 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2100 -820 0 1 {name=n20 sig_type=std_logic lab=VBM}
-T {main feed, 52 kohm} 2125 -862 0 0 0.18 0.18 {}
+T {main feed, 17 kohm: VBM follows a lock-point step within 100 ns} 2125 -862 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CM model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -730 0 1 {name=n21 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 2100 -670 0 1 {name=n22 sig_type=std_logic lab=VSSA}
-T {main bias node, 3 pF: about 170 ns with RM} 2125 -712 0 0 0.18 0.18 {}
+T {main bias node, 3 pF: about 55 ns with RM} 2125 -712 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -580 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2100 -610 0 1 {name=n23 sig_type=std_logic lab=VBM}
 C {lab_pin.sym} 2100 -550 0 1 {name=n24 sig_type=std_logic lab=VSSA}
@@ -519,30 +519,18 @@ C {lab_pin.sym} 3420 -630 0 1 {name=n210 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 3420 -570 0 1 {name=n211 sig_type=std_logic lab=PU2}
 C {lab_pin.sym} 3420 -600 0 1 {name=n212 sig_type=std_logic lab=VDDA}
 T {UP source added while ACQ, 18 uA: pump x4, about 0.8 of the error corrected at once} 3445 -612 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -480 0 0 {name=MSAU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3380 -480 0 0 {name=n213 sig_type=std_logic lab=ACQB}
-C {lab_pin.sym} 3420 -510 0 1 {name=n214 sig_type=std_logic lab=PU2}
-C {lab_pin.sym} 3420 -450 0 1 {name=n215 sig_type=std_logic lab=PU3}
-C {lab_pin.sym} 3420 -480 0 1 {name=n216 sig_type=std_logic lab=VDDA}
-T {ACQ switch} 3445 -492 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -360 0 0 {name=MSUF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3380 -360 0 0 {name=n217 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 3420 -390 0 1 {name=n218 sig_type=std_logic lab=PU3}
+C {lab_pin.sym} 3380 -360 0 0 {name=n217 sig_type=std_logic lab=UPFB}
+C {lab_pin.sym} 3420 -390 0 1 {name=n218 sig_type=std_logic lab=PU2}
 C {lab_pin.sym} 3420 -330 0 1 {name=n219 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 3420 -360 0 1 {name=n220 sig_type=std_logic lab=VDDA}
-T {UP switch} 3445 -372 0 0 0.18 0.18 {}
+T {UP switch, only while ACQ} 3445 -372 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -240 0 0 {name=MSDF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 -240 0 0 {name=n221 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 3380 -240 0 0 {name=n221 sig_type=std_logic lab=DNF}
 C {lab_pin.sym} 3420 -270 0 1 {name=n222 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 3420 -210 0 1 {name=n223 sig_type=std_logic lab=PD3}
+C {lab_pin.sym} 3420 -210 0 1 {name=n223 sig_type=std_logic lab=PD2}
 C {lab_pin.sym} 3420 -240 0 1 {name=n224 sig_type=std_logic lab=VSSA}
-T {DN switch} 3445 -252 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -120 0 0 {name=MSAD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 -120 0 0 {name=n225 sig_type=std_logic lab=ACQ}
-C {lab_pin.sym} 3420 -150 0 1 {name=n226 sig_type=std_logic lab=PD3}
-C {lab_pin.sym} 3420 -90 0 1 {name=n227 sig_type=std_logic lab=PD2}
-C {lab_pin.sym} 3420 -120 0 1 {name=n228 sig_type=std_logic lab=VSSA}
-T {ACQ switch} 3445 -132 0 0 0.18 0.18 {}
+T {DN switch, only while ACQ} 3445 -252 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=MNDF l=2u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3380 0 0 0 {name=n229 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 3420 -30 0 1 {name=n230 sig_type=std_logic lab=PD2}
@@ -610,3 +598,14 @@ C {lab_pin.sym} 3980 260 0 0 {name=n271 sig_type=std_logic lab=ACQB}
 C {lab_pin.sym} 4020 230 0 1 {name=n272 sig_type=std_logic lab=ACQ}
 C {lab_pin.sym} 4020 290 0 1 {name=n273 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 4020 260 0 1 {name=n274 sig_type=std_logic lab=VSSA}
+T {added pump gated with ACQ: UPF = E and not RF and ACQ, DNF = RF and not E and ACQ} 4100 -720 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 4200 -620 0 0 {name=XUPF VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 4140 -660 0 0 {name=n301 sig_type=std_logic lab=E}
+C {lab_pin.sym} 4140 -620 0 0 {name=n302 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} 4140 -580 0 0 {name=n303 sig_type=std_logic lab=ACQ}
+C {lab_pin.sym} 4260 -620 0 1 {name=n304 sig_type=std_logic lab=UPFB}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 4200 -460 0 0 {name=XDNF VDD=VDDD VSS=VSSA prefix=sg13g2_ }
+C {lab_pin.sym} 4140 -500 0 0 {name=n305 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} 4140 -460 0 0 {name=n306 sig_type=std_logic lab=E}
+C {lab_pin.sym} 4140 -420 0 0 {name=n307 sig_type=std_logic lab=ACQB}
+C {lab_pin.sym} 4260 -460 0 1 {name=n308 sig_type=std_logic lab=DNF}

@@ -220,9 +220,15 @@ main line's stages, launched by a CLK rising edge every fourth period and compar
 rising edge by a detector that is reset at each launch and counts a missing replica edge as UP,
 drives a charge pump on the loop node VC; the main line and the replica take their starving bias
 from their own MIM-decoupled nodes (VBM, VBR) fed from VC through kit resistors, and each replica
-tap is loaded by one kit device. The whole-circuit benches find the lock point at test conditions
-and at the corner by short replica-only runs and hold the loop's nodes there for the operating
-point and the first nanosecond (design failures, TDC).
+tap is loaded by one kit device. At power-up a preset pulls VC to a VDDA/R_d diode bias until
+its timer (1 uA from IB_TDC into 0.8 pF) has charged; then, until a second timer (1 uA into
+1.4 pF, held at 0 by the preset) has charged, the loop acquires: the replica is launched every
+second period, the detector is reset while the launch flop and CLK are both low (the half period
+before each launch), a second pump of 18 uA joins the 6 uA one, and a transmission gate across
+the main line's feed puts VBM on VC. After that the loop tracks with the launch every fourth
+period. The whole-circuit benches find the lock point at test conditions and at the corner by
+short replica-only runs and hold the loop's nodes there for the operating point and the first
+nanosecond, with both timers charged (design failures, TDC).
 
 The comparator is one preamplifier of two resistively loaded stages (a PMOS pair of 40/0.13 um at
 150 uA into 4.27 kohm, then a PMOS pair of 12/0.13 um at 60 uA into 10 kohm), each stage's outputs

@@ -317,6 +317,51 @@ The loop was then taken further (figures from the schematic, signoff sim runs of
   shortfall is the fine range's offset (START against the CT path, RUN to START 2.12 ns at test and
   2.53 ns at slow_cold), not the line. Open.
 
+The loop's cold start (figures from the schematic, signoff sim runs named):
+
+- **Cold-start lock too slow.** With a launch every 4th period, a 6 uA pump and the main line's
+  node behind RM (52 kohm, 3 pF, about 170 ns), the preset's VC (0.566 V against a lock point of
+  0.700 V at slow_cold) took about 1,450 ns to lock after the supply ramp. The loop node, the
+  lines' bias nodes and the starve devices' gates together hold about 9 pF (the replica's 72
+  gates 1.4 pF): the per-update gain measured 0.35 to 0.4 with a 12 uA pump and the loop
+  moved about 300 ns/V. Fix: an acquisition mode (ACQ) from the preset until a second timer
+  (1 uA into 1.4 pF, held at 0 by the preset) has charged: A toggles (a launch every 2nd
+  period), the detector is reset while A and CLK are low (the half period before each launch),
+  a second 18 uA pump pair adds to the 6 uA one (about 0.8 of the error corrected at once), and a
+  transmission gate across RM puts VBM on VC; the preset's timer cap is 0.8 pF (was 0.6), so
+  the preset ends near or past the end of a 1 us supply ramp. Lock from 0 / from the rail: 102 / 113 ns at tt
+  (build/sim/startup_tt), 525 / 413 ns at slow_cold (build/sim/startup_slow_cold),
+  FASTHOT; ACQ ends 560 / 845 / FHACQ ns after the ramp at tt / slow_cold / fast_hot. At
+  slow_cold the first update finds no replica edge, then 11.4, 3.2 and 0.37 ns. A first try
+  with a 12 uA ACQ pump and a 1 pF timer converged at 0.6 to 0.67 of the error per update at
+  slow_cold and left ACQ (540 ns) with 6 ns still off, which the 6 uA tracking pump then cut by
+  about 1 ns an update (4 ns still off 950 ns after the ramp, scratch run of the bench).
+- **Preset still outside 15% at two corners.** The preset circuit is unchanged ((VDDA - VC)/R_d
+  into a starve device as a diode: 0.569 / 0.566 / 0.591 V against lock points of 0.577 / 0.700
+  / 0.509 V). A DC run of a starve device at each corner's lock point reads 12.1 / 16.9 / 11.2 uA
+  in the stage device and 47.8 / 75.4 / 38.8 uA in the preset diode: the current the line needs
+  rises 58% at slow_cold and falls 19% at fast_hot, because the sense inverter's own delay
+  follows the MOS corner, while (VDDA - VC)/R_d gives 44 / 24 / 63 uA there and VDDA/R_d 84 / 69
+  / 102 uA, both the wrong way. No bias of one resistor follows it; the acquisition mode locks
+  from either error (from 0 and from the rail). Open: a preset within 15% needs a bias that
+  follows the inverter's speed.
+- **Start-up bench past its time-out.** A 0.6 us run of the bench cost 80 CPU s (1,439 points,
+  55 ms a point, 85% of it the devices' evaluation), and each replica launch about 70 CPU s of
+  the TDC alone at reltol 1e-4 (1,700 points a launch with its reset wave); two 2.6 us runs with
+  a launch every 100 to 200 ns did not end in 30 minutes. Fix: reltol 1e-3 and KLU in the bench
+  (a held VC's replica reads 1.28 / 0.58 / -0.40 ns from T at reltol 1e-4 / 5e-4 / 1e-3, and
+  204 / 101 / 59 CPU s for three launches; the loop locks to the phase error of its own run, and
+  its consecutive updates in lock scatter by about 0.3 ns, against the 1 ns judged), the
+  phase errors read on the simulator's points, not the 1 ns grid (which had rounded them to whole
+  nanoseconds), runs of 1.9 us, and only the nodes judged saved. CPU time of the whole bench
+  (both starts): 436 s at tt, 383 s at slow_cold, FHCPU s at fast_hot.
+- **Bias currents read through the loop's switching.** The pump's edges kick IB_TDC through the
+  mirror gates, and each update put a spike of more than 2% on the TDC's bias current, so the
+  last instant off by 2% was the last update of the run (803 ns at tt in a 2.2 us run). Fix: the
+  bench judges each bias current's mean over one CLK period and prints the instantaneous figure
+  beside it (58 / 503 / FHINST ns after the ramp at tt / slow_cold / fast_hot, period means 84 /
+  121 / FHPM ns).
+
 ## Whole converter
 
 - **Tap vectors in .control.** The top bench's first run with the delay line's taps saved ended
