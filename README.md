@@ -78,7 +78,13 @@ nonlinearity 0.035 LSB at tt (residue bench); range F = 0 and 24 at tt and fast_
 ramp and logic changes, function_tt 1.555 LSB with one conversion (fine code 0) out of 34 missed,
 F0 3.586, k 15.615, TRIM 25 (top bench at tt on the commit "Merge branch 'dll'"). A deck of
 `scripts/deck_timing.tcl` reads the longest conversion at 45.0 / 36.0 / 31.9 ns at slow_cold / tt /
-fast_hot with the re-timed logic.
+fast_hot with the re-timed logic. With the loop's acquisition mode (TDC below), the start-up bench
+(`signoff sim` of the startup bench, runs `build/sim/startup_tt`, `startup_slow_cold`,
+`startup_fast_hot2`) reads the loop locked 202 / 464 / 421 ns after the supply ramp from a loop
+node at 0 and 511 / 703 / 406 ns from the rail at tt / slow_cold / fast_hot, the ramp's currents
+(means over a CLK period) within 2% after 84 / 121 / 69 ns, ready_ns 511 / 703 / 421, in 557 /
+441 / 502 CPU s for the bench's two runs; the stability bench reads the DLL's margin at
+TDCSTAB.
 
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 

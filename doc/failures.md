@@ -329,13 +329,25 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   period), the detector is reset while A and CLK are low (the half period before each launch),
   a second 18 uA pump pair adds to the 6 uA one (about 0.8 of the error corrected at once), and a
   transmission gate across RM puts VBM on VC; the preset's timer cap is 0.8 pF (was 0.6), so
-  the preset ends near or past the end of a 1 us supply ramp. Lock from 0 / from the rail: 102 / 113 ns at tt
-  (build/sim/startup_tt), 525 / 413 ns at slow_cold (build/sim/startup_slow_cold),
-  FASTHOT; ACQ ends 560 / 845 / FHACQ ns after the ramp at tt / slow_cold / fast_hot. At
-  slow_cold the first update finds no replica edge, then 11.4, 3.2 and 0.37 ns. A first try
+  the preset ends near or past the end of a 1 us supply ramp. A first build of this kept RM
+  (52 kohm, 170 ns) for tracking: at fast_hot the lock point in tracking lay about 8 mV below the
+  one in ACQ (not traced; the added pump's source node sits at VDDA while its switch is open and
+  shares its charge onto VC when it closes), and VBM was still 6 mV off VC 540 ns after ACQ ended
+  (build/sim/startup_fast_hot, read against VBM's own final value, which hid it). Fix: RM
+  17 kohm (55 ns), and the bench judges VBM against VC's final value. Lock from 0 / from the
+  rail: 202 / 511 ns at tt (build/sim/startup_tt), 464 / 703 ns at slow_cold
+  (build/sim/startup_slow_cold), 421 / 406 ns at fast_hot (build/sim/startup_fast_hot2); ACQ
+  ends 560 / 845 / 361 ns after the ramp. The figures from the rail are set by VBM following
+  VC's steps at the last updates in ACQ, where the transmission gate is on. At
+  slow_cold the first update finds no replica edge, then 10.9, 2.5 and 0.10 ns. A first try
   with a 12 uA ACQ pump and a 1 pF timer converged at 0.6 to 0.67 of the error per update at
   slow_cold and left ACQ (540 ns) with 6 ns still off, which the 6 uA tracking pump then cut by
   about 1 ns an update (4 ns still off 950 ns after the ramp, scratch run of the bench).
+- **A node between two open switches.** The first acquisition pump put its ACQ switch in series
+  with its UP and DN switches; the node between them floated whenever both were open, and the
+  stability bench's operating point failed at slow_cold (build/sim/stability_slow_cold, first
+  run). Fix: one switch a branch, gated by a nand3 and a nor3 with ACQ; the operating point there
+  still needed rshunt (1e12, as in the tdc bench) besides KLU.
 - **Preset still outside 15% at two corners.** The preset circuit is unchanged ((VDDA - VC)/R_d
   into a starve device as a diode: 0.569 / 0.566 / 0.591 V against lock points of 0.577 / 0.700
   / 0.509 V). A DC run of a starve device at each corner's lock point reads 12.1 / 16.9 / 11.2 uA
@@ -351,16 +363,17 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   a launch every 100 to 200 ns did not end in 30 minutes. Fix: reltol 1e-3 and KLU in the bench
   (a held VC's replica reads 1.28 / 0.58 / -0.40 ns from T at reltol 1e-4 / 5e-4 / 1e-3, and
   204 / 101 / 59 CPU s for three launches; the loop locks to the phase error of its own run, and
-  its consecutive updates in lock scatter by about 0.3 ns, against the 1 ns judged), the
+  its consecutive updates in lock scatter by up to 0.94 ns at tt, close to the 1 ns judged, so a
+  scatter can only lengthen the figure), the
   phase errors read on the simulator's points, not the 1 ns grid (which had rounded them to whole
   nanoseconds), runs of 1.9 us, and only the nodes judged saved. CPU time of the whole bench
-  (both starts): 436 s at tt, 383 s at slow_cold, FHCPU s at fast_hot.
+  (both starts): 557 s at tt, 441 s at slow_cold, 502 s at fast_hot (wall about the same).
 - **Bias currents read through the loop's switching.** The pump's edges kick IB_TDC through the
   mirror gates, and each update put a spike of more than 2% on the TDC's bias current, so the
   last instant off by 2% was the last update of the run (803 ns at tt in a 2.2 us run). Fix: the
   bench judges each bias current's mean over one CLK period and prints the instantaneous figure
-  beside it (58 / 503 / FHINST ns after the ramp at tt / slow_cold / fast_hot, period means 84 /
-  121 / FHPM ns).
+  beside it (58 / 314 / 46 ns after the ramp at tt / slow_cold / fast_hot, period means 84 /
+  121 / 69 ns).
 
 ## Whole converter
 
