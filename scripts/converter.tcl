@@ -433,7 +433,7 @@ proc converter::locks {folder runs} {
 # through a switch to a source at VLOCK for the operating point and the first nanosecond,
 # then released (with .ic lines instead, the operating point of a trim deck at ss failed
 # where its neighbours converged); the power-up preset is over at the operating point,
-# whose timer node sits at the rail
+# whose timer nodes (the preset's and the acquisition mode's) sit at the rail, so the loop tracks
 proc converter::lock_ic {vlock path} {
     variable dll_nodes
     set lines [list "vdll_lock dll_lock 0 $vlock" \

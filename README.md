@@ -73,7 +73,10 @@ ramp's N-side rest is faster, the TDC's delay-locked loop is in the converter an
 logic is re-timed; the table above has not been refreshed by a CI run of those changes. Figures
 measured on them by `signoff sim` of single benches (schematic) are: offset difference sigma
 0.949 mV over 30 samples at tt; CT delay 1.99 / 2.04 / 2.10 ns; locked stage delay 0.6963 /
-0.6943 / 0.6985 ns with a drift of at most 0.17% and a split of at most 0.068% (tdc bench); residue
+0.6943 / 0.6985 ns with a drift of at most 0.17% and a split of at most 0.068% (tdc bench; with
+the acquisition mode and the 17 kohm main feed 0.6972 / 0.6946 / 0.6992 ns, drift -0.003 / -0.19
+/ +0.10%, split 0.078 / 0.058 / 0.057%, 430 / 354 / 426 CPU s, runs `build/sim/tdc_tt`,
+`tdc_slow_cold`, `tdc_fast_hot`); residue
 nonlinearity 0.035 LSB at tt (residue bench); range F = 0 and 24 at tt and fast_hot; and, before the
 ramp and logic changes, function_tt 1.555 LSB with one conversion (fine code 0) out of 34 missed,
 F0 3.586, k 15.615, TRIM 25 (top bench at tt on the commit "Merge branch 'dll'"). A deck of

@@ -374,6 +374,21 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   bench judges each bias current's mean over one CLK period and prints the instantaneous figure
   beside it (58 / 314 / 46 ns after the ramp at tt / slow_cold / fast_hot, period means 84 /
   121 / 69 ns).
+- **'Timestep too small' at the start node (not found).** A fast_hot sine deck of the top bench
+  (conversions 26 to 33) stopped there in two CI runs. STARTB is the output of the START
+  inverter (0.6 / 0.3 um on VDDA, START from the logic on VDDD) into the gates of MPG1 and MNG1;
+  it is the only driven control net of the cell without a wire load, and the start gate's
+  PMOS stack leaves G1 on junctions alone while START is low and CLR high. A deck of the TDC
+  alone at fast_hot on the converter decks' settings (KLU, reltol 5e-4, rshunt, 0.1 ns step),
+  START from a kit delay cell and and2 as in the logic, CLR through a nor2, STOP through two
+  buffers with 10 fF, the loop held at 0.509 V for 1 ns, ran through two sets of conversions:
+  STOP before START, at START, 30 ps, 100 ps, 300 ps and 1 ns after it; and no STOP (DONE forces
+  the capture 16.7 ns after START), STOP at DONE, a 1 ns STOP edge at START, STOP 50 ps before
+  and 150 and 250 ps after it (4,563 and 4,565 points, 118 and 140 CPU s; short decks, not kept
+  in the project); STARTB overshot to 1.357 V and -33 mV
+  through the overlap capacitance of its driver and loads. The failure was not reproduced,
+  so nothing in the start gate was changed, and the whole top deck at fast_hot was not run.
+  Open.
 
 ## Whole converter
 
