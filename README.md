@@ -86,8 +86,10 @@ fast_hot with the re-timed logic. With the loop's acquisition mode (TDC below), 
 `startup_fast_hot2`) reads the loop locked 202 / 464 / 421 ns after the supply ramp from a loop
 node at 0 and 511 / 703 / 406 ns from the rail at tt / slow_cold / fast_hot, the ramp's currents
 (means over a CLK period) within 2% after 84 / 121 / 69 ns, ready_ns 511 / 703 / 421, in 557 /
-441 / 502 CPU s for the bench's two runs; the stability bench reads the DLL's margin at
-TDCSTAB.
+441 / 502 CPU s for the bench's two runs; the stability bench reads the DLL's margin as
+83.7 / 84.5 / 84.9 degrees at tt / slow_cold / fast_hot in tracking and 50.6 / 55.3 / 54.1 in
+acquisition (runs `build/sim/stability_tt`, `stability_slow_cold`, `stability_fast_hot`), the
+row's smallest margin 49.7 / 51.0 / 54.1.
 
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 

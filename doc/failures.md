@@ -338,7 +338,13 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   rail: 202 / 511 ns at tt (build/sim/startup_tt), 464 / 703 ns at slow_cold
   (build/sim/startup_slow_cold), 421 / 406 ns at fast_hot (build/sim/startup_fast_hot2); ACQ
   ends 560 / 845 / 361 ns after the ramp. The figures from the rail are set by VBM following
-  VC's steps at the last updates in ACQ, where the transmission gate is on. At
+  VC's steps at the last updates in ACQ, where the transmission gate is on (from the rail: VC,
+  VBM and VBR tied to VDDA for the first 0.7 us of the supply ramp). The stability bench's
+  sampled-gain model reads the DLL's margin in ACQ (four times the pump, once per 100 ns) at
+  50.6 / 55.3 / 54.1 deg and in tracking at 83.7 / 84.5 / 84.9 deg at tt / slow_cold /
+  fast_hot (build/sim/stability_tt, stability_slow_cold, stability_fast_hot). The tdc bench,
+  in tracking, reads Td drift -0.003 / -0.19 / +0.10% and split 0.078 / 0.058 / 0.057%
+  (build/sim/tdc_tt, tdc_slow_cold, tdc_fast_hot). At
   slow_cold the first update finds no replica edge, then 10.9, 2.5 and 0.10 ns. A first try
   with a 12 uA ACQ pump and a 1 pF timer converged at 0.6 to 0.67 of the error per update at
   slow_cold and left ACQ (540 ns) with 6 ns still off, which the 6 uA tracking pump then cut by
