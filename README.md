@@ -89,7 +89,8 @@ node at 0 and 511 / 703 / 406 ns from the rail at tt / slow_cold / fast_hot, the
 441 / 502 CPU s for the bench's two runs; the stability bench reads the DLL's margin as
 83.7 / 84.5 / 84.9 degrees at tt / slow_cold / fast_hot in tracking and 50.6 / 55.3 / 54.1 in
 acquisition (runs `build/sim/stability_tt`, `stability_slow_cold`, `stability_fast_hot`), the
-row's smallest margin 49.7 / 51.0 / 54.1.
+row's smallest margin 49.7 / 51.0 / 54.1. The range bench at tt on the same circuit reads F = 0
+and 24, TRIM 26, g 0.9946, lock points 0.5756 V at test and at the corner (`build/sim/range_tt`).
 
 Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
 
