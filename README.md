@@ -73,12 +73,24 @@ ramp's N-side rest is faster, the TDC's delay-locked loop is in the converter an
 logic is re-timed; the table above has not been refreshed by a CI run of those changes. Figures
 measured on them by `signoff sim` of single benches (schematic) are: offset difference sigma
 0.949 mV over 30 samples at tt; CT delay 1.99 / 2.04 / 2.10 ns; locked stage delay 0.6963 /
-0.6943 / 0.6985 ns with a drift of at most 0.17% and a split of at most 0.068% (tdc bench); residue
+0.6943 / 0.6985 ns with a drift of at most 0.17% and a split of at most 0.068% (tdc bench; with
+the acquisition mode and the 17 kohm main feed 0.6972 / 0.6946 / 0.6992 ns, drift -0.003 / -0.19
+/ +0.10%, split 0.078 / 0.058 / 0.057%, 430 / 354 / 426 CPU s, runs `build/sim/tdc_tt`,
+`tdc_slow_cold`, `tdc_fast_hot`); residue
 nonlinearity 0.035 LSB at tt (residue bench); range F = 0 and 24 at tt and fast_hot; and, before the
 ramp and logic changes, function_tt 1.555 LSB with one conversion (fine code 0) out of 34 missed,
 F0 3.586, k 15.615, TRIM 25 (top bench at tt on the commit "Merge branch 'dll'"). A deck of
 `scripts/deck_timing.tcl` reads the longest conversion at 45.0 / 36.0 / 31.9 ns at slow_cold / tt /
-fast_hot with the re-timed logic.
+fast_hot with the re-timed logic. With the loop's acquisition mode (TDC below), the start-up bench
+(`signoff sim` of the startup bench, runs `build/sim/startup_tt`, `startup_slow_cold`,
+`startup_fast_hot2`) reads the loop locked 202 / 464 / 421 ns after the supply ramp from a loop
+node at 0 and 511 / 703 / 406 ns from the rail at tt / slow_cold / fast_hot, the ramp's currents
+(means over a CLK period) within 2% after 84 / 121 / 69 ns, ready_ns 511 / 703 / 421, in 557 /
+441 / 502 CPU s for the bench's two runs; the stability bench reads the DLL's margin as
+83.7 / 84.5 / 84.9 degrees at tt / slow_cold / fast_hot in tracking and 50.6 / 55.3 / 54.1 in
+acquisition (runs `build/sim/stability_tt`, `stability_slow_cold`, `stability_fast_hot`), the
+row's smallest margin 49.7 / 51.0 / 54.1. The range bench at tt on the same circuit reads F = 0
+and 24, TRIM 26, g 0.9946, lock points 0.5756 V at test and at the corner (`build/sim/range_tt`).
 
 Since then the ramp's outputs also have helper sinks that SAMPLE enables while the top plates
 track, and a copy of the N ramp cap that balances CN's reset on VRN (design failures, Ramp). On
@@ -232,9 +244,15 @@ main line's stages, launched by a CLK rising edge every fourth period and compar
 rising edge by a detector that is reset at each launch and counts a missing replica edge as UP,
 drives a charge pump on the loop node VC; the main line and the replica take their starving bias
 from their own MIM-decoupled nodes (VBM, VBR) fed from VC through kit resistors, and each replica
-tap is loaded by one kit device. The whole-circuit benches find the lock point at test conditions
-and at the corner by short replica-only runs and hold the loop's nodes there for the operating
-point and the first nanosecond (design failures, TDC).
+tap is loaded by one kit device. At power-up a preset pulls VC to a VDDA/R_d diode bias until
+its timer (1 uA from IB_TDC into 0.8 pF) has charged; then, until a second timer (1 uA into
+1.4 pF, held at 0 by the preset) has charged, the loop acquires: the replica is launched every
+second period, the detector is reset while the launch flop and CLK are both low (the half period
+before each launch), a second pump of 18 uA joins the 6 uA one, and a transmission gate across
+the main line's feed puts VBM on VC. After that the loop tracks with the launch every fourth
+period. The whole-circuit benches find the lock point at test conditions and at the corner by
+short replica-only runs and hold the loop's nodes there for the operating point and the first
+nanosecond, with both timers charged (design failures, TDC).
 
 The comparator is one preamplifier of two resistively loaded stages (a PMOS pair of 40/0.13 um at
 150 uA into 4.27 kohm, then a PMOS pair of 12/0.13 um at 60 uA into 10 kohm), each stage's outputs
