@@ -256,3 +256,93 @@ cut. The last column says what covers each case now, and what does not.
      - a raised base and 6 bits of 1% of the nominal current
      - ramp bench trim search from R x C -18% to +24% in 1% steps; the worst point is kept in
        tests/cases/ramp_trim_worst.txt
+
+Third round
+-----------
+
+A fresh-clone CI run of the converter with the loop, the two-stage preamplifier and the 6-bit
+trim converted at tt with 0.641 LSB of worst error, but its tables and logs at the other corners
+gave X1 to X7. Short whole-circuit decks of DC levels at slow_cold traced X1 and X2 to one cause:
+while the top plates track, the input's swing couples through the 8 ramp units into RAMPP and
+RAMPN, and their NMOS followers answer a rise only with their 40 uA sinks, so an output still
+settles after SAMPLE falls when tracking is short.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - X1
+     - At slow_cold codes with C up to 10 read 4 to 14.5 LSB above the value held on the top
+       plates, while the function row, which counts conversions, passed.
+     - blocks SNDR and model agreement at the worst corner
+     - a helper sink on each ramp output, enabled by SAMPLE while the top plates track and driven by
+       a copy of the follower through a level shift, pulls a dragged output down as hard as its
+       follower pulls it up; the 40 uA sinks take NB through a filter; a copy of the N ramp cap
+       takes back at reset the charge that CN dumps on VRN
+     - top bench row function_error (the error bound at every corner) and its table of each code
+       against the held top-plate value; front-end bench row frontend_fine_error (coarse codes 1
+       to 30 with the real ramp and TDC, 7.5 ns of tracking) at every corner;
+       ``scripts/deck_history.tcl`` decks of +-0.39 V pairs at slow_cold, tt and fast_hot
+   * - X2
+     - At slow_cold the held top-plate values fit a sine 1.8% low with H2 near -61 dBc, with
+       5.35 ns of tracking.
+     - risks SNDR and model agreement
+     - the ramp's fix of X1, and the logic re-timed (LATCH_CLK from one kept gate, PRE one cell
+       after the last decision, the conversion ending on DONE, a middle cell for the extra
+       settling of decisions 2 and 3, the first decision one cell after the start): 41.84 ns at
+       slow_cold against 44.05 before, still over the 40.5 ns budget (listed)
+     - the top bench prints a three-parameter sine fit of the held top-plate values at every
+       corner (``held_gain_pct``, ``held_rms_lsb``, ``held_h2_lsb``, ``held_h3_lsb``) and
+       ``conversion_ns`` and ``track_ns``
+   * - X3
+     - Two whole-circuit decks stop with 'Timestep too small' at the same nodes in two CI runs
+       (xdut.xtdc.startb at fast_hot, xdut.sample at tt), so their rows have no value.
+     - blocks function and coarse-step error
+     - not found yet. The cdac deck at tt stops at 294.619 ns, as the delay line's last tap crosses
+       mid-supply and DONE starts to rise, in a conversion in which the replica line runs;
+       SAMPLE itself is quiet then (0 V, its flop steady), so the node named is not where the
+       event is. Short TDC-alone decks at fast_hot around START did not stop
+     - every whole-circuit deck at every corner in the CI run; the rows with no value stay
+       listed
+   * - X4
+     - The startup bench runs past its 30-minute time-out at every corner, and the loop locks in
+       about 1,450 ns at slow_cold.
+     - blocks startup; CI time
+     - an acquisition mode after the power-up preset, until a second timer has charged: a launch
+       every 2nd period, a second pump pair of 18 uA, and VBM on the loop node through a
+       transmission gate; RM of 17 kohm after it. The preset is still 134 mV from lock at
+       slow_cold (listed)
+     - startup bench at every corner from the loop node at 0 and at the rail (row startup),
+       with its CPU time in its log; stability bench prints the loop's margin in tracking and in
+       acquisition
+   * - X5
+     - Each whole-circuit bench finds its own lock points and trim: 15 lock and 24 trim decks a
+       CI run.
+     - risks CI
+     - the range bench's TEST conversions run inside the top bench, which locks and trims once
+       a corner and takes the test lock point where the corner is at 1.2 V and 27 C; the
+       coarse-step row names the cdac bench, so that bench keeps one lock run a corner and no
+       trim
+     - README: the CPU time of each bench and of one whole CI run
+   * - X6
+     - flow_slack reads -0.022 ns after the logic's re-timing.
+     - blocks flow_slack
+     - each decision register captures through one kept a21o, the N side behind one inverter, so
+       CMP drives five gates with no fan-out buffer; the two MSB registers on kept dfrbpq_2;
+       derate and constraints unchanged
+     - flow bench (row flow_slack)
+   * - X7
+     - Inputs beyond full scale, RST_N or TEST changed mid-conversion and a missing CLK edge
+       are untested.
+     - risks the datasheet's promises
+     - TEST is read at the edge that starts a conversion; DONE counts only while START is high and
+       in a conversion started after RST_N's release; the clamped correction is one function
+       that the logic bench and the model share, equal to the benches' Tcl one
+     - logic bench cases at +0.6 V and -0.6 V, RST_N low in the SAR and while the TDC runs,
+       TEST raised and lowered in the SAR and in the fine phase, one period with no CLK edge
+       (row logic_bench)
