@@ -626,6 +626,18 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
 - **Conversion longer than the period at slow_cold.** SAR (about 16 ns), the logic's delay chains
   (about 10 ns) and the TDC (28.6 ns to DONE) add up to about 55 ns. Open.
 
+- **A cdac deck stops at tt.** The cdac bench's b23 deck at tt stopped with 'Timestep too
+  small' at 294.619 ns, trouble with node xdut.sample, as in the two CI runs before (run
+  `build/sim/cdac_tt`, schematic, before the logic's re-timing and the loop's acquisition mode).
+  A copy of the deck that saved the sampler's, the comparator's input switches', the logic's
+  end-of-conversion and the TDC's control nodes (`build/debug/x3`) stopped at the same instant:
+  SAMPLE sat at 0 V with its flop steady, the samplers' gates and bootstrap nodes were quiet,
+  and the only nodes moving were the delay line's last stage (X[23] at 0.42 V, TAP[23] at
+  0.55 V rising, DB falling, DONE starting to rise), in conversion 4, in which the replica line
+  runs (its edge near stage 50). The capture had fired long before (STOP high, SETB low); node
+  O1 of the STOP/DONE gate sat at 0.33 V, held through a PMOS. Cause not found; the same deck on
+  the merged design is in `build/sim/cdac2_tt`.
+
 ## Benches
 
 - An ngspice `.measure` cannot take another measure's result in `at=` or in a braced `param=`; the
