@@ -158,12 +158,17 @@ needs it and does not copy or wrap it. Its last line is the verdict, and only `S
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Each whole-circuit deck runs its one transient from `.control`, and the benches fail a log with
-any other number of transient analyses. The top bench runs four trim decks, a TEST deck at 1.2 V
-and 27 C and four sine decks of nine conversions at once. In the CI run above (fresh clone, empty
-HOME, 8 cores, schematic) its sine decks took 1,600 to 1,615 s at tt, 1,202 to 1,220 s at
-slow_cold and 1,589 to 1,627 s at fast_hot, and the whole bench 1,689 s at tt; the whole
-`.ci/run` took 35.2 minutes and 264 CPU minutes (user time), against the plan's 30 minutes and
-200 CPU minutes. It was not timed on two cores.
+any other number of transient analyses. Every whole-circuit bench finds the TDC loop's lock
+point by short replica-only runs and starts its decks there. The top bench locks once at test
+conditions and once at the corner (once at tt, which is at test conditions), runs the trim
+search at 1.2 V and 27 C (codes 0 and 63, then the two codes nearest g = 0.9925), then at once a
+TEST deck at test conditions, four sine decks of nine conversions (a warm-up and eight of the
+sequence) and a deck of TEST conversions beyond both ends of the fine range at the corner. The
+coarse-step row names the cdac bench, and benches share no results, so the cdac bench keeps one
+lock run a corner of its own (no trim; its residues do not depend on it). The front-end bench
+locks once a corner and runs three decks of ten conversions under ideal SAR codes. The range
+bench, which CI no longer runs, is the short conversion of `make`, on `benches/conversion.toml`.
+@CPU@
 
 Simulation cost of the whole-circuit decks, from the schematic. Every whole-circuit deck logs
 ngspice's `rusage all` (timepoints, rejected points, iterations, analysis time in CPU seconds),
@@ -314,7 +319,7 @@ corner's own supply and temperature.
 | spice/ | the top level |
 | rtl/ | the control logic |
 | model/ | the real-number SystemVerilog model around the control logic |
-| benches/ | ngspice decks of the block benches and the Tcl command benches (top, cdac, range, the sampler's SFDR) |
+| benches/ | ngspice decks of the block benches, the Tcl command benches (top, cdac, frontend, range, the sampler's SFDR), the crossings' configuration and the short conversion's for `make` |
 | scripts/ | Tcl: synthesis, netlist writing, deck and measurement libraries, with tcltest tests in scripts/tests |
 | tests/logic/ | the logic's self-checking bench and reset test |
 | flow/ | the kit's stock OpenROAD flow on the control logic |
