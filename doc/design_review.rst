@@ -303,12 +303,13 @@ settles after SAMPLE falls when tracking is short.
      - Two whole-circuit decks stop with 'Timestep too small' at the same nodes in two CI runs
        (xdut.xtdc.startb at fast_hot, xdut.sample at tt), so their rows have no value.
      - blocks function and coarse-step error
-     - not found yet. The cdac deck at tt stops at 294.619 ns, as the delay line's last tap crosses
-       mid-supply and DONE starts to rise, in a conversion in which the replica line runs;
-       SAMPLE itself is quiet then (0 V, its flop steady), so the node named is not where the
-       event is. Short TDC-alone decks at fast_hot around START did not stop
-     - every whole-circuit deck at every corner in the CI run; the rows with no value stay
-       listed
+     - not found. Each stop saved so far comes as a delay-line stage switches after the capture
+       (the cdac deck at tt at 294.619 ns, a front-end deck at tt at 599.351 ns, the top bench's
+       sine deck of conversions 18 to 25 at tt at 488.558 ns), and the node named (SAMPLE, CLR,
+       CLK) is a quiet input held at a rail; short TDC-alone decks at fast_hot around START did
+       not stop
+     - every whole-circuit deck at every corner in the CI run: one stopped (top, tt), so
+       function, power and the range codes at tt stay listed
    * - X4
      - The startup bench runs past its 30-minute time-out at every corner, and the loop locks in
        about 1,450 ns at slow_cold.
@@ -316,7 +317,7 @@ settles after SAMPLE falls when tracking is short.
      - an acquisition mode after the power-up preset, until a second timer has charged: a launch
        every 2nd period, a second pump pair of 18 uA, and VBM on the loop node through a
        transmission gate; RM of 17 kohm after it. The preset is still 134 mV from lock at
-       slow_cold (listed)
+       slow_cold, and at fast_hot from 0 the mode now ends before lock (listed)
      - startup bench at every corner from the loop node at 0 and at the rail (row startup),
        with its CPU time in its log; stability bench prints the loop's margin in tracking and in
        acquisition

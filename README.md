@@ -24,83 +24,51 @@ differ between the coarse and the fine decision.
 ## Results
 
 Every figure below is from the schematic (leaf cells as transistors with estimated wire loads,
-the logic as its synthesised netlist on the kit's cells); nothing is drawn or extracted yet. The
-run that made each figure is named beside it.
+the logic as its synthesised netlist on the kit's cells); nothing is drawn or extracted yet. All
+come from one CI run (`.ci/run`, `signoff run signoff/thrumel.toml`) on a fresh clone of the
+commit "Pending: start-up met with the loop's acquisition mode...", with an empty HOME on 8
+cores, in 61.4 minutes, except the tt column of the top bench, whose sine deck of conversions 18
+to 25 stopped there with 'Timestep too small' (design failures, Whole converter): that column
+comes from the top bench at tt (`signoff sim`, run `build/sim/top_tt_before`) on the commit
+"Top bench: the range bench's TEST conversions at the corner...", before the ramp's helper sinks
+and the logic's re-timing. The top bench trims at 1.2 V and 27 C with each corner's process and
+converts with TRIM, F0 and k frozen.
 
-| row | limit | tt | slow_cold | fast_hot | run |
+| row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| sampler SFDR, 19/64 fs, 0.8 Vppd | >= 62 dB | 85.4 | 84.7 | 88.1 | sampler bench |
-| ramp INL over 24 LSB | <= 0.3 mV | 0.017 | 0.021 | 0.014 | ramp bench |
-| ramp slope drift, nominal code, to the corner's supply and temperature | -1.5 .. 1.5 % | 0 | 0.78 | -0.05 | ramp bench |
-| ramp trim search, R x C -18..+24%, g of the chosen codes (Td 0.694 ns) | 0.985 .. 1.000 | 0.9876 .. 0.9974 | 0.9883 .. 0.9965 | 0.9875 .. 0.9974 | ramp bench |
-| stability, smallest phase margin | >= 45 deg | 49.6 | 51.3 | 64.6 | stability bench |
-| start-up, bias within 2% | <= 1000 ns | 51 | 88 | 42 | startup bench |
-| comparator offset difference sigma, 30 samples | <= 1.0 mV | 0.947 (all resolved) | | | comparator bench |
-| comparator CT delay | <= 1.5 ns (tt), <= 2.0 ns | 2.00 ns | 2.05 ns | 2.11 ns | comparator bench |
-| TDC stage delay | (0.694 ns planned, locked) | 0.806 ns | 1.177 ns | 0.614 ns | tdc bench (line without its loop) |
-| coarse-step error | <= 7.8 mV | 0.000 | no conversion ends in its period | 2.31 | cdac bench |
-| underflow, TEST at -8 LSB | F = 0 | 0 | 0 | 0 | range bench |
-| overflow, TEST at +21 LSB | F = 24 | 24 | 22 | 24 | range bench |
-| trim at 1.2 V 27 C: TRIM, g | 0.985 .. 1.000 | 14, 0.9967 | 9, 0.9942 | 14, 0.9875 | range and top benches |
-| function, worst code error after correction | <= 1.5 LSB | 4.09 | 1.66 (16 codes) | 3.35 | top bench |
-| function, conversions missed or out of 1..23 | 0 | 0 | 32 of 34 | 0 | top bench |
-| F0, k to a fraction (TEST at 1.2 V 27 C) | | 3.49, 15.23 | | 3.73, 16.42 | top bench |
-| longest conversion, shortest tracking | | 43.4 ns, 6.2 ns | | 34.0 ns, 15.7 ns | top bench |
-| power, logic included | <= 0.8 mW (tt) | 0.671 | | 0.886 | top bench |
-| logic bench failures | 0 | 0 | | | logic bench (Icarus, RTL around the model) |
-| logic outputs unknown after reset | 0 | 0 | | | logic bench (Icarus) |
-| routing violations | 0 | 0 | | | flow bench (stock ORFS flow) |
-| worst slack, slow and fast, 5% derate | >= 0 ns | 0.039 | | | flow bench |
+| sampler SFDR, 19/64 fs, 0.8 Vppd | >= 62 dB | 85.39 | 84.58 | 88.05 | sampler |
+| ramp INL over 24 LSB | <= 0.3 mV | 0.011 | 0.017 | 0.029 | ramp |
+| ramp slope drift to the corner's supply and temperature | -1.5 .. 1.5 % | 0 | 0.76 | -0.13 | ramp |
+| ramp trim search over R x C -18..+24%, g of the chosen codes | 0.985 .. 1.000 | 0.9937 .. 0.9951 | 0.9880 .. 0.9971 | 0.9877 .. 0.9957 | ramp |
+| stability, smallest phase margin | >= 45 deg | 48.7 | 50.1 | 54.1 | stability |
+| start-up, bias within 2% and the loop locked | <= 1000 ns | 582 | 492 | **1900** (not locked from 0) | startup |
+| TDC stage delay drift from 1.2 V 27 C (locked) | -1 .. 1 % | -0.003 | -0.19 | +0.10 | tdc |
+| TDC split of conversions | <= 0.2 % | 0.078 | 0.058 | 0.057 | tdc |
+| comparator offset difference sigma, 30 samples | <= 1.0 mV | 0.949 | | | comparator |
+| comparator CT delay | <= 1.5 ns (tt), <= 2.0 ns | **1.99** | **2.04** | **2.10** | comparator |
+| preamp gain (plan >= 14) | | 15.2 | 19.3 | 9.8 | comparator |
+| residue nonlinearity | <= 0.3 LSB | 0.035 | 0.028 | 0.039 | residue |
+| fine position off its line, coarse codes 1 to 30, 7.5 ns of tracking | <= 1.0 LSB | 0.782 | 0.852 | 0.324 | frontend |
+| coarse-step error | <= 7.8 mV | 1.754 | 0.448 | 0.687 | cdac |
+| TRIM and g at 1.2 V 27 C | 0.985 .. 1.000 | 26, 0.9937 | 50, 0.9944 | 6, 0.9889 | top |
+| F0, k (TEST at 1.2 V 27 C, to a fraction) | | 4.01, 16.06 | 3.90, 16.03 | 5.04, 16.06 | top |
+| function, worst code error after correction | <= 1.5 LSB | 0.641 | 0.982 | 0.621 | top |
+| codes against the held top-plate value, worst | | 1.49 | 1.29 | 0.64 | top |
+| sine fit of the codes: rms residual, SINAD | | 0.30 LSB, 53.7 dB | 0.35 LSB, 52.4 dB | 0.29 LSB, 53.9 dB | top |
+| sine fit of the held top-plate values: gain, rms residual, H2 | | -0.04%, 0.005, 0.001 LSB | -0.03%, 0.012, 0.006 LSB | -0.00%, 0.004, 0.001 LSB | top |
+| conversions missed or out of 1..23 | 0 | 0 | 0 | 0 | top |
+| underflow (TEST at -8 LSB), overflow (TEST at +21 LSB) | F = 0, F = 24 | 0, 24 | 0, 24 | 0, 24 | top |
+| longest conversion, shortest tracking | | 35.3, 14.2 ns | 42.2, 7.2 ns | 30.1, 19.6 ns | top |
+| power, logic included | <= 0.8 mW (tt) | 0.728 | 0.610 | 1.046 | top |
+| logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | logic (Icarus) |
+| routing violations, worst slack (slow and fast, 5% derate) | 0, >= 0 ns | 0, 0.086 | | | flow (stock ORFS flow) |
 
-The sampler, ramp, stability, startup and comparator figures, and the coarse-step, range, top,
-logic and flow figures, come from the CI run (`.ci/run`, `signoff run signoff/thrumel.toml`) on a
-fresh clone of commit "Pending and failures: the top bench at tt on the new comparator and ramp...",
-with an empty HOME on 8 cores, which ended SIGNOFF OPEN; all are from the schematic. The offset
-sigma is over 30 mismatch samples at tt; the TDC figures are from the earlier tdc bench runs of the
-line without its loop. The top bench trims at 1.2 V and 27 C with each corner's process and
-converts with TRIM, F0 and k frozen. At slow_cold a conversion still overruns its period, because
-the stage delay is not locked, so every other conversion is lost; in that run the top bench
-stopped there because no even conversion gave a code for its even-odd figure; it now leaves that
-figure out and says so, and a second CI run on a fresh clone of commit "Failures: tap vectors in
-.control..." (SIGNOFF OPEN, 33.2 minutes, 250 CPU minutes) read 32 of the 34 conversions missed or
-out of range at slow_cold, the longest conversion 63.5 ns, and 1.66 LSB over the 16 codes it gave.
-The cdac bench found no PRE within the first conversion's period at slow_cold. At tt the errors bow with the coarse code (design
-failures, Whole converter). The ramp bench's CPU time is 77 s at tt, 75 s at slow_cold and 84 s at
-fast_hot (ramp's own runs). The model's rows are not built.
-
-Since that run the comparator's input pair is parted from the top plates while they track, the
-ramp's N-side rest is faster, the TDC's delay-locked loop is in the converter and the control
-logic is re-timed; the table above has not been refreshed by a CI run of those changes. Figures
-measured on them by `signoff sim` of single benches (schematic) are: offset difference sigma
-0.949 mV over 30 samples at tt; CT delay 1.99 / 2.04 / 2.10 ns; locked stage delay 0.6963 /
-0.6943 / 0.6985 ns with a drift of at most 0.17% and a split of at most 0.068% (tdc bench; with
-the acquisition mode and the 17 kohm main feed 0.6972 / 0.6946 / 0.6992 ns, drift -0.003 / -0.19
-/ +0.10%, split 0.078 / 0.058 / 0.057%, 430 / 354 / 426 CPU s, runs `build/sim/tdc_tt`,
-`tdc_slow_cold`, `tdc_fast_hot`); residue
-nonlinearity 0.035 LSB at tt (residue bench); range F = 0 and 24 at tt and fast_hot; and, before the
-ramp and logic changes, function_tt 1.555 LSB with one conversion (fine code 0) out of 34 missed,
-F0 3.586, k 15.615, TRIM 25 (top bench at tt on the commit "Merge branch 'dll'"). A deck of
-`scripts/deck_timing.tcl` reads the longest conversion at 45.0 / 36.0 / 31.9 ns at slow_cold / tt /
-fast_hot with the re-timed logic. With the loop's acquisition mode (TDC below), the start-up bench
-(`signoff sim` of the startup bench, runs `build/sim/startup_tt`, `startup_slow_cold`,
-`startup_fast_hot2`) reads the loop locked 202 / 464 / 421 ns after the supply ramp from a loop
-node at 0 and 511 / 703 / 406 ns from the rail at tt / slow_cold / fast_hot, the ramp's currents
-(means over a CLK period) within 2% after 84 / 121 / 69 ns, ready_ns 511 / 703 / 421, in 557 /
-441 / 502 CPU s for the bench's two runs; the stability bench reads the DLL's margin as
-83.7 / 84.5 / 84.9 degrees at tt / slow_cold / fast_hot in tracking and 50.6 / 55.3 / 54.1 in
-acquisition (runs `build/sim/stability_tt`, `stability_slow_cold`, `stability_fast_hot`), the
-row's smallest margin 49.7 / 51.0 / 54.1. The range bench at tt on the same circuit reads F = 0
-and 24, TRIM 26, g 0.9946, lock points 0.5756 V at test and at the corner (`build/sim/range_tt`).
-
-Since then the ramp's outputs also have helper sinks that SAMPLE enables while the top plates
-track, and a copy of the N ramp cap that balances CN's reset on VRN (design failures, Ramp). On
-that schematic `signoff sim` read: ramp INL 0.011 / 0.017 / 0.029 mV, slope drift 0 / 0.76 /
--0.13%, trim g 0.9937 .. 0.9951 / 0.9880 .. 0.9971 / 0.9877 .. 0.9957 (tt / slow_cold / fast_hot,
-build/sim/ramp_tt, ramp_sc, ramp_fast_hot); smallest phase margin 48.7 / 50.1 / 57.1 degrees, the
-VRN loop's, with the helper loops at 102 degrees or more (build/sim/stab_*); start-up at slow_cold
-1503 ns, set by the bench's currents with the TDC's loop (build/sim/startup_sc).
-
-Rows not met, and parts not built, are listed in `signoff/pending` with their reasons.
+Bold figures miss their row and stand in `signoff/pending`, with the rows that the stopped deck
+left without a value at tt (function, power and the range codes). At slow_cold the low codes read up to
+14.5 LSB high in the CI run before this one, because the ramp outputs, dragged up through the 8
+ramp units while the top plates tracked, were still settling when SAMPLE fell; with the ramp's
+helper sinks and 7.2 ns of tracking the worst error there is 0.98 LSB and the held values fit a
+sine to 0.012 LSB rms. The model's rows are not built.
 
 ## Crossings
 
@@ -134,10 +102,12 @@ faster VRN follower, ran at the crossings on the commit "Merge branch 'hist'":
 | TDC stage delay at test / drift to the crossing | -1 .. 1 % | 0.6956 ns / -0.18 | 0.6977 ns / -0.10 | 0.6955 ns / -0.16 | 0.6978 ns / +0.04 |
 | TDC split of conversions | <= 0.2 % | **0.213** | 0.014 | 0.066 | 0.023 |
 
-Every block worked at every crossing. Three figures miss there, and are listed in signoff/pending:
-the CT delay at both fast crossings, as at the corners (ct_delay); the ramp's VRN loop at ss with
-fast passives, 44.5 degrees against 45 (crossing_vrn_margin); and the TDC's split at ss_low_cold,
-0.213% against 0.2% (crossing_tdc_split). The start-up time misses its row at every crossing, as at
+Every block worked at every crossing. Three figures missed there: the CT delay at both fast
+crossings, as at the corners (ct_delay); the ramp's VRN loop at ss with fast passives, 44.5
+degrees against 45, which reads 45.03 degrees with the ramp's helper sinks (stability bench at
+that crossing, `signoff sim`); and the TDC's split at ss_low_cold, 0.213% against 0.2%
+(crossing_tdc_split). The crossings were not run again with the ramp's helper sinks, the loop's
+acquisition mode or the front-end bench, except that one stability run. The start-up time misses its row at every crossing, as at
 the corners, because the loop's cold-start lock takes 1,350 to 1,420 ns (thrumel:spec:startup,
 tdc_dll). The preamp's gain falls below the plan's 14 with fast transistors and heat, as at
 fast_hot. CPU time: sampler and ramp together 119 to 125 s a crossing, the comparator 59 to 64 s,
@@ -168,7 +138,16 @@ coarse-step row names the cdac bench, and benches share no results, so the cdac 
 lock run a corner of its own (no trim; its residues do not depend on it). The front-end bench
 locks once a corner and runs three decks of ten conversions under ideal SAR codes. The range
 bench, which CI no longer runs, is the short conversion of `make`, on `benches/conversion.toml`.
-@CPU@
+In the CI run above the whole `.ci/run` took 61.4 minutes on 8 cores, with 15 to 23 processes
+running most of the time, against the plan's 30 minutes; its user time was not measured. ngspice's
+logged analysis times of that run, summed over each bench's decks and corners (with so many runs
+at once these are nearer elapsed than CPU time): top 35,114 s (sine decks 2,210 to 2,540 s each),
+cdac 8,767 s (decks 1,270 to 1,550 s), frontend 6,644 s, startup 3,502 s, tdc 2,687 s; the
+sampler, comparator, residue, ramp and stability decks and the logic and flow benches took the
+rest of the first 20 minutes. The top bench at tt alone (`build/sim/top_tt_before`, 8 to 10
+processes on the machine) logged 1,537 to 1,583 s for each sine deck of about 15,000 points,
+312 s for the TEST deck, 387 s for the range deck, 74 s for its one lock run and 47 to 68 s for
+each trim deck. No run was timed on two cores.
 
 Simulation cost of the whole-circuit decks, from the schematic. Every whole-circuit deck logs
 ngspice's `rusage all` (timepoints, rejected points, iterations, analysis time in CPU seconds),

@@ -542,6 +542,16 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   so nothing in the start gate was changed, and the whole top deck at fast_hot was not run.
   Open.
 
+- **Cold start at fast_hot after the ramp's change.** In the fresh-clone CI run the start-up
+  bench at fast_hot from a loop node at 0 read ready_ns 1900, the end of its run: the acquisition
+  mode ended 518 ns after the preset with the phase error at 3.7 ns, where on the TDC's own
+  branch, with the ramp before its helper sinks, it had locked within the mode (421 ns); the
+  tracking pump then brought it to -1.35 ns by 1.7 us, still outside the 1 ns lock window. From
+  the rail it locked at 302 ns, and tt and slow_cold read 582 and 492 ns. Most likely the ramp's
+  IB_TDC, now taken through the NB filter and beside the helper sinks, settles later, and the
+  acquisition timer, fed from IB_TDC, and the lock both follow it. Open: an acquisition mode that
+  ends on the phase error rather than on a timer, or a longer timer checked at every corner.
+
 ## Whole converter
 
 - **Tap vectors in .control.** The top bench's first run with the delay line's taps saved ended
@@ -635,8 +645,18 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   and the only nodes moving were the delay line's last stage (X[23] at 0.42 V, TAP[23] at
   0.55 V rising, DB falling, DONE starting to rise), in conversion 4, in which the replica line
   runs (its edge near stage 50). The capture had fired long before (STOP high, SETB low); node
-  O1 of the STOP/DONE gate sat at 0.33 V, held through a PMOS. Cause not found; the same deck on
-  the merged design is in `build/sim/cdac2_tt`.
+  O1 of the STOP/DONE gate sat at 0.33 V, held through a PMOS. On the merged design (the
+  logic's re-timing, the ramp's helper sinks, the loop's acquisition mode) the same bench ran
+  through (`build/sim/cdac2_tt`, coarse-step error 1.754 mV), but in the fresh-clone CI run of
+  the commit "Pending: start-up met..." the top bench's sine deck of conversions 18 to 25 at tt
+  stopped the same way at 488.558 ns, trouble with node clk, 3.6 ns after a CLK fall, in a
+  conversion's fine phase; and the front-end bench's third deck at tt, on the TDC before the
+  acquisition mode (`build/sim/fe2_tt`), stopped at 599.351 ns, trouble with node clr. A copy of
+  that deck with the TDC's nodes saved (`build/debug/fe`) stopped at the same instant: CT_OUT had
+  risen and the capture strobe STB had closed the latches about 1 ns before, and the only node
+  moving was TAP[22], just starting to rise. In each stop the node named is a quiet input held at
+  a rail by a kit cell, and the event is a delay-line stage switching after the capture. Cause not
+  found; the rows that the stopped top deck leaves without a value at tt are listed.
 
 ## Benches
 
