@@ -142,9 +142,9 @@ In the CI run above the whole `.ci/run` took 61.4 minutes on 8 cores, with 15 to
 running most of the time, against the plan's 30 minutes; its user time was not measured. ngspice's
 logged analysis times of that run, summed over each bench's decks and corners (with so many runs
 at once these are nearer elapsed than CPU time): top 35,114 s (sine decks 2,210 to 2,540 s each),
-cdac 8,767 s (decks 1,270 to 1,550 s), frontend 6,644 s, startup 3,502 s, tdc 2,687 s; the
-sampler, comparator, residue, ramp and stability decks and the logic and flow benches took the
-rest of the first 20 minutes. The top bench at tt alone (`build/sim/top_tt_before`, 8 to 10
+cdac 8,767 s (decks 1,270 to 1,550 s), frontend 6,644 s, startup 3,502 s, tdc 2,687 s (the
+sampler, comparator, residue, ramp and stability decks and the logic and flow benches are not
+summed here). The top bench at tt alone (`build/sim/top_tt_before`, 8 to 10
 processes on the machine) logged 1,537 to 1,583 s for each sine deck of about 15,000 points,
 312 s for the TEST deck, 387 s for the range deck, 74 s for its one lock run and 47 to 68 s for
 each trim deck. No run was timed on two cores.
