@@ -347,3 +347,9 @@ settles after SAMPLE falls when tracking is short.
      - logic bench cases at +0.6 V and -0.6 V, RST_N low in the SAR and while the TDC runs,
        TEST raised and lowered in the SAR and in the fine phase, one period with no CLK edge
        (row logic_bench)
+   * - X8
+     - The offset difference between the two paths misses 1 mV at fast_hot on the schematic,
+       where the preamp's gain falls to 9.8.
+     - blocks offset rows
+     - none yet
+     - comparator bench with 30 samples at every corner, when the comparator is drawn

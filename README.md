@@ -2,7 +2,9 @@
 
 Thrumel is a 9-bit, 20 MS/s element-level ADC IP on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to
 85 C), one converter per transducer element of a transesophageal 3D echo probe. Full scale is
-1.0 Vppd. A 5-bit monotonic SAR finds the coarse code on a bootstrapped, top-plate-sampled C-DAC,
+1.0 Vppd, and the inputs' common mode is 0.35 V, the value at which every row was measured: at
+0.45 V and 1.08 V the preamplifier's PMOS tail leaves saturation (design review, R4), so the
+usual mid-supply 0.6 V is outside the design. A 5-bit monotonic SAR finds the coarse code on a bootstrapped, top-plate-sampled C-DAC,
 and the residue is resolved into 4 fine bits by a ramp injected into the C-DAC and a 24-stage
 delay-line TDC, with 4 LSB of over-range on each side. One preamplifier feeds both the SAR's
 dynamic latch and the ramp phase's continuous-time stages, so only the two second stages' offsets
@@ -38,13 +40,13 @@ converts with TRIM, F0 and k frozen.
 |---|---|---|---|---|---|
 | sampler SFDR, 19/64 fs, 0.8 Vppd | >= 62 dB | 85.39 | 84.58 | 88.05 | sampler |
 | ramp INL over 24 LSB | <= 0.3 mV | 0.011 | 0.017 | 0.029 | ramp |
-| ramp slope drift to the corner's supply and temperature | -1.5 .. 1.5 % | 0 | 0.76 | -0.13 | ramp |
+| ramp slope drift to the corner's supply and temperature, on the ramp bench's C-DAC stand-in without the comparator's input | -1.5 .. 1.5 % | 0 | 0.76 | -0.13 | ramp |
 | ramp trim search over R x C -18..+24%, g of the chosen codes | 0.985 .. 1.000 | 0.9937 .. 0.9951 | 0.9880 .. 0.9971 | 0.9877 .. 0.9957 | ramp |
 | stability, smallest phase margin | >= 45 deg | 48.7 | 50.1 | 54.1 | stability |
 | start-up, bias within 2% and the loop locked | <= 1000 ns | 582 | 492 | **1900** (not locked from 0) | startup |
 | TDC stage delay drift from 1.2 V 27 C (locked) | -1 .. 1 % | -0.003 | -0.19 | +0.10 | tdc |
 | TDC split of conversions | <= 0.2 % | 0.078 | 0.058 | 0.057 | tdc |
-| comparator offset difference sigma, 30 samples | <= 1.0 mV | 0.949 | | | comparator |
+| comparator offset difference sigma, 30 samples | <= 1.0 mV | 0.949 | | fails | comparator |
 | comparator CT delay | <= 1.5 ns (tt), <= 2.0 ns | **1.99** | **2.04** | **2.10** | comparator |
 | preamp gain (plan >= 14) | | 15.2 | 19.3 | 9.8 | comparator |
 | residue nonlinearity | <= 0.3 LSB | 0.035 | 0.028 | 0.039 | residue |
