@@ -182,9 +182,11 @@ module thrumel_ctrl (
   assign PRE = pre_late & conv;
   thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
 
-  // TDC start, behind RUN by about the comparator's continuous-time delay (2.0 ns)
+  // TDC start, one short cell behind RUN. The TDC opens its window four locked stage
+  // delays later, which tracks the comparator's continuous-time delay over supply and
+  // temperature where a chain of kit cells does not.
   logic run_late;
-  thrumel_delay #(.STAGES(5)) delay_start (.A(RUN), .X(run_late));
+  thrumel_delay #(.STAGES(1), .KIND(1)) delay_start (.A(RUN), .X(run_late));
   assign START = run_late & RUN;
 
   // results
