@@ -2,8 +2,8 @@
 # Whole converter on transistors at one corner, as a tester would use it: the DLL's
 # lock points found by replica-only runs, the trim search and two TEST conversions at 1.2 V and 27 C with this corner's process, then
 # 32 conversions of a 0.8 Vppd sine at 1249/4096 fs at the corner's own supply and
-# temperature, TRIM, F0 and k frozen, and TEST conversions beyond both ends of the fine
-# range there (8 LSB below zero must give F = 0, 21 LSB above it F = 24).
+# temperature, TRIM, F0 and k frozen, and TEST conversions there from 8 LSB below the fine
+# range to 5 LSB above it (the over-range on each side, and F = 0 and F = 24 beyond it).
 # Figures go to stdout as 'name = value'; everything else goes to the run folder.
 set here [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
 source [file join $here converter.tcl]
@@ -87,14 +87,22 @@ foreach chunk {{2 9} {10 17} {18 25} {26 33}} {
     lappend runs [list $name $channel $map $shift [expr {$to - $from}]]
 }
 
-# TEST conversions beyond both ends of the fine range at the corner's own supply and
-# temperature, after a TEST conversion at 0
-if {[catch {
-    set deck [converter::deck $trim [list 0.0 [expr {-8 * $lsb}] [expr {21 * $lsb}]] {1 1 1} "" $save \
-        [file join $folder range.txt] $ic_corner]
-    lappend runs [list range [spice::start $folder range "TEST conversions beyond both ends of the fine range, TRIM = $trim" "$preamble\n$deck"] \
-        {-1 under over} 0 0]
-} message]} { fail $message }
+# TEST conversions over the fine range and beyond both its ends at the corner's own
+# supply and temperature, as two decks, each after a warm-up conversion: 0, 8 and 16 LSB
+# for the line of the fine position, the over-range on each side to 4 LSB, and 8 LSB
+# below zero and 21 above it for the clamps
+set range_low {0 -2 -3 -3.5 -4 -8}
+set range_high {8 16 18 19 20 21}
+foreach name {range_low range_high} {
+    set residues [set $name]
+    set levels [concat [lindex $residues 0] $residues]
+    if {[catch {
+        set deck [converter::deck $trim [lmap r $levels {expr {$r * $lsb}}] [lrepeat [llength $levels] 1] "" $save \
+            [file join $folder $name.txt] $ic_corner]
+        lappend runs [list $name [spice::start $folder $name "TEST conversions at $residues LSB, TRIM = $trim" "$preamble\n$deck"] \
+            [concat -1 [lmap r $residues {string cat test $r}]] 0 0]
+    } message]} { fail $message }
+}
 
 # ---- each conversion's timing and codes ----
 proc column {vector} { return [converter::column $::save $vector] }
@@ -202,7 +210,7 @@ foreach run $runs {
         if {[dict exists $result missing]} { append line ", missing: [dict get $result missing]" }
         note $line
     }
-    if {$name ni {test range}} {
+    if {$name ni {test range_low range_high}} {
         if {[catch {set values [spice::values $log {i_vdda i_vddd i_vref}]} message]} { fail $message }
         set parts [dict create \
             vdda [expr {-$vdd * [dict get $values i_vdda]}] \
@@ -316,13 +324,41 @@ set ct_test [expr {[tcl::mathop::+ {*}$test_ct] / [llength $test_ct]}]
 set power [expr {$power_sum / $power_time * 1e3}]
 note "bench: [expr {[clock seconds] - $started}] s"
 
-# the fine code of both TEST conversions beyond the fine range
-set range_codes {}
-foreach n {under over} {
-    set result [dict get $results $n]
-    if {![dict exists $result ready] || ![dict get $result ready]} { fail "the TEST conversion beyond the fine range ($n) did not finish" }
-    lappend range_codes [dict get $result fine]
+# ---- TEST conversions at the corner: the line of the fine position through 0, 8 and
+# 16 LSB, each code beyond the range against it, and the clamps at -8 and +21 LSB ----
+set tested [dict create]
+foreach residue [concat $range_low $range_high] {
+    set result [dict get $results test$residue]
+    if {![dict exists $result ready] || ![dict get $result ready]} { fail "the TEST conversion at $residue LSB did not finish" }
+    dict set tested $residue $result
 }
+set inside {}
+set inside_positions {}
+foreach residue {0 8 16} {
+    set result [dict get $tested $residue]
+    if {![dict exists $result position]} { fail "the TEST conversion at $residue LSB gave no fine position" }
+    lappend inside $residue
+    lappend inside_positions [dict get $result position]
+}
+if {[catch {
+    set line [codes::position_line $inside $inside_positions]
+    lassign $line intercept slope
+    foreach side {below above} edge {0 16} residues [list [lrange $range_low 1 end-1] [lrange $range_high 2 end-1]] {
+        set codes_beyond [lmap r $residues {dict get $tested $r fine}]
+        set overrange($side) [codes::overrange $line $residues $codes_beyond 0.75 $edge $side]
+    }
+} message]} { fail $message }
+foreach residue [lsort -real [dict keys $tested]] {
+    set result [dict get $tested $residue]
+    set expected [expr {$intercept + $slope * $residue}]
+    note [format "TEST at %+5.1f LSB: top plates %+7.2f mV (%+6.2f LSB) at SAMPLE's fall, F = %2d, position %s, line %6.2f, F off the line %+5.2f" \
+        $residue [expr {[dict get $result held] * 1e3}] [expr {[dict get $result held] / $lsb}] [dict get $result fine] \
+        [expr {[dict exists $result position] ? [format %6.3f [dict get $result position]] : "  none"}] \
+        $expected [expr {[dict get $result fine] - $expected}]]
+}
+note [format "line of the fine position: %.3f + %.4f r; over-range %.1f LSB below 0 and %.1f LSB above 16" \
+    $intercept $slope $overrange(below) $overrange(above)]
+set range_codes [list [dict get $tested -8 fine] [dict get $tested 21 fine]]
 
 puts [format "trim_code = %d" $trim]
 puts [format "gain_g = %.4f" $gain]
@@ -361,6 +397,10 @@ if {$positions ne ""} {
     note "residue margins: not measured, since no sine conversion gave a fine position"
 }
 if {$parity ne ""} { puts [format "parity_lsb = %.3f" $parity] }
+puts [format "overrange_low_lsb = %.1f" $overrange(below)]
+puts [format "overrange_high_lsb = %.1f" $overrange(above)]
+puts [format "corner_line_f0 = %.3f" $intercept]
+puts [format "corner_line_slope = %.4f" $slope]
 puts "f_under = [lindex $range_codes 0]"
 puts "f_over = [lindex $range_codes 1]"
 puts "vlock_test_v = [dict get $locks lock_test]"

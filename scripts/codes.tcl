@@ -188,3 +188,49 @@ proc codes::sine_fit {values instants frequency} {
     return [dict create amplitude [expr {hypot($s, $c)}] phase [expr {atan2($c, $s)}] offset $offset \
         rms [expr {sqrt($sum / [llength $values])}] h2 [expr {hypot($s2, $c2)}] h3 [expr {hypot($s3, $c3)}]]
 }
+
+# Over-range on one side of the fine range. LINE is {a b}, the straight line p = a + b r
+# through the fine positions of conversions inside the range; RESIDUES and CODES are
+# the conversions beyond it. A code lies on the line when it is within TOLERANCE of
+# a + b r (half a code of quantisation and some slack). From EDGE (0 or 16 LSB) outward,
+# in SIDE 'below' or 'above', the residues are taken in order of their distance from
+# EDGE; the over-range is the distance of the last one on the line before the first that
+# is not (0 when the nearest one is already off it).
+proc codes::overrange {line residues codes tolerance edge side} {
+    if {[llength $line] != 2} { error "codes: a line needs an intercept and a slope, not '$line'" }
+    lassign $line intercept slope
+    foreach value [list $intercept $slope $tolerance $edge] { check_number $value "line setting" }
+    if {$slope <= 0} { error "codes: the line's slope $slope is not positive" }
+    if {$side ni {below above}} { error "codes: side '$side' is neither below nor above" }
+    if {[llength $residues] != [llength $codes] || [llength $residues] == 0} {
+        error "codes: [llength $residues] residues against [llength $codes] codes"
+    }
+    set beyond {}
+    foreach residue $residues code $codes {
+        check_number $residue "residue"
+        check_number $code "code"
+        set distance [expr {$side eq "below" ? $edge - $residue : $residue - $edge}]
+        if {$distance <= 0} { error "codes: residue $residue is not $side $edge" }
+        lappend beyond [list $distance [expr {abs($code - $intercept - $slope * $residue) <= $tolerance}]]
+    }
+    set reach 0.0
+    foreach entry [lsort -real -index 0 $beyond] {
+        lassign $entry distance on_line
+        if {!$on_line} break
+        set reach [expr {double($distance)}]
+    }
+    return $reach
+}
+
+# Straight line p = a + b r through fine POSITIONS at RESIDUES (LSB): returns {a b}
+proc codes::position_line {residues positions} {
+    if {[llength $residues] != [llength $positions]} {
+        error "codes: [llength $residues] residues against [llength $positions] positions"
+    }
+    if {[llength [lsort -unique -real $residues]] < 2} { error "codes: a line needs two residues or more" }
+    foreach residue $residues position $positions {
+        check_number $residue "residue"
+        check_number $position "position"
+    }
+    return [least_squares [lmap residue $residues {list 1.0 $residue}] $positions]
+}

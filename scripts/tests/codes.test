@@ -134,6 +134,59 @@ test corrected-dnl-known {at g = 1 every output code is exactly 1 LSB wide} -bod
     format %.3f [mapping_dnl 1.0 0.4]
 } -result 0.000
 
+
+test position-line-known {positions 4 + r give the line {4 1}} -body {
+    lmap x [codes::position_line {0 8 16} {4.0 12.0 20.0}] {format %.6f $x}
+} -result {4.000000 1.000000}
+test position-line-order {the line does not depend on the order of its points} -body {
+    lmap x [codes::position_line {16 0 8} {20.5 4.5 12.5}] {format %.6f $x}
+} -result {4.500000 1.000000}
+test position-line-one-residue {one residue gives no line} -body {
+    codes::position_line {8 8} {12.0 12.1}
+} -returnCodes error -match glob -result {*two residues*}
+test position-line-garbled {a garbled position fails} -body {
+    codes::position_line {0 8} {4.0 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+# the line p = 4 + r: residue -4 lies at code 0 and +20 at code 24
+test overrange-below-known {codes 2, 1, 0 at -2, -3, -4 reach 4 LSB below} -body {
+    codes::overrange {4.0 1.0} {-2 -3 -4} {2 1 0} 0.75 0 below
+} -result 4.0
+test overrange-above-known {codes 22, 23, 24 at 18, 19, 20 reach 4 LSB above 16} -body {
+    codes::overrange {4.0 1.0} {18 19 20} {22 23 24} 0.75 16 above
+} -result 4.0
+test overrange-stops-at-miss {a code 0 at -3, one code short of its line, ends the reach at 2 LSB} -body {
+    codes::overrange {4.0 1.0} {-2 -3 -4} {2 0 0} 0.75 0 below
+} -result 2.0
+test overrange-order {the residues are walked from the edge outward whatever their order} -body {
+    list [codes::overrange {4.0 1.0} {-4 -2 -3} {0 2 0} 0.75 0 below] \
+         [codes::overrange {4.0 1.0} {-3 -4 -2} {0 0 2} 0.75 0 below]
+} -result {2.0 2.0}
+test overrange-clip {codes held at 24 from 19 LSB up, where the line reaches 23.0 and 24.0} -body {
+    codes::overrange {5.0 1.0} {18 19 20} {23 24 24} 0.75 16 above
+} -result 3.0
+test overrange-gain {a line of twice the slope puts the same codes off it} -body {
+    codes::overrange {4.0 2.0} {-2 -3 -4} {2 1 0} 0.75 0 below
+} -result 0.0
+test overrange-nearest-off {the nearest residue off the line gives 0} -body {
+    codes::overrange {4.0 1.0} {18 19} {21 23} 0.75 16 above
+} -result 0.0
+test overrange-wrong-side {a residue on the wrong side of the edge fails} -body {
+    codes::overrange {4.0 1.0} {-2 3} {2 7} 0.75 0 below
+} -returnCodes error -match glob -result {*not below*}
+test overrange-bad-side {a side other than below or above fails} -body {
+    codes::overrange {4.0 1.0} {-2} {2} 0.75 0 under
+} -returnCodes error -match glob -result {*neither below nor above*}
+test overrange-counts {residues and codes of unequal counts fail} -body {
+    codes::overrange {4.0 1.0} {-2 -3} {2} 0.75 0 below
+} -returnCodes error -match glob -result {*against*}
+test overrange-garbled {a garbled code fails} -body {
+    codes::overrange {4.0 1.0} {-2} {two} 0.75 0 below
+} -returnCodes error -match glob -result {*not a number*}
+test overrange-falling-line {a line that falls with the residue fails} -body {
+    codes::overrange {4.0 -1.0} {-2} {6} 0.75 0 below
+} -returnCodes error -match glob -result {*not positive*}
+
 cleanupTests
 
 # taps 1 ns apart from 1 ns: tap n passes at n + 1 ns
