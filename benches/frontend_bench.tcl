@@ -18,7 +18,7 @@ set trim 22
 
 # instants within a conversion, from its clock edge (ns): as the converter spaces
 # them at slow_cold, with 42.5 ns converting and 7.5 ns of tracking
-set timing {clear 1.0 clear_end 3.0 flip 18.0 pre 20.0 run 22.0 start 24.0 end 42.5 run_end 44.0}
+set timing {clear 1.0 clear_end 3.0 flip 18.0 pre 20.0 run 22.0 start 22.25 end 42.5 run_end 44.0}
 set steps {4.0 8.0 12.0 15.0}
 
 # coarse codes 1 to 30 alternating between both ends of the range; the ideal residues
@@ -109,7 +109,7 @@ proc lseq {count} {
 }
 
 set taps [lmap k [lseq 24] {string cat "v(xtdc.tap\[" $k "\])"}]
-set save [concat {v(sample) v(pre) v(start) v(ct_out) v(topp) v(topn) v(rampp) v(rampn)} $taps]
+set save [concat {v(sample) v(pre) v(xtdc.tw[3]) v(ct_out) v(topp) v(topn) v(rampp) v(rampn)} $taps]
 set columns [expr {[llength $save] + 1}]
 proc column {vector} { return [converter::column $::save $vector] }
 
@@ -143,15 +143,16 @@ foreach entry $decks {
         set next [converter::edge [expr {$n + 1}]]
         set fall [converter::crossing $rows [column v(sample)] $half fall $edge $next]
         set pre [converter::crossing $rows [column v(pre)] $half rise $edge $next]
-        set start [converter::crossing $rows [column v(start)] $half rise $edge $next]
-        if {$fall eq "" || $pre eq "" || $start eq ""} { fail "$name conversion $n: no SAMPLE fall, PRE or START rise" }
+        # the line's start, behind the TDC's four stages of start delay
+        set start [converter::crossing $rows [column {v(xtdc.tw[3])}] $half rise $edge $next]
+        if {$fall eq "" || $pre eq "" || $start eq ""} { fail "$name conversion $n: no SAMPLE fall, PRE or line start" }
         set instants {}
         foreach tap $taps {
             set instant [converter::crossing $rows [column $tap] $half rise $start $next]
             if {$instant eq ""} { fail "$name conversion $n (C = $code): the line did not run to its last tap" }
             lappend instants $instant
         }
-        # CT_OUT already high at START is an underflow, and no rise before the last tap an
+        # CT_OUT already high at the line's start is an underflow, and no rise before the last tap an
         # overflow: the position is then taken at the range's end, the least it can be off
         set stop [converter::crossing $rows [column v(ct_out)] $half rise $start $next]
         if {[converter::value_at $rows [column v(ct_out)] $start] > $half} {

@@ -45,7 +45,7 @@ if {[catch {
 set taps {}
 for {set k 0} {$k < 24} {incr k} { lappend taps "v(xdut.xtdc.tap\[$k\])" }
 set save [concat {v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0)
-    v(xdut.done) v(xdut.run) v(xdut.start) v(xdut.ct_out) v(xdut.topp) v(xdut.topn)} $taps]
+    v(xdut.done) v(xdut.run) v(xdut.xtdc.tw[3]) v(xdut.ct_out) v(xdut.topp) v(xdut.topn)} $taps]
 set columns [expr {[llength $save] + 1}]
 
 # the tester's two TEST levels, 0 and one coarse step, after a reset period
@@ -108,7 +108,8 @@ foreach name {range_low range_high} {
 proc column {vector} { return [converter::column $::save $vector] }
 set c_sample [column v(xdut.sample)]
 set c_run [column v(xdut.run)]
-set c_start [column v(xdut.start)]
+# the line's start: START behind the TDC's four stages of start delay
+set c_start [column {v(xdut.xtdc.tw[3])}]
 set c_ct [column v(xdut.ct_out)]
 set c_topp [column v(xdut.topp)]
 set c_topn [column v(xdut.topn)]
@@ -310,7 +311,7 @@ if {[dict get $counts 0] == 0 || [dict get $counts 1] == 0} {
     set parity [expr {[dict get $sums 0] / [dict get $counts 0] - [dict get $sums 1] / [dict get $counts 1]}]
 }
 
-# CT delay minus START's lag behind RUN, at the corner against the TEST conversions
+# CT delay minus the line's start behind RUN, at the corner against the TEST conversions
 if {$ct_start eq ""} { fail "no sine conversion gave a CT delay" }
 set test_ct {}
 foreach n {0 1} {

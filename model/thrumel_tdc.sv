@@ -1,4 +1,4 @@
-// Delay-line TDC: 24 stages of Td from START, capture at START & (STOP | DONE), parallel clear
+// Delay-line TDC: 24 stages of Td behind a start delay, capture at the delayed START & (STOP | DONE), parallel clear
 `timescale 1ns / 1ps
 
 module thrumel_tdc #(
@@ -11,11 +11,11 @@ module thrumel_tdc #(
   output logic              DONE
 );
 
-  // stage delays, unset ones nominal, and the START replica of the CT path (ns); aperture
-  // of the capture latches
+  // stage delays, unset ones nominal, and the start delay of four stages ahead of the
+  // line (ns); aperture of the capture latches
   real    td_nom   = 0.80;
   real    td [STAGES];
-  real    t_start  = 0.60;
+  real    t_start  = 3.20;
   real    aperture = 0.0;
   integer seed     = 37;
 
