@@ -35,7 +35,7 @@ module thrumel_tdc #(
     Q        = '0;
   end
 
-  // line: stage i passes the sum of the first i+1 delays after the replica
+  // line: stage i passes the sum of the first i+1 delays after the start delay
   always @(posedge START) begin
     t_edge = $realtime + t_start;
     for (int i = 0; i < STAGES; i++) begin
@@ -43,14 +43,20 @@ module thrumel_tdc #(
       t_tap[i] = t_edge;
       taps[i] <= #(t_edge - $realtime) 1'b1;
     end
-    armed <= #(t_start) 1'b1;
+  end
+
+  // the strobe arms at the end of the start delay, and only if START is still high:
+  // a START cut short never reaches the end of the delay stages
+  always @(posedge START) begin
+    #(t_start);
+    if (START) armed = 1'b1;
   end
 
   always @(negedge START) armed = 1'b0;
 
   assign DONE = taps[STAGES-1];
 
-  // STOP is a level: already high at START captures at once
+  // STOP is a level: already high when the strobe arms, it captures at once
   wire fire = armed & (STOP | DONE) & ~captured;
 
   always @(posedge fire) begin

@@ -173,14 +173,15 @@ module thrumel_ctrl (
   // TDC's clear (PRE eight cells after the start, as before the first decision
   // moved up a cell), so that step has settled too.
   // PRE follows the last decision by one long cell: the flip's 1C step and the
-  // latch's reset kick settle on the top plates together with the ramp's pre-step,
-  // for the five cells to RUN.
+  // latch's reset kick settle on the top plates together with the ramp's pre-step.
+  // RUN follows PRE by three cells, in which a residue below zero, lifted above it
+  // by the pre-step, also turns CT_OUT low before the TDC arms its strobe.
   logic clear_late;
   thrumel_delay #(.STAGES(2)) delay_clear_more (.A(clear_done), .X(clear_late));
   assign fine_go = armed & (test_conv ? clear_late : last_done);
   thrumel_delay #(.STAGES(1)) delay_pre (.A(fine_go), .X(pre_late));
   assign PRE = pre_late & conv;
-  thrumel_delay #(.STAGES(4)) delay_run (.A(PRE), .X(RUN));
+  thrumel_delay #(.STAGES(3)) delay_run (.A(PRE), .X(RUN));
 
   // TDC start, one short cell behind RUN. The TDC opens its window four locked stage
   // delays later, which tracks the comparator's continuous-time delay over supply and
@@ -191,7 +192,7 @@ module thrumel_ctrl (
 
   // results
   // The conversion ends on DONE. The TDC's stop latch holds its capture until the
-  // next clear, whatever START does, and START stays high for the RUN chain's four
+  // next clear, whatever START does, and START stays high for the RUN chain's three
   // cells after the conversion flag falls, so an overflow capture on DONE itself
   // has resolved long before the line is disarmed. DRDY rises one long cell after
   // DONE, when the encoder has settled. DONE counts only with START (low when a
