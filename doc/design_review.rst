@@ -353,3 +353,9 @@ settles after SAMPLE falls when tracking is short.
      - blocks offset rows
      - none yet
      - comparator bench with 30 samples at every corner, when the comparator is drawn
+   * - X9
+     - TEST codes within 4 LSB of the range ends leave their line: START drifts against the CT
+       delay, and the window starts inside the ramp's bend.
+     - blocks over-range
+     - four locked start stages; 3.12 um pre-step caps
+     - overrange rows; ramp inl_mv

@@ -212,9 +212,9 @@ s in the CI run: 88 CPU s (1.5 minutes) for each of its nine conversions.
 | thrumel | spice/thrumel.spice | VDDA VSSA VDDD VSSD VREF VINP VINN CLK RST_N TEST TRIM[5:0] DOUT_C[4:0] DOUT_F[4:0] DRDY |
 
 Six ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
-goes straight to the TDC's STOP and the logic never needs it. The logic has a START output, which
-is RUN delayed by a chain of kit delay cells and stands in for the comparator's continuous-time
-delay (2.0 ns at tt) on the TDC's start. The P side's FLIP pin is tied low in the top level,
+goes straight to the TDC's STOP and the logic never needs it. The logic has a START output, RUN
+behind one short kit delay cell, which the TDC delays by four locked stages to stand in for the
+comparator's continuous-time delay on the line's start. The P side's FLIP pin is tied low in the top level,
 because only the N side's flip cap ever switches. The comparator takes SAMPLE: while the top
 plates track, two NMOS switches part its input pair from them and each gate rests at its own
 drain, so the pair's gate charge, which depends on both inputs, is not sampled with the input
@@ -273,9 +273,16 @@ the MSB and 4C steps before decisions 2 and 3). The delay acts only on that edge
 falls the preamp gets one cell of recovery before the latch fires again, through the one kept
 gate that drives LATCH_CLK. After the fifth decision the N side's flip cap goes down when
 INP < INN, which leaves a residue of 0 to 16 LSB. PRE follows the last decision by one cell and
-applies the ramp's pre-step of +4 LSB, RUN starts the ramps four cells later, and START launches
-the delay line five cells (about 1.8 ns at tt) after RUN. The comparator's CT_OUT stops the line
-when the ramp crosses; DONE, the last tap, forces the capture when it never does. The
+applies the ramp's pre-step, RUN starts the ramps three cells later, and START follows RUN by one
+short cell. The TDC delays START by four stages of its own line, which the loop holds at 4 Td
+(2.78 ns) as it holds Td, before it launches the line and arms its strobe. That delay and the
+comparator's continuous-time delay (1.8 to 2.0 ns) hardly move with supply and temperature, so
+the window keeps its place against the ramp at every corner. The pre-step, about 5.8 LSB, is
+4 LSB of over-range plus the ramp's first 1.1 to 1.4 ns, so a residue 4 LSB below zero crosses
+after the ramp's starting bend (the follower's lag and the pre-step's tail), and one just below
+zero, lifted above it by the pre-step, turns CT_OUT low before the strobe arms. The comparator's
+CT_OUT stops the line when the ramp crosses; DONE, the last tap, forces the capture when it never
+does. The
 conversion ends on DONE, the coarse code (DOUT_C) and the thermometer code (DOUT_F, 0 to 24)
 are held, DRDY rises one cell later, and the converter tracks until the next edge. While it
 tracks, the ramp's helper sinks pull down either output that the input's swing drags up through

@@ -658,6 +658,32 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   a rail by a kit cell, and the event is a delay-line stage switching after the capture. Cause not
   found; the rows that the stopped top deck leaves without a value at tt are listed.
 
+- **Over-range lost in the fine phase.** TEST conversions at the corner read codes on the line
+  through the mid-range codes only for residues from -2.5 to +19.5 LSB at tt, -2 to beyond +20 at
+  slow_cold and -3.5 to +18 at fast_hot, against -4 to +20. Causes: START lagged RUN by five kit
+  delay cells (1.57 to 2.46 ns over the corners) against a CT delay of 1.75 to 2.16 ns, so the
+  window moved with supply and temperature (a zero residue at F = 5, 4 and 7); the window opened
+  0.3 to 1.0 ns after RUN, inside the ramp's first nanosecond, which the follower's lag and the
+  pre-step's tail bend (0.41 mV over 24 LSB from the code 0|1 boundary at tt); and a residue just
+  below zero, whose CT_OUT is high before PRE, had not turned it low by START, so the strobe,
+  armed as a level, captured at once. The ramp bench had put PRE 4 ns before RUN and its window
+  1.5 ns after RUN, and the top bench's TEST conversions at -8 and +21 LSB checked the clamps
+  only. Fix: the TDC delays START by four stages of its own line on VBM, 4 Td held by the loop;
+  START follows RUN by one short cell and RUN follows PRE by three cells; the pre-step caps grow
+  from 2.75 to 3.12 um, so that -4 LSB crosses 1.1 to 1.4 ns into the ramp. In a fine-phase
+  deck (samplers, C-DACs, comparator, ramp and TDC, PRE, RUN and START from kit cells as the logic
+  makes them, TEST-like conversions at TRIM 26 / 50 / 6, build/design/run_*_v4_*, not kept in the
+  project) every residue from -4 to +20 LSB lies within 0.75 code of its line at tt and slow_cold
+  (zero residue at 4.04 and 3.53), and the ramp over 24 LSB from the 0|1 boundary, which now
+  falls about 1.8 ns after RUN at every corner, is straight within 0.04 / 0.05 / 0.03 mV. The top
+  bench at tt (build/sim/top_tt_v4) then reads 4.0 LSB of over-range on each side, the line
+  3.924 + 0.9928 r, function 0.585 LSB and 0.777 mW. At fast_hot the TEST line sat 1.4 codes
+  higher, because the ramp's helper sinks ran while tracking and stepped the ramp outputs after
+  the sample (Ramp, outputs dragged up while tracking).
+- **Model's TDC armed after a cut START.** With the 3.2 ns start delay the model's strobe armed
+  t_start after START even when RST_N had ended the conversion, and captured the next conversion
+  at once (4 failures in the logic bench's reset cases). Fix: it arms only if START is still high.
+
 ## Benches
 
 - An ngspice `.measure` cannot take another measure's result in `at=` or in a braced `param=`; the
