@@ -67,7 +67,7 @@ vinj inj 0 dc 0 ac 1
 lbrk2 xdut.va xdut.vag 1k
 cbrk2 xdut.vag inj2 1u
 vinj2 inj2 0 dc 0 ac 0
-* RGP and RGN likewise: each output's helper-sink loop (sense finger, level shift, helper); at
+* RGP and RGN likewise: each output's helper-sink loop (rest comparator, helper); at
 * rest the helper idles below unit loop gain, so each loop is read with a DC current pushed into
 * its output that the helper must sink (20, 100 and 300 uA, within what it sinks while recovering from a kick)
 ikp vdda rampp dc 0
