@@ -220,10 +220,11 @@ plates track, two NMOS switches part its input pair from them and each gate rest
 drain, so the pair's gate charge, which depends on both inputs, is not sampled with the input
 (design failures, Comparator); a 42 fF MIM cap on each input keeps the sampled capacitance that
 full scale was set with at VREF 0.789 V. The ramp takes SAMPLE too: while the top plates track,
-a helper sink on each output, driven from a one-finger copy of its follower, pulls down a rise as
-hard as the follower pulls up a fall, so both outputs are back at rest when the sample is taken
-(design failures, Ramp); outside tracking the outputs are the followers over their 40 uA sinks, as
-before.
+a helper sink on each output pulls down a rise that the input's swing drags through the 8 ramp
+units. A PMOS pair compares the output with a replica of its own rest (one follower finger over
+one sink finger) and drives the helper's gate only when the output stands about 40 mV above it,
+so at rest both helpers idle below 1.1 uA and the outputs do not step when SAMPLE falls (design
+failures, Ramp); outside tracking the outputs are the followers over their 40 uA sinks.
 
 The TDC holds its stage delay to the clock with a delay-locked loop: a 72-stage replica of the
 main line's stages, launched by a CLK rising edge every fourth period and compared with the next
