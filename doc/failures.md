@@ -264,6 +264,23 @@ a corner is named.
   (startup bench from the loop node at 0, run from an export of that commit in
   /tmp/ramp_base/build/sim/startup_sc_base). At the crossing ss_passives_bcs the VRN loop reads
   45.03 degrees (44.5 before) and the helper loops 103 (build/sim/stab_ss_passives_bcs).
+- **Helper sinks on at rest, unequal per side.** The held top-plate difference after a TEST-like
+  8C step at zero input read 0.40 / 0.02 / 1.91 LSB at tt / slow_cold / fast_hot (helper decks of
+  the samplers, C-DACs, comparator and ramp, build/design/b0), and at fast_hot it put the TEST
+  line 1.4 codes high, so +20 LSB fell past code 24. Cause: the sense copy's drain sat just above
+  the output, where its current (DIBL at L = 0.25 um) fell below its feed, and its level-shifted
+  gate rested at the output's level less a VGS, which moved with corner and side (RAMPP 0.51 V,
+  RAMPN 0.29 V at fast_hot); the helpers ran while tracking and both outputs stepped up after the
+  sample. Halving the feed or adding level shift either left the P helper on at fast_hot or took
+  the helper away at slow_cold. Fix: a PMOS pair compares each output with a replica of its rest
+  (one follower finger over one sink finger, at the follower's own VDS), through a 3:1 mirror
+  that leaves a dead zone of about 40 mV; a clamp holds the idle gate at a half-size helper copy's
+  gate fed 0.25 uA; the phase-lead cap is switched in only while tracking (left on during the
+  ramp it raised the ramp bench's INL from 0.011 to 0.13 mV). Zero-input offset 0.03 / 0.03 /
+  0.04 LSB; about 4 uA more a side. Open: at slow_cold the output that a 0.5 V step 7 ns before
+  the sample drags down still lags 12 to 14 mV (the follower at 40 uA against the sampler's slow
+  top plate), about 2.2 LSB of held error, which no sink reaches; two conversions with a full ramp
+  between them hold within 0.29 LSB at every corner (build/wt-sink scratch decks, not kept).
 
 ## Comparator
 
