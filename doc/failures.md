@@ -280,7 +280,7 @@ a corner is named.
   0.04 LSB; about 4 uA more a side. Open: at slow_cold the output that a 0.5 V step 7 ns before
   the sample drags down still lags 12 to 14 mV (the follower at 40 uA against the sampler's slow
   top plate), about 2.2 LSB of held error, which no sink reaches; two conversions with a full ramp
-  between them hold within 0.29 LSB at every corner (build/wt-sink scratch decks, not kept).
+  between them hold within 0.29 LSB at every corner (helper decks, not kept in the project).
 
 ## Comparator
 
