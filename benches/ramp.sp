@@ -1,14 +1,21 @@
-ramp generator into the C-DAC load: recovery from the SAR kicks at rest, handover, differential top-plate ramp linearity, slope per trim code, slope drift, trim search over R x C, pre-step, headroom
+ramp generator into the C-DAC load with the comparator and the TDC on it: recovery from the SAR kicks at rest, handover, differential top-plate ramp linearity over the converter's fine window, slope per trim code, slope drift, trim search over R x C, pre-step, headroom
 
-.param tpre=22n trun=26n tend=60n tedge=100p
+.param tpre=22n tend=60n tedge=100p
 .param thold=5n tk3=7n tk2=10n tk1=13n tk0=16n
+.param tclk=2n tclr=3n
 * nominal code 22: 78 base units + 22 = 100 units of 1 percent each
 .param tcode=22
-.csparam vddv={vdd} tpre={tpre} trun={trun} tend={tend}
+* top plates sampled 24 LSB apart: with the pre-step the ramp crosses zero about 2 LSB past the
+* 24-LSB span, so the comparator's input sweeps the span's range and it decides after the span
+.param vres=46.875m
+.csparam vddv={vdd} tpre={tpre} tend={tend}
 .csparam tk3={tk3} tk2={tk2} tk1={tk1} tk0={tk0}
 
+* ramp and stand-in on VDDA; comparator and TDC on their own rails so that idd stays the ramp's
 vdd vdda 0 {vdd}
 vss vssa 0 0
+vddc vddc 0 {vdd}
+vddd vddd 0 {vdd}
 
 * bench reference through its package and board; 0.789 V as at the top level
 vrefs vrefs 0 0.789
@@ -16,11 +23,19 @@ rref vrefs vref1 50
 lref vref1 vref 10n
 xcref vref vssa cap_cmim w=81.6u l=81.6u
 
-* phase and trim inputs through kit buffers
+* PRE, RUN and START as the control logic makes them
 vpre pres 0 pwl(0 0 {tpre} 0 {tpre+tedge} {vdd} {tend} {vdd} {tend+tedge} 0)
-vrun runs 0 pwl(0 0 {trun} 0 {trun+tedge} {vdd} {tend} {vdd} {tend+tedge} 0)
-xbpre pre pres vdda vssa sg13g2_buf_2
-xbrun run runs vdda vssa sg13g2_buf_2
+vconv convs 0 {vdd}
+xbpre prel pres vddd vssa sg13g2_buf_2
+xbconv conv convs vddd vssa sg13g2_buf_2
+xapre pre conv prel vddd vssa sg13g2_and2_1
+xdr1 run1 pre vddd vssa sg13g2_dlygate4sd3_1
+xdr2 run2 run1 vddd vssa sg13g2_dlygate4sd3_1
+xdr3 run3 run2 vddd vssa sg13g2_dlygate4sd3_1
+xdr4 run run3 vddd vssa sg13g2_dlygate4sd3_1
+xw run 0 cparasitic c=10f
+xds runl run vddd vssa sg13g2_dlygate4sd1_1
+xast start runl run vddd vssa sg13g2_and2_1
 * SAMPLE low: the SAR kicks and the ramp are converting phases
 vsam sams 0 0
 xbsam sample sams vdda vssa sg13g2_buf_2
@@ -39,7 +54,7 @@ xbt2 trim2 t2s vdda vssa sg13g2_buf_2
 xbt1 trim1 t1s vdda vssa sg13g2_buf_2
 xbt0 trim0 t0s vdda vssa sg13g2_buf_2
 
-xdut vref pre run sample trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ib_cmp ib_tdc vdda vssa ramp
+xdut vref pre run sample trim5 trim4 trim3 trim2 trim1 trim0 rampp rampn ibc ibt vdda vssa ramp
 
 * R x C of this corner against tt at 27 C: a copy of R0 on 0.789 V, one 7x7 ramp-cap unit on AC
 xrt rt vssa vssa rppd w=0.5u l=151u
@@ -47,11 +62,49 @@ vrt rt 0 0.789
 xct ct vssa cap_cmim w=7.0e-6 l=7.0e-6
 vct ct 0 dc 0 ac 1
 
-* comparator and TDC bias diodes
-xdc dcmp dcmp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
-vicmp dcmp ib_cmp 0
-xdt dtdc dtdc vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
-vitdc dtdc ib_tdc 0
+* bias currents into the comparator and the TDC
+vicmp ib_cmp ibc 0
+vitdc ib_tdc ibt 0
+
+* comparator on the top plates, latch idle; CT_OUT is the TDC's STOP
+vlow low 0 0
+xcmp topp topn low sample outp outn valid ct_out ib_cmp vddc vssa comparator
+xwct ct_out 0 cparasitic c=10f
+
+* TDC: CLR before PRE, CLK at 20 MHz launching the replica on its first edge, every output into a gate
+vclk clks 0 pulse(0 {vdd} {tclk} 100p 100p 24.9n 50n)
+vclr clrs 0 pwl(0 0 {tclr} 0 {tclr+tedge} {vdd} {tclr+2n} {vdd} {tclr+2n+tedge} 0)
+xbclk clk clks vddd vssa sg13g2_buf_2
+xbclr clr clrs vddd vssa sg13g2_buf_2
+xtdc start ct_out done clr clk q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3
++ q2 q1 q0 ib_tdc vddc vssa vddd tdc
+xq0 nq0 q0 vddd vssa sg13g2_inv_1
+xq1 nq1 q1 vddd vssa sg13g2_inv_1
+xq2 nq2 q2 vddd vssa sg13g2_inv_1
+xq3 nq3 q3 vddd vssa sg13g2_inv_1
+xq4 nq4 q4 vddd vssa sg13g2_inv_1
+xq5 nq5 q5 vddd vssa sg13g2_inv_1
+xq6 nq6 q6 vddd vssa sg13g2_inv_1
+xq7 nq7 q7 vddd vssa sg13g2_inv_1
+xq8 nq8 q8 vddd vssa sg13g2_inv_1
+xq9 nq9 q9 vddd vssa sg13g2_inv_1
+xq10 nq10 q10 vddd vssa sg13g2_inv_1
+xq11 nq11 q11 vddd vssa sg13g2_inv_1
+xq12 nq12 q12 vddd vssa sg13g2_inv_1
+xq13 nq13 q13 vddd vssa sg13g2_inv_1
+xq14 nq14 q14 vddd vssa sg13g2_inv_1
+xq15 nq15 q15 vddd vssa sg13g2_inv_1
+xq16 nq16 q16 vddd vssa sg13g2_inv_1
+xq17 nq17 q17 vddd vssa sg13g2_inv_1
+xq18 nq18 q18 vddd vssa sg13g2_inv_1
+xq19 nq19 q19 vddd vssa sg13g2_inv_1
+xq20 nq20 q20 vddd vssa sg13g2_inv_1
+xq21 nq21 q21 vddd vssa sg13g2_inv_1
+xq22 nq22 q22 vddd vssa sg13g2_inv_1
+xq23 nq23 q23 vddd vssa sg13g2_inv_1
+xqd nqd done vddd vssa sg13g2_inv_1
+* loop node held at the lock point found below; VBM and VBR follow it through their resistors
+vvc xtdc.vc 0 0.6
 
 * C-DAC stand-in, one side: 8C injection from RAMP, 8C 4C 2C 1C switched from VREF to VSSA,
 * 1C flip held at VSSA, 0.5C top-plate parasitic; every unit its own instance
@@ -104,14 +157,16 @@ vk0 k0 0 pwl(0 {vdd} {tk0} {vdd} {tk0+tedge} 0)
 xlp topp rampp k3 k2 k1 k0 vref vdda vssa kload
 xln topn rampn k3 k2 k1 k0 vref vdda vssa kload
 
-* top plates sampled at 0.58 V, so that after the 15 units they sit at the ramp-phase CM
-vtcm tcm 0 0.58
+* top plates sampled about 0.58 V, so that after the 15 units they sit at the ramp-phase CM
+vtcp tcp 0 {0.58+vres/2}
+vtcn tcn 0 {0.58-vres/2}
 vhold hold 0 pwl(0 1 {thold} 1 {thold+tedge} 0)
-shp topp tcm hold 0 swhold
-shn topn tcm hold 0 swhold
+shp topp tcp hold 0 swhold
+shn topn tcn hold 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e14
 
 .save v(xdut.ns1) v(xdut.nsd) v(xdut.vcp) v(topp) v(topn) v(run) v(pre) v(rampp) v(rampn) i(vdd) i(vicmp) i(vitdc) v(xdut.cp) v(xdut.cn) v(xdut.vrn)
+.save v(ct_out) v(xtdc.tap[0]) v(xtdc.tap[23]) v(xtdc.rin) v(xtdc.rt[3]) v(xtdc.rt[15]) v(xtdc.e) v(xtdc.rf)
 .save @n.xdut.xmr1.nsg13_lv_nmos[ids] @n.xdut.xmq5.nsg13_lv_pmos[ids] i(vrt) i(vct)
 .save @n.xdut.xmr1.nsg13_lv_nmos[vds] @n.xdut.xmr1.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmr2.nsg13_lv_nmos[vds] @n.xdut.xmr2.nsg13_lv_nmos[vdss]
@@ -122,9 +177,13 @@ shn topn tcm hold 0 swhold
 .save @n.xdut.xmq13.nsg13_lv_nmos[vds] @n.xdut.xmq13.nsg13_lv_nmos[vdss]
 .save @n.xdut.xmq14.nsg13_lv_nmos[vds] @n.xdut.xmq14.nsg13_lv_nmos[vdss]
 
+* KLU: the sparse solver takes twice its CPU time with the TDC in the netlist; rshunt lets
+* the DC sweep converge at slow_cold (it stopped at code 28 without)
+.options klu rshunt=1e12
+
 .control
 set vcorner = $&vddv
-
+set havepew = 0
 * ---- R x C of this corner: a copy of R0 at the operating point, one ramp-cap unit at 1 MHz
 op
 let rc_r = 0.789/abs(i(vrt))
@@ -139,34 +198,182 @@ dc vcode 0 63 1
 set dcplot = $curplot
 let idc = abs(@n.xdut.xmr1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xmq5.nsg13_lv_pmos[ids])
 
+* ---- lock point of the TDC's loop at this corner, as the whole-circuit benches find it: the
+* loop node held at a trial VC and the replica launched on the first CLK edge; its phase error
+* at the update, pe = (72-stage delay) - T, extrapolated from RIN, RT[3] and RT[15]. A trial at
+* 0.6 V, one 40 mV towards lock, secant steps on the replica's relative speed T / (T + pe) (a
+* fourth trial where the third misses by more than 100 ps), then the lock point from a last
+* secant step. Every run below has the same 50 ps largest step: the line's delay moves 0.5%
+* between 10 and 50 ps. The nominal run checks the main line against T/72.
+set vk0 = 0.6
+set vcur = 0.6
+set trial = 1
+foreach k 0 1 2 3
+  if $k eq 3
+    let far = abs($pe1) gt 100e-12
+    set trial = "$&far"
+  end
+  if $trial = 1
+    if $k eq 1
+      let vnew = $vk0 + 0.04*(2*($pe0 gt 0) - 1)
+      set vcur = "$&vnew"
+    end
+    if $k ge 2
+      let s0 = 50e-9/(50e-9 + $pe0)
+      let s1 = 50e-9/(50e-9 + $pe1)
+      let vnew = $vk1 + (1 - s1)*($vk1 - $vk0)/(s1 - s0)
+      set vcur = "$&vnew"
+    end
+    alter vvc dc=$vcur
+    tran 10p 22n 0 50p
+    let vth = $vcorner/2
+    let t0 = -1
+    let t3 = -1
+    let t15 = -1
+    meas tran t0 when v(xtdc.rin)=$&vth rise=1
+    meas tran t3 when v(xtdc.rt[3])=$&vth rise=1
+    meas tran t15 when v(xtdc.rt[15])=$&vth rise=1
+    if t15 le t3
+      echo "ramp: the replica's edge does not reach RT[15] in the trial at VC = $vcur V"
+      quit 1
+    end
+    if t3 le t0
+      echo "ramp: the replica does not launch in the trial at VC = $vcur V"
+      quit 1
+    end
+    let pe = (t3 - t0) + 68*(t15 - t3)/12 - 50e-9
+    let pen = pe*1e12
+    echo "lock search: VC = $vcur V, phase error $&pen ps (extrapolated)"
+    if $k ge 1
+      set vk0 = "$vk1"
+      set pe0 = "$pe1"
+    end
+    set vk1 = "$vcur"
+    set pe1 = "$&pe"
+    if $k eq 0
+      set pe0 = "$&pe"
+    end
+    destroy
+  end
+end
+let s0 = 50e-9/(50e-9 + $pe0)
+let s1 = 50e-9/(50e-9 + $pe1)
+if abs(s1 - s0) lt 1e-6
+  echo "ramp: the last two lock trials give the same phase error"
+  quit 1
+end
+let vlock = $vk1 + (1 - s1)*($vk1 - $vk0)/(s1 - s0)
+if abs(vlock - $vk1) gt 0.04
+  echo "ramp: the lock search does not converge (last step to $&vlock V)"
+  quit 1
+end
+set vlock = "$&vlock"
+echo "tdc_vc_v = $vlock"
+
 * ---- transient slope at codes 0 and 63, at the nominal code 22 (kept for the kick,
-* handover, INL and headroom figures), and at code 22 again at 1.2 V and 27 C (99)
+* handover, INL and headroom figures), and at code 22 again at 1.2 V and 27 C (99), where the
+* loop node stays at this corner's lock point: the window's start moves by a fraction of an LSB
 foreach code 0 63 22 99
   set vnow = $vcorner
   if $code = 99
-    alterparam tcode=22
+    * CPU time so far; reset clears it
+    rusage time
     alterparam vdd=1.2
     reset
     option temp=27
+    alter vvc dc=$vlock
     set vnow = 1.2
   else
-    alterparam tcode=$code
-    reset
+    alter vcode dc=$code
+    alter vvc dc=$vlock
   end
   if $code = 22
-    tran 10p 68n
+    tran 10p 68n 0 50p
   else
-    tran 10p 62n
+    tran 10p 62n 0 50p
   end
+  let half = $vnow/2
+  let vd = v(topp) - v(topn)
+
+  * RUN at the cell pin; tap 0 of the TDC, the differential top plate through zero, CT_OUT
+  let trx = -1
+  let trf = -1
+  let ttap0 = -1
+  let tz = -1
+  let tct = -1
+  meas tran trx when v(run)=$&half rise=1
+  * only the nominal run follows RUN's fall; the others end while RUN is high
+  if $code = 22
+    meas tran trf when v(run)=$&half fall=1 td=$&trx
+  else
+    let trf = time[length(time)-1]
+  end
+  meas tran ttap0 when v(xtdc.tap[0])=$&half rise=1 td=$&trx
+  meas tran tz when vd=0 fall=1 td=$&trx
+  meas tran tct when v(ct_out)=$&half rise=1 td=$&trx
+  if trx lt 0
+    echo "ramp: code $code, RUN does not rise"
+    quit 1
+  end
+  if trf le trx
+    echo "ramp: code $code, RUN does not fall in the run"
+    quit 1
+  end
+  if ttap0 le trx
+    echo "ramp: code $code, tap 0 of the TDC does not rise"
+    quit 1
+  end
+  if tz le trx
+    echo "ramp: code $code, the differential top plate does not cross zero"
+    quit 1
+  end
+  if tct le tz
+    echo "ramp: code $code, CT_OUT does not rise after the crossing"
+    quit 1
+  end
+  * the code 0|1 boundary referred to the comparator input: tap 0 less the CT delay
+  let ctd = tct - tz
+  let tb = ttap0 - ctd
+  set trx = "$&trx"
+  set trf = "$&trf"
+  set tz = "$&tz"
+  set tb = "$&tb"
+  if $code = 22
+    set ctd = "$&ctd"
+    * main line's stage delay against T/72; the replica's whole-line phase error
+    let ttap23 = -1
+    let tpe = -1
+    let tpr = -1
+    meas tran ttap23 when v(xtdc.tap[23])=$&half rise=1 td=$&trx
+    meas tran tpe when v(xtdc.e)=$&half rise=1
+    meas tran tpr when v(xtdc.rf)=$&half rise=1
+    if ttap23 le ttap0
+      echo "ramp: tap 23 of the TDC does not rise"
+      quit 1
+    end
+    let tdm = (ttap23 - ttap0)/23
+    set tdm = "$&tdm"
+    * more than 0.5% off T/72 voids the window
+    let td_err = 100*(tdm/(50e-9/72) - 1)
+    if abs(td_err) gt 0.5
+      echo "ramp: the TDC's stage delay is $&td_err percent off T/72 at VC = $vlock V"
+      quit 1
+    end
+    if tpe gt 0
+      if tpr gt 0
+        let pew = (tpr - tpe)*1e12
+        set pew = "$&pew"
+        set havepew = 1
+      end
+    end
+  end
+
   linearize
   let vd = v(topp) - v(topn)
-  let half = $vnow/2
   let tstop = time[length(time)-1]
-
-  * RUN edge at the cell pin, then the 24-LSB window from the TDC start
-  let wr = (time gt trun-2n)*(time lt trun+2n)
-  let trx = trun - 2n + (mean(wr*(v(run) lt half))*length(time))*10p
-  let t0 = trx + 1.5n
+  let trx = $trx
+  let trf = $trf
+  let t0 = $tb
   let x = (time - t0)*1e9
   let tw = 19.2
 
@@ -188,6 +395,15 @@ foreach code 0 63 22 99
     echo "ramp: code $code, the 24-LSB span ends after the transient"
     quit 1
   end
+  * the comparator decides after the span
+  let cross_lsb = ($tz - t0)*1e9/tw*24
+  if cross_lsb lt 24
+    echo "ramp: code $code, the top plate crosses zero inside the span, at $&cross_lsb LSB"
+    quit 1
+  end
+  if $code = 22
+    set cross_lsb = "$&cross_lsb"
+  end
   let slope_now = abs(b)*1e3
   set slope$code = $&slope_now
   * headroom (Vds - Vdsat) of cascodes and followers at both ends of the span that the TDC
@@ -195,8 +411,8 @@ foreach code 0 63 22 99
   * voltage excursion, not a time, sets it, so every run counts; the nominal code's are printed
   let hta = t0
   let htb = t0 + tw*1e-9*26/24
-  if htb gt tend
-    echo "ramp: code $code, the span end lies after RUN falls"
+  if htb gt trf
+    echo "ramp: code $code, the span end lies after RUN falls or the run ends"
     quit 1
   end
   let hmin_now = 1e6
@@ -337,9 +553,23 @@ echo "handover_p_mv = $&hop"
 echo "handover_n_mv = $&hon"
 echo "handover_step_mv = $&hom"
 
+* the fine window: the code 0|1 boundary referred to the comparator input, then 24 LSB
 let dev = w*(vd - a - b*x)
 let inl = vecmax(abs(dev))*1e3
 echo "inl_mv = $&inl"
+let ctd_ns = $ctd*1e9
+echo "ct_delay_ns = $&ctd_ns"
+let wst = (t0 - trx)*1e9
+echo "window_start_after_run_ns = $&wst"
+echo "crossing_lsb = $cross_lsb"
+* the main line at the lock point, and the replica's whole-line phase error at the update
+let td_ns = $tdm*1e9
+let td_err = 100*($tdm/(50e-9/72) - 1)
+echo "tdc_td_ns = $&td_ns"
+echo "tdc_td_error_pct = $&td_err"
+if $havepew = 1
+  echo "tdc_replica_pe_ps = $pew"
+end
 let slope0 = $slope0
 let slope63 = $slope63
 let slope22 = $slope22
@@ -365,8 +595,8 @@ let vrest = (mean((vd)*(time ge tpre-0.5n-5p)*(time lt tpre-0.5n+5p))*length(tim
 let vpre = (mean((vd)*(time ge trx-0.1n-5p)*(time lt trx-0.1n+5p))*length(time))
 let prestep = (vpre - vrest)*1e3
 echo "pre_step_mv = $&prestep"
-* 3 ns after the falling edge at the cell pins
-let vback = (mean((vd)*(time ge tend+3.1n-5p)*(time lt tend+3.1n+5p))*length(time))
+* 3 ns after RUN falls at the cell pin
+let vback = (mean((vd)*(time ge trf+3n-5p)*(time lt trf+3n+5p))*length(time))
 let rest_err = (vback - vrest)*1e3
 echo "rest_error_mv = $&rest_err"
 
@@ -411,8 +641,10 @@ let icmp = (mean(wa*i(vicmp))*length(time))/(mean(wa)*length(time))*1e6
 let itdc = (mean(wa*i(vitdc))*length(time))/(mean(wa)*length(time))*1e6
 * average over a conversion: rest 60 percent, ramp phase 40 percent
 let wz = (time ge 19n)*(time lt 21.5n)
-let idd_rest = -(mean(wz*i(vdd))*length(time))/(mean(wz)*length(time))*1e6
-let idd_run = -(mean(wa*i(vdd))*length(time))/(mean(wa)*length(time))*1e6
+* the ramp's own rail, with the bias currents it sinks (drawn from VDDA at the top level)
+let iramp = -i(vdd) + i(vicmp) + i(vitdc)
+let idd_rest = (mean(wz*iramp)*length(time))/(mean(wz)*length(time))*1e6
+let idd_run = (mean(wa*iramp)*length(time))/(mean(wa)*length(time))*1e6
 let idd = 0.6*idd_rest + 0.4*idd_run
 echo "i_cmp_ua = $&icmp"
 echo "i_tdc_ua = $&itdc"
@@ -509,5 +741,6 @@ echo "trim_worst_code = $&wcode"
 echo "trim_worst_g = $&wg"
 echo "trim_code_x0 = $&code_x0"
 echo "trim_g_x0 = $&g_x0"
+rusage time
 .endc
 .end
