@@ -31,8 +31,7 @@ xbconv conv convs vddd vssa sg13g2_buf_2
 xapre pre conv prel vddd vssa sg13g2_and2_1
 xdr1 run1 pre vddd vssa sg13g2_dlygate4sd3_1
 xdr2 run2 run1 vddd vssa sg13g2_dlygate4sd3_1
-xdr3 run3 run2 vddd vssa sg13g2_dlygate4sd3_1
-xdr4 run run3 vddd vssa sg13g2_dlygate4sd3_1
+xdr3 run run2 vddd vssa sg13g2_dlygate4sd3_1
 xw run 0 cparasitic c=10f
 xds runl run vddd vssa sg13g2_dlygate4sd1_1
 xast start runl run vddd vssa sg13g2_and2_1
