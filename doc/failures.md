@@ -697,6 +697,16 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   3.924 + 0.9928 r, function 0.585 LSB and 0.777 mW. At fast_hot the TEST line sat 1.4 codes
   higher, because the ramp's helper sinks ran while tracking and stepped the ramp outputs after
   the sample (Ramp, outputs dragged up while tracking).
+- **Over-range at slow_cold in the CI run.** The fresh-clone CI run of the commit "Pending: the run
+  that the start-up figures come from" read 4.0 LSB below and 0.0 LSB above at slow_cold. Two
+  causes. The bench's line runs through the fine positions where CT_OUT rose between the taps, but
+  the latches capture after the strobe's own delay, so at slow_cold every code sat 0.62 to 0.78
+  code above its position, and +18 LSB read F = 22 against a line of 21.24, although the codes
+  themselves lie on 4 + r up to +20 LSB. And -3 LSB read F = 0 where the codes' line gives 1: with
+  RUN three cells after PRE, CT_OUT had not turned low when the strobe armed (in the design deck
+  at slow_cold it was still at 0.41 V then). The design decks above had placed the window by
+  CT_OUT positions too. Open: the line to be taken where the latches capture (the strobe), and
+  the window placed by the captured codes; RUN four cells after PRE again, or a larger pre-step.
 - **Model's TDC armed after a cut START.** With the 3.2 ns start delay the model's strobe armed
   t_start after START even when RST_N had ended the conversion, and captured the next conversion
   at once (4 failures in the logic bench's reset cases). Fix: it arms only if START is still high.
