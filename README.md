@@ -39,8 +39,8 @@ converts with TRIM, F0 and k frozen.
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | sampler SFDR, 19/64 fs, 0.8 Vppd | >= 62 dB | 85.39 | 84.58 | 88.05 | sampler |
-| ramp INL over 24 LSB | <= 0.3 mV | 0.011 | 0.017 | 0.029 | ramp |
-| ramp slope drift to the corner's supply and temperature, on the ramp bench's C-DAC stand-in without the comparator's input | -1.5 .. 1.5 % | 0 | 0.76 | -0.13 | ramp |
+| ramp INL over 24 LSB (window 1.5 ns after RUN, before the change below) | <= 0.3 mV | 0.011 | 0.017 | 0.029 | ramp |
+| ramp slope drift to the corner's supply and temperature, on the ramp bench's C-DAC stand-in without the comparator's input (before the change below) | -1.5 .. 1.5 % | 0 | 0.76 | -0.13 | ramp |
 | ramp trim search over R x C -18..+24%, g of the chosen codes | 0.985 .. 1.000 | 0.9937 .. 0.9951 | 0.9880 .. 0.9971 | 0.9877 .. 0.9957 | ramp |
 | stability, smallest phase margin | >= 45 deg | 48.7 | 50.1 | 54.1 | stability |
 | start-up, bias within 2% and the loop locked | <= 1000 ns | 582 | 492 | **1900** (not locked from 0) | startup |
@@ -64,6 +64,24 @@ converts with TRIM, F0 and k frozen.
 | power, logic included | <= 0.8 mW (tt) | 0.728 | 0.610 | 1.046 | top |
 | logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | logic (Icarus) |
 | routing violations, worst slack (slow and fast, 5% derate) | 0, >= 0 ns | 0, 0.086 | | | flow (stock ORFS flow) |
+
+Since that run the TDC opens its window four locked stages after START, START follows RUN by
+one short cell, RUN follows PRE by three cells, the pre-step caps are 3.12 um and the ramp's
+helper sinks compare each output with a replica of its rest; the ramp bench now takes PRE, RUN
+and START from kit cells as the logic makes them, with the comparator and the TDC (at its lock
+point) on the stand-in's top plates, and starts its 24-LSB span at the TDC's code 0|1 boundary
+referred to the comparator input. On that design a fresh-clone `.ci/run` of the commit "Pending:
+the run that the start-up figures come from" (empty HOME, 8 cores) read, where its benches had
+finished when this was written: ramp INL 0.084 mV at slow_cold (window 1.69 ns after RUN, slope
+drift 0.69%, trim g 0.9875 to 0.9968), and 0.046 mV at tt in `signoff sim` (build/sim/ramp_tt_final,
+window 1.80 ns after RUN); coarse-step error 0.665 / 0.705 / 1.739 mV; start-up 423 / 582 / 1900
+ns; stability 48.7 / 50.1 / 54.0 degrees; residue nonlinearity 0.035 / 0.028 / 0.039 LSB; and at
+slow_cold the top bench with TRIM 51, F0 3.578 and k 16.024 frozen: function 0.539 LSB, none
+missed, 42.16 ns converting with 7.18 ns of tracking, 0.614 mW, F = 0 and 24 at -8 and +21 LSB,
+and over-range 4.0 LSB below and 0.0 above (its line through CT_OUT positions sits below the
+captured codes; design failures, Whole converter). The top bench at tt on the design before the
+helper change (`signoff sim`, build/sim/top_tt_v4) read function 0.585 LSB, 0.777 mW, F0 3.902,
+and 4.0 LSB of over-range on each side.
 
 Bold figures miss their row and stand in `signoff/pending`, with the rows that the stopped deck
 left without a value at tt (function, power and the range codes). At slow_cold the low codes read up to
