@@ -109,7 +109,7 @@ proc lseq {count} {
 }
 
 set taps [lmap k [lseq 24] {string cat "v(xtdc.tap\[" $k "\])"}]
-set save [concat {v(sample) v(pre) v(xtdc.tw[3]) v(ct_out) v(topp) v(topn) v(rampp) v(rampn)} $taps]
+set save [concat {v(sample) v(pre) v(xtdc.tw[4]) v(ct_out) v(topp) v(topn) v(rampp) v(rampn)} $taps]
 set columns [expr {[llength $save] + 1}]
 proc column {vector} { return [converter::column $::save $vector] }
 
@@ -143,8 +143,8 @@ foreach entry $decks {
         set next [converter::edge [expr {$n + 1}]]
         set fall [converter::crossing $rows [column v(sample)] $half fall $edge $next]
         set pre [converter::crossing $rows [column v(pre)] $half rise $edge $next]
-        # the line's start, behind the TDC's four stages of start delay
-        set start [converter::crossing $rows [column {v(xtdc.tw[3])}] $half rise $edge $next]
+        # the line's start, behind the TDC's five stages of start delay
+        set start [converter::crossing $rows [column {v(xtdc.tw[4])}] $half rise $edge $next]
         if {$fall eq "" || $pre eq "" || $start eq ""} { fail "$name conversion $n: no SAMPLE fall, PRE or line start" }
         set instants {}
         foreach tap $taps {

@@ -17,13 +17,13 @@ iib IB_TDC 0 10u
 * The divider starts with A = B = 0, so the replica launches on the first CLK edge (period 0) and
 * again in period 4; periods 1 to 3 are conversions without a launch.
 * period 0: no STOP (overflow), START held past CLR so CLR alone clears the line
-* period 1: STOP 11.2 ns after START; period 2: STOP before START (underflow)
-* period 3: STOP 15.4 ns after START; both after tap 11 (four stages of start delay, then 12 of the line)
+* period 1: STOP 11.9 ns after START; period 2: STOP before START (underflow)
+* period 3: STOP 16.1 ns after START; both after tap 11 (five stages of start delay, then 12 of the line)
 vclk clk_s 0 pulse(0 {vdd} 2n 100p 100p 24.9n 50n)
 vclr clr_s 0 pulse(0 {vdd} 0 100p 100p 15n 50n)
 vstart start_s 0 pulse(0 {vdd} 20n 100p 100p 30.4n 50n)
-vstop stop_s 0 pwl(0 0 81.2n 0 81.3n {vdd} 99.5n {vdd} 99.6n 0 112n 0 112.1n {vdd} 149.5n {vdd} 149.6n 0
-+ 185.4n 0 185.5n {vdd} 199.5n {vdd} 199.6n 0)
+vstop stop_s 0 pwl(0 0 81.9n 0 82.0n {vdd} 99.5n {vdd} 99.6n 0 112n 0 112.1n {vdd} 149.5n {vdd} 149.6n 0
++ 186.1n 0 186.2n {vdd} 199.5n {vdd} 199.6n 0)
 xbk CLK clk_s vlog 0 sg13g2_buf_2
 xbc CLR clr_s vlog 0 sg13g2_buf_2
 xbs START start_s vlog 0 sg13g2_buf_2

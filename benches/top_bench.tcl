@@ -45,7 +45,7 @@ if {[catch {
 set taps {}
 for {set k 0} {$k < 24} {incr k} { lappend taps "v(xdut.xtdc.tap\[$k\])" }
 set save [concat {v(xdut.sample) v(drdy) v(c4) v(c3) v(c2) v(c1) v(c0) v(f4) v(f3) v(f2) v(f1) v(f0)
-    v(xdut.done) v(xdut.run) v(xdut.xtdc.tw[3]) v(xdut.ct_out) v(xdut.topp) v(xdut.topn)} $taps]
+    v(xdut.done) v(xdut.run) v(xdut.xtdc.tw[4]) v(xdut.ct_out) v(xdut.topp) v(xdut.topn)} $taps]
 set columns [expr {[llength $save] + 1}]
 
 # the tester's two TEST levels, 0 and one coarse step, after a reset period
@@ -108,8 +108,8 @@ foreach name {range_low range_high} {
 proc column {vector} { return [converter::column $::save $vector] }
 set c_sample [column v(xdut.sample)]
 set c_run [column v(xdut.run)]
-# the line's start: START behind the TDC's four stages of start delay
-set c_start [column {v(xdut.xtdc.tw[3])}]
+# the line's start: START behind the TDC's five stages of start delay
+set c_start [column {v(xdut.xtdc.tw[4])}]
 set c_ct [column v(xdut.ct_out)]
 set c_topp [column v(xdut.topp)]
 set c_topn [column v(xdut.topn)]
@@ -326,7 +326,11 @@ set power [expr {$power_sum / $power_time * 1e3}]
 note "bench: [expr {[clock seconds] - $started}] s"
 
 # ---- TEST conversions at the corner: the line of the fine position through 0, 8 and
-# 16 LSB, each code beyond the range against it, and the clamps at -8 and +21 LSB ----
+# 16 LSB, each code beyond the range against it, and the clamps at -8 and +21 LSB. The
+# latches take the code a little after CT_OUT rises, so the line is moved by the capture's
+# lag, found from every conversion at this corner that gave a position and a code inside
+# the range (sine and TEST): codes::capture_lag. The codes are printed against the
+# top-plate value held at SAMPLE's fall. ----
 set tested [dict create]
 foreach residue [concat $range_low $range_high] {
     set result [dict get $results test$residue]
@@ -341,14 +345,25 @@ foreach residue {0 8 16} {
     lappend inside $residue
     lappend inside_positions [dict get $result position]
 }
+set lag_positions {}
+set lag_codes {}
+dict for {n result} $results {
+    if {$n in {0 1} || ![dict exists $result position] || [dict exists $result missing]} continue
+    lappend lag_positions [dict get $result position]
+    lappend lag_codes [dict get $result fine]
+}
 if {[catch {
-    set line [codes::position_line $inside $inside_positions]
-    lassign $line intercept slope
+    lassign [codes::capture_lag $lag_positions $lag_codes] lag lag_spread
+    lassign [codes::position_line $inside $inside_positions] intercept slope
+    set intercept [expr {$intercept + $lag}]
+    set line [list $intercept $slope]
     foreach side {below above} edge {0 16} residues [list [lrange $range_low 1 end-1] [lrange $range_high 2 end-1]] {
         set codes_beyond [lmap r $residues {dict get $tested $r fine}]
         set overrange($side) [codes::overrange $line $residues $codes_beyond 0.75 $edge $side]
     }
 } message]} { fail $message }
+note [format "capture lag: %.3f code (F - position spread %.3f over %d conversions at this corner)" \
+    $lag $lag_spread [llength $lag_codes]]
 foreach residue [lsort -real [dict keys $tested]] {
     set result [dict get $tested $residue]
     set expected [expr {$intercept + $slope * $residue}]
@@ -357,7 +372,7 @@ foreach residue [lsort -real [dict keys $tested]] {
         [expr {[dict exists $result position] ? [format %6.3f [dict get $result position]] : "  none"}] \
         $expected [expr {[dict get $result fine] - $expected}]]
 }
-note [format "line of the fine position: %.3f + %.4f r; over-range %.1f LSB below 0 and %.1f LSB above 16" \
+note [format "line of the code: %.3f + %.4f r; over-range %.1f LSB below 0 and %.1f LSB above 16" \
     $intercept $slope $overrange(below) $overrange(above)]
 set range_codes [list [dict get $tested -8 fine] [dict get $tested 21 fine]]
 
@@ -402,6 +417,8 @@ puts [format "overrange_low_lsb = %.1f" $overrange(below)]
 puts [format "overrange_high_lsb = %.1f" $overrange(above)]
 puts [format "corner_line_f0 = %.3f" $intercept]
 puts [format "corner_line_slope = %.4f" $slope]
+puts [format "capture_lag = %.3f" $lag]
+puts [format "capture_lag_spread = %.3f" $lag_spread]
 puts "f_under = [lindex $range_codes 0]"
 puts "f_over = [lindex $range_codes 1]"
 puts "vlock_test_v = [dict get $locks lock_test]"

@@ -14,7 +14,7 @@ C {iopin.sym} -1400 -800 0 0 {name=p6 lab=IB_TDC}
 C {iopin.sym} -1400 -780 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} -1400 -760 0 0 {name=p8 lab=VSSA}
 C {iopin.sym} -1400 -740 0 0 {name=p9 lab=VDDD}
-T {24-stage delay-line TDC behind a 4-stage start delay; a DLL on a 72-stage replica holds Td = T/72} -1400 -1000 0 0 0.3 0.3 {}
+T {24-stage delay-line TDC behind a 5-stage start delay; a DLL on a 72-stage replica holds Td = T/72} -1400 -1000 0 0 0.3 0.3 {}
 T {mirrors from IB_TDC} -1400 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1360 -500 0 0 {name=MPIB l=1u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 -500 0 0 {name=l1 sig_type=std_logic lab=IB_TDC}
@@ -80,9 +80,9 @@ C {sg13g2_pr/cap_cpara.sym} 560 -840 0 0 {name=CW2 model=cparasitic C=24f spicep
 C {lab_pin.sym} 560 -870 0 1 {name=l79 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} 560 -810 0 1 {name=l80 sig_type=std_logic lab=VSSA}
 T {CLRB wire} 585 -852 0 0 0.18 0.18 {}
-T {strobe = TW[3] and (STOP or DONE), held until CLR} -200 -530 0 0 0.25 0.25 {}
+T {strobe = TW[4] and (STOP or DONE), held until CLR} -200 -530 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -450 0 0 {name=MPO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -220 -450 0 0 {name=l81 sig_type=std_logic lab=TW[3]}
+C {lab_pin.sym} -220 -450 0 0 {name=l81 sig_type=std_logic lab=TW[4]}
 C {lab_pin.sym} -180 -480 0 1 {name=l82 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} -180 -420 0 1 {name=l83 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} -180 -450 0 1 {name=l84 sig_type=std_logic lab=VDDD}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 20 -420 0 1 {name=l90 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 20 -360 0 1 {name=l91 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 20 -390 0 1 {name=l92 sig_type=std_logic lab=VDDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 0 {name=MNO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -220 -250 0 0 {name=l93 sig_type=std_logic lab=TW[3]}
+C {lab_pin.sym} -220 -250 0 0 {name=l93 sig_type=std_logic lab=TW[4]}
 C {lab_pin.sym} -180 -280 0 1 {name=l94 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} -180 -220 0 1 {name=l95 sig_type=std_logic lab=O2}
 C {lab_pin.sym} -180 -250 0 1 {name=l96 sig_type=std_logic lab=VSSA}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1380 -800 0 0 {name=l169 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1420 -830 0 1 {name=l170 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 1420 -770 0 1 {name=l171 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1420 -800 0 1 {name=l172 sig_type=std_logic lab=VSSA}
-T {delay line: stage k takes TAP[k-1] (TW[3] for k = 0), X[k] falls at I/C from VDDA, trips TAP[k]} -1400 280 0 0 0.25 0.25 {}
+T {delay line: stage k takes TAP[k-1] (TW[4] for k = 0), X[k] falls at I/C from VDDA, trips TAP[k]} -1400 280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1360 400 0 0 {name=MRS[23:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 400 0 0 {name=l173 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} -1340 370 0 1 {name=l174 sig_type=std_logic lab=VDDA}
@@ -209,13 +209,13 @@ C {lab_pin.sym} -1340 430 0 1 {name=l175 sig_type=std_logic lab=X[23:0]}
 C {lab_pin.sym} -1340 400 0 1 {name=l176 sig_type=std_logic lab=VDDA}
 T {parallel clear, all stages at once} -1315 388 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1060 400 0 0 {name=MPU[23:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1080 400 0 0 {name=l177 sig_type=std_logic lab=TAP[22:0],TW[3]}
+C {lab_pin.sym} -1080 400 0 0 {name=l177 sig_type=std_logic lab=TAP[22:0],TW[4]}
 C {lab_pin.sym} -1040 370 0 1 {name=l178 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -1040 430 0 1 {name=l179 sig_type=std_logic lab=X[23:0]}
 C {lab_pin.sym} -1040 400 0 1 {name=l180 sig_type=std_logic lab=VDDA}
 T {precharge while IN low} -1015 388 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1060 540 0 0 {name=MSW[23:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1080 540 0 0 {name=l181 sig_type=std_logic lab=TAP[22:0],TW[3]}
+C {lab_pin.sym} -1080 540 0 0 {name=l181 sig_type=std_logic lab=TAP[22:0],TW[4]}
 C {lab_pin.sym} -1040 510 0 1 {name=l182 sig_type=std_logic lab=X[23:0]}
 C {lab_pin.sym} -1040 570 0 1 {name=l183 sig_type=std_logic lab=S[23:0]}
 C {lab_pin.sym} -1040 540 0 1 {name=l184 sig_type=std_logic lab=VSSA}
@@ -609,40 +609,40 @@ C {lab_pin.sym} 4140 -500 0 0 {name=n305 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 4140 -460 0 0 {name=n306 sig_type=std_logic lab=E}
 C {lab_pin.sym} 4140 -420 0 0 {name=n307 sig_type=std_logic lab=ACQB}
 C {lab_pin.sym} 4260 -460 0 1 {name=n308 sig_type=std_logic lab=DNF}
-T {start delay: four line stages on VBM, so the loop holds it at 4 Td} -1400 880 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1360 1000 0 0 {name=MRW[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {start delay: five line stages on VBM, so the loop holds it at 5 Td} -1400 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1360 1000 0 0 {name=MRW[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 1000 0 0 {name=lw1 sig_type=std_logic lab=CLRB}
 C {lab_pin.sym} -1340 970 0 1 {name=lw2 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -1340 1030 0 1 {name=lw3 sig_type=std_logic lab=XW[3:0]}
+C {lab_pin.sym} -1340 1030 0 1 {name=lw3 sig_type=std_logic lab=XW[4:0]}
 C {lab_pin.sym} -1340 1000 0 1 {name=lw4 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1060 1000 0 0 {name=MPW[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1080 1000 0 0 {name=lw5 sig_type=std_logic lab=TW[2:0],IN1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1060 1000 0 0 {name=MPW[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1080 1000 0 0 {name=lw5 sig_type=std_logic lab=TW[3:0],IN1}
 C {lab_pin.sym} -1040 970 0 1 {name=lw6 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -1040 1030 0 1 {name=lw7 sig_type=std_logic lab=XW[3:0]}
+C {lab_pin.sym} -1040 1030 0 1 {name=lw7 sig_type=std_logic lab=XW[4:0]}
 C {lab_pin.sym} -1040 1000 0 1 {name=lw8 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1060 1140 0 0 {name=MSWW[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1080 1140 0 0 {name=lw9 sig_type=std_logic lab=TW[2:0],IN1}
-C {lab_pin.sym} -1040 1110 0 1 {name=lw10 sig_type=std_logic lab=XW[3:0]}
-C {lab_pin.sym} -1040 1170 0 1 {name=lw11 sig_type=std_logic lab=SW[3:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1060 1140 0 0 {name=MSWW[4:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 1140 0 0 {name=lw9 sig_type=std_logic lab=TW[3:0],IN1}
+C {lab_pin.sym} -1040 1110 0 1 {name=lw10 sig_type=std_logic lab=XW[4:0]}
+C {lab_pin.sym} -1040 1170 0 1 {name=lw11 sig_type=std_logic lab=SW[4:0]}
 C {lab_pin.sym} -1040 1140 0 1 {name=lw12 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1060 1280 0 0 {name=MCSW[3:0] l=2u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1060 1280 0 0 {name=MCSW[4:0] l=2u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1080 1280 0 0 {name=lw13 sig_type=std_logic lab=VBM}
-C {lab_pin.sym} -1040 1250 0 1 {name=lw14 sig_type=std_logic lab=SW[3:0]}
+C {lab_pin.sym} -1040 1250 0 1 {name=lw14 sig_type=std_logic lab=SW[4:0]}
 C {lab_pin.sym} -1040 1310 0 1 {name=lw15 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -1040 1280 0 1 {name=lw16 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} -1360 1160 0 0 {name=CTW[3:0] model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
-C {lab_pin.sym} -1360 1130 0 1 {name=lw17 sig_type=std_logic lab=XW[3:0]}
+C {sg13g2_pr/cap_cmim.sym} -1360 1160 0 0 {name=CTW[4:0] model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
+C {lab_pin.sym} -1360 1130 0 1 {name=lw17 sig_type=std_logic lab=XW[4:0]}
 C {lab_pin.sym} -1360 1190 0 1 {name=lw18 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 1000 0 0 {name=MIPW[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -720 1000 0 0 {name=lw19 sig_type=std_logic lab=XW[3:0]}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 1000 0 0 {name=MIPW[4:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -720 1000 0 0 {name=lw19 sig_type=std_logic lab=XW[4:0]}
 C {lab_pin.sym} -680 970 0 1 {name=lw20 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -680 1030 0 1 {name=lw21 sig_type=std_logic lab=TW[3:0]}
+C {lab_pin.sym} -680 1030 0 1 {name=lw21 sig_type=std_logic lab=TW[4:0]}
 C {lab_pin.sym} -680 1000 0 1 {name=lw22 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 1140 0 0 {name=MINW[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -720 1140 0 0 {name=lw23 sig_type=std_logic lab=XW[3:0]}
-C {lab_pin.sym} -680 1110 0 1 {name=lw24 sig_type=std_logic lab=TW[3:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 1140 0 0 {name=MINW[4:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -720 1140 0 0 {name=lw23 sig_type=std_logic lab=XW[4:0]}
+C {lab_pin.sym} -680 1110 0 1 {name=lw24 sig_type=std_logic lab=TW[4:0]}
 C {lab_pin.sym} -680 1170 0 1 {name=lw25 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -680 1140 0 1 {name=lw26 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} -500 1080 0 0 {name=CWW[3:0] model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -500 1050 0 1 {name=lw27 sig_type=std_logic lab=TW[3:0]}
+C {sg13g2_pr/cap_cpara.sym} -500 1080 0 0 {name=CWW[4:0] model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -500 1050 0 1 {name=lw27 sig_type=std_logic lab=TW[4:0]}
 C {lab_pin.sym} -500 1110 0 1 {name=lw28 sig_type=std_logic lab=VSSA}

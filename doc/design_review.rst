@@ -357,5 +357,5 @@ settles after SAMPLE falls when tracking is short.
      - TEST codes within 4 LSB of the range ends leave their line: START drifts against the CT
        delay, and the window starts inside the ramp's bend.
      - blocks over-range
-     - four locked start stages; 3.12 um pre-step caps
+     - five locked start stages; 5-LSB pre-step (3.49 um caps); line moved by the capture's lag
      - overrange rows; ramp inl_mv

@@ -13,7 +13,7 @@ module thrumel_ramp (
   // bottom-plate levels (V), slope per side at TRIM 8 and VREF 0.765625 (V/ns), trim step,
   // bow (1/V), update step (ns)
   real rest      = 0.50;
-  real pre_step  = 17.07e-3;
+  real pre_step  = 20.03e-3;
   real slope     = 3.70e-3;
   real vref_nom  = 0.765625;
   real trim_step = 0.015;

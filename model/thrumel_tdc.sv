@@ -11,11 +11,11 @@ module thrumel_tdc #(
   output logic              DONE
 );
 
-  // stage delays, unset ones nominal, and the start delay of four stages ahead of the
+  // stage delays, unset ones nominal, and the start delay of five stages ahead of the
   // line (ns); aperture of the capture latches
   real    td_nom   = 0.80;
   real    td [STAGES];
-  real    t_start  = 3.20;
+  real    t_start  = 4.00;
   real    aperture = 0.0;
   integer seed     = 37;
 

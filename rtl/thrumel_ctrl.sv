@@ -183,7 +183,7 @@ module thrumel_ctrl (
   assign PRE = pre_late & conv;
   thrumel_delay #(.STAGES(3)) delay_run (.A(PRE), .X(RUN));
 
-  // TDC start, one short cell behind RUN. The TDC opens its window four locked stage
+  // TDC start, one short cell behind RUN. The TDC opens its window five locked stage
   // delays later, which tracks the comparator's continuous-time delay over supply and
   // temperature where a chain of kit cells does not.
   logic run_late;

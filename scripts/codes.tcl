@@ -189,8 +189,31 @@ proc codes::sine_fit {values instants frequency} {
         rms [expr {sqrt($sum / [llength $values])}] h2 [expr {hypot($s2, $c2)}] h3 [expr {hypot($s3, $c3)}]]
 }
 
+# Lag of the capture behind the fine position, in codes. POSITIONS are where CT_OUT rose
+# between the taps (codes::fine_position) and CODES the fine codes that the latches took
+# in the same conversions. With an ideal capture F = round(p + lag), so each conversion
+# bounds the lag to F - p - 1/2 .. F - p + 1/2; the lag returned is the middle of the
+# bounds that all conversions leave, (max + min) / 2 of F - p, and the spread is
+# max - min of F - p, below 1 when one lag fits every conversion. Returns {lag spread}.
+proc codes::capture_lag {positions codes} {
+    if {[llength $positions] != [llength $codes]} {
+        error "codes: [llength $positions] positions against [llength $codes] codes"
+    }
+    if {[llength $positions] < 2} { error "codes: a capture lag needs two conversions or more" }
+    set differences {}
+    foreach position $positions code $codes {
+        check_number $position "position"
+        check_number $code "code"
+        lappend differences [expr {double($code) - $position}]
+    }
+    set high [tcl::mathfunc::max {*}$differences]
+    set low [tcl::mathfunc::min {*}$differences]
+    return [list [expr {($high + $low) / 2}] [expr {$high - $low}]]
+}
+
 # Over-range on one side of the fine range. LINE is {a b}, the straight line p = a + b r
-# through the fine positions of conversions inside the range; RESIDUES and CODES are
+# of the fine position of conversions inside the range, in codes (a code F lies at
+# p = F); RESIDUES and CODES are
 # the conversions beyond it. A code lies on the line when it is within TOLERANCE of
 # a + b r (half a code of quantisation and some slack). From EDGE (0 or 16 LSB) outward,
 # in SIDE 'below' or 'above', the residues are taken in order of their distance from

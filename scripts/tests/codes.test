@@ -148,6 +148,31 @@ test position-line-garbled {a garbled position fails} -body {
     codes::position_line {0 8} {4.0 x}
 } -returnCodes error -match glob -result {*not a number*}
 
+# codes taken 0.3 code after the positions, over positions spread across a code
+test capture-lag-known {codes round(p + 0.3) give a lag of 0.3} -body {
+    set positions {3.02 4.13 5.27 6.41 7.55 8.69 9.83 10.97}
+    set codes [lmap p $positions {expr {round($p + 0.3)}}]
+    lmap x [codes::capture_lag $positions $codes] {format %.2f $x}
+} -result {0.30 0.86}
+test capture-lag-sign {codes taken before the positions give a negative lag} -body {
+    set positions {3.02 4.13 5.27 6.41 7.55 8.69 9.83 10.97}
+    set codes [lmap p $positions {expr {round($p - 0.4)}}]
+    format %.2f [lindex [codes::capture_lag $positions $codes] 0]
+} -result -0.40
+test capture-lag-order {the lag does not depend on the order of the conversions} -body {
+    list [lmap x [codes::capture_lag {3.1 5.9 4.5} {3 6 5}] {format %.2f $x}] \
+         [lmap x [codes::capture_lag {4.5 3.1 5.9} {5 3 6}] {format %.2f $x}]
+} -result {{0.20 0.60} {0.20 0.60}}
+test capture-lag-one {one conversion gives no lag} -body {
+    codes::capture_lag {3.1} {3}
+} -returnCodes error -match glob -result {*two conversions*}
+test capture-lag-garbled {a garbled code fails} -body {
+    codes::capture_lag {3.1 4.2} {3 x}
+} -returnCodes error -match glob -result {*not a number*}
+test capture-lag-count {positions and codes of unequal count fail} -body {
+    codes::capture_lag {3.1 4.2 5.3} {3 4}
+} -returnCodes error -match glob -result {*against*}
+
 # the line p = 4 + r: residue -4 lies at code 0 and +20 at code 24
 test overrange-below-known {codes 2, 1, 0 at -2, -3, -4 reach 4 LSB below} -body {
     codes::overrange {4.0 1.0} {-2 -3 -4} {2 1 0} 0.75 0 below

@@ -231,7 +231,7 @@ s in the CI run: 88 CPU s (1.5 minutes) for each of its nine conversions.
 
 Six ports differ from the plan. The logic has no CT_OUT input, because the comparator's CT_OUT
 goes straight to the TDC's STOP and the logic never needs it. The logic has a START output, RUN
-behind one short kit delay cell, which the TDC delays by four locked stages to stand in for the
+behind one short kit delay cell, which the TDC delays by five locked stages to stand in for the
 comparator's continuous-time delay on the line's start. The P side's FLIP pin is tied low in the top level,
 because only the N side's flip cap ever switches. The comparator takes SAMPLE: while the top
 plates track, two NMOS switches part its input pair from them and each gate rests at its own
@@ -293,13 +293,14 @@ falls the preamp gets one cell of recovery before the latch fires again, through
 gate that drives LATCH_CLK. After the fifth decision the N side's flip cap goes down when
 INP < INN, which leaves a residue of 0 to 16 LSB. PRE follows the last decision by one cell and
 applies the ramp's pre-step, RUN starts the ramps three cells later, and START follows RUN by one
-short cell. The TDC delays START by four stages of its own line, which the loop holds at 4 Td
-(2.78 ns) as it holds Td, before it launches the line and arms its strobe. That delay and the
+short cell. The TDC delays START by five stages of its own line, which the loop holds at 5 Td
+(3.47 ns) as it holds Td, before it launches the line and arms its strobe. That delay and the
 comparator's continuous-time delay (1.8 to 2.0 ns) hardly move with supply and temperature, so
-the window keeps its place against the ramp at every corner. The pre-step, about 5.8 LSB, is
-4 LSB of over-range plus the ramp's first 1.1 to 1.4 ns, so a residue 4 LSB below zero crosses
-after the ramp's starting bend (the follower's lag and the pre-step's tail), and one just below
-zero, lifted above it by the pre-step, turns CT_OUT low before the strobe arms. The comparator's
+the window keeps its place against the ramp at every corner. The pre-step is 4 LSB of
+over-range plus one Td of ramp and the ramp's first nanosecond, so a residue 4 LSB below zero
+crosses after the ramp's starting bend (the follower's lag and the pre-step's tail), and one
+3 LSB below zero, lifted about 2 LSB above it, turns CT_OUT low about 1 ns before its crossing,
+so that its continuous-time delay is that of a settled low. The comparator's
 CT_OUT stops the line when the ramp crosses; DONE, the last tap, forces the capture when it never
 does. The
 conversion ends on DONE, the coarse code (DOUT_C) and the thermometer code (DOUT_F, 0 to 24)

@@ -699,14 +699,23 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   the sample (Ramp, outputs dragged up while tracking).
 - **Over-range at slow_cold in the CI run.** The fresh-clone CI run of the commit "Pending: the run
   that the start-up figures come from" read 4.0 LSB below and 0.0 LSB above at slow_cold. Two
-  causes. The bench's line runs through the fine positions where CT_OUT rose between the taps, but
-  the latches capture after the strobe's own delay, so at slow_cold every code sat 0.62 to 0.78
-  code above its position, and +18 LSB read F = 22 against a line of 21.24, although the codes
-  themselves lie on 4 + r up to +20 LSB. And -3 LSB read F = 0 where the codes' line gives 1: with
-  RUN three cells after PRE, CT_OUT had not turned low when the strobe armed (in the design deck
-  at slow_cold it was still at 0.41 V then). The design decks above had placed the window by
-  CT_OUT positions too. Open: the line to be taken where the latches capture (the strobe), and
-  the window placed by the captured codes; RUN four cells after PRE again, or a larger pre-step.
+  causes. The bench's line ran through the fine positions where CT_OUT rose between the taps, but
+  the latches take the code a little later, so at slow_cold every code sat 0.62 to 0.78 code
+  above its position and +18 LSB read F = 22 against a line of 21.24. A line through the
+  positions at the strobe's rise does not serve either: in a fine-phase deck the strobe reaches
+  mid-supply 0.6 to 1.4 codes after the instant whose taps the latches hold. And -3 LSB read
+  F = 0: lifted only 1 LSB above zero by the pre-step, CT_OUT turned low after the crossing or
+  not at all (at slow_cold it was still at 0.41 V when the strobe armed); with RUN four cells
+  after PRE (fine-phase deck at tt) it turned low 0.28 ns after the crossing and rose again 1.61
+  ns after it, 0.29 ns sooner than after a settled low, so the code still read 0. Fix: the line of the fine position is moved
+  by the capture's lag, the middle of the bounds that every conversion at the corner puts on it
+  (F - position over the sine and TEST conversions, codes::capture_lag; 0.327 code with a spread
+  of 0.978 on that CI run's slow_cold tables, which then read 4.0 LSB on each side); and the
+  pre-step grows to 5 LSB (caps 3.49 um) while the TDC's start delay grows to five locked stages,
+  so the window keeps its place and a residue 3 LSB below zero has CT_OUT low from about 1 ns
+  before its crossing. In the fine-phase deck (build/design/run_*_p5_*, not kept in the project)
+  -3 LSB then reads F = 1 at every corner and -3.5 LSB turns CT_OUT low before the strobe arms.
+  The conversion takes one Td (0.69 ns) longer.
 - **Model's TDC armed after a cut START.** With the 3.2 ns start delay the model's strobe armed
   t_start after START even when RST_N had ended the conversion, and captured the next conversion
   at once (4 failures in the logic bench's reset cases). Fix: it arms only if START is still high.
