@@ -1,11 +1,11 @@
 ramp generator into the C-DAC load with the comparator and the TDC on it: recovery from the SAR kicks at rest, handover, differential top-plate ramp linearity over the converter's fine window, slope per trim code, slope drift, trim search over R x C, pre-step, headroom
 
-.param tpre=22n tend=60n tedge=100p
+.param tpre=22n tend=64n tedge=100p
 .param thold=5n tk3=7n tk2=10n tk1=13n tk0=16n
 .param tclk=2n tclr=3n
 * nominal code 22: 78 base units + 22 = 100 units of 1 percent each
 .param tcode=22
-* top plates sampled 24 LSB apart: with the pre-step the ramp crosses zero about 2 LSB past the
+* top plates sampled 24 LSB apart: with the pre-step the ramp crosses zero about 3 LSB past the
 * 24-LSB span, so the comparator's input sweeps the span's range and it decides after the span
 .param vres=46.875m
 .csparam vddv={vdd} tpre={tpre} tend={tend}
@@ -286,10 +286,12 @@ foreach code 0 63 22 99
     alter vcode dc=$code
     alter vvc dc=$vlock
   end
+  * PRE falls at tend; at TRIM 0 at slow_cold the top plates cross zero about 36 ns after
+  * RUN, and CT_OUT rises 2 ns later, before PRE and RUN fall
   if $code = 22
-    tran 10p 68n 0 50p
+    tran 10p 72n 0 50p
   else
-    tran 10p 62n 0 50p
+    tran 10p 66n 0 50p
   end
   let half = $vnow/2
   let vd = v(topp) - v(topn)

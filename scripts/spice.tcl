@@ -34,12 +34,6 @@ proc spice::start {folder name title body} {
 
 # Waits for a started run and returns its log; any error in the log fails, and so
 # does a number of transient analyses other than ANALYSES
-#
-# A whole-circuit deck now and then stops with 'Timestep too small' as a delay-line stage
-# switches after the capture (design failures, Whole converter). Such a deck is run once
-# more with a tighter relative tolerance, reltol 4e-4 for the decks' 5e-4; the first
-# log is kept as NAME.stopped.log and the run says so on stderr. A second stop, or any
-# other error, fails.
 proc spice::finish {folder name channel {analyses 1}} {
     set log [file join $folder $name.log]
     variable started
@@ -48,35 +42,7 @@ proc spice::finish {folder name channel {analyses 1}} {
         puts stderr "deck $name finished after [expr {[clock seconds] - $started($channel)}] s"
         unset started($channel)
     }
-    if {[catch {check $log $name $status $message $analyses} result options]} {
-        set deck [file join $folder $name.sp]
-        if {[catch {set handle [open $log]; set text [read $handle]; close $handle}]} { set text "" }
-        set at [stopped $text]
-        if {$at eq "" || ![file exists $deck]} { return -options $options $result }
-        set handle [open $deck]
-        set body [read $handle]
-        close $handle
-        if {![regsub -line {^(\.options\s.*)\yreltol=5e-4\y} $body {\1reltol=4e-4} body]} {
-            return -options $options $result
-        }
-        file rename -force $log [file join $folder $name.stopped.log]
-        puts stderr "deck $name stopped with 'Timestep too small' at $at s; run again at reltol 4e-4"
-        set handle [open $deck w]
-        puts -nonewline $handle $body
-        close $handle
-        set channel [open "|ngspice -b $deck >& $log" w]
-        set since [clock seconds]
-        set status [catch {close $channel} message]
-        puts stderr "deck $name finished again after [expr {[clock seconds] - $since}] s"
-        return [check $log $name $status $message $analyses]
-    }
-    return $result
-}
-
-# The instant at which a log's transient stopped with 'Timestep too small', or ""
-proc spice::stopped {text} {
-    if {[regexp {Timestep too small; time = ([-+0-9.eE]+)} $text -> at]} { return $at }
-    return ""
+    return [check $log $name $status $message $analyses]
 }
 
 # Writes FOLDER/NAME.sp, runs it, and returns the log; any error in the log fails

@@ -32,41 +32,6 @@ test check-timestep {a time step too small fails the run} -setup {
 } -body {
     spice::check $log step 0 ""
 } -returnCodes error -match glob -result {*Timestep too small*}
-test stopped-instant {the instant of a stop is read from its log} -body {
-    list [spice::stopped "x\ndoAnalyses: TRAN:  Timestep too small; time = 4.92697e-07, timestep = 1.25e-22: trouble\n"] \
-         [spice::stopped "Circuit: * x\nInitial Transient Solution\n"]
-} -result {4.92697e-07 {}}
-test finish-retry {a deck stopped by the time step runs again at reltol 4e-4} -setup {
-    set folder [makeDirectory retry]
-    set handle [open [file join $folder rc.sp] w]
-    puts $handle "* rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.options klu reltol=5e-4\n.control\ntran 0.1n 20n\n.endc\n.end"
-    close $handle
-    set handle [open [file join $folder rc.log] w]
-    puts $handle "doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 1e-22: trouble with node \"a\""
-    close $handle
-} -body {
-    set text [spice::finish $folder rc [open "|true" w]]
-    set handle [open [file join $folder rc.sp]]
-    set deck [read $handle]
-    close $handle
-    list [regexp {Initial Transient Solution} $text] [regexp {reltol=4e-4} $deck] \
-        [file exists [file join $folder rc.stopped.log]]
-} -cleanup {
-    removeDirectory retry
-} -result {1 1 1}
-test finish-other-error {a deck that stops for another reason is not run again} -setup {
-    set folder [makeDirectory other]
-    set handle [open [file join $folder rc.sp] w]
-    puts $handle "* rc\n.options klu reltol=5e-4\n.end"
-    close $handle
-    set handle [open [file join $folder rc.log] w]
-    puts $handle "Error: no such vector v(b)"
-    close $handle
-} -body {
-    spice::finish $folder rc [open "|true" w]
-} -cleanup {
-    removeDirectory other
-} -returnCodes error -match glob -result {*no such vector*}
 test check-crash {a run that exits abnormally fails even with a clean log} -setup {
     set log [makeFile "Circuit: * x\n" crash.log]
 } -body {

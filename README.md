@@ -26,69 +26,57 @@ differ between the coarse and the fine decision.
 ## Results
 
 Every figure below is from the schematic (leaf cells as transistors with estimated wire loads,
-the logic as its synthesised netlist on the kit's cells); nothing is drawn or extracted yet. All
-come from one CI run (`.ci/run`, `signoff run signoff/thrumel.toml`) on a fresh clone of the
-commit "Pending: start-up met with the loop's acquisition mode...", with an empty HOME on 8
-cores, in 61.4 minutes, except the tt column of the top bench, whose sine deck of conversions 18
-to 25 stopped there with 'Timestep too small' (design failures, Whole converter): that column
-comes from the top bench at tt (`signoff sim`, run `build/sim/top_tt_before`) on the commit
-"Top bench: the range bench's TEST conversions at the corner...", before the ramp's helper sinks
-and the logic's re-timing. The top bench trims at 1.2 V and 27 C with each corner's process and
-converts with TRIM, F0 and k frozen.
+the logic as its synthesised netlist on the kit's cells); nothing is drawn or extracted yet.
+Unless a cell names another run, they come from one CI run (`.ci/run`, `signoff run
+signoff/thrumel.toml`) on a fresh clone of the commit "Fine phase: a 5-LSB pre-step and five
+locked start stages...", with an empty HOME on 8 cores, in 71.7 minutes. In that run the ramp
+bench ran past signoff's 30-minute limit at every corner and two front-end decks stopped with
+'Timestep too small' (at tt and fast_hot); the ramp's and the front end's figures come from
+`signoff sim` at each corner (runs `build/sim/ramp_p6_CORNER` and `build/sim/fe_p6_CORNER`) on
+the commit "Ramp and front-end benches...", whose ramp bench holds PRE until the slowest trim
+code has crossed and whose front-end decks run at reltol 4e-4. The top
+bench trims at 1.2 V and 27 C with each corner's process and converts with TRIM, F0 and k frozen.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | sampler SFDR, 19/64 fs, 0.8 Vppd | >= 62 dB | 85.39 | 84.58 | 88.05 | sampler |
-| ramp INL over 24 LSB (window 1.5 ns after RUN, before the change below) | <= 0.3 mV | 0.011 | 0.017 | 0.029 | ramp |
-| ramp slope drift to the corner's supply and temperature, on the ramp bench's C-DAC stand-in without the comparator's input (before the change below) | -1.5 .. 1.5 % | 0 | 0.76 | -0.13 | ramp |
-| ramp trim search over R x C -18..+24%, g of the chosen codes | 0.985 .. 1.000 | 0.9937 .. 0.9951 | 0.9880 .. 0.9971 | 0.9877 .. 0.9957 | ramp |
-| stability, smallest phase margin | >= 45 deg | 48.7 | 50.1 | 54.1 | stability |
-| start-up, bias within 2% and the loop locked | <= 1000 ns | 582 | 492 | **1900** (not locked from 0) | startup |
-| TDC stage delay drift from 1.2 V 27 C (locked) | -1 .. 1 % | -0.003 | -0.19 | +0.10 | tdc |
-| TDC split of conversions | <= 0.2 % | 0.078 | 0.058 | 0.057 | tdc |
+| ramp INL over 24 LSB from the TDC's code 0\|1 boundary | <= 0.3 mV | 0.012 | 0.030 | 0.023 | ramp |
+| window start after RUN, pre-step at RUN | | 2.48 ns, 7.85 mV | 2.36 ns, 7.86 mV | 2.56 ns, 8.08 mV | ramp |
+| ramp slope drift to the corner's supply and temperature, on the ramp bench's C-DAC stand-in | -1.5 .. 1.5 % | 0 | 0.66 | 0.69 | ramp |
+| ramp trim search over R x C -18..+24%, g of the chosen codes | 0.985 .. 1.000 | 0.9877 .. 0.9965 | 0.9878 .. 0.9974 | 0.9876 .. 0.9968 | ramp |
+| stability, smallest phase margin | >= 45 deg | 48.7 | 50.1 | 54.8 | stability |
+| start-up, bias within 2% and the loop locked | <= 1000 ns | 365 | 509 | **1900** (not locked from 0) | startup |
+| TDC stage delay drift from 1.2 V 27 C (locked) | -1 .. 1 % | -0.006 | -0.18 | +0.17 | tdc |
+| TDC split of conversions | <= 0.2 % | 0.062 | 0.049 | 0.103 | tdc |
 | comparator offset difference sigma, 30 samples | <= 1.0 mV | 0.949 | | fails | comparator |
 | comparator CT delay | <= 1.5 ns (tt), <= 2.0 ns | **1.99** | **2.04** | **2.10** | comparator |
 | preamp gain (plan >= 14) | | 15.2 | 19.3 | 9.8 | comparator |
 | residue nonlinearity | <= 0.3 LSB | 0.035 | 0.028 | 0.039 | residue |
-| fine position off its line, coarse codes 1 to 30, 7.5 ns of tracking | <= 1.0 LSB | 0.782 | 0.852 | 0.324 | frontend |
-| coarse-step error | <= 7.8 mV | 1.754 | 0.448 | 0.687 | cdac |
-| TRIM and g at 1.2 V 27 C | 0.985 .. 1.000 | 26, 0.9937 | 50, 0.9944 | 6, 0.9889 | top |
-| F0, k (TEST at 1.2 V 27 C, to a fraction) | | 4.01, 16.06 | 3.90, 16.03 | 5.04, 16.06 | top |
-| function, worst code error after correction | <= 1.5 LSB | 0.641 | 0.982 | 0.621 | top |
-| codes against the held top-plate value, worst | | 1.49 | 1.29 | 0.64 | top |
-| sine fit of the codes: rms residual, SINAD | | 0.30 LSB, 53.7 dB | 0.35 LSB, 52.4 dB | 0.29 LSB, 53.9 dB | top |
-| sine fit of the held top-plate values: gain, rms residual, H2 | | -0.04%, 0.005, 0.001 LSB | -0.03%, 0.012, 0.006 LSB | -0.00%, 0.004, 0.001 LSB | top |
+| fine position off its line, coarse codes 1 to 30, 7.5 ns of tracking | <= 1.0 LSB | @FE@ | frontend |
+| coarse-step error | <= 7.8 mV | 0.658 | 0.735 | 1.728 | cdac |
+| TRIM and g at 1.2 V 27 C | 0.985 .. 1.000 | 27, 0.9890 | 51, 0.9908 | 7, 0.9911 | top |
+| F0, k (TEST at 1.2 V 27 C, to a fraction) | | 3.78, 16.06 | 3.85, 16.11 | 3.69, 16.02 | top |
+| function, worst code error after correction | <= 1.5 LSB | 0.612 | 0.861 | 0.589 | top |
+| codes against the held top-plate value, worst | | 1.49 | 1.34 | 1.52 | top |
+| sine fit of the codes: rms residual, SINAD | | 0.29 LSB, 54.0 dB | 0.27 LSB, 54.6 dB | 0.28 LSB, 54.3 dB | top |
+| sine fit of the held top-plate values: gain, rms residual, H2 | | -0.08%, 0.007, 0.003 LSB | -0.20%, 0.057, 0.044 LSB | -0.01%, 0.004, 0.001 LSB | top |
 | conversions missed or out of 1..23 | 0 | 0 | 0 | 0 | top |
 | underflow (TEST at -8 LSB), overflow (TEST at +21 LSB) | F = 0, F = 24 | 0, 24 | 0, 24 | 0, 24 | top |
-| longest conversion, shortest tracking | | 35.3, 14.2 ns | 42.2, 7.2 ns | 30.1, 19.6 ns | top |
-| power, logic included | <= 0.8 mW (tt) | 0.728 | 0.610 | 1.046 | top |
+| over-range below 0 and above 16 LSB, TEST at the corner | >= 4 LSB each | 4.0, 4.0 | 4.0, 4.0 | 4.0, 4.0 | top |
+| line of the code in the residue, capture lag | | 4.044 + 0.9982 r, 0.236 | 4.024 + 0.9991 r, 0.381 | 4.108 + 0.9929 r, 0.206 | top |
+| longest conversion, shortest tracking | | 35.4, 14.2 ns | 42.9, 6.4 ns | 32.0, 17.8 ns | top |
+| power, logic included | <= 0.8 mW (tt) | 0.772 | 0.617 | 0.997 | top |
 | logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | logic (Icarus) |
-| routing violations, worst slack (slow and fast, 5% derate) | 0, >= 0 ns | 0, 0.086 | | | flow (stock ORFS flow) |
+| routing violations, worst slack (slow and fast, 5% derate) | 0, >= 0 ns | 0, 0.073 | | | flow (stock ORFS flow) |
 
-Since that run the TDC opens its window four locked stages after START, START follows RUN by
-one short cell, RUN follows PRE by three cells, the pre-step caps are 3.12 um and the ramp's
-helper sinks compare each output with a replica of its rest; the ramp bench now takes PRE, RUN
-and START from kit cells as the logic makes them, with the comparator and the TDC (at its lock
-point) on the stand-in's top plates, and starts its 24-LSB span at the TDC's code 0|1 boundary
-referred to the comparator input. On that design a fresh-clone `.ci/run` of the commit "Pending:
-the run that the start-up figures come from" (empty HOME, 8 cores) read, where its benches had
-finished when this was written: ramp INL 0.084 mV at slow_cold (window 1.69 ns after RUN, slope
-drift 0.69%, trim g 0.9875 to 0.9968), and 0.046 mV at tt in `signoff sim` (build/sim/ramp_tt_final,
-window 1.80 ns after RUN); coarse-step error 0.665 / 0.705 / 1.739 mV; start-up 423 / 582 / 1900
-ns; stability 48.7 / 50.1 / 54.0 degrees; residue nonlinearity 0.035 / 0.028 / 0.039 LSB; and at
-slow_cold the top bench with TRIM 51, F0 3.578 and k 16.024 frozen: function 0.539 LSB, none
-missed, 42.16 ns converting with 7.18 ns of tracking, 0.614 mW, F = 0 and 24 at -8 and +21 LSB,
-and over-range 4.0 LSB below and 0.0 above (its line through CT_OUT positions sits below the
-captured codes; design failures, Whole converter). The top bench at tt on the design before the
-helper change (`signoff sim`, build/sim/top_tt_v4) read function 0.585 LSB, 0.777 mW, F0 3.902,
-and 4.0 LSB of over-range on each side.
-
-Bold figures miss their row and stand in `signoff/pending`, with the rows that the stopped deck
-left without a value at tt (function, power and the range codes). At slow_cold the low codes read up to
-14.5 LSB high in the CI run before this one, because the ramp outputs, dragged up through the 8
-ramp units while the top plates tracked, were still settling when SAMPLE fell; with the ramp's
-helper sinks and 7.2 ns of tracking the worst error there is 0.98 LSB and the held values fit a
-sine to 0.012 LSB rms. The model's rows are not built.
+Bold figures miss their row and stand in `signoff/pending`. Over-range: TEST conversions at the
+corner from -8 to +21 LSB read every code within 0.14 code of the line of the code at each
+corner, except where the line leaves 0 to 24: -3.5 LSB reads F = 0 on a line of 0.53 to 0.63,
+and -8 and +21 LSB read the clamps. The line is the straight line through the fine positions
+(where CT_OUT rose between the taps) at 0, 8 and 16 LSB, moved by the capture's lag, the middle
+of the bounds that every conversion at the corner puts on F minus its position. At slow_cold the
+converter now leaves 6.4 ns to track, under the 7.5 ns that the front-end bench gives; the held
+top-plate values there fit a sine to 0.057 LSB rms. The model's rows are not built.
 
 ## Crossings
 
@@ -158,13 +146,15 @@ coarse-step row names the cdac bench, and benches share no results, so the cdac 
 lock run a corner of its own (no trim; its residues do not depend on it). The front-end bench
 locks once a corner and runs three decks of ten conversions under ideal SAR codes. The range
 bench, which CI no longer runs, is the short conversion of `make`, on `benches/conversion.toml`.
-In the CI run above the whole `.ci/run` took 61.4 minutes on 8 cores, with 15 to 23 processes
-running most of the time, against the plan's 30 minutes; its user time was not measured. ngspice's
-logged analysis times of that run, summed over each bench's decks and corners (with so many runs
-at once these are nearer elapsed than CPU time): top 35,114 s (sine decks 2,210 to 2,540 s each),
-cdac 8,767 s (decks 1,270 to 1,550 s), frontend 6,644 s, startup 3,502 s, tdc 2,687 s (the
-sampler, comparator, residue, ramp and stability decks and the logic and flow benches are not
-summed here). The top bench at tt alone (`build/sim/top_tt_before`, 8 to 10
+In the CI run of the Results the whole `.ci/run` took 71.7 minutes on 8 cores and 555 CPU
+minutes (user and system time of it and every process under it, GNU time), with 15 to 20
+processes running most of the time, against the plan's 30 minutes and 200 CPU minutes. ngspice
+logged 2,417 to 2,931 s of analysis time for each of the top bench's sine decks and up to 1,694 s
+for a cdac deck there; with so many runs at once these are nearer elapsed than CPU time. A
+whole-circuit deck that stops with 'Timestep too small' fails its bench (design failures, Whole
+converter); the front-end decks run at reltol 4e-4 for that reason, the others at 5e-4.
+The ramp bench takes 590 to 780 CPU s a corner alone and may take 60 minutes in CI. The top bench
+at tt alone (`build/sim/top_tt_before`, 8 to 10
 processes on the machine) logged 1,537 to 1,583 s for each sine deck of about 15,000 points,
 312 s for the TEST deck, 387 s for the range deck, 74 s for its one lock run and 47 to 68 s for
 each trim deck. No run was timed on two cores.

@@ -672,8 +672,20 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   that deck with the TDC's nodes saved (`build/debug/fe`) stopped at the same instant: CT_OUT had
   risen and the capture strobe STB had closed the latches about 1 ns before, and the only node
   moving was TAP[22], just starting to rise. In each stop the node named is a quiet input held at
-  a rail by a kit cell, and the event is a delay-line stage switching after the capture. Cause not
-  found; the rows that the stopped top deck leaves without a value at tt are listed.
+  a rail by a kit cell, and the event is a delay-line stage switching after the capture. In the
+  fresh-clone CI run of the commit "Fine phase: a 5-LSB pre-step..." two front-end decks stopped
+  at 245.46 ns (fast_hot) and 246.25 ns (tt), trouble with node vrefl, the reference pin's node
+  between its 50 ohm and 10 nH, which is the first node that ngspice checks. A copy of the
+  fast_hot deck run alone with every node saved stopped at the same instant: TAP[13] was rising
+  from 0.04 to 0.38 V after the capture, X[13] falling, and the capture latch's input-stack node
+  LB[13], cut off from LN[13] by the strobe, was pulled from 0.71 to 0.52 V by MLN1[13]; nothing
+  else moved by more than 0.08 V in the last 0.3 ns, and the last steps were 68 to 100 ps before
+  the step collapsed. The same deck with reltol 4e-4, or with 1 pF on vrefl, ran past the instant
+  (build/x3, not kept in the project). Cause not proven. A rerun at reltol 4e-4 of a deck that
+  stops, tried in the benches' deck runner, finished both decks (fine error 0.218 / 0.223 LSB),
+  but signoff voids a command bench that prints such a stop, as it should, so it was not kept.
+  Fix: the front-end decks run at reltol 4e-4, tighter than the other whole-circuit decks' 5e-4;
+  a stop in any whole-circuit deck still fails its bench. Open.
 
 - **Over-range lost in the fine phase.** TEST conversions at the corner read codes on the line
   through the mid-range codes only for residues from -2.5 to +19.5 LSB at tt, -2 to beyond +20 at
@@ -770,3 +782,13 @@ at tt then printed i_vdda and i_vref from one analysis.
   0.2 to 0.6 ns. Gear at reltol 1e-4 moves that fine position by 0.44 code from today's 5e-4, with
   the same codes, so today's codes are not converged to 0.05 code either. Fix: none; the decks
   keep gear, reltol 5e-4 and KLU, and the run-time budget stays open (pending, top_run_time).
+- **Ramp bench past signoff's time limit.** With PRE, RUN and START from kit cells, the comparator
+  and the TDC at an in-deck lock search, the ramp bench takes 590 to 780 CPU s a corner alone; in
+  the fresh-clone CI run of the commit "Fine phase: a 5-LSB pre-step..." it ran beside 15 to 20
+  other processes and signoff stopped it at 30 minutes at every corner, so its rows had no value.
+  Fix: its bench sets 60 minutes; the CI's time stays open (pending, top_run_time).
+- **Ramp bench's slowest trim code ran out of time.** With the 5-LSB pre-step the top plates at
+  TRIM 0 at slow_cold crossed zero 36.1 ns after RUN, and CT_OUT had not risen by the end of the
+  62 ns transient (`signoff sim`, build/sim/ramp_p5_ss). Fix: PRE is held to 64 ns and the trim
+  runs go to 66 ns (the nominal run to 72 ns); at every corner the bench then reads INL 0.012 /
+  0.030 / 0.023 mV (build/sim/ramp_p6_*).
