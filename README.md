@@ -27,7 +27,7 @@ differ between the coarse and the fine decision.
 
 Every figure below is from the schematic (leaf cells as transistors with estimated wire loads,
 the logic as its synthesised netlist on the kit's cells); nothing is drawn or extracted yet.
-Unless a cell names another run, they come from one CI run (`.ci/run`, `signoff run
+Except the ramp and front-end rows, they come from one CI run (`.ci/run`, `signoff run
 signoff/thrumel.toml`) on a fresh clone of the commit "Fine phase: a 5-LSB pre-step and five
 locked start stages...", with an empty HOME on 8 cores, in 71.7 minutes. In that run the ramp
 bench ran past signoff's 30-minute limit at every corner and two front-end decks stopped with
@@ -52,7 +52,7 @@ bench trims at 1.2 V and 27 C with each corner's process and converts with TRIM,
 | comparator CT delay | <= 1.5 ns (tt), <= 2.0 ns | **1.99** | **2.04** | **2.10** | comparator |
 | preamp gain (plan >= 14) | | 15.2 | 19.3 | 9.8 | comparator |
 | residue nonlinearity | <= 0.3 LSB | 0.035 | 0.028 | 0.039 | residue |
-| fine position off its line, coarse codes 1 to 30, 7.5 ns of tracking | <= 1.0 LSB | @FE@ | frontend |
+| fine position off its line, coarse codes 1 to 30, 7.5 ns of tracking | <= 1.0 LSB | 0.224 | 0.449 | 0.225 | frontend |
 | coarse-step error | <= 7.8 mV | 0.658 | 0.735 | 1.728 | cdac |
 | TRIM and g at 1.2 V 27 C | 0.985 .. 1.000 | 27, 0.9890 | 51, 0.9908 | 7, 0.9911 | top |
 | F0, k (TEST at 1.2 V 27 C, to a fraction) | | 3.78, 16.06 | 3.85, 16.11 | 3.69, 16.02 | top |
