@@ -287,10 +287,11 @@ short cell. The TDC delays START by five stages of its own line, which the loop 
 (3.47 ns) as it holds Td, before it launches the line and arms its strobe. That delay and the
 comparator's continuous-time delay (1.8 to 2.0 ns) hardly move with supply and temperature, so
 the window keeps its place against the ramp at every corner. The pre-step is 4 LSB of
-over-range plus one Td of ramp and the ramp's first nanosecond, so a residue 4 LSB below zero
-crosses after the ramp's starting bend (the follower's lag and the pre-step's tail), and one
-3 LSB below zero, lifted about 2 LSB above it, turns CT_OUT low about 1 ns before its crossing,
-so that its continuous-time delay is that of a settled low. The comparator's
+over-range plus one Td of ramp and the ramp's first nanosecond (7.85 mV, 4.0 LSB, at RUN at tt,
+still rising), so a residue 4 LSB below zero crosses after the ramp's starting bend (the
+follower's lag and the pre-step's tail), and one 3 LSB below zero turns CT_OUT low 0.3 to 0.9 ns
+before its crossing (fine-phase deck at slow_cold and fast_hot), so that its code lies on the
+line at every corner. The comparator's
 CT_OUT stops the line when the ramp crosses; DONE, the last tap, forces the capture when it never
 does. The
 conversion ends on DONE, the coarse code (DOUT_C) and the thermometer code (DOUT_F, 0 to 24)

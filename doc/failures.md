@@ -724,8 +724,8 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   (F - position over the sine and TEST conversions, codes::capture_lag; 0.327 code with a spread
   of 0.978 on that CI run's slow_cold tables, which then read 4.0 LSB on each side); and the
   pre-step grows to 5 LSB (caps 3.49 um) while the TDC's start delay grows to five locked stages,
-  so the window keeps its place and a residue 3 LSB below zero has CT_OUT low from about 1 ns
-  before its crossing. In the fine-phase deck (build/design/run_*_p5_*, not kept in the project)
+  so the window keeps its place and a residue 3 LSB below zero has CT_OUT low from 0.3 to 0.9 ns
+  before its crossing (slow_cold, fast_hot). In the fine-phase deck (build/design/run_*_p5_*, not kept in the project)
   -3 LSB then reads F = 1 at every corner and -3.5 LSB turns CT_OUT low before the strobe arms.
   The conversion takes one Td (0.69 ns) longer.
 - **Model's TDC armed after a cut START.** With the 3.2 ns start delay the model's strobe armed
