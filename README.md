@@ -42,7 +42,7 @@ bench trims at 1.2 V and 27 C with each corner's process and converts with TRIM,
 | sampler SFDR, 19/64 fs, 0.8 Vppd | >= 62 dB | 85.39 | 84.58 | 88.05 | sampler |
 | ramp INL over 24 LSB from the TDC's code 0\|1 boundary | <= 0.3 mV | 0.012 | 0.030 | 0.023 | ramp |
 | window start after RUN, pre-step at RUN | | 2.48 ns, 7.85 mV | 2.36 ns, 7.86 mV | 2.56 ns, 8.08 mV | ramp |
-| ramp slope drift to the corner's supply and temperature, on the ramp bench's C-DAC stand-in | -1.5 .. 1.5 % | 0 | 0.66 | 0.69 | ramp |
+| ramp slope drift to the corner's supply and temperature, on the ramp bench's C-DAC stand-in with the comparator on its top plates, without the samplers | -1.5 .. 1.5 % | 0 | 0.66 | 0.69 | ramp |
 | ramp trim search over R x C -18..+24%, g of the chosen codes | 0.985 .. 1.000 | 0.9877 .. 0.9965 | 0.9878 .. 0.9974 | 0.9876 .. 0.9968 | ramp |
 | stability, smallest phase margin | >= 45 deg | 48.7 | 50.1 | 54.8 | stability |
 | start-up, bias within 2% and the loop locked | <= 1000 ns | 365 | 509 | **1900** (not locked from 0) | startup |
