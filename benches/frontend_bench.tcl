@@ -100,7 +100,10 @@ proc frontend_deck {inputs table save extra} {
     # reltol 4e-4, tighter than the converter decks' 5e-4: at 5e-4 two of these decks
     # stopped with 'Timestep too small' as a tap rose after the capture (design failures,
     # Whole converter), and this bench's figure is a fraction of a code
-    lappend lines ".options [string map {reltol=5e-4 reltol=4e-4} $converter::options]" \
+    if {![regsub {\yreltol=\S+} $converter::options {reltol=4e-4} options]} {
+        error "frontend: no reltol in the converter decks' options '$converter::options'"
+    }
+    lappend lines ".options $options" \
         [converter::transient $save $table [expr {[converter::edge $count] + 1e-9}] $extra]
     return [list [join $lines \n] $inputs]
 }
