@@ -39,7 +39,7 @@ bench trims at 1.2 V and 27 C with each corner's process and converts with TRIM,
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| sampler SFDR, 19/64 fs, 0.8 Vppd | >= 62 dB | 85.39 | 84.58 | 88.05 | sampler |
+| sampler SFDR, 19/64 fs, 0.8 Vppd, on the sampler bench: ramp inputs held at 0.6 V through 200 ohm, C-DAC bits still, 15 ns of tracking, not the converter's own sampled values | >= 62 dB | 85.39 | 84.58 | 88.05 | sampler |
 | ramp INL over 24 LSB from the TDC's code 0\|1 boundary | <= 0.3 mV | 0.012 | 0.030 | 0.023 | ramp |
 | window start after RUN, pre-step at RUN | | 2.48 ns, 7.85 mV | 2.36 ns, 7.86 mV | 2.56 ns, 8.08 mV | ramp |
 | ramp slope drift to the corner's supply and temperature, on the ramp bench's C-DAC stand-in with the comparator on its top plates, without the samplers | -1.5 .. 1.5 % | 0 | 0.66 | 0.69 | ramp |
@@ -91,7 +91,7 @@ signoff/thrumel.toml beside them.
 
 | figure | row | ss_low_cold | ff_low_hot | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|
-| sampler SFDR | >= 62 dB | 84.3 | 86.3 | 83.8 | 89.4 |
+| sampler SFDR (sampler bench: ramp inputs at rest, bits still, 15 ns of tracking) | >= 62 dB | 84.3 | 86.3 | 83.8 | 89.4 |
 | ramp INL | <= 0.3 mV | 0.015 | 0.030 | 0.009 | 0.020 |
 | ramp slope drift | -1.5 .. 1.5 % | 0.76 | 0.03 | 0.72 | -0.17 |
 | ramp trim search, g of the chosen codes | 0.985 .. 1.000 | 0.9874 .. 0.9977 | 0.9864 .. 0.9981 | 0.9877 .. 0.9969 | 0.9869 .. 0.9972 |
