@@ -150,7 +150,11 @@ In the CI run of the Results the whole `.ci/run` took 71.7 minutes on 8 cores an
 minutes (user and system time of it and every process under it, GNU time), with 15 to 20
 processes running most of the time, against the plan's 30 minutes and 200 CPU minutes. ngspice
 logged 2,417 to 2,931 s of analysis time for each of the top bench's sine decks and up to 1,694 s
-for a cdac deck there; with so many runs at once these are nearer elapsed than CPU time. A
+for a cdac deck there; with so many runs at once these are nearer elapsed than CPU time. The
+fresh-clone CI run of the commit "README: the sampler SFDR rows...", whose ramp bench runs to
+66 and 72 ns and whose front-end decks run at reltol 4e-4, took 88.3 minutes and 697 CPU minutes; its
+top bench's sine decks logged 2,509 to 3,162 s each, the ramp bench's long transient 1,455 to
+1,839 s and each front-end deck 1,011 to 1,187 s. A
 whole-circuit deck that stops with 'Timestep too small' fails its bench (design failures, Whole
 converter); the front-end decks run at reltol 4e-4 for that reason, the others at 5e-4.
 The ramp bench takes 590 to 780 CPU s a corner alone and may take 60 minutes in CI. The top bench
