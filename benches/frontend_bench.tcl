@@ -13,7 +13,8 @@ namespace import converter::fail
 lassign [converter::bench_setup] folder vdd preamble
 
 set lsb [expr {1.0 / 512}]
-# the nominal code: the line's slope takes g, so the bench needs no trim
+# the nominal code: the line's slope takes g, but the fine range does not; at slow_cold
+# this code's g of 0.78 puts the two highest residues past the range (design failures, Benches)
 set trim 22
 
 # instants within a conversion, from its clock edge (ns): as the converter spaces

@@ -52,7 +52,7 @@ bench trims at 1.2 V and 27 C with each corner's process and converts with TRIM,
 | comparator CT delay | <= 1.5 ns (tt), <= 2.0 ns | **1.99** | **2.04** | **2.10** | comparator |
 | preamp gain (plan >= 14) | | 15.2 | 19.3 | 9.8 | comparator |
 | residue nonlinearity | <= 0.3 LSB | 0.035 | 0.028 | 0.039 | residue |
-| fine position off its line, coarse codes 1 to 30, 7.5 ns of tracking | <= 1.0 LSB | 0.224 | 0.449 | 0.225 | frontend |
+| fine position off its line, coarse codes 1 to 30, 7.5 ns of tracking, TRIM 22 at every corner | <= 1.0 LSB | 0.224 | 0.449, a lower bound: 2 of 30 past the fine range | 0.225 | frontend |
 | coarse-step error | <= 7.8 mV | 0.658 | 0.735 | 1.728 | cdac |
 | TRIM and g at 1.2 V 27 C | 0.985 .. 1.000 | 27, 0.9890 | 51, 0.9908 | 7, 0.9911 | top |
 | F0, k (TEST at 1.2 V 27 C, to a fraction) | | 3.78, 16.06 | 3.85, 16.11 | 3.69, 16.02 | top |

@@ -751,6 +751,14 @@ The loop's cold start (figures from the schematic, signoff sim runs named):
   bench stopped on the first conversion without a CT_OUT rise, so it printed no figure. Fix: an
   underflow or overflow is counted (`out_of_range`) and its position taken at the range's end,
   the least that it can be off; the line is fitted through the conversions inside the range.
+- **Front-end conversions past the fine range at slow_cold.** In the fresh-clone CI run of the
+  commit "README: the sampler SFDR rows..." (schematic) the bench at slow_cold read 20.5 fine
+  positions a coarse step and put the residues 13.75 and 14.25 LSB past the last tap
+  (out_of_range = 2); one of them, taken at the range's end, set the figure, 0.449 LSB, which is
+  therefore a lower bound. Cause: the bench converts at TRIM 22 at every corner, whose g at
+  slow_cold is 0.78, not at the corner's trim found at 1.2 V and 27 C (51 in the top bench).
+  Fix, not made yet: the trim search of the top bench before the front-end decks (pending
+  frontend_trim).
 
 ## Whole-circuit decks simulated twice
 Cause: the command benches' decks held a `.tran` line and a `.control` block with `run`,
